@@ -1,0 +1,59 @@
+"""Circuit descriptions: devices, sizes and nets of each cell, from its parameters.
+
+The CDL writer (gesteer.cdl) and the layout (gesteer.layout) both read a Circuit; neither
+reads the other's output.
+"""
+from dataclasses import dataclass, field
+
+# Terminal order of each kit device, as its SPICE subcircuit or MOS card takes it.
+TERMINALS = {
+    "npn13G2": ("C", "B", "E", "BN"),
+    "rppd": ("A", "B", "BN"),
+    "rsil": ("A", "B", "BN"),
+    "sg13_lv_nmos": ("D", "G", "S", "BN"),
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str                  # instance name without the SPICE prefix letter, e.g. "QL"
+    model: str                 # a key of TERMINALS
+    nets: dict                 # terminal -> net
+    params: dict               # model parameters, numbers in SI units
+    role: str = ""             # what it does in the cell, for the layout and the datasheet
+
+    def net(self, terminal: str) -> str:
+        return self.nets[terminal]
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list                # port order of the subcircuit
+    devices: list = field(default_factory=list)
+    ground: str = "VEE"        # substrate net
+    pins: dict = field(default_factory=dict)   # port -> "L1", "L2", "cmos", "bias", "supply", "out"
+
+    def device(self, name: str) -> Device:
+        for d in self.devices:
+            if d.name == name:
+                return d
+        raise KeyError(name)
+
+    def nets(self) -> list:
+        seen = []
+        for d in self.devices:
+            for t in TERMINALS[d.model]:
+                n = d.nets[t]
+                if n not in seen:
+                    seen.append(n)
+        return seen
+
+
+def make(params):
+    """The circuit of a cell from its parameters."""
+    from . import bias, buf
+    builders = {"bias": bias.circuit, "buf": buf.circuit}
+    if params.type not in builders:
+        raise NotImplementedError(f"cell type {params.type!r} has no circuit yet")
+    return builders[params.type](params)

@@ -1,0 +1,68 @@
+"""SG13G2 layer names and numbers, and the few design rules the generator itself uses.
+
+Layer numbers are those of the kit's KLayout technology (sg13g2.lyp); the rule values are
+the kit DRC deck's (rule_decks/sg13g2_tech_default.json), named as the deck names them.
+"""
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# (layer, datatype)
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "nSD": (7, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "prBoundary": (189, 4),
+}
+
+# Rule values (um) from the kit DRC deck.
+GRID = 0.005
+ACT_MIN_W = 0.15          # Act.a
+ACT_SPACE = 0.21          # Act.b
+CONT = 0.16               # Cnt.a
+CONT_SPACE = 0.18         # Cnt.b
+ACT_ENC_CONT = 0.07       # Cnt.c
+GAT_ENC_CONT = 0.07       # Cnt.d
+CONT_GAT_TO_ACT = 0.14    # Cnt.e
+PSD_ENC_ACT = 0.03        # pSD.c1 (ptap)
+M1_W = 0.16               # M1.a
+M1_SPACE = 0.18           # M1.b
+M1_ENC_CONT_END = 0.05    # M1.c1
+VIA = 0.19                # V1.a, Vn.a
+VIA_SPACE = 0.22          # V1.b
+M1_ENC_V1 = 0.01          # V1.c
+M1_ENC_V1_END = 0.05      # V1.c1
+MN_W = 0.20               # Metal2..5 width (M2.a)
+MN_SPACE = 0.21           # M2.b
+MN_ENC_V = 0.005          # Vn.c
+MN_ENC_V_END = 0.05       # Vn.c1
+
+# Current densities at 105 C (the kit's process specification, section 2.15), with 20 %
+# kept back for 125 C on the metals, as the plan's tile does.
+M1_MA_PER_UM = 0.8
+CONT_MA = 0.3
+VIA_MA = 0.4
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        raise RuntimeError(f"PDK_ROOT={root} holds no {KIT} kit")
+    return kit
