@@ -1,0 +1,133 @@
+"""Library files: the default library, and each way a library file can be wrong, which
+must fail with a message naming the file (and the cell); the library command checks every
+cell before it builds the first."""
+import pytest
+
+from conftest import ROOT, files_under
+from gesteer.library import LibraryError, load
+from gesteer.params import CellParams
+
+
+def write(tmp_path, text, name="lib.toml"):
+    p = tmp_path / name
+    p.write_text(text)
+    return p
+
+
+BUF = '[[cell]]\ntype = "buf"\nitail = "100u"\n'
+
+
+def test_default_library():
+    cells = load(ROOT / "library.toml")
+    assert [c.name for c in cells] == ["gs_bias", "gs_buf_1"]
+    bias, buf = cells
+    assert bias.type == "bias" and bias.load == "rppd"
+    assert buf == CellParams("buf", nx=1, itail=100e-6, swing=0.3, load="rppd", levels=1,
+                             switch=True)
+
+
+def test_values_as_numbers_or_strings(tmp_path):
+    a = load(write(tmp_path, '[[cell]]\ntype = "buf"\nitail = 100e-6\nswing = 0.3\n'
+                             'switch = true\nnx = 1\n', "a.toml"))
+    b = load(write(tmp_path, '[[cell]]\ntype = "buf"\nitail = "100u"\nswing = "300m"\n'
+                             'switch = "on"\nnx = "1"\n', "b.toml"))
+    assert a == b == [CellParams("buf")]
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(LibraryError, match="nolib.toml: no such library file"):
+        load(tmp_path / "nolib.toml")
+
+
+@pytest.mark.parametrize("text", ['[[cell]\ntype = "buf"\n', '[[cell]]\ntype = buf\n',
+                                  '[[cell]]\ntype = "buf"\ntype = "bias"\n', "\x00\x01"])
+def test_garbled_toml(tmp_path, text):
+    p = write(tmp_path, text)
+    with pytest.raises(LibraryError) as e:
+        load(p)
+    assert str(e.value).startswith(f"{p}: not valid TOML")
+
+
+def test_not_utf8(tmp_path):
+    p = tmp_path / "lib.toml"
+    p.write_bytes(b'[[cell]]\ntype = "\xff"\n')
+    with pytest.raises(LibraryError, match="lib.toml: not UTF-8"):
+        load(p)
+
+
+@pytest.mark.parametrize("text", ["", "# nothing\n", "cell = []\n"])
+def test_empty_library(tmp_path, text):
+    with pytest.raises(LibraryError, match="holds no"):
+        load(write(tmp_path, text))
+
+
+def test_cell_not_a_table_array(tmp_path):
+    with pytest.raises(LibraryError, match=r"array of tables"):
+        load(write(tmp_path, 'cell = ["buf"]\n'))
+
+
+def test_unknown_top_level_key(tmp_path):
+    with pytest.raises(LibraryError, match="lib.toml: unknown key 'kit'"):
+        load(write(tmp_path, 'kit = "nokit"\n' + BUF))
+
+
+def test_unknown_cell_key_names_cell(tmp_path):
+    p = write(tmp_path, BUF + '[[cell]]\ntype = "bias"\nvcc = 2.5\n')
+    with pytest.raises(LibraryError) as e:
+        load(p)
+    assert str(e.value).startswith(f"{p}: cell 2 (bias): unknown parameter 'vcc'")
+
+
+def test_bad_parameter_names_cell(tmp_path):
+    p = write(tmp_path, '[[cell]]\ntype = "bias"\n' + BUF.replace('"100u"', '"19.9u"'))
+    with pytest.raises(LibraryError) as e:
+        load(p)
+    assert str(e.value).startswith(f"{p}: cell 2 (buf): itail 19.9 uA is outside")
+
+
+def test_cell_without_type(tmp_path):
+    with pytest.raises(LibraryError, match=r"cell 1 \(no type\): type is missing"):
+        load(write(tmp_path, "[[cell]]\nnx = 1\n"))
+
+
+def test_duplicate_names(tmp_path):
+    # 100 uA and 120 uA are both drive 1: the same name gs_buf_1
+    p = write(tmp_path, BUF + BUF.replace('"100u"', '"120u"'))
+    with pytest.raises(LibraryError) as e:
+        load(p)
+    assert str(e.value) == f"{p}: cell 2 (buf): its name gs_buf_1 is that of cell 1 too"
+
+
+# command line
+
+def test_cli_missing_library_exits_2(gesteer_cli, tmp_path):
+    r = gesteer_cli(["library", "nolib.toml"], tmp_path)
+    assert r.returncode == 2 and "nolib.toml: no such library file" in r.stderr
+    assert files_under(tmp_path) == []
+
+
+@pytest.mark.parametrize("text", ['[[cell]\n', BUF + BUF, BUF + '[[cell]]\ntype = "buf"\n'
+                                  'itail = "100u"\nswing = 0.6\n'])
+def test_cli_bad_library_exits_2_and_writes_nothing(gesteer_cli, tmp_path, text):
+    write(tmp_path, text)
+    r = gesteer_cli(["library", "lib.toml", "--out", "."], tmp_path)
+    assert r.returncode == 2, (r.stdout, r.stderr)
+    assert "lib.toml" in r.stderr
+    assert files_under(tmp_path) == ["lib.toml"]
+
+
+def test_cli_library_checks_all_before_building(fake_build, tmp_path):
+    from gesteer.__main__ import main
+    p = write(tmp_path, BUF + '[[cell]]\ntype = "buf"\nitail = "200u"\nlevels = 2\n')
+    assert main(["library", str(p), "--out", str(tmp_path)]) == 2
+    assert fake_build == []
+
+
+def test_cli_library_builds_every_cell(fake_build, tmp_path, capsys):
+    from pathlib import Path
+    from gesteer.__main__ import main
+    assert main(["library", str(ROOT / "library.toml"), "--out", str(tmp_path)]) == 0
+    assert [(p.name, root) for p, root in fake_build] == [("gs_bias", Path(tmp_path)),
+                                                          ("gs_buf_1", Path(tmp_path))]
+    out = capsys.readouterr().out
+    assert "gs_bias" in out and "gs_buf_1" in out

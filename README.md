@@ -1,0 +1,55 @@
+# gesteer
+
+gesteer generates SiGe HBT current-mode logic (CML) cells for IHP SG13G2 from a few
+parameters, with KLayout (klayout.db) and PCells of its own. Each cell is judged by the
+`signoff` command after extraction: the kit's DRC and LVS, klayout-pex capacitance
+extraction, and benches at the typical and slow corners.
+
+## Use
+
+    make            # builds the default library (library.toml): GDS, CDL, LEF, Verilog under build/
+    make test       # the unit tests (pytest), then signoff run signoff/gesteer.toml
+
+`make test` needs the `signoff` command on PATH and the klayout-pex environment
+(`make setup`, once). Only a signoff run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+
+Python is `$PYTHON_EXE` (3.11 with the klayout module) when set, else `python3`;
+`make PYTHON=...` chooses another. The kit is `$PDK_ROOT/ihp-sg13g2`.
+
+## One cell from parameters
+
+    python -m gesteer cell buf --nx 1 --itail 100u --swing 0.3 --load rppd --levels 1 --switch on
+    python -m gesteer params buf --itail 200u     # only checks the parameters, prints gs_buf_2
+    python -m gesteer library mine.toml           # every cell of another library (make LIBRARY=mine.toml)
+
+| parameter | values | default |
+|---|---|---|
+| type | bias, buf, mux2, dlat, ef, and2, xor2, mux4, dlatc, msff, div2 | — |
+| nx | 1 .. 10 npn13G2 emitters of each switching pair | 1 |
+| itail | 20 uA .. 1.2 mA x nx per tree, the cell within 1.344 mA (the tile's rails) | 100u |
+| swing | 0.2 .. 0.5 V, single-ended | 0.3 |
+| load | rppd or rsil; the resistor swing/itail must fit the tile | rppd |
+| levels | 1 or 2, as the type allows | by type |
+| switch | on or off (the NMOS tree switch EN) | on |
+
+The cell is named `gs_<type>_<itail / 100 uA>` (gs_buf_1). Bad input prints what is wrong
+and the allowed range, exits 2 and writes no file. Cell types other than bias and buf are
+refused until their circuits exist.
+
+## Repository
+
+    gesteer/            the Python package
+      params.py         parameters, ranges, errors
+      library.py        reads a library file (library.toml)
+      design.py         sizing: load and reference resistors, degeneration, switch
+      circuits/         one module per cell type: devices, sizes and nets from parameters
+      cdl.py            CDL writer
+      tech.py           SG13G2 layer names and numbers, the rules the generator uses
+      template.py       the tile: site, height, rails, VB track, pin tracks
+      layout/           placement and routing of a circuit on the tile
+      lef.py verilog.py LEF (from the GDS) and behavioural Verilog (from the cell type)
+      __main__.py       the command line
+    library.toml        the default library: gs_bias, gs_buf_1
+    tests/              pytest
+    Makefile, README.md, pyproject.toml
