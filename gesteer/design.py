@@ -22,10 +22,11 @@ SHEET = {"rppd": 260.0, "rsil": 7.0}
 HEAD = {"rppd": 35.0, "rsil": 0.0}
 RES_W = {"rppd": 0.5, "rsil": 0.5}
 RES_MAX_SEG_L = {"rppd": 5.6, "rsil": 5.6}      # longest segment that fits the tile's load band
+COLUMN_MAX_SEG_L = 12.0        # longest segment in a full-height column (gs_bias's Rref)
 
 SWITCH_W = 2.0e-6              # per drive unit
 SWITCH_L = 0.13e-6
-SWITCH_NG = 2
+SWITCH_NG = 1
 
 
 def snap(x: float, grid: float = 0.005) -> float:
@@ -87,7 +88,7 @@ def bias_sizes(p: CellParams) -> BiasSizes:
     while True:
         seg = rref / n
         l = res_length(seg, load)
-        if l <= RES_MAX_SEG_L[load]:
+        if l <= COLUMN_MAX_SEG_L:
             break
         n += 1
     re_ref = (V_RE + V_SWITCH) / IREF

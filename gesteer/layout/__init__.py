@@ -1,0 +1,10 @@
+"""Placement and routing of a cell's circuit on the tile, with the kit's device PCells."""
+
+
+def generate(circuit, params):
+    """The cell's layout (a Drawer holding one flat top cell named as the cell)."""
+    from . import bias, buf
+    drawers = {"bias": bias.draw, "buf": buf.draw}
+    if params.type not in drawers:
+        raise NotImplementedError(f"cell type {params.type!r} has no layout yet")
+    return drawers[params.type](circuit)

@@ -1,0 +1,66 @@
+"""Layout of gs_bias: the Rref segments in full-height columns on the left, the reference
+npn13G2 (diode) in the npn row, its emitter resistor in the last column.
+
+VB joins QR's base and collector left of QR, takes the last Rref segment's lower head, and
+climbs to the Metal3 VB track through Via1, Metal2 and Via2.
+"""
+from .. import template as T
+from .. import tech
+from . import tile
+from .common import W1, place_npn_row, via_stack_to_m3, res_params, snap, up
+from .draw import Drawer
+
+EXT_GAP = 0.31               # EXTB.c: EXTBlock to pSD
+SEG_PITCH = 1.32             # rppd columns: 0.9 um of SalBlock and 0.42 between (Sal.b)
+Y0 = 1.50                    # lowest resistor body: lower head 0.22 above the VEE rail (M1.e)
+
+
+def draw(circuit):
+    c = circuit
+    d = Drawer(c.name)
+    segs = [dv for dv in c.devices if dv.role == "reference"]
+    x0 = snap(T.TAP_W + tech.PSD_ENC_ACT + EXT_GAP + 0.2 + 0.01)
+    top_limit = T.H - T.RAIL_IN - tech.M1_SPACE
+    rs = []
+    for k, dev in enumerate(segs):
+        r = d.device(dev.name, dev.model, res_params(dev), x0 + k * SEG_PITCH, Y0)
+        if r.t["B"].y1 > top_limit:
+            raise ValueError(f"{c.name}: Rref segment of {dev.params['l'] * 1e6:.2f} um "
+                             f"does not fit the tile's column")
+        rs.append(r)
+    # series: seg1 top to VCC; then alternately bottom-bottom and top-top jumpers
+    d.rect("Metal1", rs[0].t["B"].x0, rs[0].t["B"].y0, rs[0].t["B"].x1, T.H - T.RAIL_IN + 0.1)
+    for k in range(len(rs) - 1):
+        h = "A" if k % 2 == 0 else "B"
+        a, b = rs[k].t[h], rs[k + 1].t[h]
+        d.rect("Metal1", a.x0, a.y0, b.x1, a.y1)
+    last = rs[-1]
+    vb_head = last.t["A"] if len(rs) % 2 == 1 else last.t["B"]
+
+    (QR,), _ = place_npn_row(d, [c.device("QR")], last.bbox.x1 + EXT_GAP + 0.2 + 0.01)
+    yB, yE, yC = QR.t["B"].cy, QR.t["E"].cy, QR.t["C"].cy
+    # VB: base and collector joined left of QR, to the last segment's head and to Metal3
+    x_b = snap(QR.t["B"].x0 - 0.45)
+    d.rect("Metal1", x_b - W1 / 2, yB - W1 / 2, QR.t["B"].x0 + 0.1, yB + W1 / 2)
+    d.rect("Metal1", x_b - W1 / 2, yC - W1 / 2, QR.t["C"].x0 + 0.1, yC + W1 / 2)
+    if vb_head.cy < yB:
+        d.rect("Metal1", vb_head.x0, vb_head.y0, x_b + W1 / 2, vb_head.y1)
+        d.rect("Metal1", x_b - W1 / 2, vb_head.y0, x_b + W1 / 2, yC + W1 / 2)
+    else:
+        raise ValueError(f"{c.name}: an even number of Rref segments is not laid out yet")
+    via_stack_to_m3(d, x_b, yC, T.VB_Y)
+
+    # emitter resistor in the last column: lower head to VEE, upper head to QR's emitter
+    RER = c.device("RER")
+    x_r = snap(QR.act.x1 + 0.2 + EXT_GAP + 0.2 + 0.01)
+    r = d.device("RER", RER.model, res_params(RER), x_r, Y0)
+    d.rect("Metal1", r.t["A"].x0, T.RAIL_IN - 0.1, r.t["A"].x1, r.t["A"].y1)
+    x_j = snap(QR.t["C"].x1 + 0.5)
+    d.rect("Metal1", QR.x, yE - W1 / 2, x_j + W1 / 2, yE + W1 / 2)
+    d.rect("Metal1", x_j - W1 / 2, yE - W1 / 2, x_j + W1 / 2, r.t["B"].y1)
+    d.rect("Metal1", x_j - W1 / 2, r.t["B"].y0, r.t["B"].x1, r.t["B"].y1)
+
+    width = T.width_for(r.bbox.x1 + EXT_GAP + tech.PSD_ENC_ACT + T.TAP_W + 0.01)
+    tile.draw(d, width)
+    d.finish(width, T.H)
+    return d

@@ -1,0 +1,81 @@
+"""Pieces shared by the cell layouts: npn rows, tracks, pads and routes on the tile."""
+import math
+
+from .. import template as T
+from .. import tech
+from .draw import Box
+
+W1 = 0.24           # Metal1 signal width (the npn13G2 strips are 0.24 high)
+NPN_RING_IN = 0.20  # pSD of an npn13G2 reaches 0.2 past its Activ ring
+ACT_GAP = tech.ACT_SPACE + 0.01
+ROW_Y = T.TAP_W + ACT_GAP  # lowest Activ of an npn13G2 above the bottom ring strip
+
+
+def up(x, g=tech.GRID):
+    return round(math.ceil(round(x / g, 6)) * g, 3)
+
+
+def snap(x, g=tech.GRID):
+    return round(round(x / g) * g, 3)
+
+
+def npn_params(dev):
+    p = dev.params
+    return {"Nx": int(p["Nx"]), "le": f"{p['le'] * 1e6:g}u", "we": f"{p['we'] * 1e6:g}u"}
+
+
+def res_params(dev):
+    p = dev.params
+    return {"w": f"{p['w'] * 1e6:g}u", "l": f"{p['l'] * 1e6:g}u"}
+
+
+def nmos_params(dev):
+    p = dev.params
+    return {"w": f"{p['w'] * 1e6:g}u", "l": f"{p['l'] * 1e6:g}u", "ng": str(int(p.get("ng", 1)))}
+
+
+def place_npn_row(d, devs, x_start):
+    """Places npn13G2 devices left to right, rings ACT_GAP apart, on the tile's npn row.
+    Returns the placed devices and the x just right of the last ring's Activ."""
+    import klayout.db as db  # noqa: F401
+    placed = []
+    x = x_start
+    for dev in devs:
+        probe = d.ly.create_cell("npn13G2", "SG13_dev", npn_params(dev))
+        bb = probe.bbox()
+        left = bb.left / 1000 + NPN_RING_IN      # Activ ring, relative to the origin
+        right = bb.right / 1000 - NPN_RING_IN
+        bottom = bb.bottom / 1000 + NPN_RING_IN
+        xc = up(x - left)
+        yc = up(ROW_Y - bottom)
+        q = d.device(dev.name, "npn13G2", npn_params(dev), xc, yc)
+        q.act = Box(xc + left, yc + bottom, xc + right, bb.top / 1000 - NPN_RING_IN + yc)
+        placed.append(q)
+        x = xc + right + ACT_GAP
+    return placed, x
+
+
+def track_between(lo, hi, count=1, width=T.PIN_W):
+    """The first `count` Metal2 tracks whose wires lie wholly inside [lo, hi]."""
+    ks = []
+    k = 0
+    while T.track_x(k) + width / 2 <= hi:
+        if T.track_x(k) - width / 2 >= lo:
+            ks.append(T.track_x(k))
+            if len(ks) == count:
+                return ks
+        k += 1
+    raise RuntimeError(f"no room for {count} Metal2 tracks between {lo:.3f} and {hi:.3f} um")
+
+
+def m2_pin(d, name, x, y0, y1):
+    """A signal pin: a Metal2 wire on the track at x, from y0 to y1."""
+    d.pin("Metal2", name, Box(x - T.PIN_W / 2, y0, x + T.PIN_W / 2, y1))
+
+
+def via_stack_to_m3(d, x, y_m1, y_m3):
+    """Metal1 at (x, y_m1) up to Metal3 at (x, y_m3): Via1, a Metal2 wire, Via2."""
+    d.via1(x, y_m1)
+    lo, hi = sorted((y_m1, y_m3))
+    d.rect("Metal2", x - T.PIN_W / 2, lo - 0.145, x + T.PIN_W / 2, hi + 0.145)
+    d.via2(x, y_m3)

@@ -1,0 +1,190 @@
+"""Drawing on klayout.db: the kit's device PCells, rectangles, vias, pins and labels.
+
+Coordinates are in um; the layout's database unit is 1 nm. Every shape is snapped to the
+kit's 5 nm grid.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+from .. import tech
+
+_KIT_LOADED = False
+
+
+def load_kit_pcells():
+    """Registers the kit's SG13_dev PCell library (npn13G2, rppd, nmos, ...) in klayout.db."""
+    global _KIT_LOADED
+    if _KIT_LOADED:
+        return
+    base = tech.pdk_root() / "libs.tech" / "klayout" / "python"
+    for p in (base, base / "pycell4klayout-api" / "source" / "python"):
+        if str(p) not in sys.path:
+            sys.path.insert(0, str(p))
+    import pya  # noqa: F401  (the kit's PCell code imports pya)
+    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    if "SG13_dev" not in db.Library.library_names():
+        raise RuntimeError("the kit's SG13_dev PCell library did not register")
+    _KIT_LOADED = True
+
+
+def nm(x: float) -> int:
+    """um to database units on the 5 nm grid."""
+    v = int(round(x * 1000))
+    return int(round(v / 5.0)) * 5
+
+
+class Box:
+    """An axis-parallel rectangle in um."""
+    __slots__ = ("x0", "y0", "x1", "y1")
+
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.y0 = min(x0, x1), min(y0, y1)
+        self.x1, self.y1 = max(x0, x1), max(y0, y1)
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def __repr__(self):
+        return f"Box({self.x0:.3f}, {self.y0:.3f}, {self.x1:.3f}, {self.y1:.3f})"
+
+
+class Device:
+    """A placed kit device: its cell instance and its terminal shapes (um, in the top cell)."""
+
+    def __init__(self, name, cell, x, y, terminals):
+        self.name, self.cell, self.x, self.y = name, cell, x, y
+        self.t = terminals        # terminal -> Box on Metal1 (npn E: the Metal1 centre strip)
+        self.bbox = None
+
+
+class Drawer:
+    def __init__(self, cell_name: str):
+        load_kit_pcells()
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.ly.technology_name = "sg13g2"
+        self.top = self.ly.create_cell(cell_name)
+        self._li = {}
+
+    def li(self, layer: str) -> int:
+        if layer not in self._li:
+            ln, dt = tech.LAYERS[layer]
+            self._li[layer] = self.ly.layer(ln, dt)
+        return self._li[layer]
+
+    # --- shapes -------------------------------------------------------------------------
+    def rect(self, layer, x0, y0, x1, y1):
+        b = Box(x0, y0, x1, y1)
+        self.top.shapes(self.li(layer)).insert(db.Box(nm(b.x0), nm(b.y0), nm(b.x1), nm(b.y1)))
+        return b
+
+    def box(self, layer, b: Box):
+        return self.rect(layer, b.x0, b.y0, b.x1, b.y1)
+
+    def hwire(self, layer, x0, x1, y, w):
+        return self.rect(layer, x0, y - w / 2, x1, y + w / 2)
+
+    def vwire(self, layer, x, y0, y1, w):
+        return self.rect(layer, x - w / 2, y0, x + w / 2, y1)
+
+    def via1(self, x, y, m1=True, m2=True):
+        """A Via1 at (x, y) with Metal1 and Metal2 pads, enclosures as the deck asks
+        (0.05 on the two ends in x, 0.01 / 0.005 in y)."""
+        h = tech.VIA / 2
+        self.rect("Via1", x - h, y - h, x + h, y + h)
+        if m1:
+            self.rect("Metal1", x - h - 0.05, y - h - 0.01, x + h + 0.05, y + h + 0.01)
+        if m2:
+            self.rect("Metal2", x - h - 0.005, y - h - 0.05, x + h + 0.005, y + h + 0.05)
+
+    def via2(self, x, y):
+        h = tech.VIA / 2
+        self.rect("Via2", x - h, y - h, x + h, y + h)
+        self.rect("Metal2", x - h - 0.005, y - h - 0.05, x + h + 0.005, y + h + 0.05)
+        self.rect("Metal3", x - h - 0.05, y - h - 0.005, x + h + 0.05, y + h + 0.005)
+
+    def label(self, layer_text, text, x, y):
+        self.top.shapes(self.li(layer_text)).insert(db.Text(text, db.Trans(db.Point(nm(x), nm(y)))))
+
+    def pin(self, metal: str, name: str, b: Box):
+        """A pin: the metal, the same shape on the pin purpose, and the label at its centre."""
+        self.box(metal, b)
+        self.box(metal + ".pin", b)
+        self.label(metal + ".text", name, b.cx, b.cy)
+
+    # --- kit devices --------------------------------------------------------------------
+    def device(self, name, pcell, params, x, y):
+        c = self.ly.create_cell(pcell, "SG13_dev", params)
+        if c is None:
+            raise RuntimeError(f"the kit PCell {pcell} did not build with {params}")
+        self.top.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
+        terms = _terminals(self.ly, c, pcell)
+        d = Device(name, c, x, y, {k: v.moved(x, y) for k, v in terms.items()})
+        bb = c.bbox()
+        d.bbox = Box(bb.left / 1000 + x, bb.bottom / 1000 + y, bb.right / 1000 + x, bb.top / 1000 + y)
+        return d
+
+    def finish(self, width: float, height: float):
+        self.rect("prBoundary", 0, 0, width, height)
+        # The kit's device PCells mark their terminals on the pin purposes (8/2, 10/2):
+        # those are no pins of the cell, so they go before the devices are flattened in.
+        pins = [self.li(n) for n in ("Metal1.pin", "Metal2.pin", "Metal3.pin")]
+        for c in self.ly.each_cell():
+            if c.cell_index() != self.top.cell_index():
+                for li in pins:
+                    c.shapes(li).clear()
+        self.top.flatten(-1, True)
+        # drop the now unused PCell variants
+        for ci in [c.cell_index() for c in self.ly.each_cell() if c.cell_index() != self.top.cell_index()]:
+            if self.ly.is_valid_cell_index(ci):
+                self.ly.delete_cell(ci)
+
+    def write(self, path):
+        opt = db.SaveLayoutOptions()
+        opt.write_context_info = False
+        opt.gds2_write_timestamps = False
+        self.ly.write(str(path), opt)
+
+
+def _boxes(ly, cell, layer):
+    li = ly.find_layer(*layer)
+    if li is None:
+        return []
+    r = db.Region(cell.begin_shapes_rec(li))
+    r.merge()
+    return [Box(p.bbox().left / 1000, p.bbox().bottom / 1000, p.bbox().right / 1000, p.bbox().top / 1000)
+            for p in r.each()]
+
+
+def _terminals(ly, cell, pcell):
+    """Terminal shapes of a kit device on Metal1, read from the PCell as built."""
+    m1 = sorted(_boxes(ly, cell, tech.LAYERS["Metal1"]), key=lambda b: (b.cy, b.cx))
+    if pcell == "npn13G2":
+        # three strips stacked: base (lowest), emitter (centre), collector (highest)
+        if len(m1) != 3:
+            raise RuntimeError(f"npn13G2 has {len(m1)} Metal1 shapes, expected 3")
+        return {"B": m1[0], "E": m1[1], "C": m1[2]}
+    if pcell in ("rppd", "rsil"):
+        if len(m1) != 2:
+            raise RuntimeError(f"{pcell} has {len(m1)} Metal1 shapes, expected 2")
+        return {"A": m1[0], "B": m1[1]}          # A: the lower head, B: the upper head
+    if pcell == "nmos":
+        strips = sorted(m1, key=lambda b: b.cx)
+        poly = _boxes(ly, cell, tech.LAYERS["GatPoly"])
+        act = _boxes(ly, cell, tech.LAYERS["Activ"])
+        t = {f"SD{k}": s for k, s in enumerate(strips)}
+        for k, g in enumerate(sorted(poly, key=lambda b: b.cx)):
+            t[f"G{k}"] = g
+        t["ACT"] = act[0]
+        return t
+    raise ValueError(f"no terminal reader for {pcell}")

@@ -1,0 +1,42 @@
+"""The tile of plan section 5, drawn: boundary, VCC/VEE rails, the substrate ring, VB."""
+from .. import template as T
+from .. import tech
+
+CONT_PITCH = 0.36
+
+
+def draw(d, width: float, vb: bool = True):
+    """Rails, substrate ring and the VB track of a tile `width` um wide."""
+    H, W = T.H, width
+    # VEE (bottom) and VCC (top) on Metal1, centred on the edges, as pins
+    d.pin("Metal1", "VEE", d.rect("Metal1", 0, -T.RAIL_IN, W, T.RAIL_IN))
+    d.pin("Metal1", "VCC", d.rect("Metal1", 0, H - T.RAIL_IN, W, H + T.RAIL_IN))
+    # substrate ring: p+ Activ strips of TAP_W inside the boundary along the VEE edge and
+    # both sides, each contacted to VEE on Metal1. The VCC edge has none: a tie there could
+    # not be contacted under the VCC rail, and an uncontacted tie breaks LU.d1.
+    t = T.TAP_W
+    top = H - T.RAIL_IN - tech.M1_SPACE
+    for x0, y0, x1, y1 in ((0, 0, W, t), (0, 0, t, top), (W - t, 0, W, top)):
+        d.rect("Activ", x0, y0, x1, y1)
+    e = tech.PSD_ENC_ACT
+    for x0, y0, x1, y1 in ((-e, -e, W + e, t + e), (-e, -e, t + e, top + e),
+                           (W - t - e, -e, W + e, top + e)):
+        d.rect("pSD", x0, y0, x1, y1)
+    c = tech.CONT
+    m = (t - c) / 2
+    # bottom strip: contacts under the VEE rail
+    n = int((W - 2 * m - c) / CONT_PITCH) + 1
+    x = (W - (n - 1) * CONT_PITCH - c) / 2
+    for k in range(n):
+        d.rect("Cont", x + k * CONT_PITCH, m, x + k * CONT_PITCH + c, m + c)
+    # side strips: contacts and Metal1 up to one spacing below the VCC rail
+    for x0 in (0, W - t):
+        d.rect("Metal1", x0, 0, x0 + t, top)
+        y = t + 0.1
+        while y + c <= top - 0.1:
+            d.rect("Cont", x0 + m, y, x0 + m + c, y + c)
+            y += CONT_PITCH
+    if vb:
+        d.pin("Metal3", "VB", d.rect("Metal3", 0, T.VB_Y - T.VB_W / 2, W, T.VB_Y + T.VB_W / 2))
+    return {"inner_x0": t + tech.M1_SPACE, "inner_x1": W - t - tech.M1_SPACE,
+            "inner_y0": T.RAIL_IN + tech.M1_SPACE, "inner_y1": top}

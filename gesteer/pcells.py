@@ -1,0 +1,73 @@
+"""The gesteer PCell library: every cell type as a KLayout PCell, in a library named
+"gesteer", for KLayout's GUI and for scripts.
+
+In the GUI: `klayout -e -rm scripts/gesteer_pcells.py` (with PDK_ROOT set and the kit's
+technology), then place gs_buf or gs_bias from the library browser. In a script:
+
+    import gesteer.pcells; gesteer.pcells.register()
+    cell = layout.create_cell("gs_buf", "gesteer", {"itail": 100e-6, "swing": 0.3})
+
+A PCell draws exactly what the generator draws for the same parameters (the layout module,
+on the same circuit), so it is the cell of `python -m gesteer cell ...`.
+"""
+import klayout.db as db
+
+from . import circuits, layout
+from .params import CellParams, ParamError
+
+LIBRARY = "gesteer"
+BUILT_TYPES = ("bias", "buf")
+
+
+def _declaration(cell_type):
+    class GesteerCell(db.PCellDeclarationHelper):
+        def __init__(self):
+            super().__init__()
+            self.param("nx", self.TypeInt, "npn13G2 emitters (Nx)", default=1)
+            self.param("itail", self.TypeDouble, "tail current (A)", default=100e-6)
+            self.param("swing", self.TypeDouble, "swing (V)", default=0.3)
+            self.param("load", self.TypeString, "load resistor", default="rppd",
+                       choices=[["rppd", "rppd"], ["rsil", "rsil"]])
+            self.param("switch", self.TypeBoolean, "tree switch", default=True)
+
+        def display_text_impl(self):
+            try:
+                return self._params().name
+            except ParamError as e:
+                return f"gs_{cell_type}: {e}"
+
+        def _params(self):
+            return CellParams.checked(type=cell_type, nx=self.nx, itail=self.itail,
+                                      swing=self.swing, load=self.load, switch=self.switch)
+
+        def produce_impl(self):
+            p = self._params()
+            drawing = layout.generate(circuits.make(p), p)
+            src = drawing.top
+            for li in drawing.ly.layer_indexes():
+                info = drawing.ly.get_info(li)
+                dst = self.layout.layer(info)
+                self.cell.shapes(dst).insert(src.shapes(li))
+
+    GesteerCell.__name__ = f"Gesteer_{cell_type}"
+    return GesteerCell
+
+
+class GesteerLibrary(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "gesteer: SiGe HBT CML cells for IHP SG13G2"
+        for t in BUILT_TYPES:
+            self.layout().register_pcell(f"gs_{t}", _declaration(t)())
+        self.register(LIBRARY)
+
+
+_LIB = None
+
+
+def register():
+    """Registers the library once; returns it."""
+    global _LIB
+    if _LIB is None:
+        _LIB = GesteerLibrary()
+    return _LIB

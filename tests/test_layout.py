@@ -1,0 +1,138 @@
+"""The layouts of gs_bias and gs_buf_1 against the tile (docs/template.md) and their LEF.
+
+These build real GDS with the kit's device PCells (about a second a cell); the kit DRC and
+LVS are signoff's, run by `make test`, not here.
+"""
+import re
+
+import klayout.db as db
+import pytest
+
+from gesteer import template as T
+from gesteer.build import build_cell
+from gesteer.params import CellParams
+
+CELLS = {"gs_bias": CellParams("bias"), "gs_buf_1": CellParams("buf")}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("views")
+    return root, {name: build_cell(p, root) for name, p in CELLS.items()}
+
+
+def _layout(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    return ly, ly.top_cell()
+
+
+def _shapes(ly, cell, ln, dt):
+    li = ly.find_layer(ln, dt)
+    return [] if li is None else list(cell.shapes(li).each())
+
+
+def _um(v):
+    return round(v / 1000.0, 3)
+
+
+def test_tile_numbers_on_their_grids():
+    assert T.H == pytest.approx(36 * 0.42)
+    assert T.VB_Y == pytest.approx(18 * 0.42)
+    assert T.SITE_W == pytest.approx(0.48)
+    for k in range(40):
+        assert round(T.track_x(k) / 0.005, 6) == int(round(T.track_x(k) / 0.005))
+    assert T.width_for(0.48) == pytest.approx(0.48)
+    assert T.width_for(0.481) == pytest.approx(0.96)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_boundary_is_whole_sites(built, name):
+    _, files = built
+    ly, top = _layout(files[name]["gds"])
+    assert top.name == name
+    (b,) = [s.bbox() for s in _shapes(ly, top, 189, 4)]
+    assert (b.left, b.bottom) == (0, 0)
+    assert _um(b.top) == pytest.approx(T.H)
+    sites = _um(b.right) / T.SITE_W
+    assert sites == pytest.approx(round(sites)) and round(sites) > 0
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_rails_and_vb_span_the_cell(built, name):
+    _, files = built
+    ly, top = _layout(files[name]["gds"])
+    (b,) = [s.bbox() for s in _shapes(ly, top, 189, 4)]
+    labels = {}
+    for ln in (8, 10, 30):
+        for s in _shapes(ly, top, ln, 25):
+            labels[s.text.string] = (ln, s.text.x, s.text.y)
+    pins = {(ln, s.bbox().left, s.bbox().bottom, s.bbox().right, s.bbox().top)
+            for ln in (8, 10, 30) for s in _shapes(ly, top, ln, 2)}
+    half = round(T.RAIL_IN * 1000)
+    assert (8, 0, -half, b.right, half) in pins                         # VEE
+    assert (8, 0, b.top - half, b.right, b.top + half) in pins          # VCC
+    vb = round(T.VB_Y * 1000), round(T.VB_W * 500)
+    assert (30, 0, vb[0] - vb[1], b.right, vb[0] + vb[1]) in pins       # VB
+    assert labels["VEE"][0] == 8 and labels["VCC"][0] == 8 and labels["VB"][0] == 30
+
+
+def test_buf_signal_pins_on_tracks_p_left_of_n(built):
+    _, files = built
+    ly, top = _layout(files["gs_buf_1"]["gds"])
+    x = {}
+    for s in _shapes(ly, top, 10, 2):
+        b = s.bbox()
+        assert b.width() == round(T.PIN_W * 1000)
+        x_um = _um(b.center().x)
+        k = x_um / T.M2_PITCH - 0.5
+        assert k == pytest.approx(round(k)), f"pin at x={x_um} is off the Metal2 tracks"
+        hits = [t.text.string for t in _shapes(ly, top, 10, 25) if b.contains(t.text.x, t.text.y)]
+        assert len(hits) == 1
+        x[hits[0]] = x_um
+    assert set(x) == {"A_P", "A_N", "Y_P", "Y_N", "EN"}
+    assert x["A_N"] - x["A_P"] == pytest.approx(T.M2_PITCH)
+    assert x["Y_N"] - x["Y_P"] == pytest.approx(T.M2_PITCH)
+
+
+def _lef_macro(text):
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
+    pins = {}
+    for m in re.finditer(r"PIN (\S+)\n(.*?)END \1", text, re.S):
+        pins[m.group(1)] = [tuple(float(v) for v in r.groups())
+                            for r in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", m.group(2))]
+    return (float(size.group(1)), float(size.group(2))), pins
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_lef_size_site_and_pins_equal_the_gds(built, name):
+    _, files = built
+    text = files[name]["lef"].read_text()
+    assert "SITE gesteer_cml ;" in text
+    (w, h), pins = _lef_macro(text)
+    ly, top = _layout(files[name]["gds"])
+    (b,) = [s.bbox() for s in _shapes(ly, top, 189, 4)]
+    assert (w, h) == (_um(b.right), _um(b.top))
+    drawn = {}
+    for ln in (8, 10, 30):
+        for s in _shapes(ly, top, ln, 2):
+            bb = s.bbox()
+            (label,) = [t.text.string for t in _shapes(ly, top, ln, 25) if bb.contains(t.text.x, t.text.y)]
+            drawn.setdefault(label, []).append((_um(bb.left), _um(bb.bottom), _um(bb.right), _um(bb.top)))
+    assert set(pins) == set(drawn)
+    for p in pins:
+        assert sorted(pins[p]) == sorted(drawn[p]), p
+
+
+def test_same_parameters_give_identical_views(tmp_path, built):
+    root, files = built
+    again = build_cell(CELLS["gs_buf_1"], tmp_path)
+    for view in ("gds", "cdl", "lef", "verilog"):
+        assert again[view].read_bytes() == files["gs_buf_1"][view].read_bytes(), view
+
+
+def test_load_that_does_not_fit_writes_nothing(tmp_path):
+    # swing 0.5 V at 20 uA wants a 25 kohm load: refused before a file is written
+    with pytest.raises(ValueError):
+        build_cell(CellParams("buf", itail=20e-6, swing=0.5), tmp_path)
+    assert not any(tmp_path.rglob("*"))
