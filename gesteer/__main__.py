@@ -61,7 +61,12 @@ def _build(cells, out: Path) -> int:
               file=sys.stderr)
         return 1
     for p in cells:
-        views = build_cell(p, out)
+        try:
+            views = build_cell(p, out)
+        except (ValueError, NotImplementedError) as e:
+            # within the parameters' ranges, but the generator cannot make it (yet)
+            print(f"gesteer: {p.name} not built: {e}", file=sys.stderr)
+            return 1
         shown = ", ".join(f"{k} {v}" for k, v in (views or {}).items())
         print(f"{p.name}: {shown}" if shown else p.name)
     return 0

@@ -283,3 +283,14 @@ def test_cli_bad_input_never_reaches_build(fake_build, tmp_path):
     from gesteer.__main__ import main
     assert main(["cell", "buf", "--swing", "0.501", "--out", str(tmp_path)]) == 2
     assert fake_build == []
+
+
+def test_cli_build_failure_exits_1(monkeypatch, fake_build, tmp_path, capsys):
+    import sys
+    from gesteer.__main__ import main
+
+    def refuse(params, root):
+        raise ValueError(f"{params.name}: load RLN does not fit")
+    monkeypatch.setattr(sys.modules["gesteer.build"], "build_cell", refuse)
+    assert main(["cell", "buf", "--out", str(tmp_path)]) == 1
+    assert "gs_buf_1 not built: gs_buf_1: load RLN does not fit" in capsys.readouterr().err
