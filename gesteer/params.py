@@ -42,7 +42,7 @@ LEVELS = {"bias": (1,), "buf": (1,), "ef": (1,),
           "mux4": (1, 2)}
 
 RES_MAX_SEGMENTS = 4           # series segments a load resistor may take in the tile
-BIAS_MAX_SEGMENTS = 8         # gs_bias: series segments of Rref (rppd at Iref 100 uA takes 5)
+BIAS_MAX_SEGMENTS = 8         # gs_bias: series segments of Rref (rppd at Iref 100 uA takes 3)
 RES_MIN_L = {"rppd": 0.5, "rsil": 0.5}   # um, kit DRC Rppd.e (SalBlock length), Rsil.f
 SWITCH_WORDS = {"on": True, "off": False}
 
@@ -255,7 +255,6 @@ def _check_rref_fits(load: str, nx: int) -> None:
     b = design.bias_sizes(SimpleNamespace(type="bias", load=load, nx=nx))
     if b.rref_segments > BIAS_MAX_SEGMENTS:
         length = design.res_length(b.rref, load)
-        seg = design.RES_MAX_SEG_L[load]
         raise ParamError(f"load {load}: the reference resistor of gs_bias, {b.rref:.0f} ohm, "
-                         f"would be {length:.3f} um long, {b.rref_segments} segments of up "
-                         f"to {seg} um, over the {BIAS_MAX_SEGMENTS} that fit the cell")
+                         f"would be {length:.3f} um long, {b.rref_segments} segments of "
+                         f"{b.rref_seg_l:g} um, over the {BIAS_MAX_SEGMENTS} that fit the cell")

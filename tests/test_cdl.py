@@ -116,26 +116,31 @@ def test_bias(bias_cdl):
     name, ports, devs = parse(bias_cdl)
     assert name == "gs_bias"
     assert sorted(ports) == ["VB", "VCC", "VEE"]
+    # Rref = (2.5 V - Vbe 0.792 - V(Re) 0.2 - V(switch) 0.03) / 100 uA = 14.78 kohm of rppd,
+    # 28.3 um: three series segments in the cell's 12 um column; one diode, one emitter
+    # resistor
     models = sorted(m for m, _, _ in devs.values())
-    assert models == ["npn13G2"] + ["rppd"] * 6
-    # five rppd segments in series from VCC to VB: follow the chain
+    assert models == ["npn13G2"] + ["rppd"] * 4
     rref = [(i, t) for i, (m, t, _) in devs.items() if m == "rppd" and t["B"] != "VEE"]
-    assert len(rref) == 5
+    assert len(rref) == 3
     node, seen = "VCC", 0
     while node != "VB":
         nxt = [t["B"] for _, t in rref if t["A"] == node]
         assert len(nxt) == 1, f"the chain from VCC branches or stops at {node}"
         node, seen = nxt[0], seen + 1
-    assert seen == 5
+    assert seen == 3
     inner = {t["B"] for _, t in rref} - {"VB"}
     for n in inner:                # no inner node of the chain goes anywhere else
         uses = [i for i, (_, t, _) in devs.items() if n in t.values()]
         assert len(uses) == 2, (n, uses)
+    total = sum(rppd_ohm(devs[i][2]) for i, _ in rref)
+    assert total == pytest.approx(14780, abs=3 * 260 * 0.005 / 0.5)
+    for i, _ in rref:
+        assert si(devs[i][2]["l"]) <= 12e-6
     # one npn13G2 diode on VB, its emitter to VEE through one rppd
     (q,) = [t for m, t, _ in devs.values() if m == "npn13G2"]
     assert q["C"] == q["B"] == "VB" and q["BN"] == "VEE"
-    (re,) = [t for _, t in [(i, t) for i, (m, t, _) in devs.items() if m == "rppd"]
-             if t["B"] == "VEE"]
+    (re,) = [t for m, t, _ in devs.values() if m == "rppd" and t["B"] == "VEE"]
     assert re["A"] == q["E"] != "VEE"
     assert all(t["BN"] == "VEE" for _, t, _ in devs.values())
 

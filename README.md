@@ -47,9 +47,13 @@ refused until their circuits exist.
       cdl.py            CDL writer
       tech.py           SG13G2 layer names and numbers, the rules the generator uses
       template.py       the tile: site, height, rails, VB track, pin tracks
-      layout/           placement and routing of a circuit on the tile
+      layout/           placement and routing of a circuit on the tile; kit device PCells
+      pcells.py         the gesteer PCell library, usable in the KLayout GUI
       lef.py verilog.py LEF (from the GDS) and behavioural Verilog (from the cell type)
+      build.py          the views of one cell under build/
       __main__.py       the command line
     library.toml        the default library: gs_bias, gs_buf_1
+    scripts/            gesteer_pcells.py: the PCell library in KLayout's GUI
+    docs/               template.md: the tile's numbers and why
     tests/              pytest
     Makefile, README.md, pyproject.toml
