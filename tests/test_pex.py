@@ -1,0 +1,286 @@
+"""gesteer.pex: reading klayout-pex netlists and writing build/pex/CELL.spice.
+
+The fixtures (tests/fixtures/pex/, each saying in its first line how it was made) are the
+netlists klayout-pex 0.6.12 wrote here for the trial cell t_mix (npn13G2, rppd, nmos and a
+ptap1: with its marker, and with the marker removed so that VEE is the substrate, as in
+gesteer's cells), and garbled or cut copies of them that must fail. The last tests run
+klayout-pex itself (build/kpex-venv, made by `make setup`) on a two-device cell drawn here.
+"""
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gesteer import pex
+from gesteer.pex import PexError
+
+FIX = Path(__file__).parent / "fixtures" / "pex"
+PORTS = ["C", "B", "E", "RA", "RB", "D", "S", "VEE"]
+# The LVS cross-reference (layout -> schematic) of the two real runs, as lvs_xref read it.
+NETS_PTAP1 = {"$12": "G", "B": "B", "C": "C", "D": "D", "E": "E", "RA": "RA", "RB": "RB",
+              "S": "S", "VEE": "VEE", "sub!": "SUB!"}
+DEVS_PTAP1 = {"$2": "XQ1", "$4": "XP1", "$3": "XR1", "$1": "MN1"}
+NETS_TIE = {"$9": "G", "B": "B", "C": "C", "D": "D", "E": "E", "RA": "RA", "RB": "RB",
+            "S": "S", "VEE": "VEE"}
+DEVS_TIE = {"$2": "XQ1", "$3": "XR1", "$1": "MN1"}
+
+
+def fixture(name):
+    return (FIX / name).read_text()
+
+
+def cards(text):
+    """Element lines of a written netlist, by first word."""
+    return {l.split()[0]: l.split()[1:] for l in text.splitlines()
+            if l and l[0] in "XC"}
+
+
+# ------------------------------------------------------------------ reading
+
+def test_parse_ptap1_netlist():
+    s = pex.parse_kpex(fixture("t_mix_ptap1.kpex.spice"))
+    assert s.name == "t_mix"
+    assert s.ports == ["RA", "VEE", "B", "E", "D", "S", "C", "RB", "sub!"]
+    assert [d.model for d in s.devices] == ["sg13_lv_nmos", "npn13G2", "rppd", "ptap1"]
+    nmos = s.devices[0]
+    assert nmos.nodes == ["S", "$12", "D", "sub!"]            # \$12 unescaped
+    assert nmos.params[-2:] == ["ps=4.68e-06", "pd=4.68e-06"]  # the '+' line joined
+    assert len(s.caps) == 26
+    assert s.caps[0].nodes == ["$12", "D"]
+    assert s.caps[0].farad == pytest.approx(0.0197307e-15)
+
+
+@pytest.mark.parametrize("text, value", [("0.0197307f", 0.0197307e-15), ("1.5", 1.5),
+                                         ("2p", 2e-12), ("3meg", 3e6), ("1e-15", 1e-15),
+                                         ("4M", 4e-3)])
+def test_spice_value(text, value):
+    assert pex.spice_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "f", "0.09x38232f", "1.0.0", "1ff", "nan"])
+def test_spice_value_garbled(text):
+    with pytest.raises(PexError, match="not a SPICE number"):
+        pex.spice_value(text)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("no_ends.kpex.spice", "no .ENDS"),
+    ("bad_value.kpex.spice", "Cext_7: '0.09x38232f' is not a SPICE number"),
+    ("truncated.kpex.spice", "no .SUBCKT"),
+    ("short_line.kpex.spice", "Cext_7 needs two nodes and a value"),
+])
+def test_garbled_netlists_fail(name, says):
+    with pytest.raises(PexError, match=re.escape(says)):
+        pex.parse_kpex(fixture(name))
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t.replace("Cext_1 \\$9 D 0.0197307f", "Cext_1 \\$9 D -0.0197307f"), "negative"),
+    (lambda t: t.replace("X$2 C B E VEE npn13G2", "X$2 C B E VEE Nx=1 npn13G2"),
+     "a word after its parameters"),
+    (lambda t: t.replace("Cext_1 ", "R1 "), "unexpected element R1"),
+    (lambda t: t + ".SUBCKT other A B\n.ENDS other\n", "a second .SUBCKT"),
+    (lambda t: t.replace(".ENDS t_mix", ".ENDS other"), ".ENDS other closes"),
+    (lambda t: re.sub(r"(?m)^X.*\n(\+.*\n)?", "", t), "holds no device"),
+    (lambda t: "Cext_0 A B 1f\n" + t, "outside the .SUBCKT"),
+])
+def test_damaged_netlists_fail(edit, says):
+    with pytest.raises(PexError, match=re.escape(says)):
+        pex.parse_kpex(edit(fixture("t_mix_tie.kpex.spice")))
+
+
+def test_subckt_ports():
+    assert pex.subckt_ports(fixture("t_mix.cdl"), "t_mix") == PORTS
+    cont = ".subckt t_mix C B\n+ E VEE\nXQ1 C B E VEE npn13G2\n.ends\n"
+    assert pex.subckt_ports(cont, "t_mix") == ["C", "B", "E", "VEE"]
+    with pytest.raises(PexError, match="no .subckt gs_buf_1"):
+        pex.subckt_ports(fixture("t_mix.cdl"), "gs_buf_1")
+    with pytest.raises(PexError, match="no ports"):
+        pex.subckt_ports(".subckt t_mix\n.ends\n", "t_mix")
+
+
+def test_kpex_schematic_letters():
+    out = pex.kpex_schematic(fixture("t_mix_ptap1.cdl")).splitlines()
+    assert out[0].startswith("* Written by gesteer.pex")
+    assert ".subckt t_mix C B E RA RB D S VEE" in out
+    assert "QXQ1 C B E sub! npn13G2 Nx=1 le=0.9u we=0.07u" in out
+    assert "RXR1 RA RB sub! rppd w=0.5u l=5u" in out
+    assert "MMN1 D G S sub! sg13_lv_nmos w=2u l=0.13u" in out
+    assert "RXP1 VEE sub! ptap1 w=0.78u l=0.78u" in out
+    # a call of a subcircuit that is no kit device stays as it is
+    assert pex.kpex_schematic("X1 A B gs_buf_1\n").splitlines()[1] == "X1 A B gs_buf_1"
+
+
+def test_lvs_log():
+    assert pex.lvs_log_matched(fixture("lvs_match.log"))
+    assert not pex.lvs_log_matched(fixture("lvs_mismatch.log"))
+    assert not pex.lvs_log_matched("")                       # no verdict is no match
+    both = fixture("lvs_match.log") + fixture("lvs_mismatch.log")
+    assert not pex.lvs_log_matched(both)
+
+
+# ------------------------------------------------------------------ writing
+
+def test_rewrite_ptap1_joins_substrate_and_drops_tie():
+    s = pex.parse_kpex(fixture("t_mix_ptap1.kpex.spice"))
+    out = pex.rewrite(s, "t_mix", PORTS, "VEE", NETS_PTAP1, DEVS_PTAP1, source="t_mix.gds")
+    lines = out.splitlines()
+    assert "generated by gesteer.pex" in lines[0]
+    assert ".subckt t_mix C B E RA RB D S VEE" in lines
+    assert lines[-1] == ".ends t_mix"
+    assert "sub!" not in out.lower() and "$" not in out
+    c = cards(out)
+    assert c["XQ1"] == ["C", "B", "E", "VEE", "npn13G2", "le=9e-07", "we=7e-08", "Nx=1", "m=1"]
+    assert c["XR1"][:4] == ["RA", "RB", "VEE", "rppd"]
+    assert c["XMN1"][:5] == ["S", "G", "D", "VEE", "sg13_lv_nmos"]
+    assert "XXP1" not in c and "XP1" not in c              # the ptap1 tie is a wire
+    caps = [k for k in c if k.startswith("C")]
+    # 26 capacitors less Cext_25 and Cext_26 (VEE to sub!), now on one net
+    assert len(caps) == 24 and "Cext_25" not in c and "Cext_26" not in c
+    assert c["Cext_9"] == ["B", "VEE", "0.140731f"]
+    assert "1.608 fF" in lines[1] and "1 tap ties and 2 capacitors" in lines[1]
+    # what is written reads back with the schematic's port order
+    again = pex.parse_kpex(out)
+    assert again.ports == PORTS and len(again.caps) == 24
+
+
+def test_rewrite_tie_equals_ptap1():
+    """The same layout with VEE tied to the substrate by p+ Activ: the same netlist."""
+    a = pex.rewrite(pex.parse_kpex(fixture("t_mix_ptap1.kpex.spice")), "t_mix", PORTS, "VEE",
+                    NETS_PTAP1, DEVS_PTAP1)
+    b = pex.rewrite(pex.parse_kpex(fixture("t_mix_tie.kpex.spice")), "t_mix", PORTS, "VEE",
+                    NETS_TIE, DEVS_TIE)
+    ca, cb = cards(a), cards(b)
+    assert {k: v for k, v in ca.items() if k[0] == "X"} == \
+           {k: v for k, v in cb.items() if k[0] == "X"}
+    def per_pair(c):
+        fF = {}
+        for k, v in c.items():
+            if k[0] == "C":
+                pair = tuple(sorted(v[:2]))
+                fF[pair] = fF.get(pair, 0) + pex.spice_value(v[2]) * 1e15
+        return fF
+    pa, pb = per_pair(ca), per_pair(cb)
+    assert len(pa) == 16 and pa.keys() == pb.keys()
+    for pair in pa:
+        assert pa[pair] == pytest.approx(pb[pair], abs=1e-7), pair
+
+
+def test_rewrite_without_xref_keeps_layout_names_safe():
+    out = pex.rewrite(pex.parse_kpex(fixture("t_mix_tie.kpex.spice")), "t_mix", PORTS)
+    c = cards(out)
+    assert c["X_1"][:2] == ["S", "_9"]                     # $ starts a comment in ngspice
+    assert "$" not in out
+
+
+@pytest.mark.parametrize("name, nets, says", [
+    ("missing_port.kpex.spice", NETS_TIE, "port S of the schematic of t_mix is missing"),
+    ("missing_vee.kpex.spice", NETS_PTAP1, "port VEE of the schematic of t_mix is missing"),
+])
+def test_missing_port_fails(name, nets, says):
+    with pytest.raises(PexError, match=re.escape(says)):
+        pex.rewrite(pex.parse_kpex(fixture(name)), "t_mix", PORTS, "VEE", nets)
+
+
+def test_port_checks():
+    s = pex.parse_kpex(fixture("t_mix_tie.kpex.spice"))
+    with pytest.raises(PexError, match="has port RB, which the schematic has not"):
+        pex.rewrite(s, "t_mix", [p for p in PORTS if p != "RB"], "VEE", NETS_TIE)
+    with pytest.raises(PexError, match="not t_miz"):
+        pex.rewrite(s, "t_miz", PORTS, "VEE", NETS_TIE)
+    with pytest.raises(PexError, match="ground VSS is not a port"):
+        pex.rewrite(s, "t_mix", PORTS, "VSS", NETS_TIE)
+    with pytest.raises(PexError, match="repeats a port"):
+        pex.rewrite(s, "t_mix", PORTS + ["C"], "VEE", NETS_TIE)
+
+
+def test_tap_to_another_net_is_kept():
+    text = fixture("t_mix_ptap1.kpex.spice").replace("X$4 VEE sub! ptap1", "X$4 RA sub! ptap1")
+    out = pex.rewrite(pex.parse_kpex(text), "t_mix", PORTS, "VEE", NETS_PTAP1, DEVS_PTAP1)
+    assert cards(out)["XP1"] == ["RA", "VEE", "ptap1"]
+
+
+# ------------------------------------------------------------------ running
+
+def test_timeout_is_a_failure(tmp_path):
+    with pytest.raises(PexError, match="timed out after 1 s"):
+        pex._run(["sleep", "30"], tmp_path / "log", 1, env=None)
+
+
+def test_missing_inputs_fail(tmp_path):
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "cdl").mkdir()
+    out = tmp_path / "pex"
+    out.mkdir()
+    stale = out / "t_mix.spice"
+    stale.write_text("* an old netlist\n")
+    with pytest.raises(PexError, match="no layout"):
+        pex.extract("t_mix", tmp_path / "gds", tmp_path / "cdl", out)
+    assert not stale.exists()                      # a failed cell leaves no netlist
+    (tmp_path / "gds" / "t_mix.gds").write_bytes(b"")
+    with pytest.raises(PexError, match="no schematic"):
+        pex.extract("t_mix", tmp_path / "gds", tmp_path / "cdl", out)
+
+
+def test_cli_exit_codes(tmp_path, capsys):
+    assert pex.main(["t_mix", "--gds-dir", str(tmp_path), "--cdl-dir", str(tmp_path),
+                     "--out-dir", str(tmp_path / "pex")]) == 1
+    assert "FAILED t_mix: no layout" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as e:
+        pex.main([])
+    assert e.value.code == 2
+
+
+# ------------------------------------------------------------------ klayout-pex itself
+
+T_Q = ".subckt t_q C B E VEE\nXQ1 C B E VEE npn13G2 Nx=1 le=0.9u we=0.07u\n.ends\n"
+
+
+@pytest.fixture(scope="module")
+def t_q(tmp_path_factory):
+    """A cell of one npn13G2 and a p+ tie (a ptap1 PCell without its marker text), drawn
+    with the kit's PCells, labelled C, B, E and VEE on Metal1."""
+    if not pex.kpex_exe().exists():
+        pytest.fail(f"{pex.kpex_exe()} is missing: run `make setup` first")
+    import klayout.db as db
+    from gesteer.layout.draw import load_kit_pcells
+    load_kit_pcells()
+    root = tmp_path_factory.mktemp("t_q")
+    for d in ("gds", "cdl", "pex"):
+        (root / d).mkdir()
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    top = ly.create_cell("t_q")
+    um = lambda x: int(round(x * 1000))
+    for name, params, x, y in (("npn13G2", {"Nx": 1}, 0, 0),
+                               ("ptap1", {"w": "0.78u", "l": "0.78u"}, 5, -3)):
+        c = ly.create_cell(name, "SG13_dev", params)
+        top.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Point(um(x), um(y)))))
+    top.flatten(-1, True)
+    text = ly.layer(63, 0)
+    for s in list(top.shapes(text).each()):
+        if s.is_text() and s.text.string.lower() == "sub!":
+            top.shapes(text).erase(s)
+    lab = ly.layer(8, 25)
+    for name, x, y in (("C", 0, 1.13), ("B", 0, -1.14), ("E", 0, 0), ("VEE", 5.39, -2.61)):
+        top.shapes(lab).insert(db.Text(name, db.Trans(db.Point(um(x), um(y)))))
+    ly.write(str(root / "gds" / "t_q.gds"))
+    return root
+
+
+def test_kpex_extracts_a_cell(t_q):
+    (t_q / "cdl" / "t_q.cdl").write_text(T_Q)
+    path = pex.extract("t_q", t_q / "gds", t_q / "cdl", t_q / "pex")
+    out = path.read_text()
+    assert ".subckt t_q C B E VEE" in out.splitlines()
+    assert cards(out)["XQ1"][:5] == ["C", "B", "E", "VEE", "npn13G2"]
+    assert any(k.startswith("C") for k in cards(out))
+
+
+def test_kpex_lvs_mismatch_fails(t_q):
+    (t_q / "cdl" / "t_q.cdl").write_text(T_Q.replace("XQ1 C B E", "XQ1 E B C"))
+    with pytest.raises(PexError, match="does not match"):
+        pex.extract("t_q", t_q / "gds", t_q / "cdl", t_q / "pex")
+    assert not (t_q / "pex" / "t_q.spice").exists()
