@@ -113,10 +113,10 @@ def test_kpex_schematic_letters():
 
 
 def test_lvs_log():
-    assert pex.lvs_log_matched(fixture("lvs_match.log"))
-    assert not pex.lvs_log_matched(fixture("lvs_mismatch.log"))
+    assert pex.lvs_log_matched(fixture("lvs_match.txt"))
+    assert not pex.lvs_log_matched(fixture("lvs_mismatch.txt"))
     assert not pex.lvs_log_matched("")                       # no verdict is no match
-    both = fixture("lvs_match.log") + fixture("lvs_mismatch.log")
+    both = fixture("lvs_match.txt") + fixture("lvs_mismatch.txt")
     assert not pex.lvs_log_matched(both)
 
 
