@@ -22,7 +22,11 @@ SHEET = {"rppd": 260.0, "rsil": 7.0}
 HEAD = {"rppd": 35.0, "rsil": 0.0}
 RES_W = {"rppd": 0.5, "rsil": 0.5}
 RES_MAX_SEG_L = {"rppd": 5.6, "rsil": 5.6}      # longest segment that fits the tile's load band
+# In a chain the inner upper heads keep 0.22 um (M1.e) off the VCC rail: rppd heads reach
+# 0.43 um past the body, rsil heads 0.33 um.
+RES_CHAIN_SEG_L = {"rppd": 5.2, "rsil": 5.3}
 COLUMN_MAX_SEG_L = 12.0        # longest segment in a full-height column (gs_bias's Rref)
+RE_MAX_SEG_L = 10.0            # longest degeneration segment: a column above the tail's emitter
 
 SWITCH_W = 2.0e-6              # per drive unit
 SWITCH_L = 0.13e-6
@@ -50,20 +54,39 @@ def res_value(l: float, load: str, w: float = None) -> float:
 @dataclass(frozen=True)
 class Sizes:
     rl: float                  # load resistor, ohm
-    rl_l: float                # its length, um (one segment)
+    rl_segments: int           # series segments of the load (1 for the default cells)
+    rl_l: float                # length of one segment, um
     re: float                  # tail degeneration, ohm
+    re_segments: int           # odd: the chain ends on an upper head, beside the switch
     re_l: float
+    switch: bool
     switch_w: float            # m
     switch_ng: int
     nx: int
 
 
+def segments(r_ohm: float, load: str, max_l: float, odd: bool = False, chain_l: float = None):
+    """The fewest series segments (odd ones only, if asked) of at most max_l um that make
+    r_ohm, and the length of each; segments of a chain (more than one) at most chain_l."""
+    n = 1
+    while True:
+        l = res_length(r_ohm / n, load)
+        if l <= (max_l if n == 1 or chain_l is None else chain_l):
+            return n, l
+        n += 2 if odd else 1
+
+
 def tail_sizes(p: CellParams) -> Sizes:
+    """A tree's load, degeneration and switch. Without the switch, the degeneration also
+    drops the switch's share, so that VB stays common to every tail of the row (DR-1)."""
     rl = p.swing / p.itail
-    re = V_RE / p.itail
+    n, l = segments(rl, p.load, RES_MAX_SEG_L[p.load], chain_l=RES_CHAIN_SEG_L[p.load])
+    switch = bool(getattr(p, "switch", True))
+    re = (V_RE if switch else V_RE + V_SWITCH) / p.itail
+    n_re, re_l = segments(re, "rppd", RE_MAX_SEG_L, odd=True)
     k = p.itail / DRIVE_UNIT
-    return Sizes(rl=rl, rl_l=res_length(rl, p.load), re=re, re_l=res_length(re, "rppd"),
-                 switch_w=SWITCH_W * max(1.0, k), switch_ng=SWITCH_NG, nx=p.nx)
+    return Sizes(rl=rl, rl_segments=n, rl_l=l, re=re, re_segments=n_re, re_l=re_l,
+                 switch=switch, switch_w=SWITCH_W * max(1.0, k), switch_ng=SWITCH_NG, nx=p.nx)
 
 
 @dataclass(frozen=True)
@@ -82,15 +105,8 @@ def bias_sizes(p: CellParams) -> BiasSizes:
     emitter resistor drops V(Re) plus the tail switch's drop, so that VB matches a tail."""
     vb = VBE_100U_25C + V_RE + V_SWITCH
     rref = (VCC - vb) / IREF
-    load = p.load
-    w = RES_W[load]
-    n = 1
-    while True:
-        seg = rref / n
-        l = res_length(seg, load)
-        if l <= COLUMN_MAX_SEG_L:
-            break
-        n += 1
+    # an odd count, so that the chain from the VCC rail ends on a lower head, beside QR
+    n, l = segments(rref, p.load, COLUMN_MAX_SEG_L, odd=True)
     re_ref = (V_RE + V_SWITCH) / IREF
     return BiasSizes(iref=IREF, vb=vb, rref=rref, rref_segments=n, rref_seg_l=l,
                      re_ref=re_ref, re_ref_l=res_length(re_ref, "rppd"))

@@ -13,7 +13,7 @@ Bounds (the plan's section 2 and its design review):
   0.8 mA/um of Metal1 x 1.68 um = 1.344 mA (plan section 5, DR-4);
 - swing 0.2 .. 0.5 V (DR-9: 0.15 V leaves 1.3 % in the off side of a pair at 125 C);
 - load rppd or rsil; a load resistor of swing/itail must fit the tile: at most
-  RES_MAX_SEGMENTS series segments of design.RES_MAX_SEG_L (DR-3), and no shorter than the
+  RES_MAX_SEGMENTS series segments of design.RES_CHAIN_SEG_L (DR-3), and no shorter than the
   kit's minimum resistor length (DRC rules Rppd.e, Rsil.f: 0.5 um);
 - levels as the type allows (LEVELS);
 - switch on or off.
@@ -227,16 +227,18 @@ def _normalise(p: CellParams) -> dict:
 
 def _check_load_fits(load: str, r_ohm: float) -> None:
     """The load resistor RL = swing/itail must fit the tile in at most RES_MAX_SEGMENTS
-    series segments of design.RES_MAX_SEG_L, and be no shorter than the kit allows."""
+    series segments (design.segments: one of up to RES_MAX_SEG_L, or a chain of segments of
+    up to RES_CHAIN_SEG_L), and be no shorter than the kit allows."""
     from . import design
-    seg = design.RES_MAX_SEG_L[load]
+    seg = design.RES_CHAIN_SEG_L[load]
     longest = seg * RES_MAX_SEGMENTS
     try:
         length = design.res_length(r_ohm, load)
     except ValueError:
         raise ParamError(f"load {load} of {r_ohm:.0f} ohm (swing/itail) is below the "
                          f"resistance of the device's heads") from None
-    if length > longest + 1e-9:
+    n, _ = design.segments(r_ohm, load, design.RES_MAX_SEG_L[load], chain_l=seg)
+    if n > RES_MAX_SEGMENTS:
         raise ParamError(f"load {load} of {r_ohm:.0f} ohm (swing/itail) would be "
                          f"{length:.3f} um long, over the {longest:g} um that fit the tile "
                          f"({RES_MAX_SEGMENTS} segments of {seg} um)")

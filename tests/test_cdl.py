@@ -17,8 +17,8 @@ ORDER = {"npn13G2": ("C", "B", "E", "BN"), "rppd": ("A", "B", "BN"),
 #   VCC -RLN- Y_N -QL(A_P)-+
 #   VCC -RLP- Y_P -QR(A_N)-+- CE -QD(diode)- TC -QT(VB)- RE -RE- SW -MN(EN)- VEE
 BUF_DEVICES = {
-    "XRLN": ("rppd", {"A": "VCC", "B": "Y_N", "BN": "VEE"}),
-    "XRLP": ("rppd", {"A": "VCC", "B": "Y_P", "BN": "VEE"}),
+    "XRLN": ("rppd", {"A": "Y_N", "B": "VCC", "BN": "VEE"}),
+    "XRLP": ("rppd", {"A": "Y_P", "B": "VCC", "BN": "VEE"}),
     "XQL": ("npn13G2", {"C": "Y_N", "B": "A_P", "E": "CE", "BN": "VEE"}),
     "XQR": ("npn13G2", {"C": "Y_P", "B": "A_N", "E": "CE", "BN": "VEE"}),
     "XQD": ("npn13G2", {"C": "CE", "B": "CE", "E": "TC", "BN": "VEE"}),

@@ -103,10 +103,9 @@ def test_rail_capacity():
 
 @pytest.mark.parametrize("t", ["ef", "msff", "div2"])
 def test_cell_current_two_trees(t):
-    # 2 x 0.672 mA = 1.344 mA exactly; swing 0.2 V: 297.6 ohm of rsil, 21.26 um, fits
-    assert ok(type=t, itail="0.672m", swing=0.2, load="rsil").cell_current == \
-        pytest.approx(1.344e-3)
-    msg = refused("itail", type=t, itail="0.6725m", swing=0.2, load="rsil")
+    # 2 x 0.672 mA = 1.344 mA exactly; swing 0.5 V: 744 ohm of rppd, 1.16 um, fits
+    assert ok(type=t, itail="0.672m", swing=0.5).cell_current == pytest.approx(1.344e-3)
+    msg = refused("itail", type=t, itail="0.6725m", swing=0.5)
     assert "1.345 mA" in msg and "1.344 mA" in msg and f"2 trees of {t}" in msg
 
 
@@ -192,22 +191,27 @@ def test_switch_refused(sw):
 def test_rsil_load_that_does_not_fit():
     # 0.3 V / 100 uA = 3 kohm of rsil at 7 ohm/sq, 0.5 um wide: 214.285 um
     msg = refused("load", type="buf", load="rsil")
-    assert "214.285 um" in msg and "22.4 um" in msg
+    assert "214.285 um" in msg and "21.2 um" in msg
 
 
 def test_load_at_four_segments():
-    # rppd: l = (R - 140) x 0.5 / 260; 22.4 um is R = 11788 ohm. 0.45 V / 40 uA = 11250
-    # ohm (21.365 um) fits; 0.5 V / 40 uA = 12500 ohm (23.77 um) does not.
+    # A chain of n rppd segments of l um is n x (520 l + 140) ohm; four of at most 5.2 um
+    # (design.RES_CHAIN_SEG_L) make 11376 ohm. 0.45 V / 40 uA = 11250 ohm: four segments of
+    # 5.139 um, fits; 0.46 V / 40 uA = 11500 ohm (21.846 um in one piece) does not.
     assert ok(type="buf", itail="40u", swing=0.45).swing == 0.45
-    msg = refused("load", type="buf", itail="40u", swing=0.5)
-    assert "23.7" in msg and "over" in msg
+    msg = refused("load", type="buf", itail="40u", swing=0.46)
+    assert "21.84" in msg and "over" in msg
 
 
 def test_load_too_short_for_the_kit():
     # 0.3 V / 1 mA = 300 ohm of rppd: (300 - 140) x 0.5 / 260 = 0.31 um < 0.5 um (Rppd.e)
     msg = refused("load", type="buf", itail="1m")
     assert "0.310 um" in msg and "minimum" in msg
-    assert ok(type="buf", itail="1m", load="rsil").load == "rsil"
+    # rsil at 1 mA and 0.3 V is 300 ohm, 21.43 um: over four chain segments of 5.3 um, so the
+    # tile refuses it and says how long it would be; at 1.2 mA (250 ohm, 17.86 um) it fits
+    msg = refused("load", type="buf", itail="1m", load="rsil")
+    assert "21.430 um" in msg
+    assert ok(type="buf", itail="1.2m", load="rsil").load == "rsil"
 
 
 def test_bias_reference_resistor_must_fit():

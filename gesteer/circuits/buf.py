@@ -3,6 +3,9 @@ tail source on VB and the tree switch EN at its foot.
 
     VCC -RLN- Y_N -QL(A_P)-+              QL on (A_P high) pulls Y_N low: Y = A
     VCC -RLP- Y_P -QR(A_N)-+- CE -QD(diode)- TC -QT(VB)- RE -RE- SW -MN(EN)- VEE
+
+With switch off there is no MN and no EN: RE goes to VEE and also drops the switch's share.
+A load too long for one segment of the load band is a chain of equal segments.
 """
 from . import Circuit, Device
 from ..design import tail_sizes
@@ -10,21 +13,37 @@ from ..design import tail_sizes
 
 def circuit(p):
     s = tail_sizes(p)
-    c = Circuit(name=p.name, ports=["A_P", "A_N", "Y_P", "Y_N", "EN", "VB", "VCC", "VEE"])
+    ports = ["A_P", "A_N", "Y_P", "Y_N"] + (["EN"] if s.switch else []) + ["VB", "VCC", "VEE"]
+    c = Circuit(name=p.name, ports=ports)
     c.pins = {"A_P": "L1", "A_N": "L1", "Y_P": "out", "Y_N": "out", "EN": "cmos",
               "VB": "bias", "VCC": "supply", "VEE": "supply"}
+    if not s.switch:
+        del c.pins["EN"]
     npn = {"Nx": s.nx, "le": 0.9e-6, "we": 0.07e-6}
-    res = {"w": 0.5e-6, "l": s.rl_l * 1e-6}
-    c.devices = [
-        Device("RLN", p.load, {"A": "VCC", "B": "Y_N", "BN": "VEE"}, dict(res), "load"),
-        Device("RLP", p.load, {"A": "VCC", "B": "Y_P", "BN": "VEE"}, dict(res), "load"),
+    loads = load_chain("RLN", "Y_N", p.load, s) + load_chain("RLP", "Y_P", p.load, s)
+    tail_foot = "SW" if s.switch else "VEE"
+    c.devices = loads + [
         Device("QL", "npn13G2", {"C": "Y_N", "B": "A_P", "E": "CE", "BN": "VEE"}, dict(npn), "pair"),
         Device("QR", "npn13G2", {"C": "Y_P", "B": "A_N", "E": "CE", "BN": "VEE"}, dict(npn), "pair"),
         Device("QD", "npn13G2", {"C": "CE", "B": "CE", "E": "TC", "BN": "VEE"}, dict(npn), "diode"),
         Device("QT", "npn13G2", {"C": "TC", "B": "VB", "E": "RE", "BN": "VEE"}, dict(npn), "tail"),
-        Device("RE", "rppd", {"A": "RE", "B": "SW", "BN": "VEE"},
-               {"w": 0.5e-6, "l": s.re_l * 1e-6}, "degeneration"),
-        Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"},
-               {"w": s.switch_w, "l": 0.13e-6, "ng": s.switch_ng}, "switch"),
-    ]
+    ] + chain("RE", "RE", tail_foot, "rppd", s.re_segments, s.re_l, "degeneration")
+    if s.switch:
+        c.devices.append(Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"},
+                                {"w": s.switch_w, "l": 0.13e-6, "ng": s.switch_ng}, "switch"))
     return c
+
+
+def load_chain(name, out, load, s):
+    """A load of s.rl_segments equal segments in series, from the output `out` to VCC."""
+    return chain(name, out, "VCC", load, s.rl_segments, s.rl_l, "load")
+
+
+def chain(name, a, b, model, n, l_um, role):
+    """n equal resistor segments in series from net a (first segment) to net b (last).
+    One segment keeps the plain name (RLN); more are RLN1, RLN2, ... with nets a_1, a_2..."""
+    nets = [a] + [f"{a}_{k}" for k in range(1, n)] + [b]
+    res = {"w": 0.5e-6, "l": l_um * 1e-6}
+    return [Device(name if n == 1 else f"{name}{k + 1}", model,
+                   {"A": nets[k], "B": nets[k + 1], "BN": "VEE"}, dict(res), role)
+            for k in range(n)]

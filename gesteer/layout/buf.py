@@ -64,47 +64,94 @@ def draw(circuit):
     d.rect("Metal1", x_vb - 0.145, yB - W1 / 2, QT.t["B"].x0 + 0.1, yB + W1 / 2)
     via_stack_to_m3(d, x_vb, yB, T.VB_Y)
 
-    # --- RE and MN in the last column ----------------------------------------------------
-    RE, MN = c.device("RE"), c.device("MN")
+    # --- RE (an odd chain of columns) and MN beside its last segment ---------------------
     x_re = snap(QT.act.x1 + 0.2 + EXT_GAP + 0.2 + 0.01)   # EXTB.c: 0.31 to QT's pSD
     e_lo = QT.t["B"].y1 + tech.M1_SPACE + 0.01        # QT's emitter leaves above its base
     y_re = snap(e_lo + 0.43)
-    r = d.device("RE", "rppd", res_params(RE), x_re, y_re)
-    d.rect("Metal1", QT.x, r.t["A"].y0, r.t["A"].x1, r.t["A"].y1)
-    # the switch above RE: its left strip (drain) down to RE's upper head
-    y_mn = snap(r.bbox.y1 + 0.35)
-    m = d.device("MN", "nmos", nmos_params(MN), x_re, y_mn)
-    sd0, sd1, g = m.t["SD0"], m.t["SD1"], m.t["G0"]
-    d.rect("Metal1", sd0.x0, r.t["B"].y0, sd0.x1, sd0.y0 + 0.05)
-    # gate contact above the device
-    gx = g.cx
-    d.rect("GatPoly", gx - 0.15, g.y1 - 0.01, gx + 0.15, g.y1 + 0.35)
-    d.rect("Cont", gx - 0.08, g.y1 + 0.12, gx + 0.08, g.y1 + 0.28)
-    d.rect("Metal1", gx - 0.13, g.y1 + 0.07, gx + 0.13, g.y1 + 0.33)
-    width = T.width_for(sd1.x1 + tech.M1_SPACE + T.TAP_W + 0.3)
-    # source to the ring's right strip (VEE)
-    d.rect("Metal1", sd1.x0, sd1.cy - 0.15, width - T.TAP_W + 0.05, sd1.cy + 0.15)
-    # EN: gate pad up to a Via1 on a Metal2 track
-    (x_en,) = track_between(gx - 0.6, width - T.TAP_W - 0.3, 1)
-    y_en = snap(g.y1 + 0.9)
-    d.rect("Metal1", gx - 0.13, g.y1 + 0.07, gx + 0.13, y_en + W1 / 2)
-    d.rect("Metal1", min(gx, x_en) - 0.13, y_en - W1 / 2, max(gx, x_en) + 0.145, y_en + W1 / 2)
-    d.via1(x_en, y_en)
-    m2_pin(d, "EN", x_en, y_en - 0.3, y_en + 1.2)
+    res = [dv for dv in c.devices if dv.role == "degeneration"]
+    rs = [d.device(dv.name, dv.model, res_params(dv), x_re + k * SEG_PITCH, y_re)
+          for k, dv in enumerate(res)]
+    if rs[-1].t["B"].y1 > T.H - T.RAIL_IN - tech.M1_SPACE:
+        raise ValueError(f"{c.name}: degeneration segment does not fit the tile's column")
+    d.rect("Metal1", QT.x, rs[0].t["A"].y0, rs[0].t["A"].x1, rs[0].t["A"].y1)
+    for k in range(len(rs) - 1):
+        h = "B" if k % 2 == 0 else "A"
+        p0, p1 = rs[k].t[h], rs[k + 1].t[h]
+        d.rect("Metal1", p0.x0, p0.y0, p1.x1, p0.y1)
+    head = rs[-1].t["B"]                              # odd chain: the last upper head
+    if "MN" in {dv.name for dv in c.devices}:
+        width = _switch(d, c.device("MN"), head, rs[-1].bbox.x1)
+    else:
+        # no switch: the last head straight to the ring's right strip (VEE)
+        width = T.width_for(rs[-1].bbox.x1 + EXT_GAP + tech.PSD_ENC_ACT + T.TAP_W + 0.01)
+        d.rect("Metal1", head.x0, head.y0, width - T.TAP_W + 0.05, head.y1)
 
     # --- loads above the pair -------------------------------------------------------------
     for q, name in ((QL, "RLN"), (QR, "RLP")):
-        dev = c.device(name)
-        l = dev.params["l"] * 1e6
-        y0 = up(q.act.y1 + 0.2 + EXT_GAP + 0.61 + 0.01)   # EXTB.c: 0.31 to the npn's pSD
-        if y0 + l + 0.61 > T.H - 0.16:
-            raise ValueError(f"{c.name}: load {name} of {l:.2f} um does not fit above the npn row")
-        rl = d.device(name, dev.model, res_params(dev), q.x - 0.25, y0)
-        # upper head to the VCC rail
-        d.rect("Metal1", rl.t["B"].x0, rl.t["B"].y0, rl.t["B"].x1, T.H - T.RAIL_IN + 0.1)
-        # collector up to the lower head (QL: continues the Y_N riser)
-        d.rect("Metal1", q.x - 0.13, q.t["C"].y1 - 0.05, q.x + 0.13, rl.t["A"].y0 + 0.05)
+        _load(d, c, q, [dv for dv in c.devices if dv.role == "load" and dv.name.startswith(name)])
 
     tile.draw(d, width)
     d.finish(width, T.H)
     return d
+
+
+def _switch(d, MN, head, x_left):
+    """The tree switch right of the degeneration chain, its Activ top level with the chain's
+    free head: the left strip (drain) rises to the head and jogs left onto it; the right
+    strip (source) goes to the ring's right strip (VEE); the gate takes a poly contact below
+    the device and goes down to the EN pin."""
+    probe = d.ly.create_cell("nmos", "SG13_dev", nmos_params(MN))
+    h = probe.bbox().height() / 1000 - 0.36          # Activ height: the poly overhangs 0.18
+    x_mn = snap(x_left + EXT_GAP + 0.05)
+    y_mn = snap(head.y0 - h)
+    if y_mn - 0.9 < T.RAIL_IN + 0.5:
+        raise ValueError(f"{MN.name}: the switch does not fit below the degeneration's head")
+    m = d.device("MN", "nmos", nmos_params(MN), x_mn, y_mn)
+    sd0, sd1, g = m.t["SD0"], m.t["SD1"], m.t["G0"]
+    d.rect("Metal1", sd0.x0, sd0.y1 - 0.05, sd0.x1, head.y1)
+    d.rect("Metal1", head.x0, head.y0, sd0.x1, head.y1)
+    gx = g.cx
+    d.rect("GatPoly", gx - 0.15, g.y0 - 0.35, gx + 0.15, g.y0 + 0.01)
+    d.rect("Cont", gx - 0.08, g.y0 - 0.28, gx + 0.08, g.y0 - 0.12)
+    d.rect("Metal1", gx - 0.13, g.y0 - 0.33, gx + 0.13, g.y0 - 0.07)
+    width = T.width_for(sd1.x1 + tech.M1_SPACE + T.TAP_W + 0.3)
+    d.rect("Metal1", sd1.x0, sd1.cy - 0.15, width - T.TAP_W + 0.05, sd1.cy + 0.15)
+    (x_en,) = track_between(gx - 0.6, width - T.TAP_W - 0.3, 1)
+    y_en = snap(g.y0 - 0.75)
+    d.rect("Metal1", gx - 0.13, y_en - W1 / 2, gx + 0.13, g.y0 - 0.07)
+    d.rect("Metal1", min(gx, x_en) - 0.145, y_en - W1 / 2, max(gx, x_en) + 0.145, y_en + W1 / 2)
+    d.via1(x_en, y_en)
+    m2_pin(d, "EN", x_en, max(T.RAIL_IN + 0.3, y_en - 1.2), y_en + 0.3)
+    return width
+
+
+SEG_PITCH = 1.32            # Sal.b: 0.42 um between the SalBlocks of neighbouring segments
+
+
+def _load(d, c, q, chain):
+    """A load above the npn q: its segments left to right from the collector's riser, the
+    first one's lower head on the collector, the chain snaking up and down to the last,
+    whose free head goes to the VCC rail (straight up, or beside it when it is a lower
+    head)."""
+    if not chain:
+        raise ValueError(f"{c.name}: no load above {q.name}")
+    l = chain[0].params["l"] * 1e6
+    y0 = up(q.act.y1 + 0.2 + EXT_GAP + 0.61 + 0.01)   # EXTB.c: 0.31 to the npn's pSD
+    if y0 + l + 0.61 > T.H - 0.16:
+        raise ValueError(f"{c.name}: load segment of {l:.2f} um does not fit above the npn row")
+    segs = [d.device(dv.name, dv.model, res_params(dv), q.x - 0.25 + k * SEG_PITCH, y0)
+            for k, dv in enumerate(chain)]
+    # collector up to the first segment's lower head (QL: continues the Y_N riser)
+    d.rect("Metal1", q.x - 0.13, q.t["C"].y1 - 0.05, q.x + 0.13, segs[0].t["A"].y0 + 0.05)
+    for k in range(len(segs) - 1):
+        h = "B" if k % 2 == 0 else "A"
+        a, b = segs[k].t[h], segs[k + 1].t[h]
+        d.rect("Metal1", a.x0, a.y0, b.x1, a.y1)
+    last = segs[-1]
+    top = T.H - T.RAIL_IN + 0.1
+    if len(segs) % 2 == 1:
+        d.rect("Metal1", last.t["B"].x0, last.t["B"].y0, last.t["B"].x1, top)
+    else:
+        x = snap(last.t["A"].x1 + 0.45)
+        d.rect("Metal1", last.t["A"].x0, last.t["A"].y0, x + W1 / 2, last.t["A"].y1)
+        d.rect("Metal1", x - W1 / 2, last.t["A"].y0, x + W1 / 2, top)

@@ -136,13 +136,10 @@ class Drawer:
 
     def finish(self, width: float, height: float):
         self.rect("prBoundary", 0, 0, width, height)
-        # The kit's device PCells mark their terminals on the pin purposes (8/2, 10/2):
-        # those are no pins of the cell, so they go before the devices are flattened in.
-        pins = [self.li(n) for n in ("Metal1.pin", "Metal2.pin", "Metal3.pin")]
-        for c in self.ly.each_cell():
-            if c.cell_index() != self.top.cell_index():
-                for li in pins:
-                    c.shapes(li).clear()
+        # The kit's device PCells keep their terminal shapes on the pin purposes (8/2, 10/2)
+        # with their text on 63/0: the kit's DRC deck recognises an npn13G2 by its emitter's
+        # Metal2.pin and "E" text, so they stay. The cell's own pins are those labelled on
+        # the metal text layers (8/25, 10/25, 30/25).
         self.top.flatten(-1, True)
         # drop the now unused PCell variants
         for ci in [c.cell_index() for c in self.ly.each_cell() if c.cell_index() != self.top.cell_index()]:
