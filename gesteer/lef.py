@@ -8,9 +8,11 @@ table `pins` ({name: kind}, the circuit's) only gives each pin its direction and
 
 Output is in um with 3 decimals, shapes decomposed into rectangles and sorted, so that the
 same GDS gives byte-identical LEF. Anything the writer cannot map cleanly (no boundary, a
-pin without a label, a label off pin metal, an unknown or missing pin, a short between two
-labels, a pin shape off drawn metal, metal above Metal3, a coordinate off the kit grid)
-raises LefError naming the cell: a LEF is never written from a layout it does not match.
+pin shape without a label, a label off pin metal, an unknown or missing pin, a short
+between two labels, a pin shape off drawn metal, metal above Metal3, a coordinate off the
+kit grid) raises LefError naming the cell: a LEF is never written from a layout it does
+not match. The one pin-purpose shape without a label that is allowed is a kit device's
+terminal mark named on the kit's TEXT layer (see _Gds.pin_shapes).
 """
 from pathlib import Path
 
@@ -53,6 +55,8 @@ KINDS = {
     "supply": ("INOUT", None, "ABUTMENT"),     # USE from SUPPLY_USE
 }
 SUPPLY_USE = {"VCC": "POWER", "VEE": "GROUND"}
+
+DEVICE_TEXT = (63, 0)      # the kit's TEXT layer, where its device PCells name terminals
 
 LEF_HEAD = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
@@ -155,14 +159,23 @@ class _Gds:
         r.merge()
         return r
 
-    def texts(self, ld) -> list:
+    def texts(self, ld, deep=False) -> list:
+        """(string, point) of the texts on a layer: the top cell's, or with deep=True also
+        those of its subcells, placed."""
         li = self._li(ld)
         if li is None:
             return []
         out = []
-        for s in self.top.shapes(li).each(db.Shapes.STexts):
-            t = s.text
-            out.append((t.string, db.Point(t.trans.disp.x, t.trans.disp.y)))
+        if deep:
+            it = self.top.begin_shapes_rec(li)
+            it.shape_flags = db.Shapes.STexts
+            for i in it.each():
+                t = i.shape().text
+                out.append((t.string, i.trans() * db.Point(t.trans.disp.x, t.trans.disp.y)))
+        else:
+            for sh in self.top.shapes(li).each(db.Shapes.STexts):
+                d = sh.text.trans.disp
+                out.append((sh.text.string, db.Point(d.x, d.y)))
         return sorted(out, key=lambda a: (a[0], a[1].x, a[1].y))
 
     def nm(self, c: int) -> int:
@@ -195,8 +208,19 @@ class _Gds:
         return x1, y1
 
     def pin_shapes(self, pins: dict) -> dict:
-        """{pin: {metal: Region}}: the merged pin-purpose polygons carrying each label."""
+        """{pin: {metal: Region}}: the merged pin-purpose polygons carrying each label.
+
+        A pin-purpose polygon with no label of the cell is refused, unless a kit device's
+        terminal text (TEXT 63/0, as npn13G2 writes C, B and E) lies on it: the kit's
+        PCells mark their terminals on the pin purposes, and the kit's DRC deck recognises
+        an npn13G2 by its emitter's Metal2.pin and its "E" text (sg13g2_maximal.drc), so
+        those marks stay in the layout. They are no pins of the cell: their metal goes to
+        OBS. Terminal marks without such a text (rppd's, nmos') have no use in the kit's
+        decks and are refused like any unlabelled pin shape.
+        """
         found = {n: {} for n in pins}
+        self.pin_regions = {m: db.Region() for m in METALS}
+        device_texts = self.texts(DEVICE_TEXT, deep=True)
         for metal in METALS:
             pin_reg = self.region(tech.LAYERS[metal + ".pin"])
             polys = sorted(pin_reg.each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
@@ -213,11 +237,14 @@ class _Gds:
                     names[k].add(text)
             metal_reg = self.region(tech.LAYERS[metal])
             for p, n in zip(polys, names):
-                where = f"{metal}.pin shape at ({self._um(p.bbox().left)}, {self._um(p.bbox().bottom)})"
+                where = (f"{metal}.pin shape at ({self._um(p.bbox().left)}, "
+                         f"{self._um(p.bbox().bottom)})")
                 if not n:
+                    if any(p.inside(pt) for _, pt in device_texts):
+                        continue            # a kit device's terminal mark
                     raise LefError(f"{self.cell}: {where} carries no label (a cell's pin "
-                                   "layers hold its labelled pins only; the kit's device "
-                                   "PCells draw their terminals on Metal1.pin too)")
+                                   "layers hold its labelled pins and the kit devices' "
+                                   "terminal marks named on TEXT 63/0 only)")
                 if len(n) > 1:
                     raise LefError(f"{self.cell}: {where} carries labels "
                                    f"{' and '.join(sorted(n))}: a short")
@@ -225,6 +252,7 @@ class _Gds:
                     raise LefError(f"{self.cell}: {where} (pin {min(n)}) is not all on drawn "
                                    f"{metal}")
                 found[min(n)].setdefault(metal, db.Region()).insert(p)
+                self.pin_regions[metal].insert(p)
         missing = [n for n in pins if not found[n]]
         if missing:
             raise LefError(f"{self.cell}: pin(s) {', '.join(missing)} of the pin table have no "
@@ -232,10 +260,9 @@ class _Gds:
         return found
 
     def obstructions(self) -> dict:
-        """{metal: Region}: drawn metal not under a pin shape of that layer (every pin
-        shape is a labelled pin's once pin_shapes has passed)."""
-        return {m: self.region(tech.LAYERS[m]) - self.region(tech.LAYERS[m + ".pin"])
-                for m in METALS}
+        """{metal: Region}: drawn metal not under a labelled pin shape of that layer (call
+        after pin_shapes)."""
+        return {m: self.region(tech.LAYERS[m]) - self.pin_regions[m] for m in METALS}
 
     def lef_shapes(self, region: db.Region) -> list:
         """RECT (or, for a non-Manhattan piece, POLYGON) statements of a region, sorted."""

@@ -15,7 +15,7 @@ W = 2.88                                         # 6 sites
 PINS = {"A_P": "L1", "VB": "bias", "VCC": "supply", "VEE": "supply"}
 L = {"bnd": (189, 4), "M1": (8, 0), "M1p": (8, 2), "M1t": (8, 25), "M2": (10, 0),
      "M2p": (10, 2), "M2t": (10, 25), "M3": (30, 0), "M3p": (30, 2), "M3t": (30, 25),
-     "M4": (50, 0)}
+     "M4": (50, 0), "TEXT": (63, 0)}
 
 # Drawn shapes of the test cell (um): pins on metal + pin purpose, and unlabelled metal.
 def um3(*v):
@@ -54,10 +54,20 @@ class Cell:
         if label:
             self.texts[metal + "t"].append((name, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2))
 
+    sub = None                   # (shapes, texts, dx, dy): a subcell placed at (dx, dy)
+
     def gds(self, tmp_path, name="t.gds", reverse=False):
         ly = db.Layout()
         ly.dbu = 0.001
         top = ly.create_cell(CELL)
+        if self.sub:
+            shapes, texts, dx, dy = self.sub
+            sc = ly.create_cell("dev")
+            for k, r in shapes:
+                sc.shapes(ly.layer(*L[k])).insert(db.Box(*(nm(v) for v in r)))
+            for k, t, x, y in texts:
+                sc.shapes(ly.layer(*L[k])).insert(db.Text(t, db.Trans(db.Point(nm(x), nm(y)))))
+            top.insert(db.CellInstArray(sc.cell_index(), db.Trans(db.Point(nm(dx), nm(dy)))))
         if self.boundary:
             self.shapes["bnd"] = [self.boundary]
         for k, rects in self.shapes.items():
@@ -247,6 +257,36 @@ def test_pin_with_no_label(tmp_path):
     c = Cell()
     c.pin("M2", "A_N", (0.62, 10.0, 0.82, 12.0), label=False)
     refused(tmp_path, c, dict(PINS, A_N="L1"), match="Metal2.pin shape at .* carries no label")
+
+
+def test_kit_device_terminal_mark_is_no_pin(tmp_path):
+    # An npn13G2 emitter as the kit's PCell marks it: Metal2 with the same shape on
+    # Metal2.pin and "E" on TEXT 63/0. No pin of the cell; its metal is OBS.
+    e = (1.5, 10.0, 2.0, 11.5)
+    c = Cell()
+    c.shapes["M2"].append(e)
+    c.shapes["M2p"].append(e)
+    c.texts["TEXT"].append(("E", 1.75, 10.75))
+    p = parse(lef.write(c.gds(tmp_path), CELL, PINS))
+    assert set(p["PIN"]) == set(PINS)
+    assert (region(p["OBS"]["Metal2"]) ^ region([M2_WIRE, e])).is_empty()
+
+
+def test_kit_device_terminal_mark_in_a_subcell(tmp_path):
+    c = Cell()
+    c.sub = ([("M2", (0, 0, 0.5, 1.5)), ("M2p", (0, 0, 0.5, 1.5))],
+             [("TEXT", "E", 0.25, 0.75)], 1.5, 10.0)
+    p = parse(lef.write(c.gds(tmp_path), CELL, PINS))
+    assert (region(p["OBS"]["Metal2"]) ^ region([M2_WIRE, (1.5, 10.0, 2.0, 11.5)])).is_empty()
+
+
+def test_device_text_just_off_the_mark(tmp_path):
+    e = (1.5, 10.0, 2.0, 11.5)
+    c = Cell()
+    c.shapes["M2"].append(e)
+    c.shapes["M2p"].append(e)
+    c.texts["TEXT"].append(("E", 2.001, 10.75))      # 1 nm right of the shape
+    refused(tmp_path, c, match="Metal2.pin shape at \\(1.500, 10.000\\) carries no label")
 
 
 def test_label_not_in_pin_table(tmp_path):
