@@ -25,7 +25,7 @@ METALS = ("Metal1", "Metal2", "Metal3")
 
 # Layers a row cell must not draw, because its LEF would not show them to the router:
 # Metal4, Metal5, TopMetal1 and TopMetal2 (drawing and pin purpose) and the vias between.
-# Numbers from the kit's KLayout layer map (sg13g2.map).
+# Numbers from the kit's KLayout layer map.
 UPPER = {
     "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2),
     "Via4": (66, 0), "Metal5": (67, 0), "Metal5.pin": (67, 2),
@@ -213,7 +213,7 @@ class _Gds:
         A pin-purpose polygon with no label of the cell is refused, unless a kit device's
         terminal text (TEXT 63/0, as npn13G2 writes C, B and E) lies on it: the kit's
         PCells mark their terminals on the pin purposes, and the kit's DRC deck recognises
-        an npn13G2 by its emitter's Metal2.pin and its "E" text (sg13g2_maximal.drc), so
+        an npn13G2 by its emitter's Metal2.pin and its "E" text (its maximal rule set), so
         those marks stay in the layout. They are no pins of the cell: their metal goes to
         OBS. Terminal marks without such a text (rppd's, nmos') have no use in the kit's
         decks and are refused like any unlabelled pin shape.
