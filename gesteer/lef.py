@@ -12,7 +12,7 @@ pin shape without a label, a label off pin metal, an unknown or missing pin, a s
 between two labels, a pin shape off drawn metal, metal above Metal3, a coordinate off the
 kit grid) raises LefError naming the cell: a LEF is never written from a layout it does
 not match. The one pin-purpose shape without a label that is allowed is a kit device's
-terminal mark named on the kit's TEXT layer (see _Gds.pin_shapes).
+terminal mark (see _Gds.pin_shapes).
 """
 from pathlib import Path
 
@@ -210,17 +210,20 @@ class _Gds:
     def pin_shapes(self, pins: dict) -> dict:
         """{pin: {metal: Region}}: the merged pin-purpose polygons carrying each label.
 
-        A pin-purpose polygon with no label of the cell is refused, unless a kit device's
-        terminal text (TEXT 63/0, as npn13G2 writes C, B and E) lies on it: the kit's
-        PCells mark their terminals on the pin purposes, and the kit's DRC deck recognises
-        an npn13G2 by its emitter's Metal2.pin and its "E" text (its maximal rule set), so
-        those marks stay in the layout. They are no pins of the cell: their metal goes to
-        OBS. Terminal marks without such a text (rppd's, nmos') have no use in the kit's
-        decks and are refused like any unlabelled pin shape.
+        A pin-purpose polygon with no label of the cell is refused unless it is a kit
+        device's terminal mark: the kit's PCells mark their terminals on the pin purposes,
+        and the kit's DRC deck recognises an npn13G2 by its emitter's Metal2.pin and its
+        "E" text (its maximal rule set), so the marks stay in the layout. A mark is either
+        named by a kit device text on TEXT 63/0 (npn13G2 writes C, B and E there) or a
+        Metal1.pin polygon that holds a whole contact (Cont), as rppd's heads and the MOS
+        source and drain do. Marks are no pins of the cell: their metal goes to OBS. What
+        this lets through is a Metal1 pin shape over a contact whose label was forgotten;
+        if it is the pin's only shape, the pin is then missing and refused.
         """
         found = {n: {} for n in pins}
         self.pin_regions = {m: db.Region() for m in METALS}
         device_texts = self.texts(DEVICE_TEXT, deep=True)
+        cont = self.region(tech.LAYERS["Cont"])
         for metal in METALS:
             pin_reg = self.region(tech.LAYERS[metal + ".pin"])
             polys = sorted(pin_reg.each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
@@ -241,10 +244,13 @@ class _Gds:
                          f"{self._um(p.bbox().bottom)})")
                 if not n:
                     if any(p.inside(pt) for _, pt in device_texts):
-                        continue            # a kit device's terminal mark
+                        continue            # a kit device's terminal, named on 63/0
+                    if metal == "Metal1" and not cont.inside(db.Region(p)).is_empty():
+                        continue            # a kit device's terminal over its contact
                     raise LefError(f"{self.cell}: {where} carries no label (a cell's pin "
                                    "layers hold its labelled pins and the kit devices' "
-                                   "terminal marks named on TEXT 63/0 only)")
+                                   "terminal marks only: named on TEXT 63/0, or on Metal1 "
+                                   "over a contact)")
                 if len(n) > 1:
                     raise LefError(f"{self.cell}: {where} carries labels "
                                    f"{' and '.join(sorted(n))}: a short")

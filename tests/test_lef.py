@@ -15,7 +15,7 @@ W = 2.88                                         # 6 sites
 PINS = {"A_P": "L1", "VB": "bias", "VCC": "supply", "VEE": "supply"}
 L = {"bnd": (189, 4), "M1": (8, 0), "M1p": (8, 2), "M1t": (8, 25), "M2": (10, 0),
      "M2p": (10, 2), "M2t": (10, 25), "M3": (30, 0), "M3p": (30, 2), "M3t": (30, 25),
-     "M4": (50, 0), "TEXT": (63, 0)}
+     "M4": (50, 0), "TEXT": (63, 0), "Cont": (6, 0)}
 
 # Drawn shapes of the test cell (um): pins on metal + pin purpose, and unlabelled metal.
 def um3(*v):
@@ -287,6 +287,36 @@ def test_device_text_just_off_the_mark(tmp_path):
     c.shapes["M2p"].append(e)
     c.texts["TEXT"].append(("E", 2.001, 10.75))      # 1 nm right of the shape
     refused(tmp_path, c, match="Metal2.pin shape at \\(1.500, 10.000\\) carries no label")
+
+
+def test_kit_device_mark_over_a_contact(tmp_path):
+    # An rppd head as the kit's PCell draws it: Metal1 and Metal1.pin over one contact,
+    # no text. No pin of the cell; its metal is OBS.
+    head = (1.5, 10.0, 1.96, 10.3)
+    c = Cell()
+    c.shapes["M1"].append(head)
+    c.shapes["M1p"].append(head)
+    c.shapes["Cont"].append((1.65, 10.07, 1.81, 10.23))
+    p = parse(lef.write(c.gds(tmp_path), CELL, PINS))
+    assert set(p["PIN"]) == set(PINS)
+    assert (region(p["OBS"]["Metal1"]) ^ region(M1_L + [head])).is_empty()
+
+
+def test_contact_not_wholly_under_the_mark(tmp_path):
+    head = (1.5, 10.0, 1.96, 10.3)
+    c = Cell()
+    c.shapes["M1"].append(head)
+    c.shapes["M1p"].append(head)
+    c.shapes["Cont"].append((1.805, 10.07, 1.965, 10.23))   # 5 nm past the mark's edge
+    refused(tmp_path, c, match="Metal1.pin shape at \\(1.500, 10.000\\) carries no label")
+
+
+def test_metal2_pin_over_a_contact_is_no_mark(tmp_path):
+    # contacts land on Metal1 only: an unlabelled Metal2 pin shape stays refused
+    c = Cell()
+    c.pin("M2", "A_N", (0.62, 10.0, 0.82, 12.0), label=False)
+    c.shapes["Cont"].append((0.64, 10.5, 0.80, 10.66))
+    refused(tmp_path, c, dict(PINS, A_N="L1"), match="Metal2.pin shape at .* carries no label")
 
 
 def test_label_not_in_pin_table(tmp_path):
