@@ -363,7 +363,7 @@ def setup() -> None:
     if not Path(PYTHON312).exists():
         raise PexError(f"klayout-pex needs Python 3.12: {PYTHON312} is missing")
     for cmd in ([PYTHON312, "-m", "venv", "--clear", str(VENV)],
-                [str(VENV / "bin" / "python"), "-m", "pip", "install", "--no-input",
+                [str(VENV / "bin" / "python"), "-m", "pip", "install", "--no-input", "--quiet",
                  f"klayout-pex=={KPEX_VERSION}"]):
         print("gesteer.pex:", " ".join(cmd), flush=True)
         try:
