@@ -1,7 +1,7 @@
 # gesteer: SiGe HBT CML cells for IHP SG13G2.
 #   make            every view of every cell of $(LIBRARY) under build/
 #   make views      copy the committed views (CDL, LEF, Verilog) from build/
-#   make setup      the klayout-pex venv (build/kpex-venv)
+#   make setup      pytest and the klayout-pex venv (build/kpex-venv), once
 #   make pex        extraction of every cell of $(LIBRARY)
 #   make check      unit tests (pytest)
 #   make signoff    signoff run signoff/gesteer.toml
@@ -29,14 +29,17 @@ views:
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
+# Everything the two commands need beyond the machine's tools: pytest in $(PYTHON)'s
+# environment and the klayout-pex venv. Each step is skipped when already there.
 setup:
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m gesteer.pex --setup
 
-pex: all
+pex: all setup
 	$(PYTHON) -m gesteer.pex --library $(LIBRARY)
 
 # pytest exits 5 when it collects no test: that is a failure here as any other non-zero.
-check:
+check: setup
 	rc=0; $(PYTHON) -m pytest -q || rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "check: pytest collected no tests" >&2; fi; \
 	exit $$rc

@@ -10,9 +10,11 @@ extraction, and benches at the typical and slow corners.
     make            # builds the default library (library.toml): GDS, CDL, LEF, Verilog under build/
     make test       # the unit tests (pytest), then signoff run signoff/gesteer.toml
 
-`make test` needs the `signoff` command on PATH and the klayout-pex environment
-(`make setup`, once). Only a signoff run whose last line is `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+`make test` needs the `signoff` command on PATH (the project's sign-off tool); it installs
+what else it needs on first use (pytest, and the klayout-pex venv in build/kpex-venv,
+through `make setup`). Only a signoff run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of
+what the specification asks and is not met yet.
 
 Python is `$PYTHON_EXE` (3.11 with the klayout module) when set, else `python3`;
 `make PYTHON=...` chooses another. The kit is `$PDK_ROOT/ihp-sg13g2`.
