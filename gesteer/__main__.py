@@ -31,11 +31,12 @@ def _cell_args(sp):
     sp.add_argument("--load", help="load resistor device: rppd or rsil (default rppd)")
     sp.add_argument("--levels", help="tree height, 1 or 2 (default by type)")
     sp.add_argument("--switch", help="NMOS tree switch in the tail: on or off (default on)")
+    sp.add_argument("--sites", help="fill only: width in sites, 1..64 (default 1)")
 
 
 def _params(a) -> CellParams:
     return CellParams.checked(type=a.type, nx=a.nx, itail=a.itail, swing=a.swing,
-                              load=a.load, levels=a.levels, switch=a.switch)
+                              load=a.load, levels=a.levels, switch=a.switch, sites=a.sites)
 
 
 def _buildable(cells) -> None:

@@ -22,7 +22,9 @@ import math
 from dataclasses import dataclass, fields
 from decimal import Decimal, InvalidOperation
 
-TYPES = ("bias", "buf", "mux2", "dlat", "ef", "and2", "xor2", "mux4", "dlatc", "msff", "div2")
+TYPES = ("bias", "buf", "mux2", "dlat", "ef", "and2", "xor2", "mux4", "dlatc", "msff", "div2",
+         "fill")
+SITES_MAX = 64                 # fill: width in sites of the gesteer_cml site
 LOADS = ("rppd", "rsil")
 DRIVE_UNIT = 100e-6            # Itail of drive 1
 
@@ -33,10 +35,10 @@ SWING_MIN, SWING_MAX = 0.2, 0.5  # V, DR-9
 
 # Current trees of each type that conduct at once (the cell's current is itail x trees).
 TREES = {"bias": 1, "buf": 1, "mux2": 1, "dlat": 1, "ef": 2, "and2": 1, "xor2": 1,
-         "mux4": 1, "dlatc": 1, "msff": 2, "div2": 2}
+         "mux4": 1, "dlatc": 1, "msff": 2, "div2": 2, "fill": 0}
 
 # Tree heights each type can have; the first is the default.
-LEVELS = {"bias": (1,), "buf": (1,), "ef": (1,),
+LEVELS = {"bias": (1,), "buf": (1,), "ef": (1,), "fill": (1,),
           "mux2": (2,), "dlat": (2,), "and2": (2,), "xor2": (2,), "dlatc": (2,),
           "msff": (2,), "div2": (2,),
           "mux4": (1, 2)}
@@ -125,6 +127,7 @@ class CellParams:
     load: str = "rppd"
     levels: int = None         # None: the type's default (LEVELS[type][0])
     switch: bool = True
+    sites: int = 1             # fill only: its width in sites
 
     def __post_init__(self):
         for k, v in _normalise(self).items():
@@ -165,6 +168,8 @@ class CellParams:
     def name(self) -> str:
         if self.type == "bias":
             return "gs_bias"
+        if self.type == "fill":
+            return f"gs_fill_{self.sites}"
         return f"gs_{self.type}_{self.drive}"
 
 
@@ -217,12 +222,19 @@ def _normalise(p: CellParams) -> dict:
     if not isinstance(sw, bool):
         raise ParamError(f"switch {sw!r} is not on or off")
 
+    sites = _int("sites", p.sites)
+    if t == "fill":
+        if not 1 <= sites <= SITES_MAX:
+            raise ParamError(f"sites {sites} is outside 1 .. {SITES_MAX}")
+    elif sites != 1:
+        raise ParamError(f"sites {sites}: only a fill cell takes a width in sites")
+
     if t == "bias":
         _check_rref_fits(load, nx)
-    else:
+    elif t != "fill":
         _check_load_fits(load, swing / itail)
     return {"nx": nx, "itail": itail, "swing": swing, "load": load, "levels": levels,
-            "switch": sw}
+            "switch": sw, "sites": sites}
 
 
 def _check_load_fits(load: str, r_ohm: float) -> None:

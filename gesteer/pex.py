@@ -475,11 +475,19 @@ def main(argv=None) -> int:
     cells = list(a.cells)
     if a.library:
         from .library import load, LibraryError
+        from . import circuits
         try:
-            cells += [p.name for p in load(a.library)]
+            lib = load(a.library)
         except LibraryError as e:
             print(f"gesteer.pex: {e}", file=sys.stderr)
             return 2
+        for p in lib:
+            if circuits.make(p).devices:
+                cells.append(p.name)
+            else:
+                # a filler: no device, nothing for a bench to simulate; signoff extracts
+                # its wiring itself (its [[cell]] sets extracted = "")
+                print(f"gesteer.pex: {p.name}: not extracted, it has no device")
     if not cells:
         ap.error("name cells or a --library")
     failed = []

@@ -73,8 +73,19 @@ def _bias(p) -> list:
     ] + _footer()
 
 
+def _fill(p) -> list:
+    n = p.name
+    return _header(n, f"filler, {p.sites} site{'s' if p.sites > 1 else ''} wide") + [
+        f"module {n} ();",
+        "",
+        "\t// No logic: the cell carries VCC, VEE, the VB rail and the substrate ties across",
+        "\t// a gap in a row, so that VB stays in one piece between cells.",
+        "",
+    ] + _footer()
+
+
 # Cell type -> writer; the other types join as their cells are built.
-MODELS = {"buf": _buf, "bias": _bias}
+MODELS = {"buf": _buf, "bias": _bias, "fill": _fill}
 
 
 def write(params) -> str:

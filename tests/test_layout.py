@@ -12,7 +12,8 @@ from gesteer import template as T
 from gesteer.build import build_cell
 from gesteer.params import CellParams
 
-CELLS = {"gs_bias": CellParams("bias"), "gs_buf_1": CellParams("buf")}
+CELLS = {"gs_bias": CellParams("bias"), "gs_buf_1": CellParams("buf"),
+         "gs_fill_1": CellParams("fill", sites=1), "gs_fill_2": CellParams("fill", sites=2)}
 
 
 @pytest.fixture(scope="module")
@@ -156,3 +157,19 @@ def test_load_that_does_not_fit_writes_nothing(tmp_path):
     with pytest.raises(ValueError):
         build_cell(CellParams("buf", itail=20e-6, swing=0.5), tmp_path)
     assert not any(tmp_path.rglob("*"))
+
+
+@pytest.mark.parametrize("sites", [1, 2, 8])
+def test_fill_is_its_sites_wide_and_ties_the_substrate(tmp_path, sites):
+    files = build_cell(CellParams("fill", sites=sites), tmp_path)
+    ly, top = _layout(files["gds"])
+    (b,) = [s.bbox() for s in _shapes(ly, top, 189, 4)]
+    assert _um(b.right) == pytest.approx(sites * T.SITE_W)
+    conts = [s.bbox() for s in _shapes(ly, top, 6, 0)]
+    assert conts, "no substrate contact"
+    # contacts never overlap (a one-site filler has a single column of them)
+    r = db.Region()
+    for c in conts:
+        r.insert(c)
+    assert r.merged().count() == len(conts)
+    assert all(c.width() == 160 and c.height() == 160 for c in conts)

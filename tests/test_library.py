@@ -19,8 +19,10 @@ BUF = '[[cell]]\ntype = "buf"\nitail = "100u"\n'
 
 def test_default_library():
     cells = load(ROOT / "library.toml")
-    assert [c.name for c in cells] == ["gs_bias", "gs_buf_1"]
-    bias, buf = cells
+    assert [c.name for c in cells] == ["gs_bias", "gs_buf_1", "gs_fill_1", "gs_fill_2",
+                                       "gs_fill_4", "gs_fill_8"]
+    bias, buf = cells[:2]
+    assert [c.sites for c in cells[2:]] == [1, 2, 4, 8]
     assert bias.type == "bias" and bias.load == "rppd"
     assert buf == CellParams("buf", nx=1, itail=100e-6, swing=0.3, load="rppd", levels=1,
                              switch=True)
@@ -127,7 +129,8 @@ def test_cli_library_builds_every_cell(fake_build, tmp_path, capsys):
     from pathlib import Path
     from gesteer.__main__ import main
     assert main(["library", str(ROOT / "library.toml"), "--out", str(tmp_path)]) == 0
-    assert [(p.name, root) for p, root in fake_build] == [("gs_bias", Path(tmp_path)),
-                                                          ("gs_buf_1", Path(tmp_path))]
+    assert [(p.name, root) for p, root in fake_build] == [
+        (n, Path(tmp_path)) for n in ("gs_bias", "gs_buf_1", "gs_fill_1", "gs_fill_2",
+                                      "gs_fill_4", "gs_fill_8")]
     out = capsys.readouterr().out
     assert "gs_bias" in out and "gs_buf_1" in out

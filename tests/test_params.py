@@ -298,3 +298,20 @@ def test_cli_build_failure_exits_1(monkeypatch, fake_build, tmp_path, capsys):
     monkeypatch.setattr(sys.modules["gesteer.build"], "build_cell", refuse)
     assert main(["cell", "buf", "--out", str(tmp_path)]) == 1
     assert "gs_buf_1 not built: gs_buf_1: load RLN does not fit" in capsys.readouterr().err
+
+
+# fill: a width in sites, and only for fill
+
+@pytest.mark.parametrize("sites", [1, 64])
+def test_fill_sites_at_the_limits(sites):
+    p = ok(type="fill", sites=sites)
+    assert p.name == f"gs_fill_{sites}" and p.cell_current == 0
+
+
+@pytest.mark.parametrize("sites", [0, 65])
+def test_fill_sites_past_the_limits(sites):
+    assert "1 .. 64" in refused("sites", type="fill", sites=sites)
+
+
+def test_sites_only_for_fill():
+    refused("sites", type="buf", sites=2)

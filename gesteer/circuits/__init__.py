@@ -52,8 +52,8 @@ class Circuit:
 
 def make(params):
     """The circuit of a cell from its parameters."""
-    from . import bias, buf
-    builders = {"bias": bias.circuit, "buf": buf.circuit}
+    from . import bias, buf, fill
+    builders = {"bias": bias.circuit, "buf": buf.circuit, "fill": fill.circuit}
     if params.type not in builders:
         raise NotImplementedError(f"cell type {params.type!r} has no circuit yet")
     return builders[params.type](params)

@@ -3,7 +3,9 @@
 
 def generate(circuit, params):
     """The cell's layout (a Drawer holding one flat top cell named as the cell)."""
-    from . import bias, buf
+    from . import bias, buf, fill
+    if params.type == "fill":
+        return fill.draw(circuit, params.sites)
     drawers = {"bias": bias.draw, "buf": buf.draw}
     if params.type not in drawers:
         raise NotImplementedError(f"cell type {params.type!r} has no layout yet")

@@ -3,6 +3,7 @@ from .. import template as T
 from .. import tech
 
 CONT_PITCH = 0.36
+PSD_SPACE = 0.31               # pSD.b: pSD space or notch
 
 
 def draw(d, width: float, vb: bool = True):
@@ -29,12 +30,19 @@ def draw(d, width: float, vb: bool = True):
     x = (W - (n - 1) * CONT_PITCH - c) / 2
     for k in range(n):
         d.rect("Cont", x + k * CONT_PITCH, m, x + k * CONT_PITCH + c, m + c)
-    # side strips: contacts and Metal1 up to one spacing below the VCC rail
+    # side strips: contacts and Metal1 up to one spacing below the VCC rail. In a tile too
+    # narrow for two columns of contacts (a one-site filler) the strips are one, with one
+    # column in its middle; where the two strips' pSD would leave a notch under pSD.b, pSD
+    # covers the whole width.
+    if W - 2 * t < e * 2 + PSD_SPACE:
+        d.rect("pSD", -e, -e, W + e, top + e)
+    columns = [m, W - t + m] if W - 2 * (m + c) >= tech.CONT_SPACE else [(W - c) / 2]
     for x0 in (0, W - t):
         d.rect("Metal1", x0, 0, x0 + t, top)
+    for cx in columns:
         y = t + 0.1
         while y + c <= top - 0.1:
-            d.rect("Cont", x0 + m, y, x0 + m + c, y + c)
+            d.rect("Cont", cx, y, cx + c, y + c)
             y += CONT_PITCH
     if vb:
         d.pin("Metal3", "VB", d.rect("Metal3", 0, T.VB_Y - T.VB_W / 2, W, T.VB_Y + T.VB_W / 2))

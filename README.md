@@ -27,17 +27,20 @@ Python is `$PYTHON_EXE` (3.11 with the klayout module) when set, else `python3`;
 
 | parameter | values | default |
 |---|---|---|
-| type | bias, buf, mux2, dlat, ef, and2, xor2, mux4, dlatc, msff, div2 | — |
+| type | bias, buf, fill (built now); mux2, dlat, ef, and2, xor2, mux4, dlatc, msff, div2 (planned) | — |
 | nx | 1 .. 10 npn13G2 emitters of each switching pair | 1 |
 | itail | 20 uA .. 1.2 mA x nx per tree, the cell within 1.344 mA (the tile's rails) | 100u |
 | swing | 0.2 .. 0.5 V, single-ended | 0.3 |
 | load | rppd or rsil; the resistor swing/itail must fit the tile | rppd |
 | levels | 1 or 2, as the type allows | by type |
-| switch | on or off (the NMOS tree switch EN) | on |
+| switch | on or off (the NMOS tree switch EN; off drops EN) | on |
+| sites | fill only: width in sites of 0.48 um, 1 .. 64 | 1 |
 
-The cell is named `gs_<type>_<itail / 100 uA>` (gs_buf_1). Bad input prints what is wrong
-and the allowed range, exits 2 and writes no file. Cell types other than bias and buf are
-refused until their circuits exist.
+The cell is named `gs_<type>_<itail / 100 uA>` (gs_buf_1); a filler `gs_fill_<sites>`. Cells
+of one library must have distinct names: two buf cells that differ only in swing, load, nx
+or switch get the same name, and the library refuses them. Bad input prints what is wrong
+and the allowed range, exits 2 and writes no file. Cell types other than bias, buf and fill
+are refused until their circuits exist.
 
 ## Repository
 
@@ -54,8 +57,13 @@ refused until their circuits exist.
       lef.py verilog.py LEF (from the GDS) and behavioural Verilog (from the cell type)
       build.py          the views of one cell under build/
       __main__.py       the command line
-    library.toml        the default library: gs_bias, gs_buf_1
-    scripts/            gesteer_pcells.py: the PCell library in KLayout's GUI
-    docs/               template.md: the tile's numbers and why
+      pex.py            klayout-pex extraction: build/pex/CELL.spice, the netlist signoff simulates
+    library.toml        the default library: gs_bias, gs_buf_1, gs_fill_1/2/4/8
+    cells/ lef/ verilog/   committed views (generated; `make views` copies them from build/)
+    signoff/            gesteer.toml (the configuration), the locked limits and pending list
+    scripts/            gesteer_pcells.py: the PCell library in KLayout's GUI;
+                        second_review_dc.py: DC points of the second review's cases
+    docs/               template.md (the tile), design-review.md (the first review's findings)
+    doc/                design_review.rst (the second review's cases)
     tests/              pytest
-    Makefile, README.md, pyproject.toml
+    Makefile, README.md, pyproject.toml, .ci/run
