@@ -320,18 +320,14 @@ def lvs_xref(lvsdb_path: Path) -> tuple:
         cname = (cp.first() or cp.second()).name
         if cp.status() not in good:
             raise PexError(f"LVS: circuit {cname} does not match its schematic")
-        for np in xref.each_net_pair(cp):
-            a, b = np.first(), np.second()
-            if np.status() not in good or a is None or b is None:
-                what = a.expanded_name() if a else b.expanded_name() if b else "?"
-                raise PexError(f"LVS: net {what} of {cname} has no match")
-            nets[a.expanded_name()] = b.expanded_name()
-        for dp in xref.each_device_pair(cp):
-            a, b = dp.first(), dp.second()
-            if dp.status() not in good or a is None or b is None:
-                what = a.expanded_name() if a else b.expanded_name() if b else "?"
-                raise PexError(f"LVS: device {what} of {cname} has no match")
-            devices[a.expanded_name()] = b.expanded_name()
+        for kind, pairs, names in (("net", xref.each_net_pair(cp), nets),
+                                   ("device", xref.each_device_pair(cp), devices)):
+            for pair in pairs:
+                a, b = pair.first(), pair.second()
+                if pair.status() not in good or a is None or b is None:
+                    what = a.expanded_name() if a else b.expanded_name() if b else "?"
+                    raise PexError(f"LVS: {kind} {what} of {cname} has no match")
+                names[a.expanded_name()] = b.expanded_name()
     if circuits == 0:
         raise PexError(f"the LVS database {lvsdb_path} compares no circuit")
     return nets, devices

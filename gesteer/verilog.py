@@ -62,26 +62,22 @@ def _buf(p) -> list:
     ] + _footer()
 
 
+def _no_logic(p, description, why) -> list:
+    """A module with no port: a cell that has no logic (bias reference, filler)."""
+    return _header(p.name, description) + [f"module {p.name} ();", ""] + \
+        [f"\t// {line}" for line in why] + [""] + _footer()
+
+
 def _bias(p) -> list:
-    n = p.name
-    return _header(n, "CML bias reference, drives the VB rail") + [
-        f"module {n} ();",
-        "",
-        "\t// No logic: the cell only drives the VB rail (by abutment) with the reference",
-        "\t// of the tail current sources in its row; VB, VCC and VEE are no signal pins.",
-        "",
-    ] + _footer()
+    return _no_logic(p, "CML bias reference, drives the VB rail", [
+        "No logic: the cell only drives the VB rail (by abutment) with the reference",
+        "of the tail current sources in its row; VB, VCC and VEE are no signal pins."])
 
 
 def _fill(p) -> list:
-    n = p.name
-    return _header(n, f"filler, {p.sites} site{'s' if p.sites > 1 else ''} wide") + [
-        f"module {n} ();",
-        "",
-        "\t// No logic: the cell carries VCC, VEE, the VB rail and the substrate ties across",
-        "\t// a gap in a row, so that VB stays in one piece between cells.",
-        "",
-    ] + _footer()
+    return _no_logic(p, f"filler, {p.sites} site{'s' if p.sites > 1 else ''} wide", [
+        "No logic: the cell carries VCC, VEE, the VB rail and the substrate ties across",
+        "a gap in a row, so that VB stays in one piece between cells."])
 
 
 # Cell type -> writer; the other types join as their cells are built.
