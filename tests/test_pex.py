@@ -7,7 +7,6 @@ gesteer's cells), and garbled or cut copies of them that must fail. The last tes
 klayout-pex itself (build/kpex-venv, made by `make setup`) on a two-device cell drawn here.
 """
 import re
-import subprocess
 from pathlib import Path
 
 import pytest

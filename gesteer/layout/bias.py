@@ -7,11 +7,10 @@ climbs to the Metal3 VB track through Via1, Metal2 and Via2.
 from .. import template as T
 from .. import tech
 from . import tile
-from .common import W1, place_npn_row, via_stack_to_m3, res_params, snap, up
+from .common import (W1, EXT_GAP, NPN_RING_IN, SEG_PITCH, place_npn_row, via_stack_to_m3,
+                     res_params, snap, column_right_of, join_chain)
 from .draw import Drawer
 
-EXT_GAP = 0.31               # EXTB.c: EXTBlock to pSD
-SEG_PITCH = 1.32             # rppd columns: 0.9 um of SalBlock and 0.42 between (Sal.b)
 Y0 = 1.50                    # lowest resistor body: lower head 0.22 above the VEE rail (M1.e)
 
 
@@ -19,7 +18,7 @@ def draw(circuit):
     c = circuit
     d = Drawer(c.name)
     segs = [dv for dv in c.devices if dv.role == "reference"]
-    x0 = snap(T.TAP_W + tech.PSD_ENC_ACT + EXT_GAP + 0.2 + 0.01)
+    x0 = column_right_of(T.TAP_W + tech.PSD_ENC_ACT)
     top_limit = T.H - T.RAIL_IN - tech.M1_SPACE
     rs = []
     for k, dev in enumerate(segs):
@@ -30,14 +29,11 @@ def draw(circuit):
         rs.append(r)
     # series: seg1 top to VCC; then alternately bottom-bottom and top-top jumpers
     d.rect("Metal1", rs[0].t["B"].x0, rs[0].t["B"].y0, rs[0].t["B"].x1, T.H - T.RAIL_IN + 0.1)
-    for k in range(len(rs) - 1):
-        h = "A" if k % 2 == 0 else "B"
-        a, b = rs[k].t[h], rs[k + 1].t[h]
-        d.rect("Metal1", a.x0, a.y0, b.x1, a.y1)
+    join_chain(d, rs, "A")
     last = rs[-1]
     vb_head = last.t["A"] if len(rs) % 2 == 1 else last.t["B"]
 
-    (QR,), _ = place_npn_row(d, [c.device("QR")], last.bbox.x1 + EXT_GAP + 0.2 + 0.01)
+    (QR,), _ = place_npn_row(d, [c.device("QR")], last.bbox.x1 + EXT_GAP + NPN_RING_IN + 0.01)
     yB, yE, yC = QR.t["B"].cy, QR.t["E"].cy, QR.t["C"].cy
     # VB: base and collector joined left of QR, to the last segment's head and to Metal3
     x_b = snap(QR.t["B"].x0 - 0.45)
@@ -52,7 +48,7 @@ def draw(circuit):
 
     # emitter resistor in the last column: lower head to VEE, upper head to QR's emitter
     RER = c.device("RER")
-    x_r = snap(QR.act.x1 + 0.2 + EXT_GAP + 0.2 + 0.01)
+    x_r = column_right_of(QR.act.x1 + NPN_RING_IN)
     r = d.device("RER", RER.model, res_params(RER), x_r, Y0)
     d.rect("Metal1", r.t["A"].x0, T.RAIL_IN - 0.1, r.t["A"].x1, r.t["A"].y1)
     x_j = snap(QR.t["C"].x1 + 0.5)

@@ -10,17 +10,16 @@ leaves QR's, so that the pins keep the order P left of N.
 from .. import template as T
 from .. import tech
 from . import tile
-from .common import (W1, place_npn_row, track_between, m2_pin, via_stack_to_m3,
-                     res_params, nmos_params, snap, up, ACT_GAP)
+from .common import (W1, EXT_GAP, NPN_RING_IN, SEG_PITCH, ACT_GAP, place_npn_row,
+                     track_between, m2_pin, via_stack_to_m3, res_params, nmos_params, snap,
+                     up, column_right_of, join_chain)
 from .draw import Drawer
-
-EXT_GAP = 0.31          # rppd EXTBlock to a neighbour's Activ
 
 
 def draw(circuit):
     c = circuit
     d = Drawer(c.name)
-    (QL, QR, QD, QT), x_end = place_npn_row(
+    (QL, QR, QD, QT), _ = place_npn_row(
         d, [c.device(n) for n in ("QL", "QR", "QD", "QT")], T.TAP_W + ACT_GAP)
     yB = QL.t["B"].cy
     yE = QL.t["E"].cy
@@ -65,7 +64,7 @@ def draw(circuit):
     via_stack_to_m3(d, x_vb, yB, T.VB_Y)
 
     # --- RE (an odd chain of columns) and MN beside its last segment ---------------------
-    x_re = snap(QT.act.x1 + 0.2 + EXT_GAP + 0.2 + 0.01)   # EXTB.c: 0.31 to QT's pSD
+    x_re = column_right_of(QT.act.x1 + NPN_RING_IN)
     e_lo = QT.t["B"].y1 + tech.M1_SPACE + 0.01        # QT's emitter leaves above its base
     y_re = snap(e_lo + 0.43)
     res = [dv for dv in c.devices if dv.role == "degeneration"]
@@ -74,10 +73,7 @@ def draw(circuit):
     if rs[-1].t["B"].y1 > T.H - T.RAIL_IN - tech.M1_SPACE:
         raise ValueError(f"{c.name}: degeneration segment does not fit the tile's column")
     d.rect("Metal1", QT.x, rs[0].t["A"].y0, rs[0].t["A"].x1, rs[0].t["A"].y1)
-    for k in range(len(rs) - 1):
-        h = "B" if k % 2 == 0 else "A"
-        p0, p1 = rs[k].t[h], rs[k + 1].t[h]
-        d.rect("Metal1", p0.x0, p0.y0, p1.x1, p0.y1)
+    join_chain(d, rs, "B")
     head = rs[-1].t["B"]                              # odd chain: the last upper head
     if "MN" in {dv.name for dv in c.devices}:
         width = _switch(d, c.device("MN"), head, rs[-1].bbox.x1)
@@ -125,9 +121,6 @@ def _switch(d, MN, head, x_left):
     return width
 
 
-SEG_PITCH = 1.32            # Sal.b: 0.42 um between the SalBlocks of neighbouring segments
-
-
 def _load(d, c, q, chain):
     """A load above the npn q: its segments left to right from the collector's riser, the
     first one's lower head on the collector, the chain snaking up and down to the last,
@@ -136,17 +129,14 @@ def _load(d, c, q, chain):
     if not chain:
         raise ValueError(f"{c.name}: no load above {q.name}")
     l = chain[0].params["l"] * 1e6
-    y0 = up(q.act.y1 + 0.2 + EXT_GAP + 0.61 + 0.01)   # EXTB.c: 0.31 to the npn's pSD
+    y0 = up(q.act.y1 + NPN_RING_IN + EXT_GAP + 0.61 + 0.01)   # EXTB.c to the npn's pSD
     if y0 + l + 0.61 > T.H - 0.16:
         raise ValueError(f"{c.name}: load segment of {l:.2f} um does not fit above the npn row")
     segs = [d.device(dv.name, dv.model, res_params(dv), q.x - 0.25 + k * SEG_PITCH, y0)
             for k, dv in enumerate(chain)]
     # collector up to the first segment's lower head (QL: continues the Y_N riser)
     d.rect("Metal1", q.x - 0.13, q.t["C"].y1 - 0.05, q.x + 0.13, segs[0].t["A"].y0 + 0.05)
-    for k in range(len(segs) - 1):
-        h = "B" if k % 2 == 0 else "A"
-        a, b = segs[k].t[h], segs[k + 1].t[h]
-        d.rect("Metal1", a.x0, a.y0, b.x1, a.y1)
+    join_chain(d, segs, "B")
     last = segs[-1]
     top = T.H - T.RAIL_IN + 0.1
     if len(segs) % 2 == 1:

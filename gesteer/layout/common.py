@@ -6,6 +6,9 @@ from .. import tech
 from .draw import Box
 
 W1 = 0.24           # Metal1 signal width (the npn13G2 strips are 0.24 high)
+EXT_GAP = 0.31      # EXTB.c: EXTBlock to pSD
+RES_EXT = 0.20      # an rppd's EXTBlock reaches 0.2 left of its origin
+SEG_PITCH = 1.32    # resistor columns: Sal.b, 0.42 um between neighbouring SalBlocks
 NPN_RING_IN = 0.20  # pSD of an npn13G2 reaches 0.2 past its Activ ring
 ACT_GAP = tech.ACT_SPACE + 0.01
 ROW_Y = T.TAP_W + ACT_GAP  # lowest Activ of an npn13G2 above the bottom ring strip
@@ -37,7 +40,6 @@ def nmos_params(dev):
 def place_npn_row(d, devs, x_start):
     """Places npn13G2 devices left to right, rings ACT_GAP apart, on the tile's npn row.
     Returns the placed devices and the x just right of the last ring's Activ."""
-    import klayout.db as db  # noqa: F401
     placed = []
     x = x_start
     for dev in devs:
@@ -79,3 +81,20 @@ def via_stack_to_m3(d, x, y_m1, y_m3):
     lo, hi = sorted((y_m1, y_m3))
     d.rect("Metal2", x - T.PIN_W / 2, lo - 0.145, x + T.PIN_W / 2, hi + 0.145)
     d.via2(x, y_m3)
+
+
+def column_right_of(x_psd):
+    """Origin x of a resistor column whose EXTBlock keeps EXTB.c from pSD ending at x_psd."""
+    return snap(x_psd + EXT_GAP + RES_EXT + 0.01)
+
+
+def join_chain(d, segs, first):
+    """Metal1 jumpers that put resistor segments (left to right) in series: heads `first`
+    ("A" lower, "B" upper) of the first two joined, then the other heads of the next two,
+    and so on alternately."""
+    other = {"A": "B", "B": "A"}
+    h = first
+    for k in range(len(segs) - 1):
+        a, b = segs[k].t[h], segs[k + 1].t[h]
+        d.rect("Metal1", a.x0, a.y0, b.x1, a.y1)
+        h = other[h]

@@ -3,7 +3,6 @@
 Coordinates are in um; the layout's database unit is 1 nm. Every shape is snapped to the
 kit's 5 nm grid.
 """
-import os
 import sys
 
 import klayout.db as db
@@ -90,12 +89,6 @@ class Drawer:
 
     def box(self, layer, b: Box):
         return self.rect(layer, b.x0, b.y0, b.x1, b.y1)
-
-    def hwire(self, layer, x0, x1, y, w):
-        return self.rect(layer, x0, y - w / 2, x1, y + w / 2)
-
-    def vwire(self, layer, x, y0, y1, w):
-        return self.rect(layer, x - w / 2, y0, x + w / 2, y1)
 
     def via1(self, x, y, m1=True, m2=True):
         """A Via1 at (x, y) with Metal1 and Metal2 pads, enclosures as the deck asks

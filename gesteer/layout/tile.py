@@ -1,17 +1,18 @@
 """The tile of plan section 5, drawn: boundary, VCC/VEE rails, the substrate ring, VB."""
 from .. import template as T
 from .. import tech
+from .draw import Box
 
 CONT_PITCH = 0.36
 PSD_SPACE = 0.31               # pSD.b: pSD space or notch
 
 
-def draw(d, width: float, vb: bool = True):
+def draw(d, width: float):
     """Rails, substrate ring and the VB track of a tile `width` um wide."""
     H, W = T.H, width
     # VEE (bottom) and VCC (top) on Metal1, centred on the edges, as pins
-    d.pin("Metal1", "VEE", d.rect("Metal1", 0, -T.RAIL_IN, W, T.RAIL_IN))
-    d.pin("Metal1", "VCC", d.rect("Metal1", 0, H - T.RAIL_IN, W, H + T.RAIL_IN))
+    d.pin("Metal1", "VEE", Box(0, -T.RAIL_IN, W, T.RAIL_IN))
+    d.pin("Metal1", "VCC", Box(0, H - T.RAIL_IN, W, H + T.RAIL_IN))
     # substrate ring: p+ Activ strips of TAP_W inside the boundary along the VEE edge and
     # both sides, each contacted to VEE on Metal1. The VCC edge has none: a tie there could
     # not be contacted under the VCC rail, and an uncontacted tie breaks LU.d1.
@@ -44,7 +45,4 @@ def draw(d, width: float, vb: bool = True):
         while y + c <= top - 0.1:
             d.rect("Cont", cx, y, cx + c, y + c)
             y += CONT_PITCH
-    if vb:
-        d.pin("Metal3", "VB", d.rect("Metal3", 0, T.VB_Y - T.VB_W / 2, W, T.VB_Y + T.VB_W / 2))
-    return {"inner_x0": t + tech.M1_SPACE, "inner_x1": W - t - tech.M1_SPACE,
-            "inner_y0": T.RAIL_IN + tech.M1_SPACE, "inner_y1": top}
+    d.pin("Metal3", "VB", Box(0, T.VB_Y - T.VB_W / 2, W, T.VB_Y + T.VB_W / 2))
