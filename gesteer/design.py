@@ -27,6 +27,7 @@ RES_MAX_SEG_L = {"rppd": 5.6, "rsil": 5.6}      # longest segment that fits the 
 RES_CHAIN_SEG_L = {"rppd": 5.2, "rsil": 5.3}
 COLUMN_MAX_SEG_L = 12.0        # longest segment in a full-height column (gs_bias's Rref)
 RE_MAX_SEG_L = 10.0            # longest degeneration segment: a column above the tail's emitter
+RES_MIN_L = {"rppd": 0.5, "rsil": 0.5}   # um, the kit's shortest body (Rppd.e, Rsil.f)
 
 SWITCH_W = 2.0e-6              # per drive unit
 SWITCH_L = 0.13e-6
@@ -44,11 +45,6 @@ def res_length(r_ohm: float, load: str, w: float = None) -> float:
     if body <= 0:
         raise ValueError(f"{r_ohm:.0f} ohm is below the heads' resistance of {load}")
     return snap(body * w / SHEET[load])
-
-
-def res_value(l: float, load: str, w: float = None) -> float:
-    w = w or RES_W[load]
-    return SHEET[load] * l / w + 2 * HEAD[load] / w
 
 
 @dataclass(frozen=True)
@@ -84,6 +80,10 @@ def tail_sizes(p: CellParams) -> Sizes:
     switch = bool(getattr(p, "switch", True))
     re = (V_RE if switch else V_RE + V_SWITCH) / p.itail
     n_re, re_l = segments(re, "rppd", RE_MAX_SEG_L, odd=True)
+    if re_l < RES_MIN_L["rppd"]:
+        # a wider degeneration resistor would serve; it is not drawn yet
+        raise ValueError(f"itail {p.itail * 1e3:.3g} mA: the degeneration of {re:.0f} ohm would "
+                         f"be {re_l} um of rppd, under the kit's {RES_MIN_L['rppd']} um (Rppd.e)")
     k = p.itail / DRIVE_UNIT
     return Sizes(rl=rl, rl_segments=n, rl_l=l, re=re, re_segments=n_re, re_l=re_l,
                  switch=switch, switch_w=SWITCH_W * max(1.0, k), switch_ng=SWITCH_NG, nx=p.nx)

@@ -45,7 +45,6 @@ LEVELS = {"bias": (1,), "buf": (1,), "ef": (1,), "fill": (1,),
 
 RES_MAX_SEGMENTS = 4           # series segments a load resistor may take in the tile
 BIAS_MAX_SEGMENTS = 8         # gs_bias: series segments of Rref (rppd at Iref 100 uA takes 3)
-RES_MIN_L = {"rppd": 0.5, "rsil": 0.5}   # um, kit DRC Rppd.e (SalBlock length), Rsil.f
 SWITCH_WORDS = {"on": True, "off": False}
 
 # Relative slack in comparisons, so that a value exactly at a bound (1.2 mA x nx,
@@ -254,10 +253,10 @@ def _check_load_fits(load: str, r_ohm: float) -> None:
         raise ParamError(f"load {load} of {r_ohm:.0f} ohm (swing/itail) would be "
                          f"{length:.3f} um long, over the {longest:g} um that fit the tile "
                          f"({RES_MAX_SEGMENTS} segments of {seg} um)")
-    if length < RES_MIN_L[load] - 1e-9:
+    if length < design.RES_MIN_L[load] - 1e-9:
         raise ParamError(f"load {load} of {r_ohm:.0f} ohm (swing/itail) would be "
                          f"{length:.3f} um long, under the kit's minimum of "
-                         f"{RES_MIN_L[load]} um"
+                         f"{design.RES_MIN_L[load]} um"
                          + ("; rsil suits currents near 1 mA" if load == "rppd" else ""))
 
 

@@ -173,3 +173,22 @@ def test_fill_is_its_sites_wide_and_ties_the_substrate(tmp_path, sites):
         r.insert(c)
     assert r.merged().count() == len(conts)
     assert all(c.width() == 160 and c.height() == 160 for c in conts)
+
+
+# The tail's degeneration, V(Re) / itail (0.2 V, or 0.23 V without the switch), is at least
+# the kit's 0.5 um of rppd (Rppd.e), 400 ohm: the generator draws a tree up to 500 uA
+# (575 uA switch off) and refuses more before writing a file; the parameters allow up to
+# 1.2 mA per emitter, which a wider degeneration would serve (not drawn yet).
+
+@pytest.mark.parametrize("itail,switch", [(500e-6, True), (575e-6, False)])
+def test_degeneration_at_the_kit_minimum(itail, switch):
+    from gesteer import circuits
+    c = circuits.make(CellParams("buf", itail=itail, swing=0.5, switch=switch))
+    assert min(dv.params["l"] for dv in c.devices if dv.role == "degeneration") >= 0.5e-6
+
+
+@pytest.mark.parametrize("itail,switch", [(505e-6, True), (580e-6, False)])
+def test_degeneration_under_the_kit_minimum_writes_nothing(tmp_path, itail, switch):
+    with pytest.raises(ValueError, match="Rppd.e"):
+        build_cell(CellParams("buf", itail=itail, swing=0.5, switch=switch), tmp_path)
+    assert not any(tmp_path.rglob("*"))

@@ -8,7 +8,7 @@ With switch off there is no MN and no EN: RE goes to VEE and also drops the swit
 A load too long for one segment of the load band is a chain of equal segments.
 """
 from . import Circuit, Device
-from ..design import tail_sizes
+from ..design import RES_W, SWITCH_L, tail_sizes
 
 
 def circuit(p):
@@ -30,7 +30,7 @@ def circuit(p):
     ] + chain("RE", "RE", tail_foot, "rppd", s.re_segments, s.re_l, "degeneration")
     if s.switch:
         c.devices.append(Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"},
-                                {"w": s.switch_w, "l": 0.13e-6, "ng": s.switch_ng}, "switch"))
+                                {"w": s.switch_w, "l": SWITCH_L, "ng": s.switch_ng}, "switch"))
     return c
 
 
@@ -43,7 +43,7 @@ def chain(name, a, b, model, n, l_um, role):
     """n equal resistor segments in series from net a (first segment) to net b (last).
     One segment keeps the plain name (RLN); more are RLN1, RLN2, ... with nets a_1, a_2..."""
     nets = [a] + [f"{a}_{k}" for k in range(1, n)] + [b]
-    res = {"w": 0.5e-6, "l": l_um * 1e-6}
+    res = {"w": RES_W[model] * 1e-6, "l": l_um * 1e-6}
     return [Device(name if n == 1 else f"{name}{k + 1}", model,
                    {"A": nets[k], "B": nets[k + 1], "BN": "VEE"}, dict(res), role)
             for k in range(n)]
