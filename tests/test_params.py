@@ -315,4 +315,3 @@ def test_fill_sites_past_the_limits(sites):
 
 def test_sites_only_for_fill():
     refused("sites", type="buf", sites=2)
-
