@@ -1,70 +1,158 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Cases found by reading the plan and the specification (a second review, filed as an issue);
-each was checked here with the shortest simulation that shows it where the part exists. The
-project's own review table of the first review is *Design review of the plan: what covers
-each finding*.
+This table holds every finding of the reviews of the plan: the first review (DR rows), the
+review of the next release, the naming rule and the budgets (NR rows), and the second
+review's four cases (SR rows). Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers the fix as far as it is built. Where the part
+is not built, the row says "open" and names the row of ``signoff/pending`` that holds it.
 
-Simulations: ``$PYTHON_EXE scripts/second_review_dc.py`` (ngspice-45, one ``op`` a point) on
-the committed schematics ``cells/gs_buf_1.cdl`` and ``cells/gs_bias.cdl`` as at commit
-3f50869 (unchanged in the commit that adds this page): gs_bias drives VB of gs_buf_1, A_P
-at VCC, A_N at VCC - 0.3 V; kit models ``cornerHBT.lib``, ``cornerRES.lib`` and
-``cornerMOSlv.lib`` at their typical sections (tt) or worst ones (ss: hbt_wcs, res_wcs,
-mos_ss). Schematic only, no extraction: the benches that judge the rows on the extracted
-netlists are not written yet.
+A test named here runs in ``make check``. "signoff" means ``signoff run signoff/gesteer.toml``
+as run by ``make test``. The DC points of SR-1 and SR-3 come from
+``$PYTHON_EXE scripts/second_review_dc.py`` (ngspice, one ``op`` a point, schematics
+``cells/gs_buf_1.cdl`` and ``cells/gs_bias.cdl`` at commit 3f50869, the kit's typical and
+worst model sections), not from extracted netlists.
 
-Case 1: the swing follows VCC
------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
 
-Held in part. Rref of gs_bias sees VCC - VB, so the tail current and the swing follow the
-supply. Swing error against 0.3 V:
-
-=========  =========  ======  ============  ===========
-process    VCC (V)    T (C)   swing (V)     error
-=========  =========  ======  ============  ===========
-tt         2.5        25      0.2936        -2.1 %
-ss         2.375      125     0.2809        -6.4 %
-tt         2.625      125     0.3229        +7.6 %
-ss         2.625      125     0.3216        +7.2 %
-tt         2.375      25      0.2725        -9.2 %
-ss         2.375      25      0.2720        -9.3 %
-=========  =========  ======  ============  ===========
-
-The case's +14 % at 2.625 V and 125 C does not appear (the tail's degeneration takes part of
-the step), but the spread from 2.375 V at 25 C to 2.625 V at 125 C is 17 points, and the low
-end lies 0.7 % inside the -10 % row before wiring and extraction. The rows at the two
-corners alone cannot see it. Kept as two rows of the project's configuration,
-``gs_buf_1_swing_vcc_hi`` (2.625 V, 125 C) and ``gs_buf_1_swing_vcc_lo`` (2.375 V, 25 C),
-judged at both process corners once the bench exists. Still open: a reference voltage
-across Rref that does not follow VCC (a bandgap-referenced gs_bias) is not designed yet.
-
-Case 2: gs_dlatc_1 may lose its cleared state when clear is released
---------------------------------------------------------------------
-
-Not built yet (gs_dlatc_1 has no circuit). The rule for its description: the latch tree
-turns on before the clear tree turns off when clear is released, and that overlap is
-allowed in its ``legal``; its logic runs release clear during hold with the worst select
-skew. Written on the pending row ``gesteer:logic:gs_dlatc_1/*``.
-
-Case 3: a switched-off single-level tail over 1.6 V with an rppd series element
---------------------------------------------------------------------------------
-
-Already handled by the design: gs_buf drops its spare Vbe in a diode-connected npn13G2
-(QD), never an rppd (``gesteer/design.py``, ``gesteer/circuits/buf.py``). With EN low at
-2.625 V the tail QT sees Vce = 1.359 V (tt, 125 C), 1.394 V (ss, 125 C), 1.180 V (tt,
-25 C): at most 0.87 of vce_max = 1.6 V; QD sees 0.26 to 0.49 V (the script's second
-table, which also runs -40 C). The soa rows at 2.625 V
-absolute, at 25 C and 125 C, with EN high and low, are kept as rows of the project's
-configuration: ``gs_buf_1_soa_vcc_hi`` and ``gs_bias_soa_vcc_hi``. The bench that takes soa
-in both switch states is not written yet; the rows stand under the spec rows' pending
-entries of their cells.
-
-Case 4: VB breaks at every placement gap
-----------------------------------------
-
-Fixed for the library: filler cells gs_fill_1, gs_fill_2, gs_fill_4 and gs_fill_8 (type
-``fill``, ``sites`` 1 to 64) carry VCC, VEE, the VB track and the substrate ties; they are in
-the default library and in the signoff configuration (drc, abutment, lvs, lef, rebuilt).
-The block flow, not built yet, fills every gap and counts bias cells per connected VB
-segment, not per row: written on the pending row ``gesteer:routed:run``.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-1
+     - One VB serves every tail of a row, so one rule of V(Re) = 0.9 V saturates a two-level
+       tail, and V(Re) = 0.15 V puts a single-level tail at 1.74 V (2.625 V, 125 C), over
+       vce_max.
+     - high
+     - One V(Re) of 0.2 V for every tail (``V_RE`` in ``gesteer/design.py``); a single-level
+       tree drops its spare Vbe in a diode-connected npn13G2 (QD); soa also at VCC + 5 %.
+     - ``tests/test_cdl.py::test_buf_terminals_as_drawn``; signoff lvs of gs_buf_1. Open:
+       ``gesteer:spec:gs_buf_1_*`` and ``gesteer:spec:gs_bias_*`` (soa, soa_hi).
+   * - DR-2
+     - A beta-helper reference makes Rref see VCC - 2 Vbe - V(Re): the swing moves +9 % from
+       tt to ss.
+     - high
+     - Rref sees VCC - Vbe - V(Re); budget under 5 % from tt to ss; one gs_bias per at most
+       N tails.
+     - ``tests/test_cdl.py::test_bias``; signoff lvs of gs_bias. Open: the drift figure,
+       ``gesteer:spec:gs_bias_*``; the bias count per rail, ``gesteer:routed:run``.
+   * - DR-3
+     - rsil moves +50 % from tt to ss against rppd's +12 %; 3 kohm of rsil is 215 um long.
+     - high
+     - Rref of the load type; rsil only near 1 mA, in series segments; a resistor that does
+       not fit is refused with its length.
+     - ``tests/test_params.py::test_rsil_load_that_does_not_fit``, ``test_load_at_four_segments``,
+       ``test_bias_reference_resistor_must_fit``. Open: no rsil cell is drawn yet,
+       ``gesteer:drc:gs_buf_10``.
+   * - DR-4
+     - A 0.84 um Metal1 rail carries 0.84 mA; gs_buf_10 alone draws 1 mA.
+     - high
+     - Rails 1.68 um at 0.8 mA/um; the cell current is bounded by the rails; Metal2 supply
+       pins on high-current cells.
+     - ``tests/test_params.py::test_cell_current_two_trees``,
+       ``test_cell_current_one_tree_within_rail``;
+       ``tests/test_layout.py::test_rails_and_vb_span_the_cell``. Open: Metal2 supply pins,
+       ``gesteer:lef:gs_buf_10``; density per rail segment, ``gesteer:routed:run``.
+   * - DR-5
+     - 40 ngspice runs a bench and corner overrun the 60-minute CI limit eightfold.
+     - high
+     - About 13 runs a bench and corner; fmax by 6 bisection steps; a test counts the runs.
+     - Open: no bench is written, ``gesteer:spec:gs_buf_1_*``.
+   * - DR-6
+     - Benches drove the L2 select of gs_mux2_1 from a gs_buf, saturating the lower pair.
+     - high
+     - L2 pins are driven through gs_ef; the bench writer uses the block's level check.
+     - Open: ``gesteer:spec:gs_mux2_1_*``, ``gesteer:drc:gs_ef_1``.
+   * - DR-7
+     - A sequential cell with EN low forgets its state while its Verilog keeps it.
+     - medium
+     - The Verilog and datasheet say EN low loses the state; logic runs hold EN high.
+     - Open: ``gesteer:logic:gs_dlat_1/*``.
+   * - DR-8
+     - An NMOS select between pair emitters and a shared tail never turns on from 1.2 V and
+       sees Vgd over 1.65 V.
+     - high
+     - One switched tail source per input pair, the NMOS at the foot; the mos row.
+     - ``tests/test_cdl.py::test_buf_terminals_as_drawn`` (MN at gs_buf_1's foot). Open:
+       ``gesteer:spec:gs_buf_1_*`` (mos); ``gesteer:lvs:gs_mux4_1``.
+   * - DR-9
+     - A 0.15 V swing leaves 1.34 % in the off side at 125 C.
+     - medium
+     - Swing 0.2 to 0.5 V.
+     - ``tests/test_params.py::test_swing_accepted``, ``test_swing_refused``. Open: the off
+       row, ``gesteer:spec:gs_buf_1_*``.
+   * - DR-10
+     - At 3.5 mA per emitter the collector resistance saturates the upper pair.
+     - medium
+     - At most 1.2 mA per emitter, to be confirmed by a DC run of the upper pair's Vbc.
+     - ``tests/test_params.py::test_itail_per_emitter_limit``. Open: the DC run,
+       ``gesteer:spec:gs_mux2_1_*``.
+   * - DR-11
+     - A CML latch's switching energy is lost against its static current in signoff's
+       energy comparison.
+     - medium
+     - A 'tool:' row if the comparison cannot resolve it; the project's own charge-per-edge
+       check stands in.
+     - Open: ``gesteer:liberty:gs_dlat_1/*``.
+   * - NR-1
+     - A kit CMOS row beside a CML row shorts VCC to VDD or covers the kit's pins with VEE.
+     - high
+     - The latch row and decoder form one CMOS macro, placed with a 2 um halo.
+     - Open: ``gesteer:drc:gs_basic_1``.
+   * - NR-2
+     - A transistor-level bench of the basic-cell tile costs 39 minutes on 2 cores.
+     - high
+     - Ideal EN and On sources for a fixed word list; the decoder at gate level; one serial
+       load a corner.
+     - Open: ``gesteer:spec:gs_basic_1_*``.
+   * - NR-3
+     - The budget rows summed to 59 minutes before setup, pytest, extraction and the flows.
+     - high
+     - Rows for every part of CI, each measured and kept in the README with its run.
+     - The README's budget table (measured rows for setup, pytest, ``make``, extraction,
+       signoff and CI). Open: the bench, characterisation and flow rows, which nothing
+       runs yet.
+   * - NR-4
+     - The tree switch's drop moves with its gate: 33.9 mV (tt) to 53.1 mV (ss, 1.08 V) at
+       100 uA, moving a tail -3.3 % and the low-VCC swing past -10 %.
+     - high
+     - Every tree switch sized for at most 10 mV at ss with its gate at 1.08 V; the tile's
+       VDD named in its signoff entry (1.2 V).
+     - gs_basic_1's entry in ``signoff/gesteer.toml`` sets VDD to 1.2 V. Open: gs_buf_1's
+       switch is still 2 um per 100 uA (``SWITCH_W`` in ``gesteer/design.py``), held by
+       ``gesteer:spec:gs_buf_1_*`` (``gs_buf_1_swing_vcc_lo``).
+   * - NR-5
+     - 20 and 50 uA are both named gs_buf_0; 100.4 uA takes the default cell's name.
+     - medium
+     - itail in whole uA and swing in whole mV; the drive written with the digits it needs.
+     - Open: the names still carry type and rounded drive only; ``tests/test_library.py::test_duplicate_names``
+       refuses a clash within one library.
+   * - SR-1
+     - The swing follows VCC: -9.3 % at 2.375 V, 25 C to +7.6 % at 2.625 V, 125 C, 0.7 %
+       inside the row before extraction.
+     - medium
+     - None yet: a reference across Rref that does not follow VCC is not designed. The two
+       supply ends are rows of the configuration.
+     - Open: ``gesteer:spec:gs_buf_1_*`` (``gs_buf_1_swing_vcc_hi``, ``gs_buf_1_swing_vcc_lo``).
+   * - SR-2
+     - gs_dlatc_1 may lose its cleared state when clear is released.
+     - medium
+     - The latch tree turns on before the clear tree turns off; its logic releases clear
+       during hold with the worst skew.
+     - Open: ``gesteer:logic:gs_dlatc_1/*``.
+   * - SR-3
+     - A switched-off single-level tail with an rppd series element sees over 1.6 V.
+     - low
+     - None needed: the series element is a diode-connected npn13G2; with EN low at 2.625 V
+       the tail sees at most 1.394 V (ss, 125 C), 0.87 of vce_max.
+     - ``scripts/second_review_dc.py``. Open: ``gesteer:spec:gs_buf_1_*``
+       (``gs_buf_1_soa_vcc_hi``), ``gesteer:spec:gs_bias_*`` (``gs_bias_soa_vcc_hi``).
+   * - SR-4
+     - VB breaks at every placement gap.
+     - high
+     - Fillers gs_fill_1, 2, 4 and 8 carry VCC, VEE, VB and the ties.
+     - signoff drc, abutment, lvs and lef of the fillers. Open: filling every gap and the
+       bias count per VB segment, ``gesteer:routed:run``.

@@ -1,8 +1,9 @@
 # The gesteer tile
 
-Every row cell of gesteer is drawn on one tile (the plan's section 5). The numbers below are
-those of `gesteer/template.py` and `gesteer/layout/tile.py`, as drawn by the first two cells
-(gs_bias, gs_buf_1); the reason for each is beside it. Layer names are the kit's.
+Every row cell of gesteer is drawn on one tile, so that you can place any two cells side by
+side, or flipped in the row above, and their rails, bias track and substrate ties join. The
+numbers below are those of `gesteer/template.py` and `gesteer/layout/tile.py`, as drawn by
+gs_bias, gs_buf_1 and the fillers, with the reason for each. Layer names are the kit's.
 
 | item | value | why |
 |---|---|---|
@@ -22,11 +23,10 @@ those of `gesteer/template.py` and `gesteer/layout/tile.py`, as drawn by the fir
 | resistor columns | rppd columns 1.32 um apart | Sal.b: 0.42 um between SalBlocks |
 | bias columns | gs_bias's Rref in full-height columns, body from y = 1.50 um, at most 12 um a segment | M1.e: a head 0.22 um from the wide VEE rail |
 
-Numbers changed from the plan while drawing: the plan proposed a ptap1 ring on the whole
-boundary; the VCC edge has no tie (reason above), and the ties are drawn strips of Activ,
-pSD, Cont and Metal1 rather than ptap1 PCells, so that both LVS decks see VEE and the
-substrate as one net. The plan's other numbers stand.
+The substrate ties are drawn strips of Activ, pSD, Cont and Metal1 rather than ptap1 PCells,
+so that both LVS decks see VEE and the substrate as one net. No tie runs along the VCC edge,
+for the reason given in the table.
 
-Drawn by `python -m gesteer library library.toml`; checked by signoff's drc (the kit's
-KLayout decks, the maximal deck included), abutment, lvs, pex and lef checks in `make test`,
-which pass for gs_bias, gs_buf_1 and the four fillers.
+You draw the tiles with `python -m gesteer library library.toml`. `make test` checks them
+with signoff's drc (the kit's KLayout decks, the maximal deck included), abutment, lvs, pex
+and lef checks, which pass for gs_bias, gs_buf_1 and the four fillers.
