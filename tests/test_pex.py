@@ -1,11 +1,4 @@
-"""gesteer.pex: reading klayout-pex netlists and writing build/pex/CELL.spice.
-
-The fixtures (tests/fixtures/pex/, each saying in its first line how it was made) are the
-netlists klayout-pex 0.6.12 wrote here for the trial cell t_mix (npn13G2, rppd, nmos and a
-ptap1: with its marker, and with the marker removed so that VEE is the substrate, as in
-gesteer's cells), and garbled or cut copies of them that must fail. The last tests run
-klayout-pex itself (build/kpex-venv, made by `make setup`) on a two-device cell drawn here.
-"""
+"""Extraction with klayout-pex."""
 import re
 from pathlib import Path
 
@@ -14,7 +7,12 @@ import pytest
 from gesteer import pex
 from gesteer.pex import PexError
 
+# Each input file says in its first line how it was made. The fixtures are the netlists and
+# LVS logs that klayout-pex 0.6.12 wrote for the trial cell t_mix (npn13G2, rppd, nmos and a
+# ptap1, with the ptap1's marker and without it, so that VEE is the substrate as in gesteer's
+# cells). The cases are t_mix's schematics and garbled copies of its netlists, which must fail.
 FIX = Path(__file__).parent / "fixtures" / "pex"
+CASES = Path(__file__).parent / "cases" / "pex"
 PORTS = ["C", "B", "E", "RA", "RB", "D", "S", "VEE"]
 # The LVS cross-reference (layout -> schematic) of the two real runs, as lvs_xref read it.
 NETS_PTAP1 = {"$12": "G", "B": "B", "C": "C", "D": "D", "E": "E", "RA": "RA", "RB": "RB",
@@ -27,6 +25,10 @@ DEVS_TIE = {"$2": "XQ1", "$3": "XR1", "$1": "MN1"}
 
 def fixture(name):
     return (FIX / name).read_text()
+
+
+def case(name):
+    return (CASES / name).read_text()
 
 
 def cards(text):
@@ -71,7 +73,7 @@ def test_spice_value_garbled(text):
 ])
 def test_garbled_netlists_fail(name, says):
     with pytest.raises(PexError, match=re.escape(says)):
-        pex.parse_kpex(fixture(name))
+        pex.parse_kpex(case(name))
 
 
 @pytest.mark.parametrize("edit, says", [
@@ -90,17 +92,17 @@ def test_damaged_netlists_fail(edit, says):
 
 
 def test_subckt_ports():
-    assert pex.subckt_ports(fixture("t_mix.cdl"), "t_mix") == PORTS
+    assert pex.subckt_ports(case("t_mix.cdl"), "t_mix") == PORTS
     cont = ".subckt t_mix C B\n+ E VEE\nXQ1 C B E VEE npn13G2\n.ends\n"
     assert pex.subckt_ports(cont, "t_mix") == ["C", "B", "E", "VEE"]
     with pytest.raises(PexError, match="no .subckt gs_buf_1"):
-        pex.subckt_ports(fixture("t_mix.cdl"), "gs_buf_1")
+        pex.subckt_ports(case("t_mix.cdl"), "gs_buf_1")
     with pytest.raises(PexError, match="no ports"):
         pex.subckt_ports(".subckt t_mix\n.ends\n", "t_mix")
 
 
 def test_kpex_schematic_letters():
-    out = pex.kpex_schematic(fixture("t_mix_ptap1.cdl")).splitlines()
+    out = pex.kpex_schematic(case("t_mix_ptap1.cdl")).splitlines()
     assert out[0].startswith("* Written by gesteer.pex")
     assert ".subckt t_mix C B E RA RB D S VEE" in out
     assert "QXQ1 C B E sub! npn13G2 Nx=1 le=0.9u we=0.07u" in out
@@ -179,7 +181,7 @@ def test_rewrite_without_xref_keeps_layout_names_safe():
 ])
 def test_missing_port_fails(name, nets, says):
     with pytest.raises(PexError, match=re.escape(says)):
-        pex.rewrite(pex.parse_kpex(fixture(name)), "t_mix", PORTS, "VEE", nets)
+        pex.rewrite(pex.parse_kpex(case(name)), "t_mix", PORTS, "VEE", nets)
 
 
 def test_port_checks():
