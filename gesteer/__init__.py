@@ -1,0 +1,1 @@
+"""SiGe HBT CML cells for IHP SG13G2."""

@@ -1,15 +1,4 @@
-"""Command line of gesteer.
-
-    python -m gesteer cell buf --nx 1 --itail 100u --swing 0.3 --load rppd --levels 1 \\
-        --switch on [--out DIR]          one cell from parameters: every view under DIR/build
-    python -m gesteer library [library.toml] [--out DIR]
-                                         every cell of a library
-    python -m gesteer params buf --itail 100u ...
-                                         checks the parameters and prints the cell's name
-
-Every parameter (and every cell of a library) is checked before anything is written: bad
-input prints a message on stderr and exits 2, writing no file.
-"""
+"""Command line of gesteer."""
 import argparse
 import sys
 from pathlib import Path
@@ -18,30 +7,43 @@ from .params import CellParams, ParamError, TYPES
 
 EXIT_BAD_INPUT = 2
 
+EXAMPLES = """\
+examples:
+  python -m gesteer cell buf --nx 1 --itail 100u --swing 0.3 --load rppd --levels 1 \\
+      --switch on --out DIR          one cell, every view under DIR/build
+  python -m gesteer library library.toml --out DIR
+                                     every cell of a library
+  python -m gesteer params buf --itail 100u
+                                     check the parameters and print the cell's name
+
+Every parameter, and every cell of a library, is checked before a file is written. Bad
+input prints a message on stderr and exits 2 without writing a file.
+"""
+
 
 class BadInput(Exception):
     pass
 
 
-def _cell_args(sp):
-    sp.add_argument("type", help=f"cell type: {', '.join(TYPES)}")
-    sp.add_argument("--nx", help="npn13G2 emitters of each switching pair, 1..10 (default 1)")
-    sp.add_argument("--itail", help="tail current of each tree, e.g. 100u (default 100u)")
-    sp.add_argument("--swing", help="single-ended swing in V, 0.2..0.5 (default 0.3)")
-    sp.add_argument("--load", help="load resistor device: rppd or rsil (default rppd)")
-    sp.add_argument("--levels", help="tree height, 1 or 2 (default by type)")
-    sp.add_argument("--switch", help="NMOS tree switch in the tail: on or off (default on)")
-    sp.add_argument("--sites", help="fill only: width in sites, 1..64 (default 1)")
+def _cell_args(command):
+    command.add_argument("type", help=f"cell type: {', '.join(TYPES)}")
+    command.add_argument("--nx", help="npn13G2 emitters of each switching pair, 1..10 (default 1)")
+    command.add_argument("--itail", help="tail current of each tree, e.g. 100u (default 100u)")
+    command.add_argument("--swing", help="single-ended swing in V, 0.2..0.5 (default 0.3)")
+    command.add_argument("--load", help="load resistor device: rppd or rsil (default rppd)")
+    command.add_argument("--levels", help="tree height, 1 or 2 (default by type)")
+    command.add_argument("--switch", help="NMOS tree switch in the tail: on or off (default on)")
+    command.add_argument("--sites", help="fill only: width in sites, 1..64 (default 1)")
 
 
-def _params(a) -> CellParams:
-    return CellParams.checked(type=a.type, nx=a.nx, itail=a.itail, swing=a.swing,
-                              load=a.load, levels=a.levels, switch=a.switch, sites=a.sites)
+def _params(args) -> CellParams:
+    return CellParams.checked(type=args.type, nx=args.nx, itail=args.itail, swing=args.swing,
+                              load=args.load, levels=args.levels, switch=args.switch,
+                              sites=args.sites)
 
 
 def _buildable(cells) -> None:
-    """Every cell has a circuit and a Verilog model (both pure, nothing written), so that a
-    type not built yet stops the run before its first file."""
+    """Refuse the run before its first file if a cell type has no circuit or model yet."""
     from . import circuits, verilog
     for p in cells:
         try:
@@ -53,19 +55,13 @@ def _buildable(cells) -> None:
 
 def _build(cells, out: Path) -> int:
     _buildable(cells)
-    try:
-        from .build import build_cell        # the build module (GDS, CDL, LEF, Verilog)
-    except ModuleNotFoundError as e:
-        if e.name != f"{__package__}.build":
-            raise
-        print("gesteer: the build module (gesteer.build) is missing; nothing written",
-              file=sys.stderr)
-        return 1
+    from .build import build_cell
+
     for p in cells:
         try:
             views = build_cell(p, out)
         except (ValueError, NotImplementedError) as e:
-            # within the parameters' ranges, but the generator cannot make it (yet)
+            # in range, but not drawable by the generator
             print(f"gesteer: {p.name} not built: {e}", file=sys.stderr)
             return 1
         shown = ", ".join(f"{k} {v}" for k, v in (views or {}).items())
@@ -73,48 +69,62 @@ def _build(cells, out: Path) -> int:
     return 0
 
 
-def cmd_params(a) -> int:
-    print(_params(a).name)
+def cmd_params(args) -> int:
+    print(_params(args).name)
     return 0
 
 
-def cmd_cell(a) -> int:
-    return _build([_params(a)], Path(a.out))
+def cmd_cell(args) -> int:
+    return _build([_params(args)], Path(args.out))
 
 
-def cmd_library(a) -> int:
+def cmd_library(args) -> int:
     from .library import LibraryError, load
     try:
-        cells = load(a.library)
+        cells = load(args.library)
     except LibraryError as e:
         raise BadInput(str(e)) from None
-    return _build(cells, Path(a.out))
+    return _build(cells, Path(args.out))
 
 
 def parser() -> argparse.ArgumentParser:
-    ap = argparse.ArgumentParser(prog="python -m gesteer",
-                                 description="SiGe HBT CML cells for IHP SG13G2")
-    sub = ap.add_subparsers(dest="command", required=True)
-    sp = sub.add_parser("cell", help="build one cell from parameters")
-    _cell_args(sp)
-    sp.add_argument("--out", default=".", help="root folder of the build: views go under "
-                    "OUT/build/ (default: the current folder)")
-    sp.set_defaults(func=cmd_cell)
-    sp = sub.add_parser("library", help="build every cell of a library file")
-    sp.add_argument("library", nargs="?", default="library.toml",
-                    help="library file (default library.toml)")
-    sp.add_argument("--out", default=".", help="root folder (default: the current folder)")
-    sp.set_defaults(func=cmd_library)
-    sp = sub.add_parser("params", help="check parameters and print the cell's name")
-    _cell_args(sp)
-    sp.set_defaults(func=cmd_params)
-    return ap
+    top = argparse.ArgumentParser(prog="python -m gesteer",
+                                  description="SiGe HBT CML cells for IHP SG13G2",
+                                  epilog=EXAMPLES,
+                                  formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = top.add_subparsers(dest="command", required=True)
+
+    # cell
+    command = sub.add_parser("cell", help="build one cell from parameters",
+                             description="Builds one cell from parameters: GDS, CDL, LEF "
+                             "and Verilog under OUT/build/.")
+    _cell_args(command)
+    command.add_argument("--out", default=".", help="root folder of the build: views go "
+                         "under OUT/build/ (default: the current folder)")
+    command.set_defaults(func=cmd_cell)
+
+    # library
+    command = sub.add_parser("library", help="build every cell of a library file",
+                             description="Builds every cell of a library file. Every cell "
+                             "is checked before the first is built.")
+    command.add_argument("library", nargs="?", default="library.toml",
+                         help="library file (default library.toml)")
+    command.add_argument("--out", default=".", help="root folder (default: the current folder)")
+    command.set_defaults(func=cmd_library)
+
+    # params
+    command = sub.add_parser("params", help="check parameters and print the cell's name",
+                             description="Checks the parameters and prints the cell's name. "
+                             "Nothing is written.")
+    _cell_args(command)
+    command.set_defaults(func=cmd_params)
+    return top
 
 
 def main(argv=None) -> int:
-    a = parser().parse_args(argv)
+    args = parser().parse_args(argv)
     try:
-        return a.func(a)
+        return args.func(args)
     except (ParamError, BadInput) as e:
         print(f"gesteer: {e}", file=sys.stderr)
         return EXIT_BAD_INPUT

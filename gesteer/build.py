@@ -1,21 +1,19 @@
-"""Builds the views of a cell from its parameters: GDS (layout), CDL (circuit), LEF (from
-the GDS) and Verilog (from the cell type), under ROOT/build/.
-
-    build/gds/CELL.gds  build/cdl/CELL.cdl  build/lef/CELL.lef  build/verilog/CELL.v
-    build/lef/gesteer_site.lef
-
-`make views` copies the CDL, LEF and Verilog to the committed folders (cells/, lef/,
-verilog/); signoff's rebuilt check compares the two.
-"""
+"""Views of one cell."""
 from pathlib import Path
 
 from . import cdl, circuits, layout, lef, verilog
 
 
 def build_cell(params, root: Path) -> dict:
+    """Writes the GDS, CDL, LEF and Verilog of a cell and the site LEF under ROOT/build/,
+    and returns the path of each view by kind."""
     root = Path(root)
     circuit = circuits.make(params)
-    drawing = layout.generate(circuit, params)       # raises before any file is written
+
+    # draw first, so that a layout error leaves no file
+    drawing = layout.generate(circuit, params)
+
+    # one folder per view
     out = {k: root / "build" / k for k in ("gds", "cdl", "lef", "verilog")}
     for p in out.values():
         p.mkdir(parents=True, exist_ok=True)
@@ -26,6 +24,8 @@ def build_cell(params, root: Path) -> dict:
         "lef": out["lef"] / f"{name}.lef",
         "verilog": out["verilog"] / f"{name}.v",
     }
+
+    # write the views, the LEF from the written GDS
     drawing.write(files["gds"])
     files["cdl"].write_text(cdl.write(circuit))
     files["lef"].write_text(lef.write(files["gds"], name, circuit.pins))

@@ -1,23 +1,17 @@
-"""Sizing of the cells: load and reference resistors, degeneration, mirror, switch.
-
-Design rules (the plan's section 3 and the design review DR-1, DR-2):
-- every tail source on one VB rail has the same degeneration drop V_RE;
-- a single-level tree drops its spare Vbe in a series diode-connected npn13G2;
-- the reference resistor Rref is of the cells' load type and sees VCC - Vbe - V(Re).
-Resistor values here are first-order (sheet and head resistance of the kit's model card);
-the benches measure the real ones at each corner.
-"""
+"""Sizing of the cells."""
 from dataclasses import dataclass
 
 from .params import CellParams, DRIVE_UNIT
 
-VCC = 2.5                      # the specification's rail, typical
+VCC = 2.5                      # typical supply
 V_RE = 0.2                     # degeneration drop of every tail on a VB rail (0.15 .. 0.3 V)
-VBE_100U_25C = 0.792           # npn13G2 Nx=1 at 100 uA, 25 C, kit model (kit notes)
+VBE_100U_25C = 0.792           # npn13G2 Nx=1 at 100 uA and 25 C, kit model
 V_SWITCH = 0.03                # drop of the tree switch at drive 1 (sg13_lv_nmos, Vgs 1.2 V)
 IREF = DRIVE_UNIT              # reference current of gs_bias
 
 # Resistors: R = Rsh * l / w + 2 * Rhead / w   (l, w in um)
+# These are first-order values from the kit's model card. The benches measure the real
+# resistance at each corner.
 SHEET = {"rppd": 260.0, "rsil": 7.0}
 HEAD = {"rppd": 35.0, "rsil": 0.0}
 RES_W = {"rppd": 0.5, "rsil": 0.5}
@@ -74,14 +68,14 @@ def segments(r_ohm: float, load: str, max_l: float, odd: bool = False, chain_l: 
 
 def tail_sizes(p: CellParams) -> Sizes:
     """A tree's load, degeneration and switch. Without the switch, the degeneration also
-    drops the switch's share, so that VB stays common to every tail of the row (DR-1)."""
+    drops the switch's share, so that VB stays common to every tail of the row."""
     rl = p.swing / p.itail
     n, l = segments(rl, p.load, RES_MAX_SEG_L[p.load], chain_l=RES_CHAIN_SEG_L[p.load])
     switch = bool(getattr(p, "switch", True))
     re = (V_RE if switch else V_RE + V_SWITCH) / p.itail
     n_re, re_l = segments(re, "rppd", RE_MAX_SEG_L, odd=True)
     if re_l < RES_MIN_L["rppd"]:
-        # a wider degeneration resistor would serve; it is not drawn yet
+        # Refuse it. A wider degeneration resistor would serve, but the layout does not draw one.
         raise ValueError(f"itail {p.itail * 1e3:.3g} mA: the degeneration of {re:.0f} ohm would "
                          f"be {re_l} um of rppd, under the kit's {RES_MIN_L['rppd']} um (Rppd.e)")
     k = p.itail / DRIVE_UNIT

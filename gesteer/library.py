@@ -1,17 +1,4 @@
-"""A library file (library.toml): the cells to build, each a type and its parameters.
-
-    [[cell]]
-    type = "buf"
-    itail = "100u"      # or 100e-6
-    swing = 0.3
-    load = "rppd"
-    nx = 1
-    switch = "on"
-
-`load(path)` returns the list of CellParams, checked, or raises LibraryError naming the
-file (and the cell by its index and type) for a missing file, garbled TOML, an unknown
-key, a bad parameter or two cells of one name.
-"""
+"""Library files."""
 import tomllib
 from pathlib import Path
 
@@ -21,11 +8,15 @@ DEFAULT = "library.toml"
 
 
 class LibraryError(ValueError):
-    """A library file that cannot be read or holds a bad cell; the message names the file."""
+    """A library file that cannot be read or holds a bad cell. The message names the file."""
 
 
 def load(path=DEFAULT) -> list:
+    """The checked CellParams of every [[cell]] table of a library file, whose keys are
+    those of CellParams (type = "buf", itail = "100u", swing = 0.3, ...)."""
     path = Path(path)
+
+    # read and parse
     try:
         text = path.read_bytes()
     except FileNotFoundError:
@@ -39,6 +30,7 @@ def load(path=DEFAULT) -> list:
     except tomllib.TOMLDecodeError as e:
         raise LibraryError(f"{path}: not valid TOML: {e}") from None
 
+    # [[cell]] tables only
     extra = sorted(k for k in doc if k != "cell")
     if extra:
         raise LibraryError(f"{path}: unknown key {extra[0]!r} (a library holds only "
@@ -49,6 +41,7 @@ def load(path=DEFAULT) -> list:
     if not isinstance(cells, list) or not all(isinstance(c, dict) for c in cells):
         raise LibraryError(f"{path}: 'cell' must be an array of tables, [[cell]]")
 
+    # check each cell and its name
     out, seen = [], {}
     for i, c in enumerate(cells, 1):
         where = f"{path}: cell {i} ({c.get('type', 'no type')})"

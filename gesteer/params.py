@@ -1,23 +1,4 @@
-"""Parameters of a gesteer cell (the plan's section 2): values, ranges and errors.
-
-Every CellParams is checked when it is made: a value out of range raises ParamError, whose
-message names the parameter and its allowed range. Numbers may be given as strings with an
-SI suffix ("100u", "1.2m", "300mV"); `CellParams.checked(**kw)` and `from_dict(d)` also
-refuse unknown keys.
-
-Bounds (the plan's section 2 and its design review):
-- nx 1 .. 10 emitters (npn13G2 Nx);
-- itail 20 uA .. 1.2 mA per emitter x nx (DR-10: collector resistance saturates the upper
-  pair above it);
-- cell current, itail x the type's trees, within the tile's rail capacity:
-  0.8 mA/um of Metal1 x 1.68 um = 1.344 mA (plan section 5, DR-4);
-- swing 0.2 .. 0.5 V (DR-9: 0.15 V leaves 1.3 % in the off side of a pair at 125 C);
-- load rppd or rsil; a load resistor of swing/itail must fit the tile: at most
-  RES_MAX_SEGMENTS series segments of design.RES_CHAIN_SEG_L (DR-3), and no shorter than the
-  kit's minimum resistor length (DRC rules Rppd.e, Rsil.f: 0.5 um);
-- levels as the type allows (LEVELS);
-- switch on or off.
-"""
+"""Cell parameters and their ranges."""
 import math
 from dataclasses import dataclass, fields
 from decimal import Decimal, InvalidOperation
@@ -30,8 +11,13 @@ DRIVE_UNIT = 100e-6            # Itail of drive 1
 
 NX_MIN, NX_MAX = 1, 10
 ITAIL_MIN = 20e-6              # A
-ITAIL_MAX_PER_EMITTER = 1.2e-3  # A, DR-10
-SWING_MIN, SWING_MAX = 0.2, 0.5  # V, DR-9
+
+# Above 1.2 mA per emitter the collector resistance saturates the upper pair.
+ITAIL_MAX_PER_EMITTER = 1.2e-3  # A
+
+# A swing of 0.15 V would leave 1.3 % of the current in the off side of a pair at 125 C,
+# over the 1 % allowed.
+SWING_MIN, SWING_MAX = 0.2, 0.5  # V
 
 # Current trees of each type that conduct at once (the cell's current is itail x trees).
 TREES = {"bias": 1, "buf": 1, "mux2": 1, "dlat": 1, "ef": 2, "and2": 1, "xor2": 1,
@@ -44,7 +30,7 @@ LEVELS = {"bias": (1,), "buf": (1,), "ef": (1,), "fill": (1,),
           "mux4": (1, 2)}
 
 RES_MAX_SEGMENTS = 4           # series segments a load resistor may take in the tile
-BIAS_MAX_SEGMENTS = 8         # gs_bias: series segments of Rref (rppd at Iref 100 uA takes 3)
+BIAS_MAX_SEGMENTS = 8          # gs_bias: series segments of Rref (rppd at Iref 100 uA takes 3)
 SWITCH_WORDS = {"on": True, "off": False}
 
 # Relative slack in comparisons, so that a value exactly at a bound (1.2 mA x nx,
@@ -61,7 +47,7 @@ class ParamError(ValueError):
 
 
 def rail_capacity() -> float:
-    """Current (A) one tile rail carries: Metal1 density x rail width (plan section 5)."""
+    """Current (A) that one tile rail carries, 0.8 mA/um of Metal1 x 1.68 um = 1.344 mA."""
     from . import tech, template
     return tech.M1_MA_PER_UM * template.RAIL_W * 1e-3
 
@@ -173,7 +159,7 @@ class CellParams:
 
 
 def _normalise(p: CellParams) -> dict:
-    """Checked and converted values of p's fields, in the order of the plan's table."""
+    """Checked and converted values of p's fields."""
     t = p.type
     if not isinstance(t, str) or t not in TYPES:
         raise ParamError(f"type {t!r} is not one of {', '.join(TYPES)}")
@@ -228,6 +214,7 @@ def _normalise(p: CellParams) -> dict:
     elif sites != 1:
         raise ParamError(f"sites {sites}: only a fill cell takes a width in sites")
 
+    # resistors within the tile
     if t == "bias":
         _check_rref_fits(load, nx)
     elif t != "fill":
@@ -238,8 +225,7 @@ def _normalise(p: CellParams) -> dict:
 
 def _check_load_fits(load: str, r_ohm: float) -> None:
     """The load resistor RL = swing/itail must fit the tile in at most RES_MAX_SEGMENTS
-    series segments (design.segments: one of up to RES_MAX_SEG_L, or a chain of segments of
-    up to RES_CHAIN_SEG_L), and be no shorter than the kit allows."""
+    series segments and be no shorter than the kit allows (Rppd.e, Rsil.f)."""
     from . import design
     seg = design.RES_CHAIN_SEG_L[load]
     longest = seg * RES_MAX_SEGMENTS
@@ -261,8 +247,8 @@ def _check_load_fits(load: str, r_ohm: float) -> None:
 
 
 def _check_rref_fits(load: str, nx: int) -> None:
-    """gs_bias: its reference resistor (design.bias_sizes; swing and itail do not size it)
-    must fit in at most BIAS_MAX_SEGMENTS series segments."""
+    """The reference resistor of gs_bias, which swing and itail do not size, must fit in at
+    most BIAS_MAX_SEGMENTS series segments."""
     from types import SimpleNamespace
     from . import design
     b = design.bias_sizes(SimpleNamespace(type="bias", load=load, nx=nx))

@@ -1,15 +1,4 @@
-"""The gesteer PCell library: every cell type as a KLayout PCell, in a library named
-"gesteer", for KLayout's GUI and for scripts.
-
-In the GUI: `klayout -e -rm scripts/gesteer_pcells.py` (with PDK_ROOT set and the kit's
-technology), then place gs_buf or gs_bias from the library browser. In a script:
-
-    import gesteer.pcells; gesteer.pcells.register()
-    cell = layout.create_cell("gs_buf", "gesteer", {"itail": 100e-6, "swing": 0.3})
-
-A PCell draws exactly what the generator draws for the same parameters (the layout module,
-on the same circuit), so it is the cell of `python -m gesteer cell ...`.
-"""
+"""The gesteer PCell library for KLayout."""
 import klayout.db as db
 
 from . import circuits, layout
@@ -41,6 +30,8 @@ def _declaration(cell_type):
                                       swing=self.swing, load=self.load, switch=self.switch)
 
         def produce_impl(self):
+            # copy the generator's own layout, so that the PCell is the cell that
+            # `python -m gesteer cell` writes for the same parameters
             p = self._params()
             drawing = layout.generate(circuits.make(p), p)
             src = drawing.top
@@ -66,7 +57,13 @@ _LIB = None
 
 
 def register():
-    """Registers the library once; returns it."""
+    """Register the library once and return it.
+
+    In KLayout's GUI, run `klayout -e -rm scripts/gesteer_pcells.py` with PDK_ROOT set and
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout, then place gs_buf or gs_bias from the
+    library browser. In a script, call register() and then
+    `layout.create_cell("gs_buf", "gesteer", {"itail": 100e-6})`.
+    """
     global _LIB
     if _LIB is None:
         _LIB = GesteerLibrary()

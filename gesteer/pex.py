@@ -1,28 +1,4 @@
-"""Extraction with klayout-pex: build/pex/CELL.spice, the netlist that signoff simulates.
-
-    python -m gesteer.pex --setup                    the klayout-pex venv (build/kpex-venv)
-    python -m gesteer.pex CELL [CELL ...]            extract cells
-    python -m gesteer.pex --library library.toml     extract every cell of a library
-
-For each cell, klayout-pex 0.6.12 (2.5D engine, capacitance only: its RC mode refuses
-npn13G2's EmWind layer) runs the kit's KLayout LVS on build/gds/CELL.gds against
-build/cdl/CELL.cdl, then extracts the coupling capacitances. This module then writes
-build/pex/CELL.spice: one .subckt CELL with the schematic's port order, the substrate (sub!)
-joined to VEE, the nets and devices named as in the schematic (by the LVS cross-reference),
-and the kpex devices and coupling capacitors. Any failure (a missing GDS or CDL, a kpex error
-or time-out, an LVS mismatch, a netlist that cannot be read, a schematic port missing from the
-extraction) stops that cell with a message, removes its old CELL.spice and ends non-zero.
-
-Two dialect points of the kit's KLayout LVS, which kpex runs:
-- its schematic reader takes kit devices by element letter (Q npn13G2, R rppd/rsil/ptap1,
-  M MOS) and drops X calls of models it does not know; the CDL writes them as X calls, as
-  ngspice needs them. kpex gets a copy of the CDL with those letters (kpex_schematic).
-- the substrate is the global net sub!. A p+ Activ tie without the ptap1 marker (text sub!)
-  joins it to VEE in the layout; a ptap1 PCell, which carries the marker, is a device
-  `VEE sub! ptap1`, and then the schematic must hold that ptap1 and the bulks on sub!.
-  Both come out here with sub! joined to VEE and the ptap1 ties dropped (wires, as signoff's
-  LVS takes them).
-"""
+"""Extraction with klayout-pex."""
 import argparse
 import os
 import re
@@ -35,23 +11,28 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KPEX_VERSION = "0.6.12"
-PYTHON312 = "/root/.pyenv/versions/3.12.1/bin/python"
+PYTHON312 = "/root/.pyenv/versions/3.12.1/bin/python"     # klayout-pex needs Python 3.12
 VENV = ROOT / "build" / "kpex-venv"
 PDK = "ihp-sg13g2"
-# The plan's budget is 30 s for one cell; past ten times that kpex is stopped and the cell
-# fails. A time-out is never a pass.
+
+# Stop kpex at ten times the 30 s budget of one cell. A time-out fails the cell.
 TIMEOUT_S = 300
 SETUP_TIMEOUT_S = 1200
 
+# The substrate is the global net sub!. A p+ Activ tie without the ptap1 marker (text sub!)
+# joins it to VEE in the layout, while a ptap1 PCell is a device `VEE sub! ptap1`, and the
+# schematic must then hold that ptap1 and the bulks on sub!. The netlist written here joins
+# sub! to VEE and drops the tie devices in both cases, as signoff's LVS takes ties for wires.
 SUBSTRATE = ("sub!",)                  # kpex's substrate net, compared case-insensitively
-TAPS = ("ptap1", "ntap1")              # tie devices: wires in signoff's LVS
+TAPS = ("ptap1", "ntap1")
+
 # Element letter of each kit device for the kit's KLayout LVS reader (keys lower case).
 KPEX_LETTER = {"npn13g2": "Q", "npn13g2l": "Q", "npn13g2v": "Q", "pnpmpa": "Q",
                "rppd": "R", "rsil": "R", "rhigh": "R", "ptap1": "R", "ntap1": "R"}
 
 
 class PexError(RuntimeError):
-    """An extraction that failed; the message says which cell and why."""
+    """An extraction that failed. The message says which cell and why."""
 
 
 # ---------------------------------------------------------------- SPICE text
@@ -111,10 +92,11 @@ def subckt_ports(cdl_text: str, cell: str) -> list:
 
 
 def kpex_schematic(cdl_text: str) -> str:
-    """The CDL for the kit's KLayout LVS reader: X calls of kit devices get their element
-    letter in front (XQL ... npn13G2 -> QXQL ..., XRE ... rppd -> RXRE ...), and MOS lines an
-    M (MMN -> MMMN), so that the reader, which takes the letter off, keeps the CDL's
-    instance name; all else is kept."""
+    """The CDL for the kit's KLayout LVS reader, which takes kit devices by element letter
+    and drops X calls of models it does not know. The CDL writes X calls because ngspice
+    needs them, so X calls of kit devices get their element letter in front (XQL ... npn13G2
+    -> QXQL ..., XRE ... rppd -> RXRE ...) and MOS lines an M (MMN -> MMMN). The reader takes
+    the letter off again and keeps the CDL's instance name."""
     out = ["* Written by gesteer.pex from the cell's CDL for the kit's KLayout LVS reader "
            "(kit devices by element letter)."]
     for _, line in logical_lines(cdl_text):
@@ -245,8 +227,8 @@ def rewrite(sub: Subckt, cell: str, ports: list, ground: str = "VEE", nets: dict
     def net(n):
         return spelled[ground.upper()] if substrate(n) else named(n)
 
-    # Ports are compared before the substrate joins the ground: a VEE that the layout lacks
-    # is missing, even though sub! becomes VEE below.
+    # Compare the ports before the substrate joins the ground, so that a VEE missing from the
+    # layout is not hidden by sub!.
     have = {named(p) for p in sub.ports if not substrate(p)}
     missing = [p for p in ports if p not in have]
     if missing:
@@ -257,6 +239,7 @@ def rewrite(sub: Subckt, cell: str, ports: list, ground: str = "VEE", nets: dict
         raise PexError(f"the extracted netlist of {cell} has port {', '.join(extra)}, which "
                        f"the schematic has not")
 
+    # devices, without the tap ties
     body, names, dropped_taps = [], set(), 0
     for d in sub.devices:
         nodes = [net(n) for n in d.nodes]
@@ -271,6 +254,7 @@ def rewrite(sub: Subckt, cell: str, ports: list, ground: str = "VEE", nets: dict
             raise PexError(f"two devices named {name} in the extracted netlist of {cell}")
         names.add(name.upper())
         body.append(" ".join([name] + nodes + [d.model] + d.params))
+    # coupling capacitors between two nets
     kept, dropped_caps, total = [], 0, 0.0
     for c in sub.caps:
         a, b = (net(n) for n in c.nodes)
@@ -283,6 +267,7 @@ def rewrite(sub: Subckt, cell: str, ports: list, ground: str = "VEE", nets: dict
     if len(set(names_c)) != len(names_c) or set(names_c) & names:
         raise PexError(f"two elements of one name in the extracted netlist of {cell}")
 
+    # header and subcircuit
     head = [f"* {cell}: generated by gesteer.pex from the klayout-pex {KPEX_VERSION} netlist "
             f"(2.5D, CC){' of ' + source if source else ''}; do not edit.",
             f"* substrate joined to {spelled[ground.upper()]}; {len(body)} devices, "
@@ -373,7 +358,7 @@ def setup() -> None:
 
 
 def _run(cmd: list, log: Path, timeout: float, env: dict) -> int:
-    """Runs cmd with its output in log; a time-out kills its process group and raises."""
+    """Runs cmd with its output in log. A time-out kills its process group and raises."""
     with open(log, "w") as out:
         p = subprocess.Popen(cmd, stdout=out, stderr=subprocess.STDOUT, env=env, cwd=ROOT,
                              start_new_session=True)
@@ -395,9 +380,12 @@ def _tail(path: Path, n: int = 15) -> str:
 
 def extract(cell: str, gds_dir: Path, cdl_dir: Path, out_dir: Path,
             timeout: float = TIMEOUT_S, ground: str = "VEE") -> Path:
-    """Extracts one cell; returns the path of out_dir/CELL.spice or raises PexError."""
+    """Extracts one cell and returns the path of out_dir/CELL.spice, or raises PexError."""
+    # remove the old netlist first, so that a failure leaves none
     final = out_dir / f"{cell}.spice"
-    final.unlink(missing_ok=True)          # never leave an old netlist behind a failure
+    final.unlink(missing_ok=True)
+
+    # check the inputs
     gds, cdl = gds_dir / f"{cell}.gds", cdl_dir / f"{cell}.cdl"
     for what, p in (("layout", gds), ("schematic", cdl)):
         if not p.is_file():
@@ -411,12 +399,15 @@ def extract(cell: str, gds_dir: Path, cdl_dir: Path, out_dir: Path,
     if not pdk_root or not (Path(pdk_root) / PDK).is_dir():
         raise PexError(f"{cell}: PDK_ROOT must name the folder that holds {PDK}")
 
+    # run kpex in a fresh folder
     run = out_dir / f"{cell}.d"
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True)
     sch = run / f"{cell}.kpex.cdl"
     sch.write_text(kpex_schematic(cdl_text))
     netlist = run / f"{cell}.kpex.spice"
+
+    # Extract capacitance only (CC), because the RC mode refuses npn13G2's EmWind layer.
     cmd = [str(exe), "extract", "--pdk", PDK, "--gds", str(gds.resolve()), "--cell", cell,
            "--schematic", str(sch.resolve()), "--2.5D", "--mode", "CC",
            "--out-dir", str(run.resolve()), "--out-netlist", str(netlist.resolve()),
@@ -427,6 +418,7 @@ def extract(cell: str, gds_dir: Path, cdl_dir: Path, out_dir: Path,
     if rc != 0:
         raise PexError(f"{cell}: klayout-pex exit {rc} (log: {log})\n{_tail(log)}")
 
+    # LVS result and cross-reference
     logs = sorted(run.glob(f"*/{cell}_lvs.log"))
     dbs = sorted(run.glob(f"*/{cell}.lvsdb.gz"))
     if len(logs) != 1 or len(dbs) != 1:
@@ -435,6 +427,8 @@ def extract(cell: str, gds_dir: Path, cdl_dir: Path, out_dir: Path,
         raise PexError(f"{cell}: klayout-pex's LVS (the kit's KLayout deck) does not match "
                        f"the layout with {cdl} (log: {logs[0]})")
     nets, devices = lvs_xref(dbs[0])
+
+    # rewrite the netlist through a temporary file, so that it is whole or absent
     if not netlist.is_file():
         raise PexError(f"{cell}: klayout-pex wrote no netlist {netlist}")
     try:
@@ -448,19 +442,42 @@ def extract(cell: str, gds_dir: Path, cdl_dir: Path, out_dir: Path,
     return final
 
 
+DESCRIPTION = """\
+Extracts cells with klayout-pex into OUT_DIR/CELL.spice, the netlist that signoff
+simulates. For each cell, klayout-pex runs the kit's KLayout LVS on GDS_DIR/CELL.gds
+against CDL_DIR/CELL.cdl and then extracts the coupling capacitances (2.5D engine).
+The netlist keeps the schematic's port order and names, with the substrate joined to VEE.
+A cell that fails loses its old CELL.spice, and the command exits non-zero.
+"""
+
+EXAMPLES = """\
+examples:
+  python -m gesteer.pex --setup                  make the klayout-pex venv (build/kpex-venv)
+  python -m gesteer.pex CELL [CELL ...]          extract cells
+  python -m gesteer.pex --library library.toml   extract every cell of a library
+"""
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m gesteer.pex", description=__doc__.split("\n")[0])
-    ap.add_argument("cells", nargs="*", metavar="CELL")
+    ap = argparse.ArgumentParser(prog="python -m gesteer.pex", description=DESCRIPTION,
+                                 epilog=EXAMPLES,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="*", metavar="CELL", help="cell to extract")
     ap.add_argument("--setup", action="store_true", help="make the klayout-pex venv")
     ap.add_argument("--library", help="extract every cell of this library file")
-    ap.add_argument("--gds-dir", default="build/gds")
-    ap.add_argument("--cdl-dir", default="build/cdl")
-    ap.add_argument("--out-dir", default="build/pex")
+    ap.add_argument("--gds-dir", default="build/gds",
+                    help="folder of the layouts (default %(default)s)")
+    ap.add_argument("--cdl-dir", default="build/cdl",
+                    help="folder of the schematics (default %(default)s)")
+    ap.add_argument("--out-dir", default="build/pex",
+                    help="folder of the extracted netlists (default %(default)s)")
     ap.add_argument("--timeout", type=float, default=TIMEOUT_S,
                     help="seconds for one cell; a time-out fails the cell (default %(default)s)")
-    a = ap.parse_args(argv)
-    if a.setup:
-        if a.cells or a.library:
+    args = ap.parse_args(argv)
+
+    # set up the venv only
+    if args.setup:
+        if args.cells or args.library:
             ap.error("--setup takes no cells")
         try:
             setup()
@@ -468,12 +485,14 @@ def main(argv=None) -> int:
             print(f"gesteer.pex: setup failed: {e}", file=sys.stderr)
             return 1
         return 0
-    cells = list(a.cells)
-    if a.library:
+
+    # cells to extract
+    cells = list(args.cells)
+    if args.library:
         from .library import load, LibraryError
         from . import circuits
         try:
-            lib = load(a.library)
+            lib = load(args.library)
         except LibraryError as e:
             print(f"gesteer.pex: {e}", file=sys.stderr)
             return 2
@@ -481,15 +500,18 @@ def main(argv=None) -> int:
             if circuits.make(p).devices:
                 cells.append(p.name)
             else:
-                # a filler: no device, nothing for a bench to simulate; signoff extracts
-                # its wiring itself (its [[cell]] sets extracted = "")
+                # Skip a filler, which has no device for a bench to simulate. signoff
+                # extracts its wiring itself (extracted = "" in its [[cell]]).
                 print(f"gesteer.pex: {p.name}: not extracted, it has no device")
     if not cells:
         ap.error("name cells or a --library")
+
+    # extract each cell, going on after a failure
     failed = []
     for cell in cells:
         try:
-            path = extract(cell, Path(a.gds_dir), Path(a.cdl_dir), Path(a.out_dir), a.timeout)
+            path = extract(cell, Path(args.gds_dir), Path(args.cdl_dir), Path(args.out_dir),
+                           args.timeout)
         except PexError as e:
             msg = str(e) if str(e).startswith(cell) else f"{cell}: {e}"
             print(f"gesteer.pex: FAILED {msg}", file=sys.stderr)

@@ -1,14 +1,10 @@
-"""SG13G2 layer names and numbers, and the few design rules the generator itself uses.
-
-Layer numbers are those of the kit's KLayout technology (sg13g2.lyp); the rule values are
-the kit DRC deck's (rule_decks/sg13g2_tech_default.json), named as the deck names them.
-"""
+"""SG13G2 layers and the design rules the generator uses."""
 import os
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
-# (layer, datatype)
+# (layer, datatype) as in the kit's KLayout technology (sg13g2.lyp)
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -29,7 +25,7 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
-# Rule values (um) from the kit DRC deck.
+# rule values in um from the kit DRC deck (rule_decks/sg13g2_tech_default.json)
 GRID = 0.005
 ACT_MIN_W = 0.15          # Act.a
 ACT_SPACE = 0.21          # Act.b
@@ -51,8 +47,8 @@ MN_SPACE = 0.21           # M2.b
 MN_ENC_V = 0.005          # Vn.c
 MN_ENC_V_END = 0.05       # Vn.c1
 
-# Current densities at 105 C (the kit's process specification, section 2.15), with 20 %
-# kept back for 125 C on the metals, as the plan's tile does.
+# Current densities at 105 C (the kit's process specification, section 2.15). The metals
+# keep 20 % back for 125 C.
 M1_MA_PER_UM = 0.8
 CONT_MA = 0.3
 VIA_MA = 0.4

@@ -1,7 +1,6 @@
-"""The tile (template) of every gesteer row cell: fixed numbers, in um.
+"""The gesteer tile in um (reasons in doc/template.md)."""
+import math
 
-The plan's section 5; docs/template.md gives the reason for each number.
-"""
 SITE = "gesteer_cml"
 SITE_W = 0.48                  # Metal2 pitch, as the kit's CoreSite width
 ROW_PITCH = 0.42               # Metal1/Metal3 track pitch
@@ -15,8 +14,8 @@ VB_W = 0.42
 M2_PITCH = SITE_W              # signal pins: Metal2, one track each, x = (k + 0.5) * 0.48
 PIN_W = 0.20
 
-# Substrate ring: p+ Activ strips drawn inside the boundary, half a full strip each,
-# so that abutting tiles (and flipped rows sharing VEE) merge them into one.
+# Draw each substrate strip as half a full one inside the boundary, so that abutting tiles
+# and flipped rows sharing VEE merge them into one.
 TAP_W = 0.36                   # Activ width of each half strip (0.16 Cont + 2 x 0.07 + grid)
 
 
@@ -27,6 +26,5 @@ def track_x(k: int) -> float:
 
 def width_for(span: float) -> float:
     """The smallest whole number of sites that holds span um."""
-    import math
     n = math.ceil(round(span / SITE_W, 6))
     return round(n * SITE_W, 3)

@@ -1,11 +1,4 @@
-"""Behavioural Verilog of a gesteer cell, written from the cell type alone (never from the
-circuit or the layout), so that the logic check compares two independent descriptions.
-
-Ports follow the kit's standard-cell Verilog: signal pins only, outputs first, no supply
-or bias pins (VCC, VEE and VB are rails joined by abutment). A differential pair X_P/X_N
-carries X on X_P and its complement on X_N; the models read X_P. When the tree switch EN
-is low no current flows and both outputs sit at VCC (logic 1): Y_P = !EN | f.
-"""
+"""Behavioural Verilog of gesteer cells."""
 
 GENERATOR = "gesteer.verilog"
 
@@ -26,11 +19,17 @@ def _footer() -> list:
     return ["endmodule", "`endcelldefine", ""]
 
 
+# Ports follow the kit's standard-cell Verilog, with signal pins only and outputs first. VCC,
+# VEE and VB join by abutment and are not ports. A pair X_P/X_N carries X on X_P, and the
+# models read X_P only. With EN low no tail current flows, so both outputs sit at VCC
+# (Y_P = !EN | f).
 def _buf(p) -> list:
     n = p.name
     head = _header(n, f"CML buffer, tail current {p.itail * 1e6:g} uA")
     note = ["\t// Function: Y = A. A_N is the complement of A_P (the pair switches",
             "\t// together) and is not read."]
+
+    # drop EN without the switch
     if not p.switch:
         return head + [
             f"module {n} (Y_P, Y_N, A_P, A_N);",
@@ -80,12 +79,14 @@ def _fill(p) -> list:
         "a gap in a row, so that VB stays in one piece between cells."])
 
 
-# Cell type -> writer; the other types join as their cells are built.
+# writer of each cell type
 MODELS = {"buf": _buf, "bias": _bias, "fill": _fill}
 
 
 def write(params) -> str:
-    """The behavioural Verilog module of the cell of `params`."""
+    """The behavioural Verilog module of the cell of `params`. It is written from the cell
+    type alone, not from the circuit or the layout, so that the logic check compares two
+    independent descriptions."""
     if params.type not in MODELS:
         raise NotImplementedError(f"cell type {params.type!r} has no Verilog model yet")
     return "\n".join(MODELS[params.type](params))

@@ -1,9 +1,8 @@
-# KLayout macro: registers the gesteer PCell library in KLayout's GUI.
-#   PDK_ROOT=/opt/pdk KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-#       klayout -e -rm scripts/gesteer_pcells.py
+# KLayout macro: the gesteer PCell library in the GUI
 import os
 import sys
 
+# let KLayout import gesteer from this checkout
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import gesteer.pcells  # noqa: E402
 

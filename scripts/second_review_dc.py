@@ -1,13 +1,6 @@
 #!/usr/bin/env python3
-"""DC points of the second review's cases 1 and 3 (doc/design_review.rst), on the committed
-schematics cells/gs_buf_1.cdl and cells/gs_bias.cdl with the kit's models: swing at the
-supply and temperature ends, and the tail's Vce with EN low at 2.625 V.
-
-    $PYTHON_EXE scripts/second_review_dc.py        prints both tables (about 10 s)
-
-One ngspice run a point, one thread, in a temporary folder; a run that prints no value
-fails the script.
-"""
+"""DC points of gs_buf_1 and gs_bias at the supply and temperature ends."""
+import argparse
 import os
 import re
 import subprocess
@@ -22,7 +15,7 @@ SECTIONS = {"tt": ("hbt_typ", "res_typ", "mos_tt"), "ss": ("hbt_wcs", "res_wcs",
 
 
 def netlist():
-    # ngspice takes the kit's MOS as a subcircuit: the CDL's M card becomes an X call
+    # Call the MOS as a subcircuit (X), because the kit's ngspice model defines it as one.
     buf = (ROOT / "cells" / "gs_buf_1.cdl").read_text()
     buf = re.sub(r"^M(\S+) ", r"XM\1 ", buf, flags=re.M)
     return buf + (ROOT / "cells" / "gs_bias.cdl").read_text()
@@ -62,23 +55,33 @@ print v(YP) v(YN) v(VB) v(XD.TC) v(XD.RE) v(XD.CE)
 
 
 def main():
+    argparse.ArgumentParser(
+        description="Print the swing (EN high) and the tail's Vce (EN low, 2.625 V) of the "
+                    "committed schematics cells/gs_buf_1.cdl and cells/gs_bias.cdl with the "
+                    "kit's models, one ngspice run a point.").parse_args()
+
     with tempfile.TemporaryDirectory() as tmp:
         work = Path(tmp)
         (work / ".spiceinit").write_text((KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text())
-        print("case 1: swing, EN high")
-        print("process  VCC(V)  T(C)  swing(V)  error(%)  VB(V)")
+
+        # swing at the supply and temperature ends
+        print("case 1: swing, EN high", flush=True)
+        print("process  VCC(V)  T(C)  swing(V)  error(%)  VB(V)", flush=True)
         for proc, vcc, temp in [("tt", 2.5, 25), ("ss", 2.375, 125), ("tt", 2.625, 125),
                                 ("ss", 2.625, 125), ("tt", 2.375, 25), ("ss", 2.375, 25)]:
             v = run(proc, vcc, temp, True, work)
             sw = v["v(yp)"] - v["v(yn)"]
-            print(f"{proc:7}  {vcc:6}  {temp:4}  {sw:8.4f}  {100 * (sw - 0.3) / 0.3:+7.1f}  {v['v(vb)']:.3f}")
-        print("case 3: EN low, 2.625 V")
-        print("process  T(C)  QT Vce(V)  QD Vce(V)  QT Vce/1.6")
+            error = 100 * (sw - 0.3) / 0.3
+            print(f"{proc:7}  {vcc:6}  {temp:4}  {sw:8.4f}  {error:+7.1f}  {v['v(vb)']:.3f}", flush=True)
+
+        # tail Vce with EN low
+        print("case 3: EN low, 2.625 V", flush=True)
+        print("process  T(C)  QT Vce(V)  QD Vce(V)  QT Vce/1.6", flush=True)
         for proc, temp in [("tt", 125), ("ss", 125), ("tt", 25), ("tt", -40), ("ss", -40)]:
             v = run(proc, 2.625, temp, False, work)
             qt = v["v(xd.tc)"] - v["v(xd.re)"]
             qd = v["v(xd.ce)"] - v["v(xd.tc)"]
-            print(f"{proc:7}  {temp:4}  {qt:9.3f}  {qd:9.3f}  {qt / 1.6:10.3f}")
+            print(f"{proc:7}  {temp:4}  {qt:9.3f}  {qd:9.3f}  {qt / 1.6:10.3f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
-"""Shared helpers of gesteer's tests: the repository on sys.path, and the command line
-run as a user runs it (python -m gesteer) in a folder of the test's own."""
+"""Shared test helpers."""
 import os
 import subprocess
 import sys

@@ -1,5 +1,4 @@
-"""The CDL of gs_buf_1 and gs_bias against a hand count of their devices and nets, read
-from the CDL text (not from the Circuit it was written from)."""
+"""CDL of gs_buf_1 and gs_bias against a hand count."""
 import os
 import subprocess
 
@@ -107,7 +106,7 @@ def test_buf_sizes(buf_cdl):
     # RL = swing / itail = 0.3 V / 100 uA = 3 kohm, within one 5 nm grid step of length
     for r in ("XRLN", "XRLP"):
         assert rppd_ohm(devs[r][2]) == pytest.approx(3000, abs=260 * 0.005 / 0.5)
-    # the degeneration drops V(Re) = 0.15 .. 0.3 V at 100 uA (the plan's section 3)
+    # the degeneration drops V(Re) = 0.15 .. 0.3 V at 100 uA (gesteer.design's V_RE range)
     assert 0.15 <= rppd_ohm(devs["XRE"][2]) * 100e-6 <= 0.3
     assert si(devs["MMN"][2]["l"]) == pytest.approx(0.13e-6)
 
@@ -117,8 +116,7 @@ def test_bias(bias_cdl):
     assert name == "gs_bias"
     assert sorted(ports) == ["VB", "VCC", "VEE"]
     # Rref = (2.5 V - Vbe 0.792 - V(Re) 0.2 - V(switch) 0.03) / 100 uA = 14.78 kohm of rppd,
-    # 28.3 um: three series segments in the cell's 12 um column; one diode, one emitter
-    # resistor
+    # 28.3 um long, drawn as three series segments in the cell's 12 um column
     models = sorted(m for m, _, _ in devs.values())
     assert models == ["npn13G2"] + ["rppd"] * 4
     rref = [(i, t) for i, (m, t, _) in devs.items() if m == "rppd" and t["B"] != "VEE"]

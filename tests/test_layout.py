@@ -1,8 +1,4 @@
-"""The layouts of gs_bias and gs_buf_1 against the tile (docs/template.md) and their LEF.
-
-These build real GDS with the kit's device PCells (about a second a cell); the kit DRC and
-LVS are signoff's, run by `make test`, not here.
-"""
+"""Layouts on the tile (doc/template.md) and their LEF."""
 import re
 
 import klayout.db as db
@@ -16,6 +12,8 @@ CELLS = {"gs_bias": CellParams("bias"), "gs_buf_1": CellParams("buf"),
          "gs_fill_1": CellParams("fill", sites=1), "gs_fill_2": CellParams("fill", sites=2)}
 
 
+# real GDS from the kit's device PCells, about a second a cell; the kit's DRC and LVS of
+# these cells run in signoff (make test)
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("views")
@@ -113,10 +111,11 @@ def test_buf_signal_pins_on_tracks_p_left_of_n(built):
 
 def _lef_macro(text):
     size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
+    rect = r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;"
     pins = {}
     for m in re.finditer(r"PIN (\S+)\n(.*?)END \1", text, re.S):
         pins[m.group(1)] = [tuple(float(v) for v in r.groups())
-                            for r in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", m.group(2))]
+                            for r in re.finditer(rect, m.group(2))]
     return (float(size.group(1)), float(size.group(2))), pins
 
 
@@ -175,10 +174,10 @@ def test_fill_is_its_sites_wide_and_ties_the_substrate(tmp_path, sites):
     assert all(c.width() == 160 and c.height() == 160 for c in conts)
 
 
-# The tail's degeneration, V(Re) / itail (0.2 V, or 0.23 V without the switch), is at least
-# the kit's 0.5 um of rppd (Rppd.e), 400 ohm: the generator draws a tree up to 500 uA
-# (575 uA switch off) and refuses more before writing a file; the parameters allow up to
-# 1.2 mA per emitter, which a wider degeneration would serve (not drawn yet).
+# The degeneration V(Re) / itail (V(Re) is 0.2 V, or 0.23 V without the switch) must be at
+# least the kit's 0.5 um of rppd (Rppd.e), which is 400 ohm. The generator therefore draws a
+# tree up to 500 uA (575 uA without the switch) and refuses more before writing a file. The
+# parameters allow up to 1.2 mA per emitter, which would need a wider degeneration resistor.
 
 @pytest.mark.parametrize("itail,switch", [(500e-6, True), (575e-6, False)])
 def test_degeneration_at_the_kit_minimum(itail, switch):

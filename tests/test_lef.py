@@ -1,4 +1,4 @@
-"""gesteer.lef on small GDS files drawn here with klayout.db, and OpenROAD reading the result."""
+"""LEF writer and OpenROAD reading its output."""
 import re
 import shutil
 import subprocess
@@ -17,11 +17,12 @@ L = {"bnd": (189, 4), "M1": (8, 0), "M1p": (8, 2), "M1t": (8, 25), "M2": (10, 0)
      "M2p": (10, 2), "M2t": (10, 25), "M3": (30, 0), "M3p": (30, 2), "M3t": (30, 25),
      "M4": (50, 0), "TEXT": (63, 0), "Cont": (6, 0)}
 
-# Drawn shapes of the test cell (um): pins on metal + pin purpose, and unlabelled metal.
+
 def um3(*v):
     return tuple(round(x, 3) for x in v)
 
 
+# Drawn shapes of the test cell (um): pins on metal + pin purpose, and unlabelled metal.
 VEE_RAIL = um3(0, -0.84, W, 0.84)
 VCC_RAIL = um3(0, T.H - 0.84, W, T.H + 0.84)
 A_P = (0.14, 3.0, 0.34, 6.0)                      # Metal2 track 0
@@ -166,8 +167,8 @@ def test_obs_covers_unlabelled_metal(tmp_path):
 
 
 def test_obs_is_metal_outside_pins(tmp_path):
-    # A Metal2 wire that runs on from the A_P pin: the part off the pin is OBS, and pins and
-    # OBS together are all the drawn metal.
+    # The part of a Metal2 wire that runs on from the A_P pin is OBS, and pins and OBS
+    # together are all the drawn metal.
     c = Cell()
     c.shapes["M2"].append((0.14, 6.0, 0.34, 8.0))
     p = parse(lef.write(c.gds(tmp_path), CELL, PINS))
@@ -260,8 +261,8 @@ def test_pin_with_no_label(tmp_path):
 
 
 def test_kit_device_terminal_mark_is_no_pin(tmp_path):
-    # An npn13G2 emitter as the kit's PCell marks it: Metal2 with the same shape on
-    # Metal2.pin and "E" on TEXT 63/0. No pin of the cell; its metal is OBS.
+    # An npn13G2 emitter as the kit's PCell marks it (the same shape on Metal2 and Metal2.pin,
+    # "E" on TEXT 63/0) is no pin of the cell, and its metal is OBS.
     e = (1.5, 10.0, 2.0, 11.5)
     c = Cell()
     c.shapes["M2"].append(e)
@@ -290,8 +291,8 @@ def test_device_text_just_off_the_mark(tmp_path):
 
 
 def test_kit_device_mark_over_a_contact(tmp_path):
-    # An rppd head as the kit's PCell draws it: Metal1 and Metal1.pin over one contact,
-    # no text. No pin of the cell; its metal is OBS.
+    # An rppd head as the kit's PCell draws it (Metal1 and Metal1.pin over one contact, no
+    # text) is no pin of the cell, and its metal is OBS.
     head = (1.5, 10.0, 1.96, 10.3)
     c = Cell()
     c.shapes["M1"].append(head)

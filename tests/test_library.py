@@ -1,6 +1,4 @@
-"""Library files: the default library, and each way a library file can be wrong, which
-must fail with a message naming the file (and the cell); the library command checks every
-cell before it builds the first."""
+"""Library files and the library command."""
 import pytest
 
 from conftest import ROOT, files_under

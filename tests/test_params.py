@@ -1,6 +1,4 @@
-"""Parameter checks (the plan's section 2, the design review's bounds): each limit just
-inside (accepted) and just outside (refused, the message naming the parameter), and the
-command line's refusal of bad input before any file is written."""
+"""Parameter checks."""
 import pytest
 
 from conftest import files_under
@@ -139,7 +137,7 @@ def test_swing_refused(swing):
     assert "0.2 .. 0.5 V" in msg
 
 
-def test_swing_message_as_the_plan_writes_it():
+def test_swing_message_in_full():
     assert refused("swing", type="buf", swing=0.15) == "swing 0.15 V is outside 0.2 .. 0.5 V"
 
 
@@ -195,9 +193,9 @@ def test_rsil_load_that_does_not_fit():
 
 
 def test_load_at_four_segments():
-    # A chain of n rppd segments of l um is n x (520 l + 140) ohm; four of at most 5.2 um
-    # (design.RES_CHAIN_SEG_L) make 11376 ohm. 0.45 V / 40 uA = 11250 ohm: four segments of
-    # 5.139 um, fits; 0.46 V / 40 uA = 11500 ohm (21.846 um in one piece) does not.
+    # A chain of n rppd segments of l um is n x (520 l + 140) ohm, so four segments of at most
+    # 5.2 um (design.RES_CHAIN_SEG_L) make 11376 ohm. 0.45 V / 40 uA = 11250 ohm fits as four
+    # segments of 5.139 um. 0.46 V / 40 uA = 11500 ohm (21.846 um in one piece) does not fit.
     assert ok(type="buf", itail="40u", swing=0.45).swing == 0.45
     msg = refused("load", type="buf", itail="40u", swing=0.46)
     assert "21.84" in msg and "over" in msg

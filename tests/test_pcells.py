@@ -1,5 +1,4 @@
-"""The gesteer PCell library: registered under its name, and a PCell draws what the
-generator draws for the same parameters."""
+"""The gesteer PCell library."""
 import klayout.db as db
 import pytest
 

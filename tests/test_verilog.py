@@ -1,5 +1,4 @@
-"""Behavioural Verilog of gs_buf and gs_bias: ports as the kit's cells have them, the
-function through every input state (simulated in Icarus Verilog), a generated-file header."""
+"""Behavioural Verilog models."""
 import re
 import shutil
 import subprocess
@@ -24,7 +23,7 @@ def declared(text, kind):
 
 
 def iverilog():
-    # Icarus Verilog is part of this machine's tool set (and CI's): its absence is a failure
+    # fail rather than skip, because Icarus Verilog is part of the tool set here and in CI
     exe = shutil.which("iverilog")
     assert exe, "iverilog is not on PATH"
     return exe

@@ -1,8 +1,4 @@
-"""Circuit descriptions: devices, sizes and nets of each cell, from its parameters.
-
-The CDL writer (gesteer.cdl) and the layout (gesteer.layout) both read a Circuit; neither
-reads the other's output.
-"""
+"""Circuit descriptions of the cells."""
 from dataclasses import dataclass, field
 
 # Terminal order of each kit device, as its SPICE subcircuit or MOS card takes it.
@@ -28,6 +24,8 @@ class Device:
 
 @dataclass
 class Circuit:
+    """A cell's devices and ports, read by both the CDL writer and the layout."""
+
     name: str
     ports: list                # port order of the subcircuit
     devices: list = field(default_factory=list)

@@ -1,17 +1,17 @@
-"""gs_buf: one differential pair on L1 inputs, rppd loads, a series diode, a degenerated
-tail source on VB and the tree switch EN at its foot.
-
-    VCC -RLN- Y_N -QL(A_P)-+              QL on (A_P high) pulls Y_N low: Y = A
-    VCC -RLP- Y_P -QR(A_N)-+- CE -QD(diode)- TC -QT(VB)- RE -RE- SW -MN(EN)- VEE
-
-With switch off there is no MN and no EN: RE goes to VEE and also drops the switch's share.
-A load too long for one segment of the load band is a chain of equal segments.
-"""
+"""Circuit of gs_buf."""
 from . import Circuit, Device
 from ..design import RES_W, SWITCH_L, tail_sizes
 
 
 def circuit(p):
+    """One differential pair on L1 inputs with its loads, a series diode, the degenerated tail
+    on VB and the tree switch:
+
+        VCC -RLN- Y_N -QL(A_P)-+              QL on (A_P high) pulls Y_N low: Y = A
+        VCC -RLP- Y_P -QR(A_N)-+- CE -QD(diode)- TC -QT(VB)- RE -RE- SW -MN(EN)- VEE
+
+    With the switch off there is no MN and no EN, and RE goes to VEE.
+    """
     s = tail_sizes(p)
     ports = ["A_P", "A_N", "Y_P", "Y_N"] + (["EN"] if s.switch else []) + ["VB", "VCC", "VEE"]
     c = Circuit(name=p.name, ports=ports)
@@ -19,6 +19,8 @@ def circuit(p):
               "VB": "bias", "VCC": "supply", "VEE": "supply"}
     if not s.switch:
         del c.pins["EN"]
+
+    # loads, pair, diode, tail and switch
     npn = {"Nx": s.nx, "le": 0.9e-6, "we": 0.07e-6}
     loads = load_chain("RLN", "Y_N", p.load, s) + load_chain("RLP", "Y_P", p.load, s)
     tail_foot = "SW" if s.switch else "VEE"

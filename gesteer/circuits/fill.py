@@ -1,4 +1,4 @@
-"""gs_fill_N: no devices; the rails, the VB track and the substrate ties across a gap."""
+"""Circuit of gs_fill_N, which has no devices."""
 from . import Circuit
 
 

@@ -1,8 +1,8 @@
-"""Placement and routing of a cell's circuit on the tile, with the kit's device PCells."""
+"""Cell layouts on the tile."""
 
 
 def generate(circuit, params):
-    """The cell's layout (a Drawer holding one flat top cell named as the cell)."""
+    """The cell's layout: a Drawer holding one flat top cell named as the cell."""
     from . import bias, buf, fill
     if params.type == "fill":
         return fill.draw(circuit, params.sites)

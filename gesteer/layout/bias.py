@@ -1,9 +1,4 @@
-"""Layout of gs_bias: the Rref segments in full-height columns on the left, the reference
-npn13G2 (diode) in the npn row, its emitter resistor in the last column.
-
-VB joins QR's base and collector left of QR, takes the last Rref segment's lower head, and
-climbs to the Metal3 VB track through Via1, Metal2 and Via2.
-"""
+"""Layout of gs_bias."""
 from .. import template as T
 from .. import tech
 from . import tile
@@ -17,6 +12,8 @@ Y0 = 1.50                    # lowest resistor body: lower head 0.22 above the V
 def draw(circuit):
     c = circuit
     d = Drawer(c.name)
+
+    # Rref segments in full-height columns
     segs = [dv for dv in c.devices if dv.role == "reference"]
     x0 = column_right_of(T.TAP_W + tech.PSD_ENC_ACT)
     top_limit = T.H - T.RAIL_IN - tech.M1_SPACE
@@ -27,14 +24,17 @@ def draw(circuit):
             raise ValueError(f"{c.name}: Rref segment of {dev.params['l'] * 1e6:.2f} um "
                              f"does not fit the tile's column")
         rs.append(r)
-    # series: seg1 top to VCC; then alternately bottom-bottom and top-top jumpers
+
+    # join the first upper head to VCC and the rest in series
     d.rect("Metal1", rs[0].t["B"].x0, rs[0].t["B"].y0, rs[0].t["B"].x1, T.H - T.RAIL_IN + 0.1)
     join_chain(d, rs, "A")
     last = rs[-1]
     vb_head = last.t["A"] if len(rs) % 2 == 1 else last.t["B"]
 
+    # reference npn
     (QR,), _ = place_npn_row(d, [c.device("QR")], last.bbox.x1 + EXT_GAP + NPN_RING_IN + 0.01)
     yB, yE, yC = QR.t["B"].cy, QR.t["E"].cy, QR.t["C"].cy
+
     # VB: base and collector joined left of QR, to the last segment's head and to Metal3
     x_b = snap(QR.t["B"].x0 - 0.45)
     d.rect("Metal1", x_b - W1 / 2, yB - W1 / 2, QR.t["B"].x0 + 0.1, yB + W1 / 2)
@@ -56,6 +56,7 @@ def draw(circuit):
     d.rect("Metal1", x_j - W1 / 2, yE - W1 / 2, x_j + W1 / 2, r.t["B"].y1)
     d.rect("Metal1", x_j - W1 / 2, r.t["B"].y0, r.t["B"].x1, r.t["B"].y1)
 
+    # tile
     width = T.width_for(r.bbox.x1 + EXT_GAP + tech.PSD_ENC_ACT + T.TAP_W + 0.01)
     tile.draw(d, width)
     d.finish(width, T.H)

@@ -1,12 +1,4 @@
-"""Layout of gs_buf: the pair QL/QR, the series diode QD and the tail QT in one npn row;
-the loads above the pair; the degeneration RE and the switch MN in the last column.
-
-Routing (Metal1 unless said): gap 1 (QL-QR) holds the pins A_P A_N Y_P Y_N on Metal2
-tracks and the common emitter CE; gap 2 (QR-QD) joins CE to the diode's base and collector;
-gap 3 (QD-QT) carries TC (QD emitter to QT collector) and VB (QT base, up to the Metal3 VB
-track through Via1, Metal2 and Via2). Y_N leaves QL's collector one level higher than Y_P
-leaves QR's, so that the pins keep the order P left of N.
-"""
+"""Layout of gs_buf."""
 from .. import template as T
 from .. import tech
 from . import tile
@@ -19,27 +11,33 @@ from .draw import Drawer
 def draw(circuit):
     c = circuit
     d = Drawer(c.name)
+
+    # npn row: pair QL/QR, diode QD, tail QT
     (QL, QR, QD, QT), _ = place_npn_row(
         d, [c.device(n) for n in ("QL", "QR", "QD", "QT")], T.TAP_W + ACT_GAP)
     yB = QL.t["B"].cy
     yE = QL.t["E"].cy
     yC = QL.t["C"].cy
 
-    # --- gap 1: pins and the pair's wiring --------------------------------------------
+    # gap 1: pins and pair wiring
+    # Keep the pin tracks off the npns' own Metal2, which reaches 0.925 um each side.
     lo = QL.x + 0.925 + tech.MN_SPACE + 0.05
     hi = QR.x - 0.925 - tech.MN_SPACE - 0.05
     x_ap, x_an, x_yp, x_yn = track_between(lo, hi, 4)
-    # bases to the input pins
+
+    # join the bases to the input pins
     d.rect("Metal1", QL.t["B"].x1 - 0.1, yB - W1 / 2, x_ap, yB + W1 / 2)
     d.via1(x_ap, yB)
     d.rect("Metal1", x_an, yB - W1 / 2, QR.t["B"].x0 + 0.1, yB + W1 / 2)
     d.via1(x_an, yB)
     m2_pin(d, "A_P", x_ap, yB - 1.2, yB + 0.6)
     m2_pin(d, "A_N", x_an, yB - 1.2, yB + 0.6)
-    # common emitter CE: QL.E - QR.E - gap 2
+
+    # join the emitters (CE) and run on into gap 2
     x_ce = snap((QR.x + QD.x) / 2)
     d.rect("Metal1", QL.x, yE - W1 / 2, x_ce + W1 / 2, yE + W1 / 2)
-    # collectors: Y_P from QR's collector at its own level, Y_N one level up
+
+    # Take Y_N from QL's collector one level above Y_P, so that the pins keep P left of N.
     y_yn = snap(QL.t["C"].y1 + 0.65)
     d.rect("Metal1", x_yp, yC - W1 / 2, QR.t["C"].x0 + 0.1, yC + W1 / 2)
     d.via1(x_yp, yC)
@@ -49,12 +47,12 @@ def draw(circuit):
     m2_pin(d, "Y_P", x_yp, yC - 0.4, y_yn + 0.8)
     m2_pin(d, "Y_N", x_yn, yC - 0.4, y_yn + 0.8)
 
-    # --- gap 2: CE to the diode's base and collector ----------------------------------
+    # gap 2: CE to diode base and collector
     d.rect("Metal1", x_ce - W1 / 2, yB - W1 / 2, x_ce + W1 / 2, yC + W1 / 2)
     d.rect("Metal1", x_ce, yB - W1 / 2, QD.t["B"].x0 + 0.1, yB + W1 / 2)
     d.rect("Metal1", x_ce, yC - W1 / 2, QD.t["C"].x0 + 0.1, yC + W1 / 2)
 
-    # --- gap 3: TC and VB ----------------------------------------------------------------
+    # gap 3: TC and VB
     x_tc = snap(QD.t["B"].x1 + 0.9)
     x_vb = snap(QT.t["B"].x0 - 0.9)
     d.rect("Metal1", QD.x, yE - W1 / 2, x_tc + W1 / 2, yE + W1 / 2)
@@ -63,7 +61,7 @@ def draw(circuit):
     d.rect("Metal1", x_vb - 0.145, yB - W1 / 2, QT.t["B"].x0 + 0.1, yB + W1 / 2)
     via_stack_to_m3(d, x_vb, yB, T.VB_Y)
 
-    # --- RE (an odd chain of columns) and MN beside its last segment ---------------------
+    # degeneration chain (odd) right of QT
     x_re = column_right_of(QT.act.x1 + NPN_RING_IN)
     e_lo = QT.t["B"].y1 + tech.M1_SPACE + 0.01        # QT's emitter leaves above its base
     y_re = snap(e_lo + 0.43)
@@ -75,27 +73,28 @@ def draw(circuit):
     d.rect("Metal1", QT.x, rs[0].t["A"].y0, rs[0].t["A"].x1, rs[0].t["A"].y1)
     join_chain(d, rs, "B")
     head = rs[-1].t["B"]                              # odd chain: the last upper head
+
+    # switch beside the last segment, or the chain straight to VEE
     if "MN" in {dv.name for dv in c.devices}:
         width = _switch(d, c.device("MN"), head, rs[-1].bbox.x1)
     else:
-        # no switch: the last head straight to the ring's right strip (VEE)
         width = T.width_for(rs[-1].bbox.x1 + EXT_GAP + tech.PSD_ENC_ACT + T.TAP_W + 0.01)
         d.rect("Metal1", head.x0, head.y0, width - T.TAP_W + 0.05, head.y1)
 
-    # --- loads above the pair -------------------------------------------------------------
+    # loads above the pair
     for q, name in ((QL, "RLN"), (QR, "RLP")):
         _load(d, c, q, [dv for dv in c.devices if dv.role == "load" and dv.name.startswith(name)])
 
+    # tile
     tile.draw(d, width)
     d.finish(width, T.H)
     return d
 
 
 def _switch(d, MN, head, x_left):
-    """The tree switch right of the degeneration chain, its Activ top level with the chain's
-    free head: the left strip (drain) rises to the head and jogs left onto it; the right
-    strip (source) goes to the ring's right strip (VEE); the gate takes a poly contact below
-    the device and goes down to the EN pin."""
+    """Draw the tree switch right of the degeneration chain, its drain on the chain's free
+    head; return the cell width."""
+    # Activ top level with the head
     probe = d.ly.create_cell("nmos", "SG13_dev", nmos_params(MN))
     h = probe.bbox().height() / 1000 - 0.36          # Activ height: the poly overhangs 0.18
     x_mn = snap(x_left + EXT_GAP + 0.05)
@@ -104,14 +103,22 @@ def _switch(d, MN, head, x_left):
         raise ValueError(f"{MN.name}: the switch does not fit below the degeneration's head")
     m = d.device("MN", "nmos", nmos_params(MN), x_mn, y_mn)
     sd0, sd1, g = m.t["SD0"], m.t["SD1"], m.t["G0"]
+
+    # drain up to the head, jogging left onto it
     d.rect("Metal1", sd0.x0, sd0.y1 - 0.05, sd0.x1, head.y1)
     d.rect("Metal1", head.x0, head.y0, sd0.x1, head.y1)
+
+    # gate contact below the device
     gx = g.cx
     d.rect("GatPoly", gx - 0.15, g.y0 - 0.35, gx + 0.15, g.y0 + 0.01)
     d.rect("Cont", gx - 0.08, g.y0 - 0.28, gx + 0.08, g.y0 - 0.12)
     d.rect("Metal1", gx - 0.13, g.y0 - 0.33, gx + 0.13, g.y0 - 0.07)
+
+    # source to the ring's right strip (VEE)
     width = T.width_for(sd1.x1 + tech.M1_SPACE + T.TAP_W + 0.3)
     d.rect("Metal1", sd1.x0, sd1.cy - 0.15, width - T.TAP_W + 0.05, sd1.cy + 0.15)
+
+    # gate down to the EN pin
     (x_en,) = track_between(gx - 0.6, width - T.TAP_W - 0.3, 1)
     y_en = snap(g.y0 - 0.75)
     d.rect("Metal1", gx - 0.13, y_en - W1 / 2, gx + 0.13, g.y0 - 0.07)
@@ -122,21 +129,23 @@ def _switch(d, MN, head, x_left):
 
 
 def _load(d, c, q, chain):
-    """A load above the npn q: its segments left to right from the collector's riser, the
-    first one's lower head on the collector, the chain snaking up and down to the last,
-    whose free head goes to the VCC rail (straight up, or beside it when it is a lower
-    head)."""
+    """Draw a load chain above the npn q, from its collector to the VCC rail."""
     if not chain:
         raise ValueError(f"{c.name}: no load above {q.name}")
+
+    # segments left to right from the collector's riser
     l = chain[0].params["l"] * 1e6
     y0 = up(q.act.y1 + NPN_RING_IN + EXT_GAP + 0.61 + 0.01)   # EXTB.c to the npn's pSD
     if y0 + l + 0.61 > T.H - 0.16:
         raise ValueError(f"{c.name}: load segment of {l:.2f} um does not fit above the npn row")
     segs = [d.device(dv.name, dv.model, res_params(dv), q.x - 0.25 + k * SEG_PITCH, y0)
             for k, dv in enumerate(chain)]
-    # collector up to the first segment's lower head (QL: continues the Y_N riser)
+
+    # collector up to the first lower head (for QL this continues the Y_N riser)
     d.rect("Metal1", q.x - 0.13, q.t["C"].y1 - 0.05, q.x + 0.13, segs[0].t["A"].y0 + 0.05)
     join_chain(d, segs, "B")
+
+    # last free head to VCC: straight up from an upper head, beside it from a lower one
     last = segs[-1]
     top = T.H - T.RAIL_IN + 0.1
     if len(segs) % 2 == 1:

@@ -1,4 +1,4 @@
-"""Pieces shared by the cell layouts: npn rows, tracks, pads and routes on the tile."""
+"""Helpers shared by the cell layouts."""
 import math
 
 from .. import template as T
@@ -38,8 +38,8 @@ def nmos_params(dev):
 
 
 def place_npn_row(d, devs, x_start):
-    """Places npn13G2 devices left to right, rings ACT_GAP apart, on the tile's npn row.
-    Returns the placed devices and the x just right of the last ring's Activ."""
+    """Place npn13G2 devices left to right on the npn row, rings ACT_GAP apart; return them
+    and the x just right of the last ring's Activ."""
     placed = []
     x = x_start
     for dev in devs:
@@ -76,7 +76,7 @@ def m2_pin(d, name, x, y0, y1):
 
 
 def via_stack_to_m3(d, x, y_m1, y_m3):
-    """Metal1 at (x, y_m1) up to Metal3 at (x, y_m3): Via1, a Metal2 wire, Via2."""
+    """Metal1 at (x, y_m1) up to Metal3 at (x, y_m3) through Via1, Metal2 and Via2."""
     d.via1(x, y_m1)
     lo, hi = sorted((y_m1, y_m3))
     d.rect("Metal2", x - T.PIN_W / 2, lo - 0.145, x + T.PIN_W / 2, hi + 0.145)
@@ -89,9 +89,8 @@ def column_right_of(x_psd):
 
 
 def join_chain(d, segs, first):
-    """Metal1 jumpers that put resistor segments (left to right) in series: heads `first`
-    ("A" lower, "B" upper) of the first two joined, then the other heads of the next two,
-    and so on alternately."""
+    """Join resistor segments (left to right) in series with Metal1 jumpers, starting on the
+    heads `first` ("A" lower, "B" upper) and alternating."""
     other = {"A": "B", "B": "A"}
     h = first
     for k in range(len(segs) - 1):

@@ -1,8 +1,4 @@
-"""Drawing on klayout.db: the kit's device PCells, rectangles, vias, pins and labels.
-
-Coordinates are in um; the layout's database unit is 1 nm. Every shape is snapped to the
-kit's 5 nm grid.
-"""
+"""Drawing on klayout.db with the kit's PCells."""
 import sys
 
 import klayout.db as db
@@ -13,7 +9,7 @@ _KIT_LOADED = False
 
 
 def load_kit_pcells():
-    """Registers the kit's SG13_dev PCell library (npn13G2, rppd, nmos, ...) in klayout.db."""
+    """Register the kit's SG13_dev PCell library (npn13G2, rppd, nmos, ...) in klayout.db."""
     global _KIT_LOADED
     if _KIT_LOADED:
         return
@@ -67,6 +63,8 @@ class Device:
 
 
 class Drawer:
+    """One top cell drawn in um on a 1 nm database unit, every shape on the 5 nm grid."""
+
     def __init__(self, cell_name: str):
         load_kit_pcells()
         self.ly = db.Layout()
@@ -81,7 +79,7 @@ class Drawer:
             self._li[layer] = self.ly.layer(ln, dt)
         return self._li[layer]
 
-    # --- shapes -------------------------------------------------------------------------
+    # shapes
     def rect(self, layer, x0, y0, x1, y1):
         b = Box(x0, y0, x1, y1)
         self.top.shapes(self.li(layer)).insert(db.Box(nm(b.x0), nm(b.y0), nm(b.x1), nm(b.y1)))
@@ -91,8 +89,8 @@ class Drawer:
         return self.rect(layer, b.x0, b.y0, b.x1, b.y1)
 
     def via1(self, x, y, m1=True, m2=True):
-        """A Via1 at (x, y) with Metal1 and Metal2 pads, enclosures as the deck asks
-        (0.05 on the two ends in x, 0.01 / 0.005 in y)."""
+        """A Via1 at (x, y) with a Metal1 pad whose line ends are in x and a Metal2 pad whose
+        line ends are in y."""
         h = tech.VIA / 2
         self.rect("Via1", x - h, y - h, x + h, y + h)
         if m1:
@@ -115,7 +113,7 @@ class Drawer:
         self.box(metal + ".pin", b)
         self.label(metal + ".text", name, b.cx, b.cy)
 
-    # --- kit devices --------------------------------------------------------------------
+    # kit devices
     def device(self, name, pcell, params, x, y):
         c = self.ly.create_cell(pcell, "SG13_dev", params)
         if c is None:
@@ -129,12 +127,13 @@ class Drawer:
 
     def finish(self, width: float, height: float):
         self.rect("prBoundary", 0, 0, width, height)
-        # The kit's device PCells keep their terminal shapes on the pin purposes (8/2, 10/2)
-        # with their text on 63/0: the kit's DRC deck recognises an npn13G2 by its emitter's
-        # Metal2.pin and "E" text, so they stay. The cell's own pins are those labelled on
-        # the metal text layers (8/25, 10/25, 30/25).
+
+        # Flatten with the PCells' terminal shapes kept on the pin purposes (8/2, 10/2) and
+        # their text on 63/0, because the kit's DRC deck recognises an npn13G2 by its emitter's
+        # Metal2.pin and "E" text. The cell's own pins are the labels on 8/25, 10/25 and 30/25.
         self.top.flatten(-1, True)
-        # drop the now unused PCell variants
+
+        # drop the unused PCell variants
         for ci in [c.cell_index() for c in self.ly.each_cell() if c.cell_index() != self.top.cell_index()]:
             if self.ly.is_valid_cell_index(ci):
                 self.ly.delete_cell(ci)

@@ -1,4 +1,4 @@
-"""The tile of plan section 5, drawn: boundary, VCC/VEE rails, the substrate ring, VB."""
+"""The tile, drawn."""
 from .. import template as T
 from .. import tech
 from .draw import Box
@@ -10,12 +10,14 @@ PSD_SPACE = 0.31               # pSD.b: pSD space or notch
 def draw(d, width: float):
     """Rails, substrate ring and the VB track of a tile `width` um wide."""
     H, W = T.H, width
-    # VEE (bottom) and VCC (top) on Metal1, centred on the edges, as pins
+
+    # VEE and VCC rails, centred on the bottom and top edges
     d.pin("Metal1", "VEE", Box(0, -T.RAIL_IN, W, T.RAIL_IN))
     d.pin("Metal1", "VCC", Box(0, H - T.RAIL_IN, W, H + T.RAIL_IN))
-    # substrate ring: p+ Activ strips of TAP_W inside the boundary along the VEE edge and
-    # both sides, each contacted to VEE on Metal1. The VCC edge has none: a tie there could
-    # not be contacted under the VCC rail, and an uncontacted tie breaks LU.d1.
+
+    # substrate ring
+    # Leave the VCC edge without a tie, because a tie there could not be contacted under the
+    # VCC rail and an uncontacted tie breaks LU.d1.
     t = T.TAP_W
     top = H - T.RAIL_IN - tech.M1_SPACE
     for x0, y0, x1, y1 in ((0, 0, W, t), (0, 0, t, top), (W - t, 0, W, top)):
@@ -24,17 +26,18 @@ def draw(d, width: float):
     for x0, y0, x1, y1 in ((-e, -e, W + e, t + e), (-e, -e, t + e, top + e),
                            (W - t - e, -e, W + e, top + e)):
         d.rect("pSD", x0, y0, x1, y1)
+
+    # contact the bottom strip under the VEE rail
     c = tech.CONT
     m = (t - c) / 2
-    # bottom strip: contacts under the VEE rail
     n = int((W - 2 * m - c) / CONT_PITCH) + 1
     x = (W - (n - 1) * CONT_PITCH - c) / 2
     for k in range(n):
         d.rect("Cont", x + k * CONT_PITCH, m, x + k * CONT_PITCH + c, m + c)
-    # side strips: contacts and Metal1 up to one spacing below the VCC rail. In a tile too
-    # narrow for two columns of contacts (a one-site filler) the strips are one, with one
-    # column in its middle; where the two strips' pSD would leave a notch under pSD.b, pSD
-    # covers the whole width.
+
+    # side strips, contacted up to one spacing below the VCC rail
+    # Cover the whole width with pSD where the two strips would leave a notch under pSD.b,
+    # and use one middle column of contacts where two do not fit (a one-site filler).
     if W - 2 * t < e * 2 + PSD_SPACE:
         d.rect("pSD", -e, -e, W + e, top + e)
     columns = [m, W - t + m] if W - 2 * (m + c) >= tech.CONT_SPACE else [(W - c) / 2]
@@ -45,4 +48,6 @@ def draw(d, width: float):
         while y + c <= top - 0.1:
             d.rect("Cont", cx, y, cx + c, y + c)
             y += CONT_PITCH
+
+    # VB track
     d.pin("Metal3", "VB", Box(0, T.VB_Y - T.VB_W / 2, W, T.VB_Y + T.VB_W / 2))
