@@ -1,12 +1,4 @@
-# gesteer: SiGe HBT CML cells for IHP SG13G2.
-#   make            every view of every cell of $(LIBRARY) under build/
-#   make views      copy the committed views (CDL, LEF, Verilog) from build/
-#   make setup      pytest and the klayout-pex venv (build/kpex-venv), once
-#   make pex        extraction of every cell of $(LIBRARY)
-#   make check      unit tests (pytest)
-#   make signoff    signoff run signoff/gesteer.toml
-#   make test       check, then signoff
-#   make clean      remove build/
+# gesteer library build
 
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 LIBRARY ?= library.toml
@@ -21,16 +13,15 @@ SHELL := /bin/bash
 all:
 	$(PYTHON) -m gesteer library $(LIBRARY)
 
-# The committed views; signoff's rebuilt check compares them with build/. cp fails when a
-# kind was not built (no file matches), so an empty build is an error, not an empty copy.
+# Copy the built views to the committed folders. cp fails when a kind was not built, so an
+# empty build is an error rather than an empty copy.
 views:
 	mkdir -p cells lef verilog
 	cp build/cdl/*.cdl cells/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-# Everything the two commands need beyond the machine's tools: pytest in $(PYTHON)'s
-# environment and the klayout-pex venv. Each step is skipped when already there.
+# install pytest and the klayout-pex venv, each once
 setup:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m gesteer.pex --setup
@@ -38,7 +29,7 @@ setup:
 pex: all setup
 	$(PYTHON) -m gesteer.pex --library $(LIBRARY)
 
-# pytest exits 5 when it collects no test: that is a failure here as any other non-zero.
+# Treat pytest's exit 5 (no test collected) as the failure it is.
 check: setup
 	rc=0; $(PYTHON) -m pytest -q || rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "check: pytest collected no tests" >&2; fi; \

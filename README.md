@@ -1,8 +1,8 @@
 # gesteer
 
 gesteer generates SiGe HBT current-mode logic (CML) cells for IHP SG13G2 from a few
-parameters, with KLayout (klayout.db) and PCells of its own. Each cell is judged by the
-`signoff` command after extraction: the kit's DRC and LVS, klayout-pex capacitance
+parameters, with KLayout (klayout.db) and PCells of its own. Each cell is judged after
+extraction by the `signoff` command: the kit's DRC and LVS, klayout-pex capacitance
 extraction, and benches at the typical and slow corners.
 
 ## Use
@@ -10,11 +10,15 @@ extraction, and benches at the typical and slow corners.
     make            # builds the default library (library.toml): GDS, CDL, LEF, Verilog under build/
     make test       # the unit tests (pytest), then signoff run signoff/gesteer.toml
 
-`make test` needs the `signoff` command on PATH (the project's sign-off tool); it installs
-what else it needs on first use (pytest, and the klayout-pex venv in build/kpex-venv,
-through `make setup`). Only a signoff run whose last line is `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of
-what the specification asks and is not met yet.
+These two commands do all the set-up. `make test` installs what it needs on first use
+(pytest, and the klayout-pex venv in build/kpex-venv through `make setup`). CI (`.ci/run`)
+calls `make test`, prints signoff/pending and its own run time, and must end within 60 minutes
+on 2 cores.
+
+The project needs the `signoff` command on PATH: it is the project's sign-off tool. Only a
+signoff run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in signoff/pending, the list of what the specification asks
+and is not met yet.
 
 Python is `$PYTHON_EXE` (3.11 with the klayout module) when set, else `python3`;
 `make PYTHON=...` chooses another. The kit is `$PDK_ROOT/ihp-sg13g2`.
@@ -36,11 +40,41 @@ Python is `$PYTHON_EXE` (3.11 with the klayout module) when set, else `python3`;
 | switch | on or off (the NMOS tree switch EN; off drops EN) | on |
 | sites | fill only: width in sites of 0.48 um, 1 .. 64 | 1 |
 
-The cell is named `gs_<type>_<itail / 100 uA>` (gs_buf_1); a filler `gs_fill_<sites>`. Cells
-of one library must have distinct names: two buf cells that differ only in swing, load, nx
+The cell is named `gs_<type>_<itail / 100 uA>` (gs_buf_1), a filler `gs_fill_<sites>`. Cells
+of one library must have distinct names. Two buf cells that differ only in swing, load, nx
 or switch get the same name, and the library refuses them. Bad input prints what is wrong
 and the allowed range, exits 2 and writes no file. Cell types other than bias, buf and fill
 are refused until their circuits exist.
+
+In KLayout's GUI the same cells are PCells of a library named gesteer. Start KLayout with
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm scripts/gesteer_pcells.py
+
+and place gs_buf or gs_bias from the library browser. A PCell draws what
+`python -m gesteer cell` draws for the same parameters.
+
+## Budgets
+
+CI must end within 60 minutes on 2 cores. Each row below is measured on this machine with the
+run named under the table. A row whose work does not exist yet is marked so.
+
+| work | bound | measured |
+|---|---|---|
+| `make setup` (klayout-pex venv, pytest) | 1 min | BUDGET_SETUP |
+| pytest | 2 min | BUDGET_PYTEST |
+| `make` (all views of the default library) | 2 min on 2 cores | BUDGET_MAKE |
+| one cell's GDS, CDL, LEF and Verilog | 10 s | BUDGET_CELL |
+| klayout-pex, every cell | 5 min on 2 cores | BUDGET_PEX |
+| klayout-pex, one cell | 30 s | BUDGET_PEX1 |
+| block flows | 8 min on 2 cores | not built |
+| one bench, one corner | 75 core-seconds | not built |
+| characterisation of the library | 10 min on 2 cores | not built |
+| spec benches | 20 min on 2 cores | not built |
+| the basic-cell tile's bench | 4 min on 2 cores | not built |
+| signoff run, benches included | 30 min on 2 cores | BUDGET_SIGNOFF |
+| `.ci/run`, whole | 60 min on 2 cores | BUDGET_CI |
+
+BUDGET_RUN
 
 ## Repository
 
@@ -62,8 +96,8 @@ are refused until their circuits exist.
     cells/ lef/ verilog/   committed views (generated; `make views` copies them from build/)
     signoff/            gesteer.toml (the configuration), the locked limits and pending list
     scripts/            gesteer_pcells.py: the PCell library in KLayout's GUI;
-                        second_review_dc.py: DC points of the second review's cases
-    docs/               template.md (the tile), design-review.md (the first review's findings)
-    doc/                design_review.rst (the second review's cases)
-    tests/              pytest
+                        second_review_dc.py: DC points of the review table's SR-1 and SR-3
+    doc/                template.md (the tile), design_review.rst (the review table)
+    tests/              pytest; tests/cases/ holds inputs written for the tests,
+                        tests/fixtures/ files taken from tools
     Makefile, README.md, pyproject.toml, .ci/run
