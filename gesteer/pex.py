@@ -497,7 +497,12 @@ def main(argv=None) -> int:
             print(f"gesteer.pex: {e}", file=sys.stderr)
             return 2
         for p in lib:
-            if circuits.make(p).devices:
+            try:
+                circuit = circuits.make(p)
+            except NotImplementedError as e:
+                print(f"gesteer.pex: {p.name}: {e}", file=sys.stderr)
+                return 2
+            if circuit.devices:
                 cells.append(p.name)
             else:
                 # Skip a filler, which has no device for a bench to simulate. signoff
