@@ -60,21 +60,25 @@ run named under the table. A row whose work does not exist yet is marked so.
 
 | work | bound | measured |
 |---|---|---|
-| `make setup` (klayout-pex venv, pytest) | 1 min | BUDGET_SETUP |
-| pytest | 2 min | BUDGET_PYTEST |
-| `make` (all views of the default library) | 2 min on 2 cores | BUDGET_MAKE |
-| one cell's GDS, CDL, LEF and Verilog | 10 s | BUDGET_CELL |
-| klayout-pex, every cell | 5 min on 2 cores | BUDGET_PEX |
-| klayout-pex, one cell | 30 s | BUDGET_PEX1 |
+| `make setup` (klayout-pex venv, pytest) | 1 min | 35 s |
+| pytest | 2 min | 16 s (265 tests) |
+| `make` (all views of the default library) | 2 min on 2 cores | 0.7 s |
+| one cell's GDS, CDL, LEF and Verilog | 10 s | 0.6 s (gs_buf_1) |
+| klayout-pex, every cell | 5 min on 2 cores | 16 s (gs_bias, gs_buf_1) |
+| klayout-pex, one cell | 30 s | 5.6 s (gs_buf_1) |
 | block flows | 8 min on 2 cores | not built |
 | one bench, one corner | 75 core-seconds | not built |
 | characterisation of the library | 10 min on 2 cores | not built |
 | spec benches | 20 min on 2 cores | not built |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
-| signoff run, benches included | 30 min on 2 cores | BUDGET_SIGNOFF |
-| `.ci/run`, whole | 60 min on 2 cores | BUDGET_CI |
+| signoff run, benches included | 30 min on 2 cores | 20 s (no bench yet) |
+| `.ci/run`, whole | 60 min on 2 cores | 99 s |
 
-BUDGET_RUN
+The figures come from a clean clone of commit c5742b3 on 2 cores (`taskset -c 0,1` for
+`.ci/run`, `taskset -c 2,3` for the single steps), with an empty HOME. `.ci/run` ran whole
+(99 s, of which pytest 16 s). The other rows were timed one command at a time in a second clone:
+`make setup`, `make check`, `make`, `python -m gesteer cell buf`, `make pex`,
+`python -m gesteer.pex gs_buf_1` and `signoff run signoff/gesteer.toml`.
 
 ## Repository
 
