@@ -1,0 +1,219 @@
+"""Bench of gs_buf_1."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from gesteer import bench, measure, spice  # noqa: E402
+from gesteer.bench import EN_HIGH, HI_SUPPLY, KIT_VDD, Instance  # noqa: E402
+
+CELL = "gs_buf_1"
+STAGES = 5                     # the cell under test is stage 3 of a chain of five
+DUT = 3
+SLOW_HZ = 1e9                  # delay and the 1 GHz ripple of both cells
+SLOW_PERIODS = 3
+PROBE_PERIODS = 12             # fmax probes: the last half is judged
+TOGGLE_PERIODS = 16            # ripple and soa at fmax: the last half is judged
+STEPS_A_PERIOD = 400
+FMAX_STEPS = 6
+BRACKET = (0.6, 1.6)           # fmax bracket around the hand estimate
+EDGE_S = 20e-12                # source edges, shaped by two stages before the cell
+
+
+def hand_fmax(delay_s: float) -> float:
+    """A stage reaches 80 % of its swing in about 2.3 time constants, and its delay is
+    0.69 of one, so a half period of 3.3 delays is the hand estimate of the top rate."""
+    return 1.0 / (2 * 3.3 * delay_s)
+
+
+def chain(params, vdd, period, periods):
+    """The deck body of a gs_buf chain toggling at `period`, and its analysis line."""
+    low, high = vdd - params.swing, vdd
+    edge = min(EDGE_S, period / 10)
+    width = period / 2 - edge
+    lines = [f"VCC vcc 0 {vdd}", f"VEN en 0 {EN_HIGH}", "XBIAS vb vcc 0 gs_bias",
+             f"VSP n0_p 0 pulse({low} {high} 0 {edge} {edge} {width} {period})",
+             f"VSN n0_n 0 pulse({high} {low} 0 {edge} {edge} {width} {period})",
+             "VCCD vccd vcc 0"]
+    for stage in range(1, STAGES + 1):
+        supply = "vccd" if stage == DUT else "vcc"
+        lines.append(f"X{stage} n{stage - 1}_p n{stage - 1}_n n{stage}_p n{stage}_n en vb "
+                     f"{supply} 0 {CELL}")
+    return "\n".join(lines), tran(period, periods)
+
+
+def kit_chain(period, periods):
+    """The same chain of the kit's sg13g2_buf_1 at its own 1.2 V supply."""
+    edge = min(EDGE_S, period / 10)
+    width = period / 2 - edge
+    lines = [f"VDDK vddk 0 {KIT_VDD}", "VDDKD vddkd vddk 0",
+             f"VK k0 0 pulse(0 {KIT_VDD} 0 {edge} {edge} {width} {period})"]
+    for stage in range(1, STAGES + 1):
+        supply = "vddkd" if stage == DUT else "vddk"
+        lines.append(f"XK{stage} k{stage} k{stage - 1} {supply} 0 sg13g2_buf_1")
+    return "\n".join(lines), tran(period, periods)
+
+
+def tran(period, periods):
+    step = period / STEPS_A_PERIOD
+    return f"tran {step:.4g} {periods * period:.4g} 0 {step:.4g}"
+
+
+def kit_ripple(setup, runner, period, periods, name):
+    """Ripple of the kit cell's own supply current over the last half of the run."""
+    body, analysis = kit_chain(period, periods)
+    control = f"{analysis}\nlet ikit = -i(vddkd)\nwrdata {name}.txt ikit"
+    runner.run(name, setup.deck(f"sg13g2_buf_1 chain {name}", body, control))
+    record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit"])
+    return measure.ripple_pct(record["time"], record["ikit"], period, periods / 2 * period)
+
+
+def dut_instance(sub):
+    return Instance(f"X{DUT}", sub, [f"n{DUT - 1}_p", f"n{DUT - 1}_n", f"n{DUT}_p",
+                                     f"n{DUT}_n", "en", "vb", "vccd", "0"])
+
+
+def toggle(setup, runner, params, sub, vdd, period, periods, name):
+    """One transient of the chain; the records of the cell under test."""
+    body, analysis = chain(params, vdd, period, periods)
+    dut = dut_instance(sub)
+    vectors = ["vin", "vout", "icc", *dut.vectors()]
+    control = "\n".join([
+        analysis,
+        f"let vin = v(n{DUT - 1}_p) - v(n{DUT - 1}_n)",
+        f"let vout = v(n{DUT}_p) - v(n{DUT}_n)",
+        "let icc = -i(vccd)",
+        f"wrdata {name}.txt {' '.join(vectors)}"])
+    runner.run(name, setup.deck(f"{CELL} chain {name}", body, control))
+    return measure.read_wrdata(runner.folder / f"{name}.txt", vectors), dut
+
+
+def dc(setup, runner, params, sub):
+    """Both input states and EN low, at VCC and at VCC + 5 %, and the load resistor alone."""
+    vdd = setup.vdd
+    body = [f"VCC vcc 0 {vdd}", f"VEN en 0 {EN_HIGH}", "XBIAS vb vcc 0 gs_bias",
+            f"VAP a_p 0 {vdd}", f"VAN a_n 0 {vdd - params.swing}",
+            "VCCD vccd vcc 0", "VEED veed 0 0",
+            f"XDUT a_p a_n y_p y_n en vb vccd veed {CELL}",
+            f"XLOAD y_p y_n l_p l_n en vb vcc 0 {CELL}"]
+    dut = Instance("XDUT", sub, ["a_p", "a_n", "y_p", "y_n", "en", "vb", "vccd", "veed"])
+
+    # load resistor alone, at the tail current
+    loads = load_path(sub, "Y_P", "VCC")
+    body.append(f"IRL 0 rl_y_p {params.itail}")
+    for device in loads:
+        a, b, bulk = device.nodes[:3]
+        rename = {"Y_P": "rl_y_p", "VCC": "0", "VEE": "0"}
+        nodes = [rename.get(n, f"rl_{n.lower()}") for n in (a, b, bulk)]
+        body.append(f"XR{device.name} {' '.join(nodes)} {device.model} "
+                    f"{device_params(setup, sub, device.name)}")
+
+    probes = ["v(y_p)", "v(y_n)", "i(veed)", "v(rl_y_p)", *dut.vectors()]
+    printed = " ".join(probes)
+    steps = []
+    for tag, supply in (("", vdd), ("hi_", vdd * HI_SUPPLY)):
+        steps += [f"alter VCC dc={supply}", f"alter VEN dc={EN_HIGH}",
+                  f"alter VAP dc={supply}", f"alter VAN dc={supply - params.swing}", "op",
+                  f"echo @@ {tag}one", f"print {printed}",
+                  f"alter VAP dc={supply - params.swing}", f"alter VAN dc={supply}", "op",
+                  f"echo @@ {tag}zero", f"print {printed}",
+                  "alter VEN dc=0", "op", f"echo @@ {tag}off", f"print {printed}"]
+    output = runner.run("dc", setup.deck(f"{CELL} dc states", "\n".join(body),
+                                         "\n".join(steps)))
+    names = ["one", "zero", "off", "hi_one", "hi_zero", "hi_off"]
+    return bench.states(output, {n: probes for n in names}), dut
+
+
+def load_path(sub, start, end):
+    """The resistor devices of the series chain from net `start` to net `end`."""
+    resistors = sub.of(bench.RES_MODELS)
+    chain, net = [], start
+    while net != end:
+        step = [d for d in resistors if net in d.nodes[:2] and d not in chain]
+        if len(step) != 1:
+            raise bench.BenchError(f"{sub.name}: no single resistor chain from {start} to {end}")
+        chain.append(step[0])
+        a, b = step[0].nodes[:2]
+        net = b if a == net else a
+    return chain
+
+
+def device_params(setup, sub, name):
+    text = setup.netlists[CELL]
+    for line in text.splitlines():
+        if line.split() and line.split()[0] == name:
+            return " ".join(w for w in line.split() if "=" in w)
+    raise bench.BenchError(f"{sub.name}: no device {name}")
+
+
+def figures(setup):
+    params = bench.cell_params(CELL)
+    sub = bench.read_subckt(setup.netlists[CELL], CELL)
+    limits = bench.hbt_limits()
+    runner = spice.Runner(setup.folder)
+    result = {}
+
+    # dc states
+    dc_values, dut = dc(setup, runner, params, sub)
+    one, zero, off = dc_values["one"], dc_values["zero"], dc_values["off"]
+    swings = {"Y_P": one["v(y_p)"] - zero["v(y_p)"], "Y_N": zero["v(y_n)"] - one["v(y_n)"]}
+    itail = (one["i(veed)"] + zero["i(veed)"]) / 2
+    rl = one["v(rl_y_p)"] / params.itail
+    errors = [100 * (s - params.swing) / params.swing for s in swings.values()]
+    ir_errors = [100 * (s - itail * rl) / (itail * rl) for s in swings.values()]
+    result["swing_err_pct"] = max(errors, key=abs)
+    result["swing_ir_err_pct"] = max(ir_errors, key=abs)
+    result["off_pct"] = 100 * abs(off["i(veed)"]) / itail
+    result["itail_err_pct"] = 100 * (itail - params.itail) / params.itail
+
+    # delay and the 1 GHz ripple
+    slow, _ = toggle(setup, runner, params, sub, setup.vdd, 1 / SLOW_HZ, SLOW_PERIODS, "slow")
+    delays = measure.edge_delays(slow["time"], slow["vin"], slow["vout"], after=1 / SLOW_HZ)
+    delay = max(d for _, d in delays)
+    result["delay_ps"] = delay * 1e12
+    result["ripple_1g_pct"] = measure.ripple_pct(slow["time"], slow["icc"], 1 / SLOW_HZ,
+                                                 1 / SLOW_HZ)
+    result["kit_ripple_1g_pct"] = kit_ripple(setup, runner, 1 / SLOW_HZ, SLOW_PERIODS, "kit_slow")
+
+    # fmax by bisection
+    swing = min(swings.values())
+
+    def passes(rate):
+        record, _ = toggle(setup, runner, params, sub, setup.vdd, 1 / rate, PROBE_PERIODS,
+                           f"probe_{len(probes) + 1}")
+        probes.append(rate)
+        return measure.full_swing(record["time"], record["vin"], record["vout"], swing,
+                                  after=PROBE_PERIODS / 2 / rate)
+
+    probes = []
+    estimate = hand_fmax(delay)
+    fmax, _ = measure.bisect_max(passes, BRACKET[0] * estimate, BRACKET[1] * estimate,
+                                 FMAX_STEPS)
+    result["fmax_ghz"] = fmax / 1e9
+
+    # ripple, soa and mos toggling at fmax
+    period = 1 / fmax
+    settle = TOGGLE_PERIODS / 2 * period
+    fast, dut_fast = toggle(setup, runner, params, sub, setup.vdd, period, TOGGLE_PERIODS,
+                            "toggle")
+    result["ripple_pct"] = measure.ripple_pct(fast["time"], fast["icc"], period, settle)
+    result["kit_ripple_pct"] = kit_ripple(setup, runner, period, TOGGLE_PERIODS, "kit_toggle")
+    hot, _ = toggle(setup, runner, params, sub, setup.vdd * HI_SUPPLY, period, TOGGLE_PERIODS,
+                    "toggle_hi")
+
+    # soa and mos, worst over states and toggling runs
+    soa = [bench.soa(dut, dc_values[s], limits) for s in ("one", "zero", "off")]
+    soa.append(bench.soa(dut_fast, fast, limits))
+    soa_hi = [bench.soa(dut, dc_values[s], limits) for s in ("hi_one", "hi_zero", "hi_off")]
+    soa_hi.append(bench.soa(dut_fast, hot, limits))
+    mos = [bench.mos(dut, dc_values[s]) for s in ("one", "off")]
+    mos.append(bench.mos(dut_fast, fast))
+    result["soa_ratio"] = max(r for _, r, _ in soa)
+    result["soa_hi_ratio"] = max(r for _, r, _ in soa_hi)
+    result["mos_ratio"] = max(r for _, r, _ in mos)
+    result["runs"] = runner.runs
+    return result
+
+
+if __name__ == "__main__":
+    sys.exit(bench.run_main(figures, CELL))
