@@ -59,13 +59,22 @@ def tran(period, periods):
     return f"tran {step:.4g} {periods * period:.4g} 0 {step:.4g}"
 
 
-def kit_ripple(setup, runner, period, periods, name):
-    """Ripple of the kit cell's own supply current over the last half of the run."""
+def kit_run(setup, runner, period, periods, name):
+    """Ripple, power and stage delay of the kit cell at its own supply pin, judged over the
+    last half of the run as the gs_buf chain is."""
     body, analysis = kit_chain(period, periods)
-    control = f"{analysis}\nlet ikit = -i(vddkd)\nwrdata {name}.txt ikit"
+    control = "\n".join([analysis, "let ikit = -i(vddkd)",
+                         f"let kin = v(k{DUT - 1}) - {KIT_VDD / 2}",
+                         f"let kout = v(k{DUT}) - {KIT_VDD / 2}",
+                         f"wrdata {name}.txt ikit kin kout"])
     runner.run(name, setup.deck(f"sg13g2_buf_1 chain {name}", body, control))
-    record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit"])
-    return measure.ripple_pct(record["time"], record["ikit"], period, periods / 2 * period)
+    record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit", "kin", "kout"])
+    after = periods / 2 * period
+    delays = measure.edge_delays(record["time"], record["kin"], record["kout"], after=after)
+    return {"ripple": measure.ripple_pct(record["time"], record["ikit"], period, after),
+            "power": KIT_VDD * measure.mean_current(record["time"], record["ikit"], period,
+                                                    after),
+            "delay": max(delay for _, delay in delays)}
 
 
 def dut_instance(sub):
@@ -167,13 +176,20 @@ def figures(setup):
     result["itail_err_pct"] = 100 * (itail - params.itail) / params.itail
 
     # delay and the 1 GHz ripple
-    slow, _ = toggle(setup, runner, params, sub, setup.vdd, 1 / SLOW_HZ, SLOW_PERIODS, "slow")
-    delays = measure.edge_delays(slow["time"], slow["vin"], slow["vout"], after=1 / SLOW_HZ)
+    slow_period = 1 / SLOW_HZ
+    slow_after = SLOW_PERIODS / 2 * slow_period
+    slow, _ = toggle(setup, runner, params, sub, setup.vdd, slow_period, SLOW_PERIODS, "slow")
+    delays = measure.edge_delays(slow["time"], slow["vin"], slow["vout"], after=slow_after)
     delay = max(d for _, d in delays)
     result["delay_ps"] = delay * 1e12
-    result["ripple_1g_pct"] = measure.ripple_pct(slow["time"], slow["icc"], 1 / SLOW_HZ,
-                                                 1 / SLOW_HZ)
-    result["kit_ripple_1g_pct"] = kit_ripple(setup, runner, 1 / SLOW_HZ, SLOW_PERIODS, "kit_slow")
+    result["ripple_1g_pct"] = measure.ripple_pct(slow["time"], slow["icc"], slow_period,
+                                                 slow_after)
+    result["power_1g_uw"] = 1e6 * setup.vdd * measure.mean_current(
+        slow["time"], slow["icc"], slow_period, slow_after)
+    kit = kit_run(setup, runner, slow_period, SLOW_PERIODS, "kit_slow")
+    result["kit_delay_ps"] = kit["delay"] * 1e12
+    result["kit_ripple_1g_pct"] = kit["ripple"]
+    result["kit_power_1g_uw"] = kit["power"] * 1e6
 
     # fmax by bisection
     swing = min(swings.values())
@@ -197,7 +213,11 @@ def figures(setup):
     fast, dut_fast = toggle(setup, runner, params, sub, setup.vdd, period, TOGGLE_PERIODS,
                             "toggle")
     result["ripple_pct"] = measure.ripple_pct(fast["time"], fast["icc"], period, settle)
-    result["kit_ripple_pct"] = kit_ripple(setup, runner, period, TOGGLE_PERIODS, "kit_toggle")
+    result["power_uw"] = 1e6 * setup.vdd * measure.mean_current(fast["time"], fast["icc"],
+                                                               period, settle)
+    kit = kit_run(setup, runner, period, TOGGLE_PERIODS, "kit_toggle")
+    result["kit_ripple_pct"] = kit["ripple"]
+    result["kit_power_uw"] = kit["power"] * 1e6
     hot, _ = toggle(setup, runner, params, sub, setup.vdd * HI_SUPPLY, period, TOGGLE_PERIODS,
                     "toggle_hi")
 

@@ -217,18 +217,30 @@ def full_swing(t, vin, vout, vsw, after, frac=0.8, invert=False) -> bool:
 
 def ripple_pct(t, i, period, after) -> float:
     """100 x (max - min) / mean of I over the most whole periods from AFTER."""
-    t, i = _waveforms("ripple_pct", t, i)
+    values, mean = _whole_periods("ripple_pct", t, i, period, after)
+    return float(100 * (values.max() - values.min()) / mean)
+
+
+def mean_current(t, i, period, after) -> float:
+    """The time-weighted mean of I over the most whole periods from AFTER."""
+    return _whole_periods("mean_current", t, i, period, after)[1]
+
+
+def _whole_periods(what, t, i, period, after):
+    """The samples of I in the window of whole periods, its ends interpolated, and their
+    time-weighted mean, which must be positive."""
+    t, i = _waveforms(what, t, i)
     if not period > 0:
-        raise MeasureError(f"ripple_pct: period {period} is not positive")
+        raise MeasureError(f"{what}: period {period} is not positive")
     if not t[0] <= after < t[-1]:
-        raise MeasureError(f"ripple_pct: start {after:g} s is outside the record "
+        raise MeasureError(f"{what}: start {after:g} s is outside the record "
                            f"{t[0]:g}..{t[-1]:g} s")
 
     # count whole periods
     # Allow 1e-9 of a period, so that a record that ends on its last period keeps it.
     count = math.floor((t[-1] - after) / period + 1e-9)
     if count < 1:
-        raise MeasureError(f"ripple_pct: the record ends {t[-1] - after:.6g} s after {after:g} s, "
+        raise MeasureError(f"{what}: the record ends {t[-1] - after:.6g} s after {after:g} s, "
                            f"short of one period ({period:.6g} s)")
     end = min(after + count * period, t[-1])
 
@@ -237,7 +249,7 @@ def ripple_pct(t, i, period, after) -> float:
     last = int(np.searchsorted(t, end, side="left"))
     step = float(np.max(np.diff(t[first:last + 1])))
     if step > period / STEPS_A_PERIOD * (1 + STEP_SLACK):
-        raise MeasureError(f"ripple_pct: a time step of {step:.6g} s inside the window "
+        raise MeasureError(f"{what}: a time step of {step:.6g} s inside the window "
                            f"{after:g}..{end:g} s exceeds period/{STEPS_A_PERIOD} "
                            f"({period / STEPS_A_PERIOD:.6g} s)")
 
@@ -247,9 +259,9 @@ def ripple_pct(t, i, period, after) -> float:
     values = np.concatenate([[np.interp(after, t, i)], i[inside], [np.interp(end, t, i)]])
     mean = float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (end - after))
     if not mean > 0:
-        raise MeasureError(f"ripple_pct: mean current {mean:.6g} over {after:g}..{end:g} s is "
+        raise MeasureError(f"{what}: mean current {mean:.6g} over {after:g}..{end:g} s is "
                            "not positive (pass the supply current as a positive number)")
-    return float(100 * (values.max() - values.min()) / mean)
+    return values, mean
 
 
 # ------------------------------------------------------------------ device limits

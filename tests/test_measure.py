@@ -270,6 +270,17 @@ def test_ripple_window_is_whole_periods_with_interpolated_ends():
     assert measure.ripple_pct(t, current, PERIOD, after) == pytest.approx(100 * 0.2 / mean)
 
 
+def test_mean_current_over_whole_periods():
+    # a ramp's mean over 1.1234..3.1234 periods is its value in the middle of the window
+    t = np.arange(0, 3.8 * PERIOD, PERIOD / 200)
+    current = 1 + 0.1 * t / PERIOD
+    assert measure.mean_current(t, current, PERIOD, 1.1234 * PERIOD) == pytest.approx(1.21234)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.mean_current(t, -current, PERIOD, PERIOD)
+    with pytest.raises(MeasureError, match="short of one period"):
+        measure.mean_current(t, current, PERIOD, 3 * PERIOD)
+
+
 def test_ripple_one_period_bound():
     t = np.linspace(0, 2 * PERIOD, 401)
     current = 1 + 0.01 * np.sin(2 * np.pi * t / PERIOD)
