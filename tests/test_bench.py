@@ -1,0 +1,138 @@
+"""Bench parts and the benches of gs_bias and gs_buf_1."""
+import importlib.util
+
+import pytest
+
+from conftest import ROOT
+from gesteer import bench
+from gesteer.bench import BenchError, Instance
+
+NETLIST = """* two cells
+.subckt t_pair A B Y VCC VEE
+XQ1 Y A T VEE npn13G2 le=9e-07 we=7e-08
++ Nx=1 m=1
+XR1 Y M VEE rppd w=5e-07 l=2e-06
+XR2 M VCC VEE rppd w=5e-07 l=2e-06
+XMN VEE B T VEE sg13_lv_nmos w=2e-06 l=1.3e-07
+Cext_1 Y VEE 1f
+.ends t_pair
+"""
+
+
+def load_bench(cell):
+    spec = importlib.util.spec_from_file_location(f"bench_{cell}", ROOT / "benches" / f"{cell}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_read_subckt_devices_and_continuations():
+    sub = bench.read_subckt(NETLIST, "t_pair")
+    assert sub.ports == ["A", "B", "Y", "VCC", "VEE"]
+    assert [(d.name, d.model) for d in sub.devices] == [
+        ("XQ1", "npn13G2"), ("XR1", "rppd"), ("XR2", "rppd"), ("XMN", "sg13_lv_nmos")]
+    assert sub.devices[0].nodes == ["Y", "A", "T", "VEE"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (NETLIST.replace("t_pair", "t_other"), "no .subckt t_pair"),
+    (NETLIST.replace(".ends t_pair\n", ""), "has no .ends"),
+    (NETLIST.replace("XR1 Y M VEE rppd", "XR1 rppd"), "unreadable device line"),
+])
+def test_read_subckt_refuses_a_bad_netlist(text, message):
+    with pytest.raises(BenchError, match=message):
+        bench.read_subckt(text, "t_pair")
+
+
+def test_instance_maps_ports_ground_and_inner_nodes():
+    sub = bench.read_subckt(NETLIST, "t_pair")
+    x = Instance("X3", sub, ["in_p", "en", "out", "vccd", "0"])
+    assert x.node("A") == "v(in_p)"
+    assert x.node("VEE") == "0"
+    assert x.node("T") == "v(x3.t)"
+    assert x.hbts() == [("XQ1", "v(out)", "v(in_p)", "v(x3.t)")]
+    assert x.mos() == [("XMN", "0", "v(en)", "v(x3.t)")]
+    assert x.vectors() == ["v(en)", "v(in_p)", "v(out)", "v(x3.t)"]
+
+
+def test_states_split_at_markers():
+    output = "noise\n@@ one\nv(y) = 1.0\n@@ two\nv(y) = 2.0e+00\n"
+    values = bench.states(output, {"one": ["v(y)"], "two": ["v(y)"]})
+    assert values == {"one": {"v(y)": 1.0}, "two": {"v(y)": 2.0}}
+
+
+@pytest.mark.parametrize("output", [
+    "@@ one\nv(y) = 1.0\n",                        # state two missing
+    "@@ one\nv(y) = 1.0\n@@ two\nv(z) = 2.0\n",     # vector missing in two
+    "@@ one\nv(y) = 1.0\n@@ two\nv(y) = 2.0x\n",    # garbled value
+])
+def test_states_refuse_missing_or_garbled_output(output):
+    with pytest.raises((BenchError, ValueError)):
+        bench.states(output, {"one": ["v(y)"], "two": ["v(y)"]})
+
+
+def test_soa_and_mos_pick_the_worst_device_in_either_order():
+    sub = bench.read_subckt(NETLIST.replace("XR1 Y M", "XQ2 M Y T VEE npn13G2\nXR1 Y M"),
+                            "t_pair")
+    x = Instance("X1", sub, ["a", "b", "y", "vcc", "0"])
+    limits = {"vce_max": 1.6, "vbe_max": 1.6, "vbc_max": 5.1}
+    # the Vce of either device leads: XQ1 first, then XQ2
+    for tail, m in ((0.2, 1.2), (1.0, 3.0)):
+        values = {"v(a)": 1.5, "v(b)": 1.2, "v(y)": 1.6, "v(x1.t)": tail, "v(x1.m)": m}
+        name, ratio, _ = bench.soa(x, values, limits)
+        expected = {"XQ1": (1.6 - tail) / 1.6, "XQ2": (m - tail) / 1.6}
+        assert name == max(expected, key=expected.get)
+        assert ratio == pytest.approx(max(expected.values()))
+
+
+def test_load_path_follows_the_chain_and_refuses_a_branch():
+    buf = load_bench("gs_buf_1")
+    sub = bench.read_subckt(NETLIST, "t_pair")
+    assert [d.name for d in buf.load_path(sub, "Y", "VCC")] == ["XR1", "XR2"]
+    branched = bench.read_subckt(NETLIST.replace("Cext_1", "XR3 Y VCC VEE rppd w=5e-07 l=2e-06\n"
+                                                 "Cext_1"), "t_pair")
+    with pytest.raises(BenchError, match="no single resistor chain"):
+        buf.load_path(branched, "Y", "VCC")
+
+
+def test_signoff_setup_needs_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                 "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(BenchError, match="not run by signoff"):
+        bench.signoff_setup("gs_buf_1")
+
+
+def test_hand_fmax_from_delay():
+    buf = load_bench("gs_buf_1")
+    # a 25 ps stage reaches 80 % of its swing in a 82.5 ps half period
+    assert buf.hand_fmax(25e-12) == pytest.approx(1 / 165e-12)
+
+
+def extracted_or_fail(*cells):
+    for cell in cells:
+        if not bench.extracted(cell).is_file():
+            pytest.fail(f"{bench.extracted(cell)} is missing: run `make pex` first")
+
+
+def test_bias_bench_at_tt(tmp_path):
+    extracted_or_fail("gs_bias", "gs_buf_1")
+    figures = load_bench("gs_bias").figures(bench.local_setup("gs_bias", "tt", tmp_path,
+                                                              others=("gs_buf_1",)))
+    print(figures)
+    assert figures["runs"] == 1
+    assert -10 < figures["itail_err_pct"] < 10
+    assert 0.3 < figures["soa_ratio"] < figures["soa_hi_ratio"] < 1
+
+
+def test_buf_bench_at_tt_counts_its_runs(tmp_path):
+    extracted_or_fail("gs_bias", "gs_buf_1")
+    buf = load_bench("gs_buf_1")
+    figures = buf.figures(bench.local_setup("gs_buf_1", "tt", tmp_path))
+    print(figures)
+    assert figures["runs"] == 6 + buf.FMAX_STEPS == 12
+    assert -10 < figures["swing_err_pct"] < 10
+    assert 10 < figures["delay_ps"] < 60
+    assert buf.BRACKET[0] < figures["fmax_ghz"] * 1e9 * figures["delay_ps"] * 1e-12 * 6.6 \
+        < buf.BRACKET[1]
+    assert figures["soa_ratio"] < figures["soa_hi_ratio"] < 1
