@@ -29,16 +29,19 @@ worst model sections), not from extracted netlists.
      - high
      - One V(Re) of 0.2 V for every tail (``V_RE`` in ``gesteer/design.py``); a single-level
        tree drops its spare Vbe in a diode-connected npn13G2 (QD); soa also at VCC + 5 %.
-     - ``tests/test_cdl.py::test_buf_terminals_as_drawn``; signoff lvs of gs_buf_1. Open:
-       ``gesteer:spec:gs_buf_1_*`` and ``gesteer:spec:gs_bias_*`` (soa, soa_hi).
+     - ``tests/test_cdl.py::test_buf_terminals_as_drawn``; signoff lvs of gs_buf_1; signoff
+       spec rows ``gs_buf_1_soa`` and ``gs_buf_1_soa_hi`` (worst 0.74 and 0.80 at ss),
+       ``gs_bias_soa`` and ``gs_bias_soa_hi``.
    * - DR-2
      - A beta-helper reference makes Rref see VCC - 2 Vbe - V(Re): the swing moves +9 % from
        tt to ss.
      - high
      - Rref sees VCC - Vbe - V(Re); budget under 5 % from tt to ss; one gs_bias per at most
        N tails.
-     - ``tests/test_cdl.py::test_bias``; signoff lvs of gs_bias. Open: the drift figure,
-       ``gesteer:spec:gs_bias_*``; the bias count per rail, ``gesteer:routed:run``.
+     - ``tests/test_cdl.py::test_bias``; signoff lvs of gs_bias; the swing moves 4.7 points
+       from tt to ss on the extracted netlist (signoff spec ``gs_buf_1_swing``) and 4.3 % on
+       the schematic (``reports/supply.md``), inside the 5 % budget, while Iref moves 12 %.
+       Open: the bias count per rail, ``gesteer:routed:run``.
    * - DR-3
      - rsil moves +50 % from tt to ss against rppd's +12 %; 3 kohm of rsil is 215 um long.
      - high
@@ -60,7 +63,8 @@ worst model sections), not from extracted netlists.
      - 40 ngspice runs a bench and corner overrun the 60-minute CI limit eightfold.
      - high
      - About 13 runs a bench and corner; fmax by 6 bisection steps; a test counts the runs.
-     - Open: no bench is written, ``gesteer:spec:gs_buf_1_*``.
+     - ``tests/test_bench.py::test_buf_bench_at_tt_counts_its_runs`` (12 runs, about 32 s a
+       corner on one core).
    * - DR-6
      - Benches drove the L2 select of gs_mux2_1 from a gs_buf, saturating the lower pair.
      - high
@@ -76,14 +80,14 @@ worst model sections), not from extracted netlists.
        sees Vgd over 1.65 V.
      - high
      - One switched tail source per input pair, the NMOS at the foot; the mos row.
-     - ``tests/test_cdl.py::test_buf_terminals_as_drawn`` (MN at gs_buf_1's foot). Open:
-       ``gesteer:spec:gs_buf_1_*`` (mos); ``gesteer:lvs:gs_mux4_1``.
+     - ``tests/test_cdl.py::test_buf_terminals_as_drawn`` (MN at gs_buf_1's foot); signoff
+       spec row ``gs_buf_1_mos`` (0.73). Open: ``gesteer:lvs:gs_mux4_1``.
    * - DR-9
      - A 0.15 V swing leaves 1.34 % in the off side at 125 C.
      - medium
      - Swing 0.2 to 0.5 V.
-     - ``tests/test_params.py::test_swing_accepted``, ``test_swing_refused``. Open: the off
-       row, ``gesteer:spec:gs_buf_1_*``.
+     - ``tests/test_params.py::test_swing_accepted``, ``test_swing_refused``; signoff spec row
+       ``gs_buf_1_off`` (0.0008 % at ss).
    * - DR-10
      - At 3.5 mA per emitter the collector resistance saturates the upper pair.
      - medium
@@ -122,8 +126,9 @@ worst model sections), not from extracted netlists.
      - Every tree switch sized for at most 10 mV at ss with its gate at 1.08 V; the tile's
        VDD named in its signoff entry (1.2 V).
      - gs_basic_1's entry in ``signoff/gesteer.toml`` sets VDD to 1.2 V. Open: gs_buf_1's
-       switch is still 2 um per 100 uA (``SWITCH_W`` in ``gesteer/design.py``), held by
-       ``gesteer:spec:gs_buf_1_*`` (``gs_buf_1_swing_vcc_lo``).
+       switch is still 2 um per 100 uA (``SWITCH_W`` in ``gesteer/design.py``), which drops
+       34 mV at tt and 53 mV at ss with 1.08 V on its gate (``reports/supply.md``), held by
+       ``gesteer:spec:gs_basic_1_*``.
    * - NR-5
      - 20 and 50 uA are both named gs_buf_0; 100.4 uA takes the default cell's name.
      - medium
@@ -136,7 +141,9 @@ worst model sections), not from extracted netlists.
      - medium
      - None yet: a reference across Rref that does not follow VCC is not designed. The two
        supply ends are rows of the configuration.
-     - Open: ``gesteer:spec:gs_buf_1_*`` (``gs_buf_1_swing_vcc_hi``, ``gs_buf_1_swing_vcc_lo``).
+     - signoff spec rows ``gs_buf_1_swing_vcc_hi`` (+7.2 %) and ``gs_buf_1_swing_vcc_lo``
+       (-9.7 % at ss, 2.375 V, 25 C) on the extracted netlist. Still open in design: 0.3 % of
+       margin at the low end.
    * - SR-2
      - gs_dlatc_1 may lose its cleared state when clear is released.
      - medium
@@ -148,8 +155,8 @@ worst model sections), not from extracted netlists.
      - low
      - None needed: the series element is a diode-connected npn13G2; with EN low at 2.625 V
        the tail sees at most 1.394 V (ss, 125 C), 0.87 of vce_max.
-     - ``scripts/second_review_dc.py``. Open: ``gesteer:spec:gs_buf_1_*``
-       (``gs_buf_1_soa_vcc_hi``), ``gesteer:spec:gs_bias_*`` (``gs_bias_soa_vcc_hi``).
+     - ``scripts/second_review_dc.py``; signoff spec rows ``gs_buf_1_soa_vcc_hi`` (0.87) and
+       ``gs_bias_soa_vcc_hi`` (0.50), EN high and low.
    * - SR-4
      - VB breaks at every placement gap.
      - high
