@@ -8,7 +8,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 
-.PHONY: all views setup pex check signoff test clean
+.PHONY: all views setup pex check signoff test clean reports datasheets
 
 all:
 	$(PYTHON) -m gesteer library $(LIBRARY)
@@ -21,16 +21,18 @@ views:
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-# install pytest and the klayout-pex venv, each once
+# install pytest, matplotlib and the klayout-pex venv, each once
 setup:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m gesteer.pex --setup
 
 pex: all setup
 	$(PYTHON) -m gesteer.pex --library $(LIBRARY)
 
 # Treat pytest's exit 5 (no test collected) as the failure it is.
-check: setup
+# Extract first, because the bench tests simulate build/pex.
+check: pex
 	rc=0; $(PYTHON) -m pytest -q || rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "check: pytest collected no tests" >&2; fi; \
 	exit $$rc
@@ -40,6 +42,21 @@ signoff: all pex
 
 test: check
 	$(MAKE) signoff
+
+# Measured tables from signoff's runs of each bench, both corners and the supply points. The
+# benches simulate build/pex, which `make pex` writes. signoff sim exits 1 when a row is
+# missed, which the table records rather than stops on. A bench that failed printed no
+# figures, and the collector refuses its run.
+reports:
+	PYTHON_EXE=$(PYTHON) signoff sim signoff/gesteer.toml gs_buf_1 || [ $$? -eq 1 ]
+	$(PYTHON) -m gesteer.datasheet table gs_buf_1
+	PYTHON_EXE=$(PYTHON) signoff sim signoff/gesteer.toml gs_bias || [ $$? -eq 1 ]
+	$(PYTHON) -m gesteer.datasheet table gs_bias
+
+# datasheets from the committed tables, with PDFs under build/datasheets
+datasheets:
+	$(PYTHON) -m gesteer.datasheet sheet gs_buf_1
+	$(PYTHON) -m gesteer.datasheet sheet gs_bias
 
 clean:
 	rm -rf build
