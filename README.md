@@ -53,6 +53,23 @@ In KLayout's GUI the same cells are PCells of a library named gesteer. Start KLa
 and place gs_buf or gs_bias from the library browser. A PCell draws what
 `python -m gesteer cell` draws for the same parameters.
 
+## Benches, reports and datasheets
+
+Every cell with a bench is simulated by signoff on its klayout-pex netlist at tt (2.5 V,
+25 C) and ss (2.375 V, 125 C, the kit's worst-case models), and at the supply points of the
+project's own rows. The benches are Python commands (benches/gs_buf_1.py, benches/gs_bias.py)
+that print `name = value` lines. gs_buf_1 runs as stage 3 of a chain of five fed by one
+gs_bias, and the kit's sg13g2_buf_1 runs in the same chain at 1.2 V for comparison.
+
+    signoff sim signoff/gesteer.toml gs_buf_1     # one bench at every corner, while you work
+    make reports                                  # reports/CELL.csv from signoff's runs
+    make datasheets                               # doc/datasheets/CELL.md and build/datasheets/CELL.pdf
+    python -m gesteer.supply                      # the supply study, reports/supply.md
+    python -m gesteer.crosscheck                  # second opinions on the figures, reports/checks.md
+
+The datasheets hold the measured tables at both corners beside the kit's cell. The PDF adds a
+picture of the layout and the supply current of both cells at the same rate.
+
 ## Budgets
 
 CI must end within 60 minutes on 2 cores. Each row below is measured on this machine with the
@@ -96,12 +113,21 @@ The figures come from a clean clone of commit c5742b3 on 2 cores (`taskset -c 0,
       build.py          the views of one cell under build/
       __main__.py       the command line
       pex.py            klayout-pex extraction: build/pex/CELL.spice, the netlist signoff simulates
+      spice.py          ngspice runs with the kit's models, one thread a run
+      bench.py          parts shared by the benches: netlists, setups, limits
+      measure.py        crossings, delays, ripple, device limits, fmax bisection
+      supply.py         the supply study
+      crosscheck.py     second opinions on the bench figures
+      datasheet.py      measured tables and datasheets
+    benches/            one bench a cell, run by signoff
+    reports/            supply.md, checks.md and the measured tables (generated)
     library.toml        the default library: gs_bias, gs_buf_1, gs_fill_1/2/4/8
     cells/ lef/ verilog/   committed views (generated; `make views` copies them from build/)
     signoff/            gesteer.toml (the configuration), the locked limits and pending list
     scripts/            gesteer_pcells.py: the PCell library in KLayout's GUI;
                         second_review_dc.py: DC points of the review table's SR-1 and SR-3
-    doc/                template.md (the tile), design_review.rst (the review table)
+    doc/                template.md (the tile), design_review.rst (the review table),
+                        datasheets/ (generated)
     tests/              pytest; tests/cases/ holds inputs written for the tests,
                         tests/fixtures/ files taken from tools
     Makefile, README.md, pyproject.toml, .ci/run
