@@ -9,7 +9,7 @@ The specification's rail is 2.5 V +-5 %, so each corner is judged at its own VCC
 
 ## Run
 
-The figures come from `python -m gesteer.supply --out reports/supply.md` on commit 7c81819 with uncommitted changes, which made 6 ngspice runs in one folder, one thread each: one run a corner for the stack terms (every operating point and both collector sweeps in one deck) and one DC run each at tt and ss for the bias drift. The decks and ngspice's output stay in the work folder (build/supply unless --work names another). You can run the study again from the repository's top folder with `python -m gesteer.supply`, which takes a few seconds and writes this file.
+The figures come from `python -m gesteer.supply --out reports/supply.md` on commit 4f6c989, which made 6 ngspice runs in one folder, one thread each: one run a corner for the stack terms (every operating point and both collector sweeps in one deck) and one DC run each at tt and ss for the bias drift. The decks and ngspice's output stay in the work folder (build/supply unless --work names another). You can run the study again from the repository's top folder with `python -m gesteer.supply`, which takes a few seconds and writes this file.
 
 | corner | models (hbt, res, mos) | temperature | rail |
 |---|---|---:|---:|
