@@ -5,7 +5,7 @@ Each kind of figure that the benches of gs_buf_1 and gs_bias report is compared 
 
 ## Run
 
-The figures come from `python -m gesteer.crosscheck` on commit 8497fdf with uncommitted changes, corner tt (25 C, VCC 2.5 V). It ran each bench once (13 ngspice runs) on build/pex and then 5 ngspice runs of its own, one thread each, in 47 s. The decks, outputs and records stay in the work folder (build/crosscheck unless --work names another). You can run the comparison again from the repository's top folder with `python -m gesteer.crosscheck`, which exits non-zero when any row fails.
+The figures come from `python -m gesteer.crosscheck` on commit 111774e, corner tt (25 C, VCC 2.5 V). It ran each bench once (13 ngspice runs) on build/pex and then 5 ngspice runs of its own, one thread each, in 38 s. The decks, outputs and records stay in the work folder (build/crosscheck unless --work names another). You can run the comparison again from the repository's top folder with `python -m gesteer.crosscheck`, which exits non-zero when any row fails.
 
 ## Comparisons
 
