@@ -78,24 +78,26 @@ run named under the table. A row whose work does not exist yet is marked so.
 | work | bound | measured |
 |---|---|---|
 | `make setup` (klayout-pex venv, pytest) | 1 min | 35 s |
-| pytest | 2 min | 16 s (265 tests) |
+| pytest | 2 min | 64 s (537 tests) |
 | `make` (all views of the default library) | 2 min on 2 cores | 0.7 s |
 | one cell's GDS, CDL, LEF and Verilog | 10 s | 0.6 s (gs_buf_1) |
 | klayout-pex, every cell | 5 min on 2 cores | 16 s (gs_bias, gs_buf_1) |
 | klayout-pex, one cell | 30 s | 5.6 s (gs_buf_1) |
 | block flows | 8 min on 2 cores | not built |
-| one bench, one corner | 75 core-seconds | not built |
+| one bench, one corner | 75 core-seconds | 32 s on one core (gs_buf_1 at tt, 12 ngspice runs) |
 | characterisation of the library | 10 min on 2 cores | not built |
-| spec benches | 20 min on 2 cores | not built |
+| spec benches | 20 min on 2 cores | 147 s (gs_bias and gs_buf_1, 14 corner and supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
-| signoff run, benches included | 30 min on 2 cores | 20 s (no bench yet) |
-| `.ci/run`, whole | 60 min on 2 cores | 99 s |
+| signoff run, benches included | 30 min on 2 cores | 162 s |
+| `.ci/run`, whole | 60 min on 2 cores | 288 s |
 
-The figures come from a clean clone of commit c5742b3 on 2 cores (`taskset -c 0,1` for
-`.ci/run`, `taskset -c 2,3` for the single steps), with an empty HOME. `.ci/run` ran whole
-(99 s, of which pytest 16 s). The other rows were timed one command at a time in a second clone:
-`make setup`, `make check`, `make`, `python -m gesteer cell buf`, `make pex`,
-`python -m gesteer.pex gs_buf_1` and `signoff run signoff/gesteer.toml`.
+The set-up, `make`, one-cell and extraction rows come from a clean clone of commit c5742b3
+on 2 cores (`taskset -c 2,3`) with an empty HOME, one command at a time: `make setup`, `make`,
+`python -m gesteer cell buf`, `make pex` and `python -m gesteer.pex gs_buf_1`. The pytest,
+spec bench and `.ci/run` rows come from `.ci/run` on a clean clone of commit eb2f967 on 2 cores
+(`taskset -c 0,1`, empty HOME, 288 s whole), and the signoff row from `signoff run
+signoff/gesteer.toml` run again in that clone on the same 2 cores. The bench row is
+`benches/gs_buf_1.py` run outside signoff at tt through `gesteer.bench.local_setup`.
 
 ## Repository
 
