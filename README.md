@@ -88,7 +88,7 @@ run named under the table. A row whose work does not exist yet is marked so.
 | characterisation of the library | 10 min on 2 cores | not built |
 | spec benches | 20 min on 2 cores | 147 s (gs_bias and gs_buf_1, 14 corner and supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
-| signoff run, benches included | 30 min on 2 cores | 162 s |
+| signoff run, benches included | 30 min on 2 cores | 158 s |
 | `.ci/run`, whole | 60 min on 2 cores | 288 s |
 
 The set-up, `make`, one-cell and extraction rows come from a clean clone of commit c5742b3
