@@ -1,7 +1,7 @@
 """CDL writer."""
 from .circuits import TERMINALS
 
-PREFIX = {"npn13G2": "X", "rppd": "X", "rsil": "X", "sg13_lv_nmos": "M"}
+PREFIX = {"npn13G2": "X", "rppd": "X", "rsil": "X", "sg13_lv_nmos": "M", "cap_cmim": "X"}
 
 
 def _num(v) -> str:

@@ -234,7 +234,7 @@ def _check_load_fits(load: str, r_ohm: float) -> None:
     except ValueError:
         raise ParamError(f"load {load} of {r_ohm:.0f} ohm (swing/itail) is below the "
                          f"resistance of the device's heads") from None
-    n, _ = design.segments(r_ohm, load, design.RES_MAX_SEG_L[load], chain_l=seg)
+    n, _ = design.segments(r_ohm, load, seg, chain_l=seg)
     if n > RES_MAX_SEGMENTS:
         raise ParamError(f"load {load} of {r_ohm:.0f} ohm (swing/itail) would be "
                          f"{length:.3f} um long, over the {longest:g} um that fit the tile "

@@ -10,14 +10,20 @@ from gesteer.params import CellParams
 
 # Terminal order of the kit's devices as CDL cards carry them.
 ORDER = {"npn13G2": ("C", "B", "E", "BN"), "rppd": ("A", "B", "BN"),
-         "sg13_lv_nmos": ("D", "G", "S", "BN")}
+         "sg13_lv_nmos": ("D", "G", "S", "BN"), "cap_cmim": ("PLUS", "MINUS")}
 
 # gs_buf_1 as the comment of gesteer/circuits/buf.py draws it:
-#   VCC -RLN- Y_N -QL(A_P)-+
-#   VCC -RLP- Y_P -QR(A_N)-+- CE -QD(diode)- TC -QT(VB)- RE -RE- SW -MN(EN)- VEE
+#   VCCI -RLN- Y_N -QL(A_P)-+
+#   VCCI -RLP- Y_P -QR(A_N)-+- CE -QD(diode)- TC -QT(VB)- RE -RE- SW -MN(EN)- VEE
+#   VCC -RF- VCCI -CF- VEE
+# Each 3 kohm load is two segments, because a load's last head stays below the VCC rail.
 BUF_DEVICES = {
-    "XRLN": ("rppd", {"A": "Y_N", "B": "VCC", "BN": "VEE"}),
-    "XRLP": ("rppd", {"A": "Y_P", "B": "VCC", "BN": "VEE"}),
+    "XRLN1": ("rppd", {"A": "Y_N", "B": "Y_N_1", "BN": "VEE"}),
+    "XRLN2": ("rppd", {"A": "Y_N_1", "B": "VCCI", "BN": "VEE"}),
+    "XRLP1": ("rppd", {"A": "Y_P", "B": "Y_P_1", "BN": "VEE"}),
+    "XRLP2": ("rppd", {"A": "Y_P_1", "B": "VCCI", "BN": "VEE"}),
+    "XRF": ("rppd", {"A": "VCCI", "B": "VCC", "BN": "VEE"}),
+    "XCF": ("cap_cmim", {"PLUS": "VCCI", "MINUS": "VEE"}),
     "XQL": ("npn13G2", {"C": "Y_N", "B": "A_P", "E": "CE", "BN": "VEE"}),
     "XQR": ("npn13G2", {"C": "Y_P", "B": "A_N", "E": "CE", "BN": "VEE"}),
     "XQD": ("npn13G2", {"C": "CE", "B": "CE", "E": "TC", "BN": "VEE"}),
@@ -25,7 +31,8 @@ BUF_DEVICES = {
     "XRE": ("rppd", {"A": "RE", "B": "SW", "BN": "VEE"}),
     "MMN": ("sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"}),
 }
-BUF_NETS = {"VCC", "VEE", "Y_P", "Y_N", "A_P", "A_N", "CE", "TC", "VB", "RE", "SW", "EN"}
+BUF_NETS = {"VCC", "VCCI", "VEE", "Y_P", "Y_N", "Y_P_1", "Y_N_1", "A_P", "A_N", "CE", "TC", "VB",
+            "RE", "SW", "EN"}
 
 
 def si(text: str) -> float:
@@ -83,9 +90,9 @@ def test_buf_ports(buf_cdl):
 def test_buf_device_count(buf_cdl):
     _, _, devs = parse(buf_cdl)
     models = [m for m, _, _ in devs.values()]
-    assert len(devs) == 8
-    assert (models.count("npn13G2"), models.count("rppd"), models.count("sg13_lv_nmos")) == \
-        (4, 3, 1)
+    assert len(devs) == 12
+    assert (models.count("npn13G2"), models.count("rppd"), models.count("sg13_lv_nmos"),
+            models.count("cap_cmim")) == (4, 6, 1, 1)
 
 
 def test_buf_nets(buf_cdl):
@@ -105,7 +112,15 @@ def test_buf_sizes(buf_cdl):
         assert devs[q][2] == {"Nx": "1", "le": "900n", "we": "70n"}
     # RL = swing / itail = 0.3 V / 100 uA = 3 kohm, within one 5 nm grid step of length
     for r in ("XRLN", "XRLP"):
-        assert rppd_ohm(devs[r][2]) == pytest.approx(3000, abs=260 * 0.005 / 0.5)
+        total = rppd_ohm(devs[r + "1"][2]) + rppd_ohm(devs[r + "2"][2])
+        assert total == pytest.approx(3000, abs=2 * 260 * 0.005 / 0.5)
+    # Rf drops Vf = 50 mV at 100 uA: 500 ohm
+    assert rppd_ohm(devs["XRF"][2]) == pytest.approx(500, abs=260 * 0.005 / 0.5)
+    # Cf: Rf Cf = 2 GHz ns / fmax, fmax 6.24 GHz by the hand model, so about 0.64 pF of
+    # cap_cmim at 1.5 fF/um2, 13.32 um high
+    cf = 1.5e-3 * si(devs["XCF"][2]["w"]) * si(devs["XCF"][2]["l"])
+    assert si(devs["XCF"][2]["l"]) == pytest.approx(13.32e-6)
+    assert cf == pytest.approx(2 / 6.24e9 / 500, rel=0.01)
     # the degeneration drops V(Re) = 0.15 .. 0.3 V at 100 uA (gesteer.design's V_RE range)
     assert 0.15 <= rppd_ohm(devs["XRE"][2]) * 100e-6 <= 0.3
     assert si(devs["MMN"][2]["l"]) == pytest.approx(0.13e-6)

@@ -7,6 +7,7 @@ TERMINALS = {
     "rppd": ("A", "B", "BN"),
     "rsil": ("A", "B", "BN"),
     "sg13_lv_nmos": ("D", "G", "S", "BN"),
+    "cap_cmim": ("PLUS", "MINUS"),
 }
 
 

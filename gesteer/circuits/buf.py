@@ -1,18 +1,21 @@
 """Circuit of gs_buf."""
 from . import Circuit, Device
-from ..design import RES_W, SWITCH_L, tail_sizes
+from .. import template
+from ..design import RES_W, SWITCH_L, filter_sizes, tail_sizes
 
 
 def circuit(p):
     """One differential pair on L1 inputs with its loads, a series diode, the degenerated tail
     on VB and the tree switch:
 
-        VCC -RLN- Y_N -QL(A_P)-+              QL on (A_P high) pulls Y_N low: Y = A
-        VCC -RLP- Y_P -QR(A_N)-+- CE -QD(diode)- TC -QT(VB)- RE -RE- SW -MN(EN)- VEE
+        VCCI -RLN- Y_N -QL(A_P)-+              QL on (A_P high) pulls Y_N low: Y = A
+        VCCI -RLP- Y_P -QR(A_N)-+- CE -QD(diode)- TC -QT(VB)- RE -RE- SW -MN(EN)- VEE
+        VCC -RF- VCCI -CF- VEE
 
     With the switch off there is no MN and no EN, and RE goes to VEE.
     """
     s = tail_sizes(p)
+    f = filter_sizes(p, template.MIM_L)
     ports = ["A_P", "A_N", "Y_P", "Y_N"] + (["EN"] if s.switch else []) + ["VB", "VCC", "VEE"]
     c = Circuit(name=p.name, ports=ports)
     c.pins = {"A_P": "L1", "A_N": "L1", "Y_P": "out", "Y_N": "out", "EN": "cmos",
@@ -33,12 +36,19 @@ def circuit(p):
     if s.switch:
         c.devices.append(Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"},
                                 {"w": s.switch_w, "l": SWITCH_L, "ng": s.switch_ng}, "switch"))
+
+    # supply filter
+    c.devices += [
+        Device("RF", "rppd", {"A": "VCCI", "B": "VCC", "BN": "VEE"},
+               {"w": f.rf_w * 1e-6, "l": f.rf_l * 1e-6}, "filter"),
+        Device("CF", "cap_cmim", {"PLUS": "VCCI", "MINUS": "VEE"},
+               {"w": f.cf_w * 1e-6, "l": f.cf_l * 1e-6}, "filter")]
     return c
 
 
 def load_chain(name, out, load, s):
-    """A load of s.rl_segments equal segments in series, from the output `out` to VCC."""
-    return chain(name, out, "VCC", load, s.rl_segments, s.rl_l, "load")
+    """A load of s.rl_segments equal segments in series, from the output `out` to VCCI."""
+    return chain(name, out, "VCCI", load, s.rl_segments, s.rl_l, "load")
 
 
 def chain(name, a, b, model, n, l_um, role):
