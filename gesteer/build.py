@@ -31,4 +31,6 @@ def build_cell(params, root: Path) -> dict:
     files["lef"].write_text(lef.write(files["gds"], name, circuit.pins))
     files["verilog"].write_text(verilog.write(params))
     (out["lef"] / "gesteer_site.lef").write_text(lef.site_lef())
+    if drawing.note:
+        print(f"{name}: {drawing.note}")
     return files

@@ -6,16 +6,17 @@ import klayout.db as db
 from . import tech
 from . import template as T
 
-METALS = ("Metal1", "Metal2", "Metal3")
+METALS = ("Metal1", "Metal2", "Metal3")       # pins and OBS
 
-# Layers above Metal3, numbered as in the kit's KLayout layer map. A row cell must not draw
-# them, because its LEF would hide them from the router.
-UPPER = {
-    "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2),
-    "Via4": (66, 0), "Metal5": (67, 0), "Metal5.pin": (67, 2),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2),
-    "TopVia2": (133, 0), "TopMetal2": (134, 0), "TopMetal2.pin": (134, 2),
-}
+# The supply filter's metal above Metal3, as the kit's technology LEF names it, numbered as
+# in its KLayout layer map. It goes to OBS only. A label on one of them would be a pin that
+# the router cannot reach.
+UPPER_METALS = {"Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
+UPPER_PINS = {"Metal4": (50, 2), "Metal5": (67, 2), "TopMetal1": (126, 2)}
+UPPER_TEXTS = {"Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
+
+# TopMetal2 is left to a block's power straps, so a row cell must not draw it.
+REFUSED = {"TopVia2": (133, 0), "TopMetal2": (134, 0), "TopMetal2.pin": (134, 2)}
 
 # DIRECTION, USE and SHAPE of each pin kind, in the order of the PINs.
 #
@@ -66,10 +67,11 @@ def write(gds_path, cell: str, pins: dict) -> str:
     """The LEF MACRO of `cell`, read from the GDS at `gds_path` with klayout.db.
 
     The size comes from the prBoundary, each PIN from the pin-purpose shapes that carry its
-    label, and OBS from the drawn Metal1 to Metal3 that no pin covers. The circuit's pin
-    table `pins` ({name: kind}) gives only the direction and use of each pin. Shapes are
-    decomposed into rectangles and sorted, so that one GDS always gives the same LEF. A
-    layout that the LEF cannot describe exactly raises LefError.
+    label, and OBS from the drawn Metal1 to Metal3 that no pin covers and from all drawn
+    Metal4, Metal5 and TopMetal1. The circuit's pin table `pins` ({name: kind}) gives only
+    the direction and use of each pin. Shapes are decomposed into rectangles and sorted, so
+    that one GDS always gives the same LEF. A layout that the LEF cannot describe exactly
+    raises LefError.
     """
     path = Path(gds_path)
 
@@ -117,7 +119,7 @@ def write(gds_path, cell: str, pins: dict) -> str:
     # obstructions
     if any(not r.is_empty() for r in obs.values()):
         out.append("  OBS")
-        for metal in METALS:
+        for metal in METALS + tuple(UPPER_METALS):
             if not obs[metal].is_empty():
                 out.append(f"    LAYER {metal} ;")
                 out += [f"      {s} ;" for s in gds.lef_shapes(obs[metal])]
@@ -143,10 +145,33 @@ class _Gds:
             raise LefError(f"{cell}: {path} holds no cell named {cell}")
         self.top = self.ly.cell(cell)
         self.dbu_nm = self.ly.dbu * 1000.0
-        for name, ld in UPPER.items():
+        for name, ld in REFUSED.items():
             if not self.region(ld).is_empty():
-                raise LefError(f"{cell}: draws {name} ({ld[0]}/{ld[1]}); a row cell's LEF "
-                               "covers Metal1 to Metal3 only")
+                raise LefError(f"{cell}: draws {name} ({ld[0]}/{ld[1]}), which a row cell "
+                               "leaves to a block's power straps")
+        self._upper_marks()
+
+    def _upper_marks(self):
+        """Refuse labels above Metal3, and pin-purpose shapes there other than a MIM plate's
+        terminal mark (Metal5.pin or TopMetal1.pin over a MIM, on drawn metal)."""
+        mim = self.region(tech.LAYERS["MIM"])
+        for metal, ld in UPPER_TEXTS.items():
+            texts = self.texts(ld)
+            if texts:
+                text, pt = texts[0]
+                raise LefError(f"{self.cell}: label {text} at ({self._um(pt.x)}, "
+                               f"{self._um(pt.y)}) on {metal}.text: a cell's pins are on "
+                               "Metal1 to Metal3")
+        for metal, ld in UPPER_PINS.items():
+            drawn = self.region(UPPER_METALS[metal])
+            for p in sorted(self.region(ld).each(), key=lambda q: (q.bbox().bottom, q.bbox().left)):
+                one = db.Region(p)
+                if (metal != "Metal4" and not mim.interacting(one).is_empty()
+                        and (one - drawn).is_empty()):
+                    continue            # a MIM plate's terminal
+                raise LefError(f"{self.cell}: {metal}.pin shape at ({self._um(p.bbox().left)}, "
+                               f"{self._um(p.bbox().bottom)}) is no MIM plate's terminal "
+                               "(a cell's pins are on Metal1 to Metal3)")
 
     def _li(self, ld):
         li = self.ly.find_layer(ld[0], ld[1])
@@ -265,9 +290,11 @@ class _Gds:
         return found
 
     def obstructions(self) -> dict:
-        """{metal: Region}: drawn metal not under a labelled pin shape of that layer (call
-        after pin_shapes)."""
-        return {m: self.region(tech.LAYERS[m]) - self.pin_regions[m] for m in METALS}
+        """{metal: Region}: drawn metal not under a labelled pin shape of that layer, and all
+        metal above Metal3 (call after pin_shapes)."""
+        obs = {m: self.region(tech.LAYERS[m]) - self.pin_regions[m] for m in METALS}
+        obs.update({m: self.region(ld) for m, ld in UPPER_METALS.items()})
+        return obs
 
     def lef_shapes(self, region: db.Region) -> list:
         """RECT (or, for a non-Manhattan piece, POLYGON) statements of a region, sorted."""

@@ -22,6 +22,13 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "MIM": (36, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "prBoundary": (189, 4),
 }
 
@@ -46,6 +53,15 @@ MN_W = 0.20               # Metal2..5 width (M2.a)
 MN_SPACE = 0.21           # M2.b
 MN_ENC_V = 0.005          # Vn.c
 MN_ENC_V_END = 0.05       # Vn.c1
+MN_AREA = 0.144           # M2.d, Mn.d
+MN_SPACE_WIDE = 0.24      # Mn.e: beside metal over 0.39 wide, parallel run over 1 um
+TV1 = 0.42                # TV1.a
+M5_ENC_TV1 = 0.10         # TV1.c
+TM1_ENC_TV1 = 0.42        # TV1.d
+TM1_W = 1.64              # TM1.a
+TM1_SPACE = 1.64          # TM1.b
+M5_ENC_MIM = 0.60         # MIM.c
+TM1_MIM_SPACE = 0.60      # MIM.e
 
 # Current densities at 105 C (the kit's process specification, section 2.15). The metals
 # keep 20 % back for 125 C.

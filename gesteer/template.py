@@ -11,6 +11,13 @@ RAIL_IN = RAIL_W / 2           # 0.84 inside the tile
 VB_Y = 18 * ROW_PITCH          # 7.56: centre of the VB track on Metal3
 VB_W = 0.42
 
+# Keep a cell's Metal5 half the wide-metal space (Mn.f, 0.6) from its edges, and its MIM
+# the Metal5 enclosure (MIM.c) further in, so that abutting and flipped cells stay apart.
+M5_EDGE = 0.30
+MIM_EDGE = M5_EDGE + 0.60
+MIM_L = round(H - 2 * MIM_EDGE, 3)       # 13.32: height of every cell's filter MIM
+TM1_EDGE = 0.82                          # half of TM1.b: TopMetal1 kept inside each edge
+
 M2_PITCH = SITE_W              # signal pins: Metal2, one track each, x = (k + 0.5) * 0.48
 PIN_W = 0.20
 

@@ -191,3 +191,110 @@ def test_degeneration_under_the_kit_minimum_writes_nothing(tmp_path, itail, swit
     with pytest.raises(ValueError, match="Rppd.e"):
         build_cell(CellParams("buf", itail=itail, swing=0.5, switch=switch), tmp_path)
     assert not any(tmp_path.rglob("*"))
+
+
+# --- the supply filter: Rf in the load band, Cf's MIM over the cell ----------------------
+
+def _boxes_um(ly, top, ln, dt):
+    li = ly.find_layer(ln, dt)
+    if li is None:
+        return []
+    r = db.Region(top.begin_shapes_rec(li)).merged()
+    return [tuple(_um(v) for v in (p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top))
+            for p in r.each()]
+
+
+def _width(ly, top):
+    (b,) = [s.bbox() for s in _shapes(ly, top, 189, 4)]
+    return _um(b.right)
+
+
+def test_buf_mim_is_cf_and_keeps_the_edges(built):
+    from gesteer import circuits
+    _, files = built
+    ly, top = _layout(files["gs_buf_1"]["gds"])
+    w = _width(ly, top)
+    cf = circuits.make(CELLS["gs_buf_1"]).device("CF")
+    (mim,) = _boxes_um(ly, top, 36, 0)
+    assert mim[1] == pytest.approx(T.MIM_EDGE) and mim[3] == pytest.approx(T.H - T.MIM_EDGE)
+    assert mim[0] >= T.MIM_EDGE - 1e-9 and mim[2] <= w - T.MIM_EDGE + 1e-9
+    assert mim[2] - mim[0] == pytest.approx(cf.params["w"] * 1e6)
+    assert mim[3] - mim[1] == pytest.approx(cf.params["l"] * 1e6)
+
+    # Metal5 and TopMetal1 kept inside the edges for the neighbours' plates
+    for ln, edge in ((67, T.M5_EDGE), (126, T.TM1_EDGE)):
+        boxes = _boxes_um(ly, top, ln, 0)
+        assert boxes, ln
+        for x0, y0, x1, y1 in boxes:
+            assert min(x0, y0, w - x1, T.H - y1) >= edge - 1e-9, (ln, (x0, y0, x1, y1))
+
+
+def test_buf_metal3_keeps_a_pitch_from_vb(built):
+    _, files = built
+    ly, top = _layout(files["gs_buf_1"]["gds"])
+    w = _width(ly, top)
+    lo, hi = T.VB_Y - T.VB_W / 2, T.VB_Y + T.VB_W / 2
+    others = [b for b in _boxes_um(ly, top, 30, 0) if b != (0.0, round(lo, 3), w, round(hi, 3))]
+    assert len(others) == 3                    # two VEE stacks and the island stack
+    for b in others:
+        assert b[1] >= hi + T.ROW_PITCH - 1e-9 or b[3] <= lo - T.ROW_PITCH + 1e-9, b
+
+
+def test_buf_1_is_drawn_wider_and_says_so(tmp_path, capsys):
+    files = build_cell(CellParams("buf"), tmp_path)
+    out = capsys.readouterr().out
+    ly, top = _layout(files["gds"])
+    assert _width(ly, top) == pytest.approx(36.0)
+    assert "gs_buf_1: drawn 36.00 um wide" in out and "its devices need 30.24 um" in out, out
+
+
+# Where the widths cross, with the generator as it is: at swing 0.26 the devices need 32.64 um
+# up to 37 uA and 30.24 um from 38 uA (one degeneration segment instead of three), against
+# 31.20 um for the MIM. At swing 0.25 Cf outgrows the devices' 30.24 um from 84 uA.
+@pytest.mark.parametrize("itail,swing,width,devices", [
+    (37e-6, 0.26, 32.64, None), (38e-6, 0.26, 31.20, 30.24),
+    (83e-6, 0.25, 30.24, None), (84e-6, 0.25, 30.72, 30.24)])
+def test_width_where_cf_stops_fitting(tmp_path, capsys, itail, swing, width, devices):
+    files = build_cell(CellParams("buf", itail=itail, swing=swing), tmp_path)
+    out = capsys.readouterr().out
+    ly, top = _layout(files["gds"])
+    assert _width(ly, top) == pytest.approx(width)
+    if devices is None:
+        assert "drawn" not in out, out
+    else:
+        assert f"drawn {width:.2f} um wide" in out and f"devices need {devices:.2f} um" in out, out
+
+
+def test_width_for_mim_just_past_a_site():
+    from gesteer.layout import supply_filter as F
+    # 26.55 um of MIM needs exactly 30.24 um (63 sites); 5 nm more takes a site more
+    assert F.width_for_mim(26.55) == pytest.approx(30.24)
+    assert F.width_for_mim(26.555) == pytest.approx(30.72)
+
+
+def test_mim_that_does_not_fit_is_refused():
+    from gesteer import circuits
+    from gesteer.layout import supply_filter as F
+    from gesteer.layout.draw import Drawer
+    cf = circuits.make(CellParams("buf")).device("CF")
+    w = cf.params["w"] * 1e6
+    with pytest.raises(ValueError, match="does not fit a cell"):
+        F.draw_cf(Drawer("t"), cf, F.width_for_mim(w) - T.SITE_W)
+    # a MIM of another height than the tile's
+    import dataclasses
+    short = dataclasses.replace(cf, params=dict(cf.params, l=(T.MIM_L - 0.005) * 1e-6))
+    with pytest.raises(ValueError, match="not the tile's 13.32 um"):
+        F.draw_cf(Drawer("t"), short, F.width_for_mim(w))
+
+
+def test_rf_just_under_the_kit_minimum_is_drawn_wider(tmp_path):
+    # At 126 uA Rf = 397 ohm would be under 0.5 um of 0.5 um rppd (Rppd.e): it is drawn
+    # 0.505 um wide and 0.5 um long. The kit DRC of this cell runs outside pytest.
+    from gesteer import circuits
+    p = CellParams("buf", itail=126e-6)
+    rf = circuits.make(p).device("RF")
+    assert (rf.params["w"], rf.params["l"]) == pytest.approx((0.505e-6, 0.5e-6))
+    files = build_cell(p, tmp_path)
+    ly, top = _layout(files["gds"])
+    bodies = [(round(b[2] - b[0], 3), round(b[3] - b[1], 3)) for b in _boxes_um(ly, top, 128, 0)]
+    assert (0.505, 0.5) in bodies, bodies

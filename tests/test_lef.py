@@ -15,7 +15,9 @@ W = 2.88                                         # 6 sites
 PINS = {"A_P": "L1", "VB": "bias", "VCC": "supply", "VEE": "supply"}
 L = {"bnd": (189, 4), "M1": (8, 0), "M1p": (8, 2), "M1t": (8, 25), "M2": (10, 0),
      "M2p": (10, 2), "M2t": (10, 25), "M3": (30, 0), "M3p": (30, 2), "M3t": (30, 25),
-     "M4": (50, 0), "TEXT": (63, 0), "Cont": (6, 0)}
+     "M4": (50, 0), "M4p": (50, 2), "M5": (67, 0), "M5p": (67, 2), "M5t": (67, 25),
+     "TM1": (126, 0), "TM1p": (126, 2), "TV2": (133, 0), "TM2": (134, 0), "MIM": (36, 0),
+     "TEXT": (63, 0), "Cont": (6, 0)}
 
 
 def um3(*v):
@@ -221,6 +223,42 @@ def test_site_lef():
     assert text == lef.site_lef()
 
 
+# A supply filter's metal above Metal3 (um): a MIM with its Metal5 and TopMetal1 plates and
+# a Metal4 landing pad.
+MIM_PLATE = (0.30, 0.30, 2.58, 14.82)
+MIM = (0.90, 0.90, 1.98, 14.22)
+TOP_PLATE = (1.0, 1.0, 1.88, 14.12)
+M4_PAD = (1.0, 0.4, 1.4, 0.8)
+
+
+def filter_cell():
+    c = Cell()
+    c.shapes["M5"].append(MIM_PLATE)
+    c.shapes["MIM"].append(MIM)
+    c.shapes["TM1"].append(TOP_PLATE)
+    c.shapes["M4"].append(M4_PAD)
+    return c
+
+
+def test_upper_metal_is_obs(tmp_path):
+    text = lef.write(filter_cell().gds(tmp_path), CELL, PINS)
+    p = parse(text)
+    assert set(p["OBS"]) == {"Metal1", "Metal2", "Metal4", "Metal5", "TopMetal1"}
+    assert p["OBS"]["Metal4"] == [M4_PAD]
+    assert p["OBS"]["Metal5"] == [MIM_PLATE]
+    assert p["OBS"]["TopMetal1"] == [TOP_PLATE]
+    assert all(set(v["layers"]) <= {"Metal1", "Metal2", "Metal3"} for v in p["PIN"].values())
+    # OBS layers in the order of the stack
+    order = [line.split()[1] for line in text.split("  OBS")[1].splitlines() if "LAYER" in line]
+    assert order == ["Metal1", "Metal2", "Metal4", "Metal5", "TopMetal1"]
+
+
+def test_layer_names_are_the_kit_lefs():
+    tech_lef = tech.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    names = set(re.findall(r"^LAYER (\S+)", tech_lef.read_text(), re.M))
+    assert set(lef.METALS) | set(lef.UPPER_METALS) <= names
+
+
 # --- the writer refuses ------------------------------------------------------------------
 
 def refused(tmp_path, c, pins=PINS, match=""):
@@ -355,10 +393,48 @@ def test_pin_shape_off_drawn_metal(tmp_path):
     refused(tmp_path, c, match="not all on drawn Metal2")
 
 
-def test_metal4_refused(tmp_path):
+def test_topmetal2_and_topvia2_refused(tmp_path):
     c = Cell()
-    c.shapes["M4"].append((0.0, 3.0, 0.2, 6.0))
-    refused(tmp_path, c, match="draws Metal4")
+    c.shapes["TM2"].append((0.0, 3.0, 2.0, 6.0))
+    refused(tmp_path, c, match="draws TopMetal2")
+    c = Cell()
+    c.shapes["TV2"].append((1.0, 4.0, 1.9, 4.9))
+    refused(tmp_path, c, match="draws TopVia2")
+
+
+def test_label_on_upper_metal_refused(tmp_path):
+    c = Cell()
+    c.shapes["M5"].append(MIM_PLATE)
+    c.texts["M5t"].append(("VEE", 1.0, 5.0))
+    refused(tmp_path, c, match="label VEE .* on Metal5.text")
+
+
+def test_mim_plate_mark_is_no_pin(tmp_path):
+    # a cap's plate marked on its pin purpose over the MIM is a device terminal: OBS only
+    c = filter_cell()
+    c.shapes["M5p"].append(MIM_PLATE)
+    c.shapes["TM1p"].append(TOP_PLATE)
+    p = parse(lef.write(c.gds(tmp_path), CELL, PINS))
+    assert set(p["PIN"]) == set(PINS)
+    assert (region(p["OBS"]["Metal5"]) ^ region([MIM_PLATE])).is_empty()
+
+
+def test_upper_pin_shape_that_is_no_plate_mark(tmp_path):
+    # no MIM under it
+    c = Cell()
+    c.shapes["M5"].append(MIM_PLATE)
+    c.shapes["M5p"].append(MIM_PLATE)
+    refused(tmp_path, c, match="Metal5.pin shape at \\(0.300, 0.300\\) is no MIM")
+    # 5 nm off the drawn plate
+    c = filter_cell()
+    x0, y0, x1, y1 = TOP_PLATE
+    c.shapes["TM1p"].append((x0, y0, x1 + 0.005, y1))
+    refused(tmp_path, c, match="TopMetal1.pin shape .* is no MIM")
+    # Metal4 holds no plate
+    c = filter_cell()
+    c.shapes["M4"].append((1.0, 3.0, 1.4, 3.4))
+    c.shapes["M4p"].append((1.0, 3.0, 1.4, 3.4))
+    refused(tmp_path, c, match="Metal4.pin shape at \\(1.000, 3.000\\) is no MIM")
 
 
 def test_bad_pin_table(tmp_path):
@@ -392,7 +468,7 @@ def test_openroad_reads_site_and_macro(tmp_path):
         pytest.fail("openroad is not on PATH: the LEF check cannot run")
     tech_lef = tech.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
     assert tech_lef.is_file(), tech_lef
-    c = Cell()
+    c = filter_cell()
     c.pin("M2", "Y_P", (1.10, 3.0, 1.30, 6.0))
     c.pin("M2", "EN", (2.06, 3.0, 2.26, 6.0))
     pins = dict(PINS, Y_P="out", EN="cmos")
@@ -411,6 +487,9 @@ foreach t [$m getMTerms] {{
   puts "TERM [$t getName] [$t getSigType] [$t getIoType] [llength [$t getMPins]]"
 }}
 puts "OBS [llength [$m getObstructions]]"
+foreach b [$m getObstructions] {{
+  puts "BOX [[$b getTechLayer] getName]"
+}}
 """)
     run = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tmp_path / "t.tcl")],
                          capture_output=True, text=True, timeout=120, cwd=tmp_path)
@@ -425,4 +504,7 @@ puts "OBS [llength [$m getObstructions]]"
     assert terms == {"A_P": ["SIGNAL", "INPUT", "1"], "Y_P": ["SIGNAL", "OUTPUT", "1"],
                      "EN": ["SIGNAL", "INPUT", "1"], "VB": ["ANALOG", "INOUT", "1"],
                      "VCC": ["POWER", "INOUT", "1"], "VEE": ["GROUND", "INOUT", "1"]}, log
-    assert "OBS 3" in lines, log                     # the Metal2 wire and the Metal1 L (2)
+    # the Metal2 wire, the Metal1 L (2), and the Metal4 pad, Metal5 and TopMetal1 plates
+    assert "OBS 6" in lines, log
+    layers = sorted(x.split()[1] for x in lines if x.startswith("BOX "))
+    assert layers == ["Metal1", "Metal1", "Metal2", "Metal4", "Metal5", "TopMetal1"], log

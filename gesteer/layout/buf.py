@@ -1,11 +1,11 @@
 """Layout of gs_buf."""
 from .. import template as T
 from .. import tech
-from . import tile
+from . import supply_filter, tile
 from .common import (W1, EXT_GAP, NPN_RING_IN, SEG_PITCH, ACT_GAP, place_npn_row,
                      track_between, m2_pin, via_stack_to_m3, res_params, nmos_params, snap,
                      up, column_right_of, join_chain)
-from .draw import Drawer
+from .draw import Box, Drawer
 
 
 def draw(circuit):
@@ -76,14 +76,35 @@ def draw(circuit):
 
     # switch beside the last segment, or the chain straight to VEE
     if "MN" in {dv.name for dv in c.devices}:
-        width = _switch(d, c.device("MN"), head, rs[-1].bbox.x1)
+        devices_w, foot = _switch(d, c.device("MN"), head, rs[-1].bbox.x1)
     else:
-        width = T.width_for(rs[-1].bbox.x1 + EXT_GAP + tech.PSD_ENC_ACT + T.TAP_W + 0.01)
-        d.rect("Metal1", head.x0, head.y0, width - T.TAP_W + 0.05, head.y1)
+        devices_w = T.width_for(rs[-1].bbox.x1 + EXT_GAP + tech.PSD_ENC_ACT + T.TAP_W + 0.01)
+        foot = head
 
-    # loads above the pair
-    for q, name in ((QL, "RLN"), (QR, "RLP")):
-        _load(d, c, q, [dv for dv in c.devices if dv.role == "load" and dv.name.startswith(name)])
+    # loads above the pair, Rf right of them; each chain's last free head is VCCI
+    loads = [dv for dv in c.devices if dv.role == "load"]
+    chains = [_load(d, c, q, [dv for dv in loads if dv.name.startswith(name)])
+              for q, name in ((QL, "RLN"), (QR, "RLP"))]
+    vcci = [segs[-1].t["A" if len(segs) % 2 == 0 else "B"] for segs in chains]
+    last = chains[-1][-1]
+    rf = supply_filter.draw_rf(d, c.device("RF"), last.x + SEG_PITCH, last.y)
+    vcci.append(rf.t["A"])
+
+    # Widen the cell where Cf's MIM and its island need more than the devices.
+    cf = c.device("CF")
+    mim_w = supply_filter.width_for_mim(cf.params["w"] * 1e6)
+    width = max(devices_w, mim_w)
+    if mim_w > devices_w:
+        d.note = (f"drawn {width:.2f} um wide, the width that Cf's MIM "
+                  f"({cf.params['w'] * 1e6:g} x {cf.params['l'] * 1e6:g} um) sets; "
+                  f"its devices need {devices_w:.2f} um")
+
+    # tail foot to the ring's right strip (VEE)
+    d.rect("Metal1", foot.x0, foot.y0, width - T.TAP_W + 0.05, foot.y1)
+
+    # Cf over the cell, VCCI on Metal2
+    supply_filter.draw_cf(d, cf, width)
+    supply_filter.join_vcci(d, vcci, rf.t["A"].cy, width)
 
     # tile
     tile.draw(d, width)
@@ -93,7 +114,7 @@ def draw(circuit):
 
 def _switch(d, MN, head, x_left):
     """Draw the tree switch right of the degeneration chain, its drain on the chain's free
-    head; return the cell width."""
+    head; return the width it needs and its source strap."""
     # Activ top level with the head
     probe = d.ly.create_cell("nmos", "SG13_dev", nmos_params(MN))
     h = probe.bbox().height() / 1000 - 0.36          # Activ height: the poly overhangs 0.18
@@ -114,9 +135,9 @@ def _switch(d, MN, head, x_left):
     d.rect("Cont", gx - 0.08, g.y0 - 0.28, gx + 0.08, g.y0 - 0.12)
     d.rect("Metal1", gx - 0.13, g.y0 - 0.33, gx + 0.13, g.y0 - 0.07)
 
-    # source to the ring's right strip (VEE)
+    # source strap, drawn on to the ring's right strip (VEE) once the width is known
     width = T.width_for(sd1.x1 + tech.M1_SPACE + T.TAP_W + 0.3)
-    d.rect("Metal1", sd1.x0, sd1.cy - 0.15, width - T.TAP_W + 0.05, sd1.cy + 0.15)
+    foot = Box(sd1.x0, sd1.cy - 0.15, sd1.x1, sd1.cy + 0.15)
 
     # gate down to the EN pin
     (x_en,) = track_between(gx - 0.6, width - T.TAP_W - 0.3, 1)
@@ -124,12 +145,15 @@ def _switch(d, MN, head, x_left):
     d.rect("Metal1", gx - 0.13, y_en - W1 / 2, gx + 0.13, g.y0 - 0.07)
     d.rect("Metal1", min(gx, x_en) - 0.145, y_en - W1 / 2, max(gx, x_en) + 0.145, y_en + W1 / 2)
     d.via1(x_en, y_en)
-    m2_pin(d, "EN", x_en, max(T.RAIL_IN + 0.3, y_en - 1.2), y_en + 0.3)
-    return width
+    # Run the pin on upward where the rail leaves it short of Metal2's least area (M2.d).
+    y_lo = max(T.RAIL_IN + 0.3, y_en - 1.2)
+    m2_pin(d, "EN", x_en, y_lo, max(y_en + 0.3, up(y_lo + tech.MN_AREA / T.PIN_W)))
+    return width, foot
 
 
 def _load(d, c, q, chain):
-    """Draw a load chain above the npn q, from its collector to the VCC rail."""
+    """Draw a load chain above the npn q from its collector; return its segments, left to
+    right. The chain's last free head is its VCCI end."""
     if not chain:
         raise ValueError(f"{c.name}: no load above {q.name}")
 
@@ -144,13 +168,4 @@ def _load(d, c, q, chain):
     # collector up to the first lower head (for QL this continues the Y_N riser)
     d.rect("Metal1", q.x - 0.13, q.t["C"].y1 - 0.05, q.x + 0.13, segs[0].t["A"].y0 + 0.05)
     join_chain(d, segs, "B")
-
-    # last free head to VCC: straight up from an upper head, beside it from a lower one
-    last = segs[-1]
-    top = T.H - T.RAIL_IN + 0.1
-    if len(segs) % 2 == 1:
-        d.rect("Metal1", last.t["B"].x0, last.t["B"].y0, last.t["B"].x1, top)
-    else:
-        x = snap(last.t["A"].x1 + 0.45)
-        d.rect("Metal1", last.t["A"].x0, last.t["A"].y0, x + W1 / 2, last.t["A"].y1)
-        d.rect("Metal1", x - W1 / 2, last.t["A"].y0, x + W1 / 2, top)
+    return segs

@@ -58,7 +58,8 @@ class Device:
 
     def __init__(self, name, cell, x, y, terminals):
         self.name, self.cell, self.x, self.y = name, cell, x, y
-        self.t = terminals        # terminal -> Box on Metal1 (npn E: the Metal1 centre strip)
+        self.t = terminals        # terminal -> Box on Metal1 (npn E: the Metal1 centre strip;
+                                  # cmim: PLUS on TopMetal1, MINUS on Metal5, and MIM)
         self.bbox = None
 
 
@@ -71,6 +72,7 @@ class Drawer:
         self.ly.dbu = 0.001
         self.ly.technology_name = "sg13g2"
         self.top = self.ly.create_cell(cell_name)
+        self.note = ""            # what the build says of the cell beside its views
         self._li = {}
 
     def li(self, layer: str) -> int:
@@ -103,6 +105,15 @@ class Drawer:
         self.rect("Via2", x - h, y - h, x + h, y + h)
         self.rect("Metal2", x - h - 0.005, y - h - 0.05, x + h + 0.005, y + h + 0.05)
         self.rect("Metal3", x - h - 0.05, y - h - 0.005, x + h + 0.05, y + h + 0.005)
+
+    def via(self, cut, x, y, size=tech.VIA):
+        """A square cut centred at (x, y), without pads."""
+        h = size / 2
+        return self.rect(cut, x - h, y - h, x + h, y + h)
+
+    def pad(self, metal, x, y, half=0.2):
+        """A square landing pad on a metal, centred at (x, y); 0.4 um holds Mn.d's area."""
+        return self.rect(metal, x - half, y - half, x + half, y + half)
 
     def label(self, layer_text, text, x, y):
         self.top.shapes(self.li(layer_text)).insert(db.Text(text, db.Trans(db.Point(nm(x), nm(y)))))
@@ -176,4 +187,13 @@ def _terminals(ly, cell, pcell):
             t[f"G{k}"] = g
         t["ACT"] = act[0]
         return t
+    if pcell == "cmim":
+        # the plates and the MIM between them
+        plates = {}
+        for term, layer in (("PLUS", "TopMetal1"), ("MINUS", "Metal5"), ("MIM", "MIM")):
+            boxes = _boxes(ly, cell, tech.LAYERS[layer])
+            if len(boxes) != 1:
+                raise RuntimeError(f"cmim has {len(boxes)} {layer} shapes, expected 1")
+            plates[term] = boxes[0]
+        return plates
     raise ValueError(f"no terminal reader for {pcell}")

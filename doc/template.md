@@ -2,31 +2,71 @@
 
 Every row cell of gesteer is drawn on one tile, so that you can place any two cells side by
 side, or flipped in the row above, and their rails, bias track and substrate ties join. The
-numbers below are those of `gesteer/template.py` and `gesteer/layout/tile.py`, as drawn by
-gs_bias, gs_buf_1 and the fillers, with the reason for each. Layer names are the kit's.
+numbers below are those of `gesteer/template.py`, `gesteer/layout/tile.py` and
+`gesteer/layout/supply_filter.py`, as drawn by gs_bias, gs_buf_1 and the fillers, with the
+reason for each. Layer names are the kit's.
 
 | item | value | why |
 |---|---|---|
 | grid | 0.005 um | the kit's manufacturing grid; every shape is snapped to it |
 | site | `gesteer_cml`, 0.48 um x 15.12 um, SYMMETRY Y | 0.48 um is the Metal2 pitch and the kit's CoreSite width, so gesteer rows and kit rows share the Metal2 tracks |
-| height H | 15.12 um = 36 x 0.42 um = 4 kit rows | on the Metal1/Metal3 0.42 um grid; holds the npn13G2 row (its Activ ring 6.71 um high) above the VEE tie, and a 5.5 um rppd load above it with the 0.31 um EXTBlock-to-pSD space (EXTB.c) to the npn13G2's pSD |
-| width | a whole number of sites | gs_bias 13.44 um (28 sites), gs_buf_1 30.24 um (63 sites), gs_fill_N N sites |
+| height H | 15.12 um = 36 x 0.42 um = 4 kit rows | on the Metal1/Metal3 0.42 um grid; holds the npn13G2 row (its Activ ring 6.71 um high) above the VEE tie, and the rppd load band above it with the 0.31 um EXTBlock-to-pSD space (EXTB.c) to the npn13G2's pSD |
+| width | a whole number of sites, set by the devices or by Cf's MIM (below) | gs_bias 13.44 um (28 sites), gs_buf_1 36.00 um (75 sites, its devices need 30.24 um), gs_fill_N N sites |
 | VEE rail | Metal1, 1.68 um, centred on the bottom edge (0.84 um inside) | shared with the flipped row below; 1.68 um x 0.8 mA/um = 1.34 mA per rail segment (the kit's process specification, section 2.15: Metal1 1 mA/um at 105 C, 20 % kept for 125 C) |
 | VCC rail | Metal1, 1.68 um, centred on the top edge | shared with the flipped row above |
 | substrate ties | p+ Activ strips 0.36 um wide inside the boundary, along the VEE edge and both sides, pSD over them by 0.03 um, contacts every 0.36 um, Metal1 over the side strips up to 0.18 um below the VCC rail | abutting tiles (and the flipped row that shares VEE) merge two halves into one 0.72 um strip; the side Metal1 ties VEE to the substrate beside every device (LU.b). No strip runs along the VCC edge: a tie there could not be contacted under the VCC rail, and an uncontacted tie breaks LU.d1 (found by the kit DRC on the first gs_buf_1) |
 | narrow tiles | a tile too narrow for two columns of tie contacts (gs_fill_1, 0.48 um) has one column in its middle; where the two side strips' pSD would leave a notch under 0.31 um (pSD.b), pSD covers the whole width | the fillers, which carry VCC, VEE, VB and the ties across a gap in a row |
 | inner keep-out | device Metal1 0.18 um from the side strips (x >= 0.54 um); npn13G2 Activ 0.22 um from the tie Activ | M1.b; Act.b (0.21 um) on the grid |
-| VB | Metal3, 0.42 um wide, centred at y = 18 x 0.42 = 7.56 um, full width, a pin with SHAPE ABUTMENT | joins by abutment; mid-height, so a row flip leaves it in place; no other Metal3 in the cell |
+| VB | Metal3, 0.42 um wide, centred at y = 18 x 0.42 = 7.56 um, full width, a pin with SHAPE ABUTMENT | joins by abutment; mid-height, so a row flip leaves it in place; every other Metal3 of the cell (the filter's via stacks) keeps at least one 0.42 um pitch from it |
 | signal pins | Metal2, 0.20 um wide, on the tracks x = (k + 0.5) x 0.48 um; a pair on adjacent tracks, P left of N | the router's Metal2 tracks; gs_buf_1: A_P, A_N, Y_P, Y_N on four adjacent tracks between the pair, EN beside the switch |
 | npn row | npn13G2 rings 0.22 um apart (Act.b), the first ring's Activ 0.58 um from the left edge and 0.57 um above the bottom edge | Nx = 1: 6.52 um a device |
-| load band | rppd loads above the npn row, body from y = 8.41 um, upper head tied to the VCC rail; at most 5.94 um of body in one segment | EXTB.c (0.31 um to the npn13G2's pSD) below; 0.16 um of margin to the top edge, so that a flipped row's loads keep EXTB.a/pSD.b across the VCC edge |
-| resistor columns | rppd columns 1.32 um apart | Sal.b: 0.42 um between SalBlocks |
+| load band | rppd loads above the npn row, body from y = 8.42 um, at most 5.2 um of body in one segment; each chain ends on VCCI, and Rf's upper head is tied to the VCC rail | EXTB.c (0.31 um to the npn13G2's pSD) below; an upper head keeps 0.22 um (M1.e) from the wide VCC rail, and 0.16 um of margin to the top edge lets a flipped row's loads keep EXTB.a/pSD.b across the VCC edge |
+| resistor columns | rppd columns 1.32 um apart; Rf in the column right of the RLP chain | Sal.b: 0.42 um between SalBlocks; a wider Rf grows to the right |
 | bias columns | gs_bias's Rref in full-height columns, body from y = 1.50 um, at most 12 um a segment | M1.e: a head 0.22 um from the wide VEE rail |
 
-The substrate ties are drawn strips of Activ, pSD, Cont and Metal1 rather than ptap1 PCells,
-so that both LVS decks see VEE and the substrate as one net. No tie runs along the VCC edge,
-for the reason given in the table.
+## Supply filter
+
+Every switching cell feeds its loads from an internal node VCCI. Rf, an rppd from VCC to
+VCCI, drops Vf = 50 mV. Cf, the kit's cmim from VCCI to VEE, lies over the devices, its right
+edge set by a Metal5 island near the cell's right edge. The top plate reaches the island on
+TopMetal1, and a via stack there takes VCCI down to Metal2. The bottom plate goes down to the
+VEE rail through a via stack near each end. gs_bias and the fillers have no filter and draw
+nothing above Metal3.
+
+| item | value | why |
+|---|---|---|
+| MIM | 13.32 um high, at y = 0.90 to 14.22 um; at least 0.90 um from the left edge, its right edge 2.79 um from the right edge (gs_buf_1: x = 1.135 to 33.21 um) | MIM.c (0.60 um of Metal5 around the MIM) plus the plate's 0.30 um keep-out; neighbouring and flipped cells' MIMs stay at least 1.80 um apart, over MIM.b (0.60 um) |
+| Metal5 | the bottom plate (VEE), 0.30 um inside every edge; an island 0.62 um square centred at (W - 1.64 um, 8.40 um), 0.24 um right of the plate | half of Mn.f (0.60 um beside metal over 10 um wide with a run over 10 um) from each edge, so that plates of neighbouring cells keep Mn.f; Mn.e (0.24 um) between plate and island, whose run beside the plate is under 10 um; TV1.c (0.10 um) around the TopVia1 |
+| TopMetal1 | the top plate (VCCI) and a strap 1.64 um high from it to a 1.64 um pad over the island; 0.82 um inside every edge | TM1.a and TM1.b (1.64 um); half of TM1.b from each edge; TV1.d (0.42 um) around the TopVia1; the pad is 1.72 um from a neighbour's MIM, over MIM.e (0.60 um) |
+| TopVia1 | one 0.42 um via on the island, centred 1.15 um right of the MIM | TV1.a; the via is on no MIM, so it is no MIM contact (MIM.d and MIM.h concern the cmim's own vias) |
+| VCCI | Metal2 at the loads' lower heads (y = 8.14 um), from the RLN chain through the RLP chain and Rf to the island stack; a riser from a chain's upper head when the chain has an odd number of segments | the Metal2 pins end below y = 6.5 um; the VB stack's Metal2 ends at 7.71 um |
+| island stack | Via2, Metal3, Via3, Metal4, Via4 at (W - 1.64 um, 8.40 um), pads 0.40 um square | the Metal3 pad keeps 0.43 um from the VB track; Mn.d (0.144 um2) |
+| plate stacks | Via1 to Via4 at y = 0.60 um, 1.0 um in from each end of the plate, pads 0.40 um square, the Via1 on the VEE rail | the plate's lower ring (y = 0.30 to 0.90 um) is the only part over the rail and under no MIM; the flipped row's stacks are 0.80 um away |
+| Metal4 | the pads of the three stacks only | Metal4 stays free for a block's signals |
+
+A cell is as wide as its devices need, in whole sites. Where Cf's MIM with its island and
+edge keep-outs needs more (the MIM's width plus 3.69 um, rounded up to whole sites), the
+cell is drawn that wide and the build prints a note beside its views:
+
+    gs_buf_1: drawn 36.00 um wide, the width that Cf's MIM (32.075 x 13.32 um) sets; its devices need 30.24 um
+
+The devices' width falls where the degeneration needs fewer segments, and Cf grows slowly
+with the current. At 0.26 V of swing the devices set 32.64 um up to 37 uA, and from 38 uA
+the MIM sets 31.20 um over the devices' 30.24 um (`tests/test_layout.py` holds both cases).
+At the default 0.3 V every buf cell that the generator draws is as wide as its MIM sets.
+
+## Power straps
+
+The LEF of a filtered cell covers its Metal4 pads, Metal5 and TopMetal1 with OBS, so a
+block routes its signals on Metal2 to Metal4 and keeps power off the plates. VCC and VEE
+straps can run over the cells on TopMetal2, which no cell draws. They land on the rails only
+where no plate covers them: over gs_bias, over a filler, or between the plates of two
+cells that a filler keeps apart. Between two abutting cells the plates are 0.60 um apart,
+too close for a Metal5 strap. A 2-site filler leaves 1.56 um between the plates, which holds
+a 0.36 um Metal5 strap with Mn.f (0.60 um) to both. An 8-site filler leaves 5.48 um between
+the cells' TopMetal1, which holds a 1.64 um TopMetal1 strap with TM1.b to both. These two
+strap widths follow from the rules and have not been drawn or checked.
 
 You draw the tiles with `python -m gesteer library library.toml`. `make test` checks them
 with signoff's drc (the kit's KLayout decks, the maximal deck included), abutment, lvs, pex
-and lef checks, which pass for gs_bias, gs_buf_1 and the four fillers.
+and lef checks.
