@@ -10,7 +10,8 @@ from gesteer.pex import PexError
 # Each input file says in its first line how it was made. The fixtures are the netlists and
 # LVS logs that klayout-pex 0.6.12 wrote for the trial cell t_mix (npn13G2, rppd, nmos and a
 # ptap1, with the ptap1's marker and without it, so that VEE is the substrate as in gesteer's
-# cells). The cases are t_mix's schematics and garbled copies of its netlists, which must fail.
+# cells), and for t_c (one cmim) with the MIM black-boxed and without. The cases are t_mix's
+# schematics and garbled copies of its netlists, which must fail.
 FIX = Path(__file__).parent / "fixtures" / "pex"
 CASES = Path(__file__).parent / "cases" / "pex"
 PORTS = ["C", "B", "E", "RA", "RB", "D", "S", "VEE"]
@@ -21,6 +22,11 @@ DEVS_PTAP1 = {"$2": "XQ1", "$4": "XP1", "$3": "XR1", "$1": "MN1"}
 NETS_TIE = {"$9": "G", "B": "B", "C": "C", "D": "D", "E": "E", "RA": "RA", "RB": "RB",
             "S": "S", "VEE": "VEE"}
 DEVS_TIE = {"$2": "XQ1", "$3": "XR1", "$1": "MN1"}
+# t_c: one cap_cmim 7 x 5 um, PLUS on TopMetal1, MINUS on Metal5, the substrate joined to MINUS
+T_C = ".subckt t_c PLUS MINUS\nXC1 PLUS MINUS cap_cmim w=7u l=5u\n.ends\n"
+NETS_C = {"PLUS": "PLUS", "MINUS": "MINUS"}
+DEVS_C = {"$1": "XC1"}
+MIM_PLATE = 7 * 5 * 1.5e-15           # F, the kit's 1.5 fF/um2 at tt
 
 
 def fixture(name):
@@ -113,6 +119,63 @@ def test_kpex_schematic_letters():
     assert pex.kpex_schematic("X1 A B gs_buf_1\n").splitlines()[1] == "X1 A B gs_buf_1"
 
 
+def test_kpex_schematic_writes_the_mim_as_a_capacitor():
+    out = pex.kpex_schematic("XCF VCCI VEE cap_cmim w=32.075u l=13.32u\n").splitlines()
+    assert out[1] == "CXCF VCCI VEE cap_cmim w=32.075u l=13.32u"
+
+
+def test_parse_mim_netlist():
+    s = pex.parse_kpex(fixture("t_c.kpex.spice"))
+    assert s.ports == ["MINUS", "PLUS", "sub!"]
+    assert len(s.devices) == 1
+    mim = s.devices[0]
+    assert (mim.nodes, mim.model) == (["PLUS", "MINUS"], "cap_cmim")
+    assert mim.params == ["w=7e-06", "l=5e-06", "m=1"]
+
+
+def test_whitebox_mim_is_plate_capacitance_and_fails():
+    """Without black-boxing, klayout-pex writes the MIM as a capacitor without a corner."""
+    text = fixture("t_c_whitebox.kpex.spice")
+    plate = [l for l in text.splitlines() if l.startswith("Cext_1 ")]
+    assert plate == ["Cext_1 MINUS PLUS 53.8903f"]
+    with pytest.raises(PexError, match="holds no device"):
+        pex.parse_kpex(text)
+
+
+def test_schematic_models_leave_out_taps():
+    assert pex.schematic_models(case("t_mix_ptap1.cdl"), "t_mix") == \
+        {"npn13g2": 1, "rppd": 1, "sg13_lv_nmos": 1}
+    assert pex.schematic_models(T_C, "t_c") == {"cap_cmim": 1}
+    assert pex.schematic_models(T_C, "other") == {}
+    with pytest.raises(PexError, match="needs nodes and a model"):
+        pex.schematic_models(".subckt t_c PLUS MINUS\nXC1 cap_cmim\n.ends\n", "t_c")
+
+
+def test_check_devices_passes_the_same_devices():
+    pex.check_devices(pex.parse_kpex(fixture("t_c.kpex.spice")), {"cap_cmim": 1})
+    pex.check_devices(pex.parse_kpex(fixture("t_mix_ptap1.kpex.spice")),
+                      pex.schematic_models(case("t_mix_ptap1.cdl"), "t_mix"))
+
+
+def test_check_devices_catches_a_lost_mim():
+    """A MIM turned into plate capacitance leaves the other devices and loses the cap_cmim."""
+    expected = {**pex.schematic_models(case("t_mix.cdl"), "t_mix"), "cap_cmim": 1}
+    with pytest.raises(PexError, match=re.escape("cap_cmim: 0 extracted, 1 in the schematic "
+                                                 "(a cap_cmim stays a device only with the "
+                                                 "MIM black-boxed)")):
+        pex.check_devices(pex.parse_kpex(fixture("t_mix_tie.kpex.spice")), expected)
+
+
+@pytest.mark.parametrize("expected, says", [
+    ({"cap_cmim": 2}, "cap_cmim: 1 extracted, 2 in the schematic"),
+    ({}, "cap_cmim: 1 extracted, 0 in the schematic"),
+    ({"cap_cmim": 1, "rppd": 1}, "rppd: 0 extracted, 1 in the schematic"),
+])
+def test_check_devices_counts_each_way(expected, says):
+    with pytest.raises(PexError, match=re.escape(says)):
+        pex.check_devices(pex.parse_kpex(fixture("t_c.kpex.spice")), expected)
+
+
 def test_lvs_log():
     assert pex.lvs_log_matched(fixture("lvs_match.txt"))
     assert not pex.lvs_log_matched(fixture("lvs_mismatch.txt"))
@@ -194,6 +257,18 @@ def test_port_checks():
         pex.rewrite(s, "t_mix", PORTS, "VSS", NETS_TIE)
     with pytest.raises(PexError, match="repeats a port"):
         pex.rewrite(s, "t_mix", PORTS + ["C"], "VEE", NETS_TIE)
+
+
+def test_rewrite_keeps_the_mim_a_device():
+    out = pex.rewrite(pex.parse_kpex(fixture("t_c.kpex.spice")), "t_c", ["PLUS", "MINUS"],
+                      "MINUS", NETS_C, DEVS_C)
+    c = cards(out)
+    assert c["XC1"] == ["PLUS", "MINUS", "cap_cmim", "w=7e-06", "l=5e-06", "m=1"]
+    # only fringe is left between the plates (the whitebox run has 53.9 fF), the plate
+    # capacitance is the model's
+    between = sum(pex.spice_value(v[2]) for k, v in c.items()
+                  if k[0] == "C" and set(v[:2]) == {"PLUS", "MINUS"})
+    assert 0 < between < MIM_PLATE / 20
 
 
 def test_tap_to_another_net_is_kept():
@@ -294,3 +369,67 @@ def test_kpex_lvs_mismatch_fails(t_q):
     with pytest.raises(PexError, match="does not match"):
         pex.extract("t_q", t_q / "gds", t_q / "cdl", t_q / "pex")
     assert not (t_q / "pex" / "t_q.spice").exists()
+
+
+@pytest.fixture(scope="module")
+def t_c(tmp_path_factory):
+    """A cell of one cmim PCell, 7 x 5 um, labelled PLUS on TopMetal1 and MINUS on Metal5."""
+    if not pex.kpex_exe().exists():
+        pytest.fail(f"{pex.kpex_exe()} is missing: run `make setup` first")
+    import klayout.db as db
+    from gesteer.layout.draw import load_kit_pcells
+    load_kit_pcells()
+    root = tmp_path_factory.mktemp("t_c")
+    for d in ("gds", "cdl", "pex"):
+        (root / d).mkdir()
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    top = ly.create_cell("t_c")
+    mim = ly.create_cell("cmim", "SG13_dev", {"w": "7u", "l": "5u"})
+    top.insert(db.CellInstArray(mim.cell_index(), db.Trans()))
+    top.flatten(-1, True)
+    top.shapes(ly.layer(126, 25)).insert(db.Text("PLUS", db.Trans(db.Point(3500, 2500))))
+    top.shapes(ly.layer(67, 25)).insert(db.Text("MINUS", db.Trans(db.Point(-300, -300))))
+    ly.write(str(root / "gds" / "t_c.gds"))
+    return root
+
+
+def test_kpex_keeps_the_mim_a_device(t_c):
+    """The extracted t_c holds the cap_cmim, and ngspice gives it 7 x 5 um at 1.5 fF/um2 (tt)
+    and 10 % more (ss) from the kit's model."""
+    import shutil
+    from gesteer import measure, spice
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    print("kpex: t_c with the MIM black-boxed", flush=True)
+    (t_c / "cdl" / "t_c.cdl").write_text(T_C)
+    out = pex.extract("t_c", t_c / "gds", t_c / "cdl", t_c / "pex", ground="MINUS").read_text()
+    c = cards(out)
+    assert ".subckt t_c PLUS MINUS" in out.splitlines()
+    assert [k for k in c if k[0] == "X"] == ["XC1"]
+    assert c["XC1"][:5] == ["PLUS", "MINUS", "cap_cmim", "w=7e-06", "l=5e-06"]
+    between = sum(pex.spice_value(v[2]) for k, v in c.items()
+                  if k[0] == "C" and set(v[:2]) == {"PLUS", "MINUS"})
+    assert between < MIM_PLATE / 20
+
+    # simulate it at both corners
+    runner = spice.Runner(t_c / "ac")
+    farads = {}
+    for corner in ("tt", "ss"):
+        deck = (f"* t_c at {corner}\n{spice.models(corner)}\n{out}\nV1 p 0 dc 0 ac 1\n"
+                "X1 p 0 t_c\n.control\nac lin 1 1e9 1e9\n"
+                "let c = -imag(i(v1)) / (2 * pi * 1e9)\nprint c\n.endc\n.end\n")
+        farads[corner] = measure.read_prints(runner.run(f"ac_{corner}", deck), ["c"])["c"]
+    print({k: f"{v * 1e15:.4g} fF" for k, v in farads.items()}, flush=True)
+    assert MIM_PLATE < farads["tt"] < MIM_PLATE + 3.5e-15
+    assert farads["ss"] / farads["tt"] == pytest.approx(1.1, abs=0.01)
+
+
+@pytest.mark.parametrize("line", ["XC1 MINUS PLUS cap_cmim w=7u l=5u",
+                                  "XC1 PLUS MINUS cap_cmim w=6u l=5u"])
+def test_kpex_mim_mismatch_fails(t_c, line):
+    (t_c / "cdl" / "t_c.cdl").write_text(T_C.replace("XC1 PLUS MINUS cap_cmim w=7u l=5u", line))
+    with pytest.raises(PexError, match="does not match"):
+        pex.extract("t_c", t_c / "gds", t_c / "cdl", t_c / "pex", ground="MINUS")
+    assert not (t_c / "pex" / "t_c.spice").exists()
