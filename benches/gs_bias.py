@@ -17,18 +17,19 @@ def figures(setup):
     runner = spice.Runner(setup.folder)
     vdd = setup.vdd
     swing = bench.cell_params(TAIL).swing
+    vf = design.V_FILTER                 # the tail's inputs sit at a filtered stage's levels
 
     # the reference and one tail on its VB, at VCC and VCC + 5 %
     body = "\n".join([f"VCC vcc 0 {vdd}", "VCCB vccb vcc 0", f"VEN en 0 {EN_HIGH}",
                       f"XDUT vb vccb 0 {CELL}",
-                      f"VAP a_p 0 {vdd}", f"VAN a_n 0 {vdd - swing}",
+                      f"VAP a_p 0 {vdd - vf:.6g}", f"VAN a_n 0 {vdd - vf - swing:.6g}",
                       f"XTAIL a_p a_n y_p y_n en vb vcc 0 {TAIL}"])
     dut = Instance("XDUT", sub, ["vb", "vccb", "0"])
     probes = ["i(vccb)", *dict.fromkeys(["v(vb)", *dut.vectors()])]
     steps = []
     for tag, supply in (("nominal", vdd), ("hi", vdd * HI_SUPPLY)):
-        steps += [f"alter VCC dc={supply}", f"alter VAP dc={supply}",
-                  f"alter VAN dc={supply - swing}", "op", f"echo @@ {tag}",
+        steps += [f"alter VCC dc={supply}", f"alter VAP dc={supply - vf:.6g}",
+                  f"alter VAN dc={supply - vf - swing:.6g}", "op", f"echo @@ {tag}",
                   f"print {' '.join(probes)}"]
     output = runner.run("dc", setup.deck(f"{CELL} dc", body, "\n".join(steps)))
     values = bench.states(output, {"nominal": probes, "hi": probes})

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from gesteer import bench, measure, spice  # noqa: E402
+from gesteer import bench, design, measure, spice  # noqa: E402
 from gesteer.bench import EN_HIGH, HI_SUPPLY, KIT_VDD, Instance  # noqa: E402
 
 CELL = "gs_buf_1"
@@ -26,9 +26,15 @@ def hand_fmax(delay_s: float) -> float:
     return 1.0 / (2 * 3.3 * delay_s)
 
 
+def levels(params, vdd):
+    """(low, high) of an L1 signal: a filtered stage's load hangs from VCC - Vf."""
+    high = vdd - design.V_FILTER
+    return round(high - params.swing, 6), round(high, 6)
+
+
 def chain(params, vdd, period, periods):
     """The deck body of a gs_buf chain toggling at `period`, and its analysis line."""
-    low, high = vdd - params.swing, vdd
+    low, high = levels(params, vdd)
     edge = min(EDGE_S, period / 10)
     width = period / 2 - edge
     lines = [f"VCC vcc 0 {vdd}", f"VEN en 0 {EN_HIGH}", "XBIAS vb vcc 0 gs_bias",
@@ -100,19 +106,21 @@ def toggle(setup, runner, params, sub, vdd, period, periods, name):
 def dc(setup, runner, params, sub):
     """Both input states and EN low, at VCC and at VCC + 5 %, and the load resistor alone."""
     vdd = setup.vdd
+    low, high = levels(params, vdd)
     body = [f"VCC vcc 0 {vdd}", f"VEN en 0 {EN_HIGH}", "XBIAS vb vcc 0 gs_bias",
-            f"VAP a_p 0 {vdd}", f"VAN a_n 0 {vdd - params.swing}",
+            f"VAP a_p 0 {high}", f"VAN a_n 0 {low}",
             "VCCD vccd vcc 0", "VEED veed 0 0",
             f"XDUT a_p a_n y_p y_n en vb vccd veed {CELL}",
             f"XLOAD y_p y_n l_p l_n en vb vcc 0 {CELL}"]
     dut = Instance("XDUT", sub, ["a_p", "a_n", "y_p", "y_n", "en", "vb", "vccd", "veed"])
 
     # load resistor alone, at the tail current
-    loads = load_path(sub, "Y_P", "VCC")
+    top = load_top(sub)
+    loads = load_path(sub, "Y_P", top)
     body.append(f"IRL 0 rl_y_p {params.itail}")
     for device in loads:
         a, b, bulk = device.nodes[:3]
-        rename = {"Y_P": "rl_y_p", "VCC": "0", "VEE": "0"}
+        rename = {"Y_P": "rl_y_p", top: "0", "VEE": "0"}
         nodes = [rename.get(n, f"rl_{n.lower()}") for n in (a, b, bulk)]
         body.append(f"XR{device.name} {' '.join(nodes)} {device.model} "
                     f"{device_params(setup, sub, device.name)}")
@@ -121,16 +129,24 @@ def dc(setup, runner, params, sub):
     printed = " ".join(probes)
     steps = []
     for tag, supply in (("", vdd), ("hi_", vdd * HI_SUPPLY)):
+        low, high = levels(params, supply)
         steps += [f"alter VCC dc={supply}", f"alter VEN dc={EN_HIGH}",
-                  f"alter VAP dc={supply}", f"alter VAN dc={supply - params.swing}", "op",
+                  f"alter VAP dc={high}", f"alter VAN dc={low}", "op",
                   f"echo @@ {tag}one", f"print {printed}",
-                  f"alter VAP dc={supply - params.swing}", f"alter VAN dc={supply}", "op",
+                  f"alter VAP dc={low}", f"alter VAN dc={high}", "op",
                   f"echo @@ {tag}zero", f"print {printed}",
                   "alter VEN dc=0", "op", f"echo @@ {tag}off", f"print {printed}"]
     output = runner.run("dc", setup.deck(f"{CELL} dc states", "\n".join(body),
                                          "\n".join(steps)))
     names = ["one", "zero", "off", "hi_one", "hi_zero", "hi_off"]
     return bench.states(output, {n: probes for n in names}), dut
+
+
+def load_top(sub):
+    """The net that the loads hang from: the filtered node VCCI, or VCC in a cell without
+    a filter."""
+    nets = {n for d in sub.devices for n in d.nodes}
+    return "VCCI" if "VCCI" in nets else "VCC"
 
 
 def load_path(sub, start, end):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, design, measure, spice, tech
+from . import bench, cdl, circuits, design, measure, spice, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_OUT = "reports/checks.md"
@@ -35,6 +35,7 @@ BAND_DELAY = 0.30
 BAND_FMAX = 0.25
 BAND_RING = 0.25
 BAND_RIPPLE = 0.35
+BAND_LOAD_RIPPLE = 0.35
 BAND_OFF = 0.20
 BAND_SOA = 0.10
 BAND_MOS = 0.02
@@ -53,6 +54,10 @@ RING_MIN_CYCLES = 10
 KIT_STEPS_A_PERIOD = 400      # kit buffer pair, as the bench's chain
 AC_HZ = 1e9                    # device capacitances
 TRANSITION = (0.1, 0.9)        # edge times between these fractions of a swing
+
+# The rerun of the bench's chain with a 0 V source in the loads' branch must give the
+# bench's ripple_pct at the VCC pin this closely, so that it is the bench's circuit.
+PROBE_MATCH = 0.01
 
 
 class CrossCheckError(RuntimeError):
@@ -233,8 +238,8 @@ def kit_resistor(corner: str, model: str = "rppd") -> tuple:
             spice_number(head.group(1), f"{model} rzspec") * 1e6)
 
 
-def drawn_resistance(part: Part, sheet: float, head: float) -> float:
-    """Rsh l / w + 2 head / w of one drawn segment (w, l in um)."""
+def drawn_size(part: Part) -> tuple:
+    """(w, l) of one drawn device in um."""
     try:
         w = spice_number(part.params["w"], part.name) * 1e6
         l = spice_number(part.params["l"], part.name) * 1e6
@@ -242,7 +247,51 @@ def drawn_resistance(part: Part, sheet: float, head: float) -> float:
         raise CrossCheckError(f"{part.name}: no w or l") from None
     if not (w > 0 and l > 0):
         raise CrossCheckError(f"{part.name}: w {w} um, l {l} um")
+    return w, l
+
+
+def drawn_resistance(part: Part, sheet: float, head: float) -> float:
+    """Rsh l / w + 2 head / w of one drawn segment."""
+    w, l = drawn_size(part)
     return sheet * l / w + 2 * head / w
+
+
+def kit_mim(corner: str) -> tuple:
+    """(area F/um2, perimeter F/um) of cap_cmim at a corner, from the kit's model files."""
+    folder = tech.pdk_root() / "libs.tech" / "ngspice" / "models"
+    section = spice.SECTIONS[corner]["cap"]
+    corner_text = (folder / "cornerCAP.lib").read_text(encoding="latin-1")
+    body = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", corner_text, re.M | re.S | re.I)
+    if not body:
+        raise CrossCheckError(f"cornerCAP.lib has no section {section}")
+    area = re.search(r"cap_carea\s*=\s*(?:(\S+?)\*)?(\S+)", body.group(1))
+    if not area:
+        raise CrossCheckError(f"cornerCAP.lib {section} gives no cap_carea")
+    factor = spice_number(area.group(1), "cap_carea factor") if area.group(1) else 1.0
+    mod_text = (folder / "capacitors_mod.lib").read_text(encoding="latin-1")
+    model = re.search(r"^\.model\s+cmim_core\s.*?CJSW\s*=\s*([^\s)]+)", mod_text, re.M | re.I)
+    if not model:
+        raise CrossCheckError("capacitors_mod.lib gives no CJSW of cmim_core")
+    # The model scales w and l to um, so CJ and CJSW are per um2 and per um.
+    return (factor * spice_number(area.group(2), "cap_carea"),
+            spice_number(model.group(1), "cmim_core CJSW"))
+
+
+def drawn_capacitance(part: Part, area: float, perimeter: float) -> float:
+    """area w l + perimeter 2 (w + l) of one drawn MIM."""
+    w, l = drawn_size(part)
+    return area * w * l + perimeter * 2 * (w + l)
+
+
+def filter_parts(found: dict, inner: str = "VCCI", supply: str = "VCC") -> tuple:
+    """(Rf, Cf): the one resistor from SUPPLY to INNER and the one cap_cmim on INNER."""
+    rf = [p for p in found.values() if p.model in bench.RES_MODELS
+          and set(p.nodes[:2]) == {inner, supply}]
+    cf = [p for p in found.values() if p.model == "cap_cmim" and inner in p.nodes[:2]]
+    if len(rf) != 1 or len(cf) != 1:
+        raise CrossCheckError(f"the cell has {len(rf)} filter resistors from {supply} to "
+                              f"{inner} and {len(cf)} cap_cmim on {inner}, not one each")
+    return rf[0], cf[0]
 
 
 def chain(found: dict, start: str, end: str, models=bench.RES_MODELS) -> list:
@@ -416,7 +465,7 @@ def capacitance_deck(header: str, found: dict, hand: dict) -> str:
     """AC at AC_HZ: each device biased by hand, one terminal driven, the others held; the
     imaginary part of the driving source's current over omega is the capacitance."""
     qr, qt, qd = found["XQR"], found["XQT"], found["XQD"]
-    load = chain(found, "Y_P", "VCC")[0]
+    load = chain(found, "Y_P", hand["top"])[0]
     cross, ce, tc, half = hand["v_cross"], hand["v_ce"], hand["v_tc"], hand["itail"] / 2
     lines = [
         "* output transistor at the crossing: collector driven",
@@ -438,7 +487,7 @@ def capacitance_deck(header: str, found: dict, hand: dict) -> str:
         "CE5 x5 e5 1",
         npn_call("Q5", "c5 c5 e5 0", qd),
         "* load resistor: output end driven",
-        f"VR6 r6 0 dc {cross} ac 1", f"VS6 s6 0 {hand['vcc']}",
+        f"VR6 r6 0 dc {cross} ac 1", f"VS6 s6 0 {hand['v_top']}",
         res_call("R6", "r6 s6 0", load),
     ]
     control = [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", f"let omega = 2 * pi * {AC_HZ:g}",
@@ -482,7 +531,8 @@ def ring_body(swing: float, vdd: float, stages=RING_STAGES) -> str:
     for stage in range(1, stages + 1):
         out = f"n{stage}_p n{stage}_n" if stage < stages else "n0_n n0_p"
         lines.append(f"X{stage} n{stage - 1}_p n{stage - 1}_n {out} en vb vcc 0 {CELL}")
-    lines.append(f".ic v(n0_p)={vdd} v(n0_n)={vdd - swing}")
+    high = vdd - design.V_FILTER
+    lines.append(f".ic v(n0_p)={high:.6g} v(n0_n)={high - swing:.6g}")
     return "\n".join(lines)
 
 
@@ -511,6 +561,54 @@ def frequency(t, v, after, swing) -> float:
         raise CrossCheckError(f"{len(rising)} rising crossings after {after:g} s, "
                               f"{RING_MIN_CYCLES + 1} are needed")
     return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def schematic_cell(cdl_text: str, cell: str, rf_name: str, rf_ohm: float, cf_name: str,
+                   cf_farad: float) -> str:
+    """The cell's CDL for ngspice, its filter resistor and capacitor replaced by an ideal
+    resistor and capacitor of the given values."""
+    out, replaced, inside = [], set(), False
+    for line in spice.as_subcircuit_calls(cdl_text).splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1:2] == [cell]
+        elif words and words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words and words[0] in (rf_name, cf_name):
+            if len(words) < 3 or words[0] in replaced:
+                raise CrossCheckError(f"{cell}: unreadable or repeated {words[0]} in the CDL")
+            value = f"{rf_ohm:.6g}" if words[0] == rf_name else f"{cf_farad:.6g}"
+            line = f"{'R' if words[0] == rf_name else 'C'}{words[0]} {words[1]} {words[2]} {value}"
+            replaced.add(words[0])
+        out.append(line)
+    missing = {rf_name, cf_name} - replaced
+    if missing:
+        raise CrossCheckError(f"the CDL of {cell} has no {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"
+
+
+def probe_cell(text: str, cell: str, loads, inner: str = "VCCI") -> str:
+    """A copy of CELL, named CELL_probe, whose loads LOADS reach INNER through a 0 V source
+    VLOADS, so that the loads' current can be read."""
+    lines = subckt_lines(text, cell)
+    head = next(line for line in text.splitlines()
+                if line.split()[:2] and line.split()[0].lower() == ".subckt"
+                and line.split()[1] == cell)
+    names = {part.name for part in loads}
+    moved, body = set(), []
+    for line in lines:
+        words = line.split()
+        if words[0] in names:
+            if inner not in words[1:3]:
+                raise CrossCheckError(f"{cell}: load {words[0]} does not end on {inner}")
+            words[1:3] = [f"{inner}_LOADS" if n == inner else n for n in words[1:3]]
+            moved.add(words[0])
+        body.append(" ".join(words))
+    if moved != names:
+        raise CrossCheckError(f"{cell}: no device {', '.join(sorted(names - moved))}")
+    words = head.split()
+    return "\n".join([" ".join([words[0], f"{cell}_probe", *words[2:]]),
+                      f"VLOADS {inner} {inner}_LOADS 0", *body, f".ends {cell}_probe"]) + "\n"
 
 
 def kit_pair(runner, setup, period, periods, edge, name) -> dict:
@@ -605,11 +703,14 @@ def fmax_rows(figures, ring_hz) -> list:
     ]
 
 
-def ripple_row(figures, vdd, pp_hand, how) -> Row:
-    mean = figure(figures, "power_uw") * 1e-6 / vdd
-    return Row("ripple_pct", CELL, figure(figures, "ripple_pct"), 100 * pp_hand / mean, "%",
-               f"{how}, over the bench's mean of {_f(mean * 1e6)} uA (power_uw / VCC)",
+def ripple_row(figures, second_pct, how) -> Row:
+    return Row("ripple_pct", CELL, figure(figures, "ripple_pct"), second_pct, "%", how,
                within(BAND_RIPPLE))
+
+
+def load_ripple_row(measured_pct, mean, pp_hand, how) -> Row:
+    return Row("ripple_pct, loads' branch", CELL, measured_pct, 100 * pp_hand / mean, "%",
+               f"{how}, over the branch's mean of {_f(mean * 1e6)} uA", within(BAND_LOAD_RIPPLE))
 
 
 def off_row(figures, itail_bench, off_second, how) -> Row:
@@ -689,8 +790,9 @@ def run_checks(work: Path) -> dict:
     bias_params = bench.cell_params(BIAS)
     found = parts(setup.netlists[CELL], CELL)
     bias_found = parts(setup.netlists[BIAS], BIAS)
+    top = buf_bench.load_top(bench.read_subckt(setup.netlists[CELL], CELL))
     sheet, head = kit_resistor(CORNER)
-    rl, rl_parts = chain_resistance(found, "Y_P", "VCC", sheet, head)
+    rl, rl_parts = chain_resistance(found, "Y_P", top, sheet, head)
     rref, rref_parts = chain_resistance(bias_found, "VB", "VCC", sheet, head)
     re_ref, _ = chain_resistance(bias_found, "RE", "VEE", sheet, head)
     re_tail, _ = chain_resistance(found, "RE", "SW", sheet, head)
@@ -705,16 +807,18 @@ def run_checks(work: Path) -> dict:
               f"{resistor_source})")
     rref_how = f"Rref {rref:.0f} ohm ({segments_text(rref_parts)} in build/pex/{BIAS}.spice)"
 
-    # set the hand bias
+    # set the hand bias, the L1 high Vf under VCC
     vcc, temp = setup.vdd, setup.temp
+    vf = design.V_FILTER
+    high = vcc - vf
     vt = thermal_voltage(temp)
     vbe = design.VBE_100U_25C
     itail = params.itail
     sizes = design.bias_sizes(bias_params)
     vb = sizes.vb
-    hand = {"vcc": vcc, "itail": itail, "vb": vb,
-            "v_cross": vcc - params.swing / 2,
-            "v_ce": vcc - vbe, "v_tc": vcc - 2 * vbe}
+    hand = {"vcc": vcc, "itail": itail, "vb": vb, "top": top, "v_top": high,
+            "v_cross": high - params.swing / 2,
+            "v_ce": high - vbe, "v_tc": high - 2 * vbe}
 
     # read the bench's dc output
     states = dc_states((folders[CELL] / "dc.out").read_text())
@@ -769,41 +873,99 @@ def run_checks(work: Path) -> dict:
                 second, bench.local_setup(CELL, CORNER, folders["second"]), params.swing,
                 figure(figures, "delay_ps") * 1e-12)))
 
-    # ripple by C dV/dt of CE and TC
+    # filtered ripple against the schematic with an ideal filter
+    say(f"{CELL} schematic with an ideal filter in the bench's chain")
+
     def ripple():
+        period = 1 / (figure(figures, "fmax_ghz") * 1e9)
+        rf_part, cf_part = filter_parts(found)
+        area, perimeter = kit_mim(CORNER)
+        rf = drawn_resistance(rf_part, sheet, head)
+        cf = drawn_capacitance(cf_part, area, perimeter)
+        text = schematic_cell(cdl.write(circuits.make(params)), CELL, rf_part.name, rf,
+                              cf_part.name, cf)
+        schematic = bench.Setup(setup.corner, setup.vdd, setup.temp, setup.header,
+                                {**setup.netlists, CELL: text}, folders["second"])
+        record, _ = buf_bench.toggle(schematic, second, params, bench.read_subckt(text, CELL),
+                                     vcc, period, buf_bench.TOGGLE_PERIODS, "schematic_toggle")
+        after = buf_bench.TOGGLE_PERIODS / 2 * period
+        pct = measure.ripple_pct(record["time"], record["icc"], period, after)
+        rf_w, rf_l = drawn_size(rf_part)
+        cf_w, cf_l = drawn_size(cf_part)
+        how = (f"second simulation: the CDL of {CELL} (gesteer.cdl of gesteer.circuits.make) "
+               f"with {rf_part.name} an ideal {rf:.4g} ohm ({rf_l:g}/{rf_w:g} um of rppd) and "
+               f"{cf_part.name} an ideal {cf * 1e12:.4g} pF ({cf_w:g} x {cf_l:g} um of cap_cmim "
+               f"at {area * 1e15:g} fF/um2 and {perimeter * 1e18:g} aF/um), all five stages of "
+               f"the bench's chain at its fmax, {buf_bench.TOGGLE_PERIODS} periods, the last "
+               f"half judged")
+        return ripple_row(figures, pct, how)
+
+    guarded(rows, "ripple_pct", CELL, within(BAND_RIPPLE), ripple)
+
+    # unfiltered ripple of the loads' branch by C dV/dt of CE and TC
+    say(f"{CELL} with a probe in the loads' branch, in the bench's chain")
+
+    def load_ripple():
         if not caps or not math.isfinite(cl):
             raise CrossCheckError("the device capacitances did not run")
+        period = 1 / (figure(figures, "fmax_ghz") * 1e9)
+        loads = [chain(found, start, top)[-1] for start in ("Y_P", "Y_N")]
+        probe = probe_cell(setup.netlists[CELL], CELL, loads, top)
+        probed = bench.Setup(setup.corner, setup.vdd, setup.temp, setup.header,
+                             {**setup.netlists, "probe": probe}, folders["second"])
+        periods = buf_bench.TOGGLE_PERIODS
+        body, analysis = buf_bench.chain(params, vcc, period, periods)
+        dut = f"X{buf_bench.DUT} "
+        body = "\n".join(f"{line}_probe" if line.startswith(dut) else line
+                         for line in body.splitlines())
+        control = "\n".join([analysis, "let icc = -i(vccd)",
+                             f"let iloads = i(v.x{buf_bench.DUT}.vloads)",
+                             f"let vce = v(x{buf_bench.DUT}.ce)",
+                             "wrdata loads.txt icc iloads vce"])
+        second.run("loads", probed.deck(f"{CELL} chain, loads' branch", body, control))
+        record = measure.read_wrdata(folders["second"] / "loads.txt", ["icc", "iloads", "vce"])
+        after = periods / 2 * period
+
+        # the probe must leave the bench's circuit as it is
+        pin = measure.ripple_pct(record["time"], record["icc"], period, after)
+        if abs(pin / figure(figures, "ripple_pct") - 1) > PROBE_MATCH:
+            raise CrossCheckError(f"the probed chain's VCC pin ripples {pin:.4g} %, the bench "
+                                  f"reported ripple_pct = {figure(figures, 'ripple_pct'):.4g}")
+        measured = measure.ripple_pct(record["time"], record["iloads"], period, after)
+        mean = measure.mean_current(record["time"], record["iloads"], period, after)
+
+        # hand charge of CE and TC through the outputs' RL CL
         wire, _ = wiring_capacitance(setup.netlists[CELL], CELL, ("CE", "TC"))
         c_nodes = wire + 2 * caps["c_emitter"] + caps["c_diode"] + caps["c_tail"]
-        period = 1 / (figure(figures, "fmax_ghz") * 1e9)
-        after = buf_bench.TOGGLE_PERIODS / 2 * period
-        record = measure.read_wrdata(folders[CELL] / "toggle.txt", ["v(x3.ce)"])
-        dip, fall, rise = dip_times(record["time"], record["v(x3.ce)"], after)
+        dip, fall, rise = dip_times(record["time"], record["vce"], after)
         span = TRANSITION[1] - TRANSITION[0]
         charge = c_nodes * span * dip
         tau = rl * cl
         pp = pulse_pair_pp(charge, fall, rise, period / 2, tau)
-        how = (f"C dV/dt of CE and TC with C = Cext on CE and TC {wire * 1e15:.3g} fF + 2 x "
+        how = (f"the loads' current ({' and '.join(p.name for p in loads)} to {top} through a "
+               f"0 V source in a copy of build/pex/{CELL}.spice, stage {buf_bench.DUT} of the "
+               f"bench's chain at its fmax, whose VCC pin gives {pin:.4g} %) against C dV/dt of "
+               f"CE and TC with C = Cext on CE and TC {wire * 1e15:.3g} fF + 2 x "
                f"pair Cbe {caps['c_emitter'] * 1e15:.3g} fF + QD Ccs "
                f"{caps['c_diode'] * 1e15:.3g} fF + QT Cbc + Ccs {caps['c_tail'] * 1e15:.3g} "
-               f"fF = {c_nodes * 1e15:.3g} fF. CE dips {dip * 1e3:.3g} mV in the bench's "
-               f"toggling record, and {100 * span:g} % of that charge ({charge * 1e15:.3g} fC)"
-               f" leaves in {fall * 1e12:.3g} ps and returns in {rise * 1e12:.3g} ps every "
-               f"half period, seen through the outputs' RL CL of {tau * 1e12:.3g} ps. That "
-               f"gives {pp * 1e6:.3g} uA peak to peak")
-        return ripple_row(figures, vcc, pp, how)
+               f"fF = {c_nodes * 1e15:.3g} fF. CE dips {dip * 1e3:.3g} mV in that run, and "
+               f"{100 * span:g} % of that charge ({charge * 1e15:.3g} fC) leaves in "
+               f"{fall * 1e12:.3g} ps and returns in {rise * 1e12:.3g} ps every half period, "
+               f"seen through the outputs' RL CL of {tau * 1e12:.3g} ps. That gives "
+               f"{pp * 1e6:.3g} uA peak to peak")
+        return load_ripple_row(measured, mean, pp, how)
 
-    guarded(rows, "ripple_pct", CELL, within(BAND_RIPPLE), ripple)
+    guarded(rows, "ripple_pct, loads' branch", CELL, within(BAND_LOAD_RIPPLE), load_ripple)
 
     # off current of the tail alone
     say("tail alone with EN low")
 
     def off():
         itail_bench = itail * (1 + figure(figures, "itail_err_pct") / 100)
-        hand["v_tc_off"] = vcc - 2 * vbe_at(bench_off_current(), vbe, design.IREF, vt)
+        hand["v_tc_off"] = high - 2 * vbe_at(bench_off_current(), vbe, design.IREF, vt)
         current = off_current(second, header, found, hand)
         how = (f"ngspice op of QT, RE and the switch alone with EN 0, VB {vb:.4g} V and the "
-               f"collector at VCC - 2 Vbe(Ioff) = {hand['v_tc_off']:.3g} V: "
+               f"collector at VCC - Vf - 2 Vbe(Ioff) = {hand['v_tc_off']:.3g} V: "
                f"{current * 1e12:.3g} pA over the bench's Itail {_f(itail_bench * 1e6)} uA")
         return off_row(figures, itail_bench, current, how)
 
@@ -827,15 +989,16 @@ def run_checks(work: Path) -> dict:
         if state.endswith("off"):
             leak = bench_off_current(state)
             vbe_off = vbe_at(leak, vbe, design.IREF, vt)
-            vce = supply - vb_here - vbe_off
-            how = (f"EN low ({state}, the bench's worst): Vce(QT) = VCC - VB - Vbe(Ioff) = "
-                   f"{supply:.4g} - {vb_here:.4g} - {vbe_off:.3g} V, Vbe at the bench's "
-                   f"off current {leak * 1e12:.3g} pA from {vbe} V at 100 uA "
-                   f"(VT {vt * 1e3:.4g} mV), and VB from Iref = (VCC - VB)/Rref")
+            vce = supply - vf - vb_here - vbe_off
+            how = (f"EN low ({state}, the bench's worst): Vce(QT) = VCC - Vf - VB - Vbe(Ioff) "
+                   f"= {supply:.4g} - {vf:g} - {vb_here:.4g} - {vbe_off:.3g} V with the input "
+                   f"high at VCC - Vf, Vbe at the bench's off current {leak * 1e12:.3g} pA "
+                   f"from {vbe} V at 100 uA (VT {vt * 1e3:.4g} mV), and VB from Iref = "
+                   f"(VCC - VB)/Rref")
         else:
-            vce = supply - 2 * vbe - design.V_RE - design.V_SWITCH
-            how = (f"EN high ({state}, the bench's worst): Vce(QT) = VCC - 2 Vbe - V(Re) - "
-                   f"V(switch) = {supply:.4g} - 2 x {vbe} - {design.V_RE} - "
+            vce = supply - vf - 2 * vbe - design.V_RE - design.V_SWITCH
+            how = (f"EN high ({state}, the bench's worst): Vce(QT) = VCC - Vf - 2 Vbe - V(Re) - "
+                   f"V(switch) = {supply:.4g} - {vf:g} - 2 x {vbe} - {design.V_RE} - "
                    f"{design.V_SWITCH} V")
         return Row(name, CELL, ratio_bench, vce / limits["vce_max"], "",
                    f"{how}, over vce_max {limits['vce_max']:g} V", within(BAND_SOA))
@@ -869,7 +1032,8 @@ def run_checks(work: Path) -> dict:
     # power and VB
     guarded(rows, "power_uw", CELL, within(BAND_POWER), lambda: Row(
         "power_uw", CELL, figure(figures, "power_uw"), vcc * itail * 1e6, "uW",
-        f"VCC x Itail = {vcc:g} V x {_f(itail * 1e6)} uA (the loads carry the tail current)",
+        f"VCC x Itail = {vcc:g} V x {_f(itail * 1e6)} uA (Rf and the loads carry the tail "
+        "current)",
         within(BAND_POWER)))
     guarded(rows, "vb_v", BIAS, within(BAND_VB), lambda: Row(
         "vb_v", BIAS, figure(bias_figures, "vb_v"), vb, "V",
@@ -917,6 +1081,11 @@ def run_checks(work: Path) -> dict:
 NOT_COMPARED = ("ripple_1g_pct, power_1g_uw, kit_ripple_1g_pct and kit_power_1g_uw are the "
                 "same kinds of figure at 1 GHz and are compared at the top rate only. The "
                 "runs counts are not figures of the cell.")
+LOADS_NOTE = ("The row ripple_pct, loads' branch checks the charge that the supply filter holds "
+              "inside the cell. Its left value is not a bench figure but the ripple of the "
+              "loads' current, which the filter does not see, in a rerun of the bench's chain "
+              "with a 0 V source between VCCI and the loads. That rerun's VCC pin must give "
+              f"the bench's ripple_pct within {100 * PROBE_MATCH:g} %.")
 
 
 def commit_label() -> str:
@@ -975,7 +1144,7 @@ def format_report(result: dict, command: str, commit: str) -> str:
         lines.append(f"| {row.figure} | {row.cell} | {_cell(row.bench, row.unit)} | "
                      f"{_cell(row.second, row.unit)} | {how.replace('|', '/')} | {ratio} | "
                      f"{row.band.text} | {'pass' if row.passed else 'FAIL'} |")
-    lines += ["", NOT_COMPARED, ""]
+    lines += ["", LOADS_NOTE, "", NOT_COMPARED, ""]
     if failed:
         lines.append(f"{len(failed)} of {len(rows)} comparisons fall outside their band: "
                      + ", ".join(f"{row.figure} ({row.cell})" for row in failed) + ".")

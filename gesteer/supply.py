@@ -38,10 +38,10 @@ TOP_MATCH = 1e-4
 TAIL_MATCH = 0.05
 
 DRIFT_BUDGET_PCT = 5.0
-INPUT_SWING = 0.3              # A_N sits this far under A_P = VCC
+INPUT_SWING = 0.3              # A_N sits this far under A_P = VCC - Vf
 PAPER_VCC = 2.0
 
-TERMS = ("vbe_ef", "vbe_lower", "vce_min", "v_re", "v_switch")
+TERMS = ("v_filter", "vbe_ef", "vbe_lower", "vce_min", "v_re", "v_switch")
 NAN_WARNING = "The temperature limiting function received NaN"
 
 
@@ -98,6 +98,15 @@ def vcc_min(terms: dict) -> float:
 
 def margin(rail: float, minimum: float) -> float:
     return rail - minimum
+
+
+def least_at(study: dict, names) -> tuple:
+    """(corner, drive, margin) of the least margin with EN high over the named corners."""
+    cases = [(c, drive, margin(c.vcc, vcc_min(study["results"][c.name][drive])))
+             for c in CORNERS if c.name in names for drive in DRIVES]
+    if not cases:
+        raise SupplyError(f"no corner of {', '.join(names)} in the study")
+    return min(cases, key=lambda case: case[2])
 
 
 def margin_text(rail: float, minimum: float) -> str:
@@ -284,8 +293,8 @@ def drift_deck(c: Corner) -> str:
 .temp {c.temp}
 VCC vcc 0 {c.vcc}
 VIREF vcc vccb 0
-VAP ap 0 {c.vcc}
-VAN an 0 {c.vcc - INPUT_SWING:.4f}
+VAP ap 0 {c.vcc - design.V_FILTER:.4f}
+VAN an 0 {c.vcc - design.V_FILTER - INPUT_SWING:.4f}
 VEN en 0 {GATE_HIGH}
 VTAIL veeb 0 0
 XB vb vccb 0 gs_bias
@@ -327,6 +336,7 @@ def stack_terms(output: str, c: Corner) -> dict:
                               f"Vce = {VCE_REF:g} V is {ib_ref:.3g} A")
         vbe = values[f"vbe_d{drive}"]
         found[drive] = {
+            "v_filter": design.V_FILTER,
             "vbe_ef": vbe,
             "vbe_lower": vbe,
             "vce_min": vmin,
@@ -462,6 +472,7 @@ def _stack_table(study: dict, drive: int) -> list:
     return [
         "| term | " + " | ".join(f"{c.label}, {c.temp:g} C" for c in CORNERS) + " |",
         "|---|" + "---:|" * len(CORNERS),
+        row("Vf, design value", [_v(t["v_filter"]) for t in columns]),
         row(f"Vbe(EF), Ie {current}", [_v(t["vbe_ef"]) for t in columns]),
         row(f"Vbe(lower pair), Ie {current}", [_v(t["vbe_lower"]) for t in columns]),
         row("Vce,min(tail)", [_v(t["vce_min"]) for t in columns]),
@@ -497,6 +508,12 @@ def _drift_table(study: dict) -> list:
     return lines
 
 
+def least_text(study: dict, names) -> str:
+    c, drive, m = least_at(study, names)
+    word = "a shortfall" if m < 0 else "a margin"
+    return f"{word} of {abs(m) * 1e3:.0f} mV ({c.label}, drive {drive})"
+
+
 def _drift_label(name: str) -> str:
     c = corner(name)
     return f"{c.label}, {c.vcc} V, {c.temp:g} C"
@@ -530,11 +547,12 @@ def format_report(study: dict) -> str:
         "# Supply",
         "",
         "The tallest stack in the library is a two-level tree whose lower pair is driven by an "
-        "emitter follower (EF). The EF's base sits at the high L1 level, which is VCC because "
+        "emitter follower (EF). The EF's base sits at the high L1 level. That level is VCC - Vf, "
+        "because the driving cell's loads hang from its filtered node VCCI, Vf under VCC, and "
         "the off side of a load carries no current. Under it are the EF's Vbe, the lower "
         "pair's Vbe, the tail source's Vce, the degeneration drop and the tree switch, so",
         "",
-        "    VCC_min = Vbe(EF) + Vbe(lower pair) + Vce,min(tail) + V(Re) + V(switch)",
+        "    VCC_min = Vf + Vbe(EF) + Vbe(lower pair) + Vce,min(tail) + V(Re) + V(switch)",
         "",
         f"The specification's rail is 2.5 V +-5 %, so each corner is judged at its own VCC: "
         f"2.5 V at tt and 2.375 V at ss and at the cold points. Over every corner and both "
@@ -566,13 +584,16 @@ def format_report(study: dict) -> str:
         "",
         "| term | how it is found |",
         "|---|---|",
+        f"| Vf | The design value gesteer.design.V_FILTER = {design.V_FILTER} V, the drop of "
+        f"every switching cell's supply filter resistor at the cell's current. It is not "
+        f"simulated. |",
         "| Vbe(EF) | npn13G2 with its collector on its base, fed the drive's tail current at "
         "the emitter. An EF carries its cell's tail current, and the EF of the same drive as "
-        "the tree is assumed. Its collector is at VCC and its base at the L1 high level "
-        "(VCC), so Vbc = 0 as in this run. |",
+        "the tree is assumed. Its collector is on its own cell's VCCI and its base at the L1 "
+        "high level, both Vf under VCC, so Vbc = 0 as in this run. |",
         "| Vbe(lower pair) | The conducting side of the pair carries the whole tail current. "
-        "Its base is one Vbe(EF) under VCC and its collector one Vbe(upper pair) under VCC, "
-        "so Vbc is near 0 and the same run gives its Vbe. |",
+        "Its base is one Vbe(EF) under the L1 high and its collector one Vbe(upper pair) under "
+        "it, so Vbc is near 0 and the same run gives its Vbe. |",
         f"| Vce,min(tail) | The Vce at which the tail's collector current has fallen "
         f"{100 * TAIL_DROP:.0f} % below its value at Vce = {VCE_REF:g} V, with the base held at "
         f"the VB of a diode-connected reference copy fed the tail current. Both transistors "
@@ -600,8 +621,9 @@ def format_report(study: dict) -> str:
         lines += _stack_table(study, drive)
         lines.append("")
     lines += [
-        "The committed cells have no supply filter. A filter drop Vf (50 mV proposed) would "
-        "add to VCC_min and take the same amount off every margin.",
+        f"Vf takes {design.V_FILTER * 1e3:.0f} mV off every margin. With it, the least margin "
+        f"with EN at {GATE_HIGH} V is {least_text(study, ('ss',))} at ss and "
+        f"{least_text(study, ('cold_tt', 'cold_ss'))} at the cold points.",
         "",
         _nan_note(study["warned"]),
         "",
@@ -613,7 +635,8 @@ def format_report(study: dict) -> str:
         "",
         "Each corner has one DC run of the committed schematics cells/gs_bias.cdl and "
         "cells/gs_buf_1.cdl, with gs_bias driving VB of gs_buf_1, EN at "
-        f"{GATE_HIGH} V, A_P at VCC and A_N at VCC - {INPUT_SWING} V. The tail current is the "
+        f"{GATE_HIGH} V, A_P at VCC - Vf and A_N at VCC - Vf - {INPUT_SWING} V. The tail "
+        "current is the "
         "current of a 0 V source in series with the buffer's VEE pin, and Iref that of a 0 V "
         "source in series with the VCC pin of gs_bias, which is the current in Rref.",
         "",

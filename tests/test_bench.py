@@ -95,6 +95,30 @@ def test_load_path_follows_the_chain_and_refuses_a_branch():
         buf.load_path(branched, "Y", "VCC")
 
 
+def test_load_top_is_the_filtered_node_where_there_is_one():
+    buf = load_bench("gs_buf_1")
+    plain = bench.read_subckt(NETLIST, "t_pair")
+    assert buf.load_top(plain) == "VCC"
+    filtered = bench.read_subckt(NETLIST.replace("XR2 M VCC", "XR2 M VCCI").replace(
+        "Cext_1", "XRF VCCI VCC VEE rppd w=5e-07 l=6.9e-07\nXCF VCCI VEE cap_cmim w=3e-05 "
+                  "l=1.3e-05\nCext_1"), "t_pair")
+    assert buf.load_top(filtered) == "VCCI"
+    # the chain stops at VCCI, before the filter resistor
+    assert [d.name for d in buf.load_path(filtered, "Y", "VCCI")] == ["XR1", "XR2"]
+
+
+def test_inputs_sit_at_a_filtered_stage_levels():
+    buf = load_bench("gs_buf_1")
+    params = bench.cell_params("gs_buf_1")
+    vf = buf.design.V_FILTER
+    assert buf.levels(params, 2.5) == (pytest.approx(2.5 - vf - params.swing),
+                                       pytest.approx(2.5 - vf))
+    body, _ = buf.chain(params, 2.5, 1e-9, 3)
+    low, high = buf.levels(params, 2.5)
+    assert f"VSP n0_p 0 pulse({low} {high} 0 " in body
+    assert f"VSN n0_n 0 pulse({high} {low} 0 " in body
+
+
 def test_signoff_setup_needs_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
                  "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
@@ -120,6 +144,7 @@ def test_bias_bench_at_tt(tmp_path):
     figures = load_bench("gs_bias").figures(bench.local_setup("gs_bias", "tt", tmp_path,
                                                               others=("gs_buf_1",)))
     print(figures)
+    assert "VAP a_p 0 2.45\n" in (tmp_path / "dc.sp").read_text()
     assert figures["runs"] == 1
     assert -10 < figures["itail_err_pct"] < 10
     assert 0.3 < figures["soa_ratio"] < figures["soa_hi_ratio"] < 1
@@ -130,6 +155,7 @@ def test_buf_bench_at_tt_counts_its_runs(tmp_path):
     buf = load_bench("gs_buf_1")
     figures = buf.figures(bench.local_setup("gs_buf_1", "tt", tmp_path))
     print(figures)
+    assert "VAP a_p 0 2.45\n" in (tmp_path / "dc.sp").read_text()
     assert figures["runs"] == 6 + buf.FMAX_STEPS == 12
     assert -10 < figures["swing_err_pct"] < 10
     assert 10 < figures["delay_ps"] < 60

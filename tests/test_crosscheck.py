@@ -6,8 +6,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from gesteer import bench, crosscheck as cc
+from gesteer import bench, cdl, circuits, crosscheck as cc, design
 from gesteer.crosscheck import CrossCheckError
+from gesteer.params import CellParams
 
 BANDS = {name: getattr(cc, name) for name in dir(cc) if name.startswith("BAND_")}
 STEP = 1e-6
@@ -110,9 +111,16 @@ def test_fmax_rows_against_the_hand_estimate_and_the_ring():
     assert not cc.fmax_rows(FIGURES, 2 / (10 * 22.8e-12))[1].passed
 
 
-def test_ripple_row_uses_the_bench_mean():
-    row = cc.ripple_row(FIGURES, 2.5, 0.5137 * 249.6e-6 / 2.5, "hand")
-    assert row.ratio == pytest.approx(1.0)
+def test_ripple_row_against_the_second_simulation():
+    assert cc.ripple_row(FIGURES, 51.37, "schematic").ratio == pytest.approx(1.0)
+    assert not cc.ripple_row(FIGURES, 51.37 / 2, "schematic").passed
+    assert not cc.ripple_row(FIGURES, 51.37 * 2, "schematic").passed
+
+
+def test_load_ripple_row_uses_the_branch_mean():
+    row = cc.load_ripple_row(50.0, 100e-6, 50e-6, "hand")
+    assert row.second == pytest.approx(50.0) and row.passed
+    assert not cc.load_ripple_row(50.0, 100e-6, 25e-6, "hand").passed
 
 
 def test_mos_row_takes_the_greatest_voltage_in_either_order():
@@ -268,6 +276,81 @@ def test_chain_resistance_from_the_drawn_segments(tmp_path):
         cc.chain_resistance(found, "Y_P", "VEE", 260.0, 35.0)
 
 
+# ------------------------------------------------------------------ supply filter
+
+FILTERED = """* filtered cell
+.subckt cell A_P Y_P Y_N VCC VEE
+XRLP1 Y_P Y_P_1 VEE rppd w=5e-07 l=2.615e-06 ps=0 b=0 m=1
+XRLP2 Y_P_1 VCCI VEE rppd w=5e-07 l=2.615e-06 ps=0 b=0 m=1
+XRLN1 Y_N Y_N_1 VEE rppd w=5e-07 l=2.615e-06 ps=0 b=0 m=1
+XRLN2 Y_N_1 VCCI VEE rppd w=5e-07 l=2.615e-06 ps=0 b=0 m=1
+XRF VCCI VCC VEE rppd w=5e-07 l=6.9e-07 ps=0 b=0 m=1
+XCF VCCI VEE cap_cmim w=3.2075e-05 l=1.332e-05 m=1
+Cext_1 VCCI VEE 1f
+.ends cell
+"""
+
+
+def test_filter_parts_and_their_values(tmp_path):
+    found = cc.parts(write(tmp_path, FILTERED), "cell")
+    rf, cf = cc.filter_parts(found)
+    assert (rf.name, cf.name) == ("XRF", "XCF")
+    assert cc.drawn_resistance(rf, 260.0, 35.0) == pytest.approx(260 * 1.38 + 140)
+    assert cc.drawn_capacitance(cf, 1.5e-15, 40e-18) == pytest.approx(
+        1.5e-15 * 32.075 * 13.32 + 40e-18 * 2 * (32.075 + 13.32))
+    two = FILTERED.replace("Cext_1", "XCF2 VCCI VEE cap_cmim w=1e-06 l=1e-06\nCext_1")
+    without = FILTERED.replace("XRF VCCI VCC", "XRF VCCI VB")
+    for text in (two, without, NETLIST):
+        with pytest.raises(CrossCheckError, match="not one each"):
+            cc.filter_parts(cc.parts(write(tmp_path, text), "cell"))
+
+
+def test_kit_mim_reads_the_kit():
+    assert cc.kit_mim("tt") == (pytest.approx(1.5e-15), pytest.approx(40e-18))
+    assert cc.kit_mim("ss")[0] == pytest.approx(1.1 * 1.5e-15)
+
+
+def test_schematic_cell_has_an_ideal_filter():
+    text = cdl.write(circuits.make(CellParams.checked(type="buf")))
+    out = cc.schematic_cell(text, "gs_buf_1", "XRF", 498.8, "XCF", 6.4449e-13)
+    lines = out.splitlines()
+    assert "RXRF VCCI VCC 498.8" in lines and "CXCF VCCI VEE 6.4449e-13" in lines
+    assert not any(line.startswith(("XRF ", "XCF ", "MMN ")) for line in lines)
+    assert any(line.startswith("XMMN SW EN VEE VEE sg13_lv_nmos") for line in lines)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t.replace("XCF VCCI", "XC2 VCCI"), "has no XCF"),
+    (lambda t: t.replace(".ends", "XRF VCCI VCC VEE rppd w=500n l=690n\n.ends"), "repeated XRF"),
+    (lambda t: t.replace("gs_buf_1 A_P", "gs_other A_P"), "has no XCF, XRF"),
+])
+def test_schematic_cell_refuses_a_missing_or_repeated_part(edit, says):
+    text = edit(cdl.write(circuits.make(CellParams.checked(type="buf"))))
+    with pytest.raises(CrossCheckError, match=says):
+        cc.schematic_cell(text, "gs_buf_1", "XRF", 498.8, "XCF", 6.4449e-13)
+
+
+def test_probe_cell_moves_the_loads_behind_a_zero_volt_source(tmp_path):
+    found = cc.parts(write(tmp_path, FILTERED), "cell")
+    loads = [cc.chain(found, start, "VCCI")[-1] for start in ("Y_P", "Y_N")]
+    assert [p.name for p in loads] == ["XRLP2", "XRLN2"]
+    out = cc.probe_cell(FILTERED, "cell", loads).splitlines()
+    assert out[:2] == [".subckt cell_probe A_P Y_P Y_N VCC VEE", "VLOADS VCCI VCCI_LOADS 0"]
+    assert out[-1] == ".ends cell_probe"
+    assert "XRLP2 Y_P_1 VCCI_LOADS VEE rppd w=5e-07 l=2.615e-06 ps=0 b=0 m=1" in out
+    assert "XRF VCCI VCC VEE rppd w=5e-07 l=6.9e-07 ps=0 b=0 m=1" in out
+    assert "Cext_1 VCCI VEE 1f" in out
+
+
+def test_probe_cell_refuses_a_load_off_vcci_or_missing(tmp_path):
+    found = cc.parts(write(tmp_path, FILTERED), "cell")
+    with pytest.raises(CrossCheckError, match="XRLP1 does not end on VCCI"):
+        cc.probe_cell(FILTERED, "cell", [found["XRLP1"]])
+    other = cc.parts(write(tmp_path, NETLIST), "cell")
+    with pytest.raises(CrossCheckError, match="no device XRA"):
+        cc.probe_cell(FILTERED, "cell", [other["XRA"]])
+
+
 def test_kit_resistor_reads_the_kit():
     sheet, head = cc.kit_resistor("tt")
     assert (sheet, head) == (pytest.approx(260.0), pytest.approx(35.0))
@@ -402,6 +485,8 @@ def test_ring_body_crosses_the_last_stage_once():
     body = cc.ring_body(0.3, 2.5)
     assert "X5 n4_p n4_n n0_n n0_p en vb vcc 0 gs_buf_1" in body
     assert body.count(" gs_buf_1") == cc.RING_STAGES
+    # it starts from the L1 levels of a filtered stage
+    assert f".ic v(n0_p)={2.5 - design.V_FILTER:g} v(n0_n)={2.2 - design.V_FILTER:g}" in body
 
 
 # ------------------------------------------------------------------ report
@@ -423,6 +508,7 @@ def test_report_names_the_run_and_every_failure():
     assert "2 of 3 comparisons fall outside their band" in text
     assert "could not run: no i(veed)" in text
     assert text.count("| FAIL |") == 2
+    assert "ripple_pct, loads' branch checks the charge" in text
 
 
 # ------------------------------------------------------------------ ngspice
@@ -452,9 +538,22 @@ def test_device_capacitances_of_the_extracted_cell(runner):
         pytest.fail(f"{netlist} is missing (make pex)")
     from gesteer import spice
     found = cc.parts(netlist.read_text(), "gs_buf_1")
-    hand = {"vcc": 2.5, "itail": 100e-6, "vb": 1.022, "v_cross": 2.35, "v_ce": 1.708,
-            "v_tc": 0.916}
+    top = "VCCI" if any("VCCI" in p.nodes for p in found.values()) else "VCC"
+    hand = {"vcc": 2.5, "itail": 100e-6, "vb": 1.022, "top": top, "v_top": 2.45,
+            "v_cross": 2.3, "v_ce": 1.658, "v_tc": 0.866}
     caps = cc.device_capacitances(runner, f"{spice.models('tt')}\n.temp 25", found, hand)
     print({k: f"{v * 1e15:.3g} fF" for k, v in caps.items()})
     assert all(0.1e-15 < v < 20e-15 for v in caps.values())
     assert caps["c_in"] > caps["c_emitter"]
+
+
+def test_probe_current_reads_inside_a_subcircuit(runner):
+    """ngspice: the name under which the loads' current of the probed copy is read."""
+    cell = ".subckt t_f A VCC\nRF VCCI VCC 100\nRL1 A VCCI 1k\n.ends t_f\n"
+    found = {"RL1": cc.Part("RL1", ["A", "VCCI"], "r", {}, "RL1 A VCCI 1k")}
+    probe = cc.probe_cell(cell, "t_f", [found["RL1"]])
+    deck = (f"* probe\n{probe}V1 vcc 0 1.1\nX1 0 vcc t_f_probe\n.control\nop\n"
+            "let iloads = i(v.x1.vloads)\nprint iloads\n.endc\n.end\n")
+    from gesteer import measure
+    value = measure.read_prints(runner.run("probe", deck), ["iloads"])["iloads"]
+    assert value == pytest.approx(1e-3, rel=1e-6)

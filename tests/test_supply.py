@@ -5,13 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from gesteer import supply
+from gesteer import design, supply
 from gesteer.supply import SupplyError
 
 CASES = Path(__file__).parent / "cases" / "supply"
 
-# the plan's hand figures with the design's V(Re) and a measured switch drop
-HAND = {"vbe_ef": 0.88, "vbe_lower": 0.88, "vce_min": 0.30, "v_re": 0.2, "v_switch": 0.034}
+# the plan's hand figures with the design's Vf and V(Re) and a measured switch drop
+HAND = {"v_filter": 0.05, "vbe_ef": 0.88, "vbe_lower": 0.88, "vce_min": 0.30, "v_re": 0.2,
+        "v_switch": 0.034}
 
 
 def case(name):
@@ -48,12 +49,12 @@ def at_vcc_min(value):
 # ------------------------------------------------------------------ sum and margin
 
 def test_vcc_min_is_the_hand_sum():
-    print("vcc_min: 0.88 + 0.88 + 0.30 + 0.2 + 0.034", flush=True)
-    assert supply.vcc_min(HAND) == pytest.approx(2.294, abs=1e-12)
+    print("vcc_min: 0.05 + 0.88 + 0.88 + 0.30 + 0.2 + 0.034", flush=True)
+    assert supply.vcc_min(HAND) == pytest.approx(2.344, abs=1e-12)
 
 
 def test_vcc_min_ignores_the_slow_gate_term():
-    assert supply.vcc_min(terms()) == pytest.approx(2.294, abs=1e-12)
+    assert supply.vcc_min(terms()) == pytest.approx(2.344, abs=1e-12)
 
 
 @pytest.mark.parametrize("name", supply.TERMS)
@@ -84,13 +85,14 @@ def test_report_holds_every_term_corner_and_run():
     assert "gesteer.supply" in first
     for drive in supply.DRIVES:
         assert f"### Drive {drive}," in text
-    for label in ("Vbe(EF)", "Vbe(lower pair)", "Vce,min(tail)", "V(Re), design value",
+    assert "VCC_min = Vf + Vbe(EF) + Vbe(lower pair)" in text
+    for label in ("Vf, design value", "Vbe(EF)", "Vbe(lower pair)", "Vce,min(tail)", "V(Re), design value",
                   "V(switch), EN 1.2 V", "**VCC_min**", "| rail |", "| margin |",
                   "V(switch), EN 1.08 V", "VCC_min, EN 1.08 V", "margin, EN 1.08 V"):
         assert text.count(label) >= len(supply.DRIVES), label
     for c in supply.CORNERS:
         assert f"{c.label}, {c.temp:g} C" in text
-    assert "**2.294 V**" in text
+    assert "**2.344 V**" in text
     assert "`python -m gesteer.supply`" in text
     assert "abc1234 with uncommitted changes" in text
     assert "6 ngspice runs" in text
@@ -117,16 +119,33 @@ def test_report_margin_just_past_zero_both_ways():
 
 
 def test_report_picks_the_least_margin_in_either_order():
-    taller, shorter = at_vcc_min(2.31), at_vcc_min(2.30)
+    taller, shorter = at_vcc_min(2.36), at_vcc_min(2.35)
     one = supply.format_report(study({("cold_tt", 1): taller, ("cold_ss", 10): shorter}))
-    assert "a margin of 65 mV (cold tt, drive 1) with EN at 1.2 V" in one
+    assert "a margin of 15 mV (cold tt, drive 1) with EN at 1.2 V" in one
     other = supply.format_report(study({("cold_tt", 1): shorter, ("cold_ss", 10): taller}))
-    assert "a margin of 65 mV (cold ss, drive 10) with EN at 1.2 V" in other
+    assert "a margin of 15 mV (cold ss, drive 10) with EN at 1.2 V" in other
 
 
 def test_report_slow_gate_margin():
-    text = supply.format_report(study({("ss", 1): terms(v_switch_slow=0.1)}))
+    text = supply.format_report(study({("ss", 1): terms(v_switch_slow=0.05)}))
     assert "a margin of 15 mV (ss, drive 1) with EN at 1.08 V" in text
+
+
+def test_report_states_the_margin_at_ss_and_cold_in_either_order():
+    print("report: least margins at ss and at the cold points, with Vf", flush=True)
+    for first, second in ((2.36, 2.37), (2.37, 2.36)):
+        text = supply.format_report(study({("ss", 1): at_vcc_min(first),
+                                           ("ss", 10): at_vcc_min(second),
+                                           ("cold_tt", 10): at_vcc_min(2.376)}))
+        drive = 1 if first > second else 10
+        assert (f"Vf takes 50 mV off every margin. With it, the least margin with EN at 1.2 V "
+                f"is a margin of 5 mV (ss, drive {drive}) at ss and a shortfall of 1 mV "
+                f"(cold tt, drive 10) at the cold points.") in text
+
+
+def test_least_at_needs_a_corner():
+    with pytest.raises(SupplyError, match="no corner of hot"):
+        supply.least_at(study(), ("hot",))
 
 
 def test_report_drift_budget_just_past_the_limit_both_ways():
@@ -297,6 +316,11 @@ def test_drift_figures_refuse_a_wrong_sign():
         supply.drift_figures(text)
 
 
+def test_drift_deck_drives_the_inputs_at_filtered_levels():
+    deck = supply.drift_deck(supply.corner("ss")).splitlines()
+    assert "VAP ap 0 2.3250" in deck and "VAN an 0 2.0250" in deck
+
+
 def test_change_from_zero_fails():
     with pytest.raises(SupplyError):
         supply.change_pct(0.0, 1.0)
@@ -332,6 +356,7 @@ def test_study_figures_are_sane(measured):
             assert 0.0 < t["vce_min"] < 0.5
             assert t["ib_ratio"] > 1.0
             assert t["v_re"] == 0.2
+            assert t["v_filter"] == design.V_FILTER
             assert 0.0 < t["v_switch"] < t["v_switch_slow"] < 0.1
             assert 1.5 < supply.vcc_min(t) < 2.5
     for drive in supply.DRIVES:
