@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, design, measure, spice, tech
+from . import bench, design, layout, measure, spice, tech
 from .circuits import make as make_circuit
 from .params import si
 
@@ -400,14 +400,28 @@ def description(params) -> list:
     """Paragraphs of plain text on what the cell does."""
     if params.type == "buf":
         tail, swing = si(params.itail, "A"), f"{params.swing:g} V"
+        drop = f"{design.V_FILTER * 1e3:g} mV"
+        circuit = make_circuit(params)
+        rf, cf = circuit.device("RF"), circuit.device("CF")
+        cf_w, cf_l = cf.params["w"] * 1e6, cf.params["l"] * 1e6
+        farad = design.CMIM_DENSITY * cf_w * cf_l * 1e-12
         lines = [
             f"{params.name} is a current-mode logic (CML) buffer. Its differential input A "
             f"(A_P, A_N) steers a {tail} tail current through a pair of npn13G2 into one of "
             f"two {params.load} load resistors, so the output Y (Y_P, Y_N) follows A with a "
-            f"swing of {swing}. Inputs and outputs are at level L1, high at VCC and low at "
-            f"VCC - {swing}, and you can drive an input from any L1 output. The tail current "
-            f"source mirrors the VB rail, which the row's gs_bias drives by abutment. For an "
-            f"inverter, cross the outputs in your netlist."]
+            f"swing of {swing}. Inputs and outputs are at level L1, high at VCC - {drop} and "
+            f"low at VCC - {drop} - {swing}, and you can drive an input from any L1 output. "
+            f"The tail current source mirrors the VB rail, which the row's gs_bias drives by "
+            f"abutment. For an inverter, cross the outputs in your netlist.",
+            f"The loads hang from an inner supply node VCCI, which Rf (an rppd of "
+            f"{design.V_FILTER / params.cell_current:.0f} ohm, {rf.params['w'] * 1e6:g} um "
+            f"wide) feeds from VCC with a drop of {drop}, and which Cf (a cap_cmim of "
+            f"{farad * 1e12:.2f} pF, {cf_w:g} um x {cf_l:g} um, over the cell on Metal5 and "
+            f"TopMetal1) holds. The charge that the pair and its tail draw at each crossing "
+            f"comes from Cf, so the current at the VCC pin stays nearly constant."]
+        note = layout.generate(circuit, params).note
+        if note:
+            lines.append(f"The cell is {note}.")
         if params.switch:
             lines.append(
                 f"EN is a CMOS input (0 or {bench.EN_HIGH:g} V) on the NMOS switch at the foot "

@@ -273,8 +273,10 @@ def test_markdown_names_the_run_and_the_cell(tmp_path):
     assert "| EN | input | CMOS, 0 or 1.2 V |" in text
     assert "| A_P | input | L1 |" in text and "| Y_N | output | L1 |" in text
     assert "| itail | 100 uA |" in text and "| swing | 0.3 V |" in text
-    area = measured(text)["Area, 30.24 um x 15.12 um from the LEF"]
-    assert area == ["um2", "457.2", "457.2", "7.258", "7.258"]
+    assert "high at VCC - 50 mV" in text and "Rf (an rppd of 500 ohm" in text
+    assert "The cell is drawn 36.00 um wide, the width that Cf's MIM" in text
+    area = measured(text)["Area, 36 um x 15.12 um from the LEF"]
+    assert area == ["um2", "544.3", "544.3", "7.258", "7.258"]
 
 
 def test_markdown_of_gs_bias_has_no_kit_columns(tmp_path):
