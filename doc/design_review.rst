@@ -2,8 +2,9 @@ Design review
 =============
 
 This table holds every finding of the reviews of the plan: the first review (DR rows), the
-review of the next release, the naming rule and the budgets (NR rows), and the second
-review's four cases (SR rows). Each row gives the failing case, its severity, the fix or the
+review of the next release, the naming rule and the budgets (NR rows), the second review's
+four cases (SR rows), the supply-current case that the first benches found (RP-1) and the
+review of the supply filter (SF rows). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers the fix as far as it is built. Where the part
 is not built, the row says "open" and names the row of ``signoff/pending`` that holds it.
 
@@ -38,10 +39,11 @@ worst model sections), not from extracted netlists.
      - high
      - Rref sees VCC - Vbe - V(Re); budget under 5 % from tt to ss; one gs_bias per at most
        N tails.
-     - ``tests/test_cdl.py::test_bias``; signoff lvs of gs_bias; the swing moves 4.7 points
-       from tt to ss on the extracted netlist (signoff spec ``gs_buf_1_swing``) and 4.3 % on
-       the schematic (``reports/supply.md``), inside the 5 % budget, while Iref moves 12 %.
-       Open: the bias count per rail, ``gesteer:routed:run``.
+     - ``tests/test_cdl.py::test_bias``; signoff lvs of gs_bias. With the supply filter the
+       swing moves 5.5 points from tt to ss on the extracted netlist (signoff spec
+       ``gs_buf_1_swing``, -2.3 % to -7.8 %) and 5.2 % on the schematic
+       (``reports/supply.md``), just over the 5 % budget, while Iref moves 12 %. Open: the
+       budget, with SR-1's reference; the bias count per rail, ``gesteer:routed:run``.
    * - DR-3
      - rsil moves +50 % from tt to ss against rppd's +12 %; 3 kohm of rsil is 215 um long.
      - high
@@ -141,9 +143,9 @@ worst model sections), not from extracted netlists.
      - medium
      - None yet: a reference across Rref that does not follow VCC is not designed. The two
        supply ends are rows of the configuration.
-     - signoff spec rows ``gs_buf_1_swing_vcc_hi`` (+7.2 %) and ``gs_buf_1_swing_vcc_lo``
-       (-9.7 % at ss, 2.375 V, 25 C) on the extracted netlist. Still open in design: 0.3 % of
-       margin at the low end.
+     - signoff spec rows ``gs_buf_1_swing_vcc_hi`` (+6.7 %) and ``gs_buf_1_swing_vcc_lo``
+       on the extracted netlist. Open: the low end is -10.02 % at ss, 2.375 V, 25 C since the
+       supply filter, ``gesteer:spec:gs_buf_1_swing_vcc_lo``.
    * - SR-2
      - gs_dlatc_1 may lose its cleared state when clear is released.
      - medium
@@ -163,3 +165,48 @@ worst model sections), not from extracted netlists.
      - Fillers gs_fill_1, 2, 4 and 8 carry VCC, VEE, VB and the ties.
      - signoff drc, abutment, lvs and lef of the fillers. Open: filling every gap and the
        bias count per VB segment, ``gesteer:routed:run``.
+   * - RP-1
+     - gs_buf_1's VCC current swings 51 % (tt) and 44 % (ss) of its mean at its top rate,
+       against 5 %. The charge of the pair's common-emitter and tail nodes returns through
+       the loads at every crossing.
+     - high
+     - The supply filter: the loads on VCCI, Rf of 500 ohm from VCC, Cf of 0.64 pF of
+       cap_cmim over the cell. gs_buf_1 is drawn 36.00 um wide (544 um2) for its MIM,
+       where its devices need 30.24 um.
+     - signoff spec row ``gs_buf_1_ripple`` (1.92 % at tt and ss); the ripple against a
+       schematic run with ideal Rf and Cf, 1.917 % against 1.949 % (``reports/checks.md``).
+   * - SF-1
+     - The configuration's levels put a filtered cell's high output below "lowest 1".
+     - high
+     - Every L1 level is written from VCC - Vf (Vf = 50 mV): inputs at VCC - 0.05 V and
+       VCC - 0.35 V, outputs read 1 above VCC - 0.08 V and 0 below VCC - 0.32 V.
+     - signoff logic of gs_buf_1 at tt and ss. The low output at ss keeps 2.6 mV of margin
+       (2.0524 V against 2.055 V in the bench's DC run).
+   * - SF-2
+     - klayout-pex's schematic reader drops ``XCF ... cap_cmim``, and without black-boxing
+       the MIM becomes plate capacitance with no corner.
+     - medium
+     - cap_cmim is written with the letter C for klayout-pex, which runs with the MIM
+       black-boxed; a device count against the schematic catches a MIM lost to plates.
+     - ``tests/test_pex.py`` (a cmim cell extracted with and without black-boxing); signoff
+       pex and lvs of gs_buf_1.
+   * - SF-3
+     - A MOS capacitor from VCCI to VEE would see 2.45 V, over the 1.65 V of the mos row.
+     - medium
+     - No MOS capacitor: Cf is a cap_cmim.
+     - ``tests/test_cdl.py::test_buf_terminals_as_drawn``; signoff spec row ``gs_buf_1_mos``
+       (0.73).
+   * - SF-4
+     - A fixed Rf Cf of 0.25 ns makes a 1 mA cell's Cf 5 to 10 pF.
+     - high
+     - Cf is sized from each cell's own top rate (``gesteer.design.filter_sizes``); a cell
+       whose MIM does not fit its devices' footprint is drawn wider and the build says so.
+     - ``tests/test_layout.py`` (the width set by the devices at one current and by the MIM
+       just past it). Open: no 1 mA cell builds yet, ``gesteer:drc:gs_buf_10``.
+   * - SF-5
+     - At a fixed Rf Cf the ripple falls as 1/f, so a slow cell needs more.
+     - medium
+     - Rf Cf = 2 GHz ns over the top rate by the hand model, and at least 0.8; the bench's
+       ripple decides.
+     - ``tests/test_cdl.py::test_buf_sizes`` (Cf of gs_buf_1 from its estimated 6.24 GHz);
+       signoff spec row ``gs_buf_1_ripple``.

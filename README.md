@@ -46,6 +46,14 @@ or switch get the same name, and the library refuses them. Bad input prints what
 and the allowed range, exits 2 and writes no file. Cell types other than bias, buf and fill
 are refused until their circuits exist.
 
+Every switching cell carries its own supply filter. Its loads hang from an inner node VCCI,
+fed from VCC through Rf (an rppd that drops 50 mV at the cell's current) and held by Cf (a
+cap_cmim over the cell, sized from the cell's estimated top rate). L1 levels are therefore
+VCC - 50 mV high and VCC - 50 mV - swing low. Where the MIM needs more room than the devices,
+the cell is drawn wider and the build prints a line that says so (gs_buf_1: 36.00 um, where
+its devices need 30.24 um). doc/template.md shows where Cf sits and where a block's power
+straps can still land.
+
 In KLayout's GUI the same cells are PCells of a library named gesteer. Start KLayout with
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm scripts/gesteer_pcells.py
