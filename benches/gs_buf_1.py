@@ -75,7 +75,11 @@ def kit_run(setup, runner, period, periods, name):
                          f"wrdata {name}.txt ikit kin kout"])
     runner.run(name, setup.deck(f"sg13g2_buf_1 chain {name}", body, control))
     record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit", "kin", "kout"])
-    after = periods / 2 * period
+    return kit_figures(record, period, periods / 2 * period)
+
+
+def kit_figures(record, period, after):
+    """Ripple, power and worst stage delay of a kit cell's record (ikit, kin, kout)."""
     delays = measure.edge_delays(record["time"], record["kin"], record["kout"], after=after)
     return {"ripple": measure.ripple_pct(record["time"], record["ikit"], period, after),
             "power": KIT_VDD * measure.mean_current(record["time"], record["ikit"], period,

@@ -1,6 +1,7 @@
 """Bench parts shared by the cells' benches."""
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -41,7 +42,7 @@ class Subckt:
 
 def read_subckt(text: str, name: str) -> Subckt:
     """The devices of one subcircuit of a flat netlist (X calls and M cards)."""
-    lines = _join_continuations(text)
+    lines = logical_lines(text)
     start = None
     for k, line in enumerate(lines):
         words = line.split()
@@ -66,7 +67,8 @@ def read_subckt(text: str, name: str) -> Subckt:
     raise BenchError(f".subckt {name} has no .ends")
 
 
-def _join_continuations(text: str) -> list:
+def logical_lines(text: str) -> list:
+    """The lines of a SPICE text, continuation lines joined, each stripped."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -210,6 +212,21 @@ def mos(instance: Instance, values: dict, limit=1.65):
 def hbt_limits() -> dict:
     return measure.hbt_limits(tech.pdk_root() / "libs.tech" / "ngspice" / "models"
                               / "sg13g2_hbt_mod.lib")
+
+
+def commit_label() -> str:
+    """The commit a generated report comes from, and whether the tree holds changes."""
+    def git(*args):
+        try:
+            done = subprocess.run(["git", "--no-optional-locks", *args], cwd=ROOT,
+                                  capture_output=True, text=True, timeout=60)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise BenchError(f"git {args[0]}: {error}") from None
+        if done.returncode != 0:
+            raise BenchError(f"git {args[0]} failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD")
+    return commit + (" with uncommitted changes" if git("status", "--porcelain") else "")
 
 
 def report(figures: dict, out=sys.stdout):

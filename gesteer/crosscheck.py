@@ -3,7 +3,6 @@ import argparse
 import importlib.util
 import math
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -148,12 +147,7 @@ def spice_number(text: str, where: str) -> float:
 
 def subckt_lines(text: str, cell: str) -> list:
     """The lines of one .subckt, continuations joined, without its .subckt and .ends lines."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.strip())
+    lines = bench.logical_lines(text)
     start = next((k for k, line in enumerate(lines)
                   if line.split()[:2] and line.split()[0].lower() == ".subckt"
                   and line.split()[1:2] == [cell]), None)
@@ -624,12 +618,7 @@ def kit_pair(runner, setup, period, periods, edge, name) -> dict:
                          f"wrdata {name}.txt ikit kin kout"])
     runner.run(name, setup.deck(f"sg13g2_buf_1 pair {name}", body, control))
     record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit", "kin", "kout"])
-    after = periods / 2 * period
-    delays = measure.edge_delays(record["time"], record["kin"], record["kout"], after=after)
-    return {"ripple": measure.ripple_pct(record["time"], record["ikit"], period, after),
-            "power": bench.KIT_VDD * measure.mean_current(record["time"], record["ikit"],
-                                                          period, after),
-            "delay": max(d for _, d in delays)}
+    return load_bench(CELL).kit_figures(record, period, periods / 2 * period)
 
 
 # ------------------------------------------------------------------ rows
@@ -1088,20 +1077,6 @@ LOADS_NOTE = ("The row ripple_pct, loads' branch checks the charge that the supp
               f"the bench's ripple_pct within {100 * PROBE_MATCH:g} %.")
 
 
-def commit_label() -> str:
-    def git(*args):
-        try:
-            done = subprocess.run(["git", "--no-optional-locks", *args], cwd=ROOT,
-                                  capture_output=True, text=True, timeout=60)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise CrossCheckError(f"git {args[0]}: {error}") from None
-        if done.returncode != 0:
-            raise CrossCheckError(f"git {args[0]} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD")
-    return commit + (" with uncommitted changes" if git("status", "--porcelain") else "")
-
-
 def _cell(value, unit) -> str:
     if not isinstance(value, (int, float)) or not math.isfinite(value):
         return "none"
@@ -1167,7 +1142,7 @@ def main(argv=None) -> int:
             ("--out", args.out, DEFAULT_OUT), ("--work", args.work, DEFAULT_WORK))
         if value != default)
     try:
-        commit = commit_label()
+        commit = bench.commit_label()
         result = run_checks(ROOT / args.work)
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)

@@ -6,7 +6,6 @@ import io
 import itertools
 import os
 import re
-import subprocess
 import sys
 import textwrap
 import tomllib
@@ -183,20 +182,6 @@ def collect(folder: Path, runs: list, needed=()) -> dict:
     for name in names:
         unit(name)
     return {point: {name: table[point][name] for name in names} for point in table}
-
-
-def commit_label() -> str:
-    def git(*args):
-        try:
-            done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
-                                  timeout=60)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise DatasheetError(f"git {args[0]}: {error}") from None
-        if done.returncode != 0:
-            raise DatasheetError(f"git {args[0]} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD")
-    return commit + (" with uncommitted changes" if git("status", "--porcelain") else "")
 
 
 def table_text(run: str, runs: list, table: dict) -> str:
@@ -813,7 +798,7 @@ def make_table(cell: str, config: str, runs: Path, out: Path) -> Path:
     doc = read_config(ROOT / config)
     found = points(doc, cell)
     table = collect(runs, found, needed(cell))
-    text = table_text(run_label(command, commit_label(), found), found, table)
+    text = table_text(run_label(command, bench.commit_label(), found), found, table)
     write_atomic(out, text)
     return out
 

@@ -2,12 +2,12 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import design, spice
+from .bench import commit_label
 from .params import DRIVE_UNIT, si
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -376,20 +376,6 @@ def drift_figures(output: str) -> dict:
     if values["itail"] <= 0 or values["iref"] <= 0 or values["swing"] <= 0:
         raise SupplyError(f"the bias run has a figure of the wrong sign: {values}")
     return values
-
-
-def commit_label() -> str:
-    def git(*args):
-        try:
-            done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
-                                  timeout=60)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise SupplyError(f"git {args[0]}: {error}") from None
-        if done.returncode != 0:
-            raise SupplyError(f"git {args[0]} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD")
-    return commit + (" with uncommitted changes" if git("status", "--porcelain") else "")
 
 
 def run_study(work: Path) -> dict:

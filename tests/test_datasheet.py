@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from gesteer import datasheet
+from gesteer import bench, datasheet
 from gesteer.datasheet import DatasheetError, Point
 
 TT = Point("tt", "tt", 2.5, 25.0)
@@ -102,7 +102,7 @@ def test_table_of_a_good_pair_of_corners(tmp_path):
     assert "fmax_ghz,GHz," in out.read_text()
 
     table = datasheet.read_table(out)
-    assert table.commit == datasheet.commit_label()
+    assert table.commit == bench.commit_label()
     for name, value in figures(BUF, 10.25).items():
         assert table.value(name, "tt") == float(value)
     for name, value in figures(BUF, 100.5).items():

@@ -10,7 +10,7 @@ from gesteer.supply import SupplyError
 
 CASES = Path(__file__).parent / "cases" / "supply"
 
-# the plan's hand figures with the design's Vf and V(Re) and a measured switch drop
+# hand figures at 1 mA and 25 C, with the design's Vf and V(Re) and a measured switch drop
 HAND = {"v_filter": 0.05, "vbe_ef": 0.88, "vbe_lower": 0.88, "vce_min": 0.30, "v_re": 0.2,
         "v_switch": 0.034}
 
