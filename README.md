@@ -94,7 +94,7 @@ run named under the table. A row whose work does not exist yet is marked so.
 | block flows | 8 min on 2 cores | not built |
 | one bench, one corner | 75 core-seconds | 32 s on one core (gs_buf_1 at tt, 12 ngspice runs) |
 | characterisation of the library | 10 min on 2 cores | not built |
-| spec benches | 20 min on 2 cores | 147 s (gs_bias and gs_buf_1, 14 corner and supply points) |
+| spec benches | 20 min on 2 cores | 164 s (gs_bias and gs_buf_1, 14 corner and supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
 | signoff run, benches included | 30 min on 2 cores | 158 s |
 | `.ci/run`, whole | 60 min on 2 cores | 312 s |
@@ -102,10 +102,10 @@ run named under the table. A row whose work does not exist yet is marked so.
 The set-up, `make`, one-cell and extraction rows come from a clean clone of commit c5742b3
 on 2 cores (`taskset -c 2,3`) with an empty HOME, one command at a time: `make setup`, `make`,
 `python -m gesteer cell buf`, `make pex` and `python -m gesteer.pex gs_buf_1`. The pytest,
-`.ci/run` rows come from `.ci/run` on a clean clone of commit a60f7bf on 2 cores (`taskset -c
-0,1`, empty HOME, 312 s whole). The spec bench row comes from the same run at eb2f967, before
-the supply filter, and the signoff row from `signoff run signoff/gesteer.toml` run again in
-that clone on the same 2 cores. The bench row is
+spec bench and `.ci/run` rows come from `.ci/run` on a clean clone of commit a60f7bf on 2 cores
+(`taskset -c 0,1`, empty HOME, 312 s whole). The signoff row comes from `signoff run
+signoff/gesteer.toml` on a clean clone of eb2f967, before the supply filter, on the same 2
+cores. The bench row is
 `benches/gs_buf_1.py` run outside signoff at tt through `gesteer.bench.local_setup`.
 
 ## Repository
