@@ -3,6 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import params
 from .params import CellParams, ParamError, TYPES
 
 EXIT_BAD_INPUT = 2
@@ -14,10 +15,12 @@ examples:
   python -m gesteer library library.toml --out DIR
                                      every cell of a library
   python -m gesteer params buf --itail 100u
-                                     check the parameters and print the cell's name
+                                     check the cell and print its name
 
-Every parameter, and every cell of a library, is checked before a file is written. Bad
-input prints a message on stderr and exits 2 without writing a file.
+Every cell is checked before a file is written: its parameters, then its circuit and its
+layout drawn in memory. params, cell and library run the same check, so they refuse the same
+sets with the same message. A refusal prints the message on stderr and exits 2 without
+writing a file.
 """
 
 
@@ -28,8 +31,10 @@ class BadInput(Exception):
 def _cell_args(command):
     command.add_argument("type", help=f"cell type: {', '.join(TYPES)}")
     command.add_argument("--nx", help="npn13G2 emitters of each switching pair, 1..10 (default 1)")
-    command.add_argument("--itail", help="tail current of each tree, e.g. 100u (default 100u)")
-    command.add_argument("--swing", help="single-ended swing in V, 0.2..0.5 (default 0.3)")
+    command.add_argument("--itail", help="tail current of each tree in whole uA, e.g. 150u "
+                         "(default 100u)")
+    command.add_argument("--swing", help="single-ended swing in whole mV, 200m..500m "
+                         "(default 300m)")
     command.add_argument("--load", help="load resistor device: rppd or rsil (default rppd)")
     command.add_argument("--levels", help="tree height, 1 or 2 (default by type)")
     command.add_argument("--switch", help="NMOS tree switch in the tail: on or off (default on)")
@@ -37,31 +42,19 @@ def _cell_args(command):
 
 
 def _params(args) -> CellParams:
-    return CellParams.checked(type=args.type, nx=args.nx, itail=args.itail, swing=args.swing,
-                              load=args.load, levels=args.levels, switch=args.switch,
-                              sites=args.sites)
-
-
-def _buildable(cells) -> None:
-    """Refuse the run before its first file if a cell type has no circuit or model yet."""
-    from . import circuits, verilog
-    for p in cells:
-        try:
-            circuits.make(p)
-            verilog.write(p)
-        except (NotImplementedError, ValueError) as e:
-            raise BadInput(f"{p.name}: {e}; nothing written") from None
+    return params.check({"type": args.type, "nx": args.nx, "itail": args.itail,
+                         "swing": args.swing, "load": args.load, "levels": args.levels,
+                         "switch": args.switch, "sites": args.sites})
 
 
 def _build(cells, out: Path) -> int:
-    _buildable(cells)
     from .build import build_cell
 
     for p in cells:
         try:
             views = build_cell(p, out)
         except (ValueError, NotImplementedError) as e:
-            # in range, but not drawable by the generator
+            # checked, yet not drawn when writing
             print(f"gesteer: {p.name} not built: {e}", file=sys.stderr)
             return 1
         shown = ", ".join(f"{k} {v}" for k, v in (views or {}).items())
@@ -81,7 +74,7 @@ def cmd_cell(args) -> int:
 def cmd_library(args) -> int:
     from .library import LibraryError, load
     try:
-        cells = load(args.library)
+        cells = load(args.library, check=params.check)
     except LibraryError as e:
         raise BadInput(str(e)) from None
     return _build(cells, Path(args.out))
@@ -113,8 +106,9 @@ def parser() -> argparse.ArgumentParser:
     command.set_defaults(func=cmd_library)
 
     # params
-    command = sub.add_parser("params", help="check parameters and print the cell's name",
-                             description="Checks the parameters and prints the cell's name. "
+    command = sub.add_parser("params", help="check a cell and print its name",
+                             description="Checks the parameters, makes the circuit and draws "
+                             "the layout in memory, as cell does, and prints the cell's name. "
                              "Nothing is written.")
     _cell_args(command)
     command.set_defaults(func=cmd_params)

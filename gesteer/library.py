@@ -11,9 +11,10 @@ class LibraryError(ValueError):
     """A library file that cannot be read or holds a bad cell. The message names the file."""
 
 
-def load(path=DEFAULT) -> list:
+def load(path=DEFAULT, check=CellParams.from_dict) -> list:
     """The checked CellParams of every [[cell]] table of a library file, whose keys are
-    those of CellParams (type = "buf", itail = "100u", swing = 0.3, ...)."""
+    those of CellParams (type = "buf", itail = "100u", swing = 0.3, ...). `check` turns a
+    table into CellParams or raises ParamError; params.check also draws each cell in memory."""
     path = Path(path)
 
     # read and parse
@@ -46,7 +47,7 @@ def load(path=DEFAULT) -> list:
     for i, c in enumerate(cells, 1):
         where = f"{path}: cell {i} ({c.get('type', 'no type')})"
         try:
-            p = CellParams.from_dict(c)
+            p = check(c)
         except ParamError as e:
             raise LibraryError(f"{where}: {e}") from None
         if p.name in seen:

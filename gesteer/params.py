@@ -12,6 +12,10 @@ DRIVE_UNIT = 100e-6            # Itail of drive 1
 NX_MIN, NX_MAX = 1, 10
 ITAIL_MIN = 20e-6              # A
 
+# The cell's name holds itail in uA and swing in mV, so finer values are refused.
+ITAIL_STEP = 1e-6              # A
+SWING_STEP = 1e-3              # V
+
 # Above 1.2 mA per emitter the collector resistance saturates the upper pair.
 ITAIL_MAX_PER_EMITTER = 1.2e-3  # A
 
@@ -29,13 +33,20 @@ LEVELS = {"bias": (1,), "buf": (1,), "ef": (1,), "fill": (1,),
           "msff": (2,), "div2": (2,),
           "mux4": (1, 2)}
 
-RES_MAX_SEGMENTS = 4           # series segments a load resistor may take in the tile
+# Parameters that the cells without a tree take. gs_bias has its own reference current and
+# no tail, and a filler has no devices, so any other parameter off its default is refused:
+# it would name a second set with the name of the first.
+TAKES = {"bias": ("nx", "load"), "fill": ("sites",)}
+
 BIAS_MAX_SEGMENTS = 8          # gs_bias: series segments of Rref (rppd at Iref 100 uA takes 3)
 SWITCH_WORDS = {"on": True, "off": False}
 
 # Relative slack in comparisons, so that a value exactly at a bound (1.2 mA x nx,
 # 0.672 mA x 2 trees) is not refused by floating-point rounding.
 _EPS = 1e-9
+
+# itail values tried across its range when a cell does not build
+HINT_POINTS = 25
 
 _SI = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"),
        "u": Decimal("1e-6"), "\u00b5": Decimal("1e-6"), "m": Decimal("1e-3"),
@@ -44,6 +55,15 @@ _SI = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"),
 
 class ParamError(ValueError):
     """A parameter outside its allowed range; the message names the parameter and range."""
+
+
+class FitError(ParamError):
+    """A set within every range whose gs_bias reference does not fit the cell. It keeps the
+    set's checked values, so that the refusal can say what would fit."""
+
+    def __init__(self, message: str, values: dict):
+        super().__init__(message)
+        self.values = values
 
 
 def rail_capacity() -> float:
@@ -87,6 +107,18 @@ def _int(name: str, value) -> int:
     raise ParamError(f"{name} {value!r} is not a whole number")
 
 
+def _steps(name: str, x: float, step: float, unit: str, prefix: str) -> int:
+    """x as a whole number of steps, or ParamError naming the two nearest."""
+    n = x / step
+    whole = round(n)
+    if abs(n - whole) > 1e-6:
+        lo = math.floor(n)
+        raise ParamError(f"{name} {si(x, unit)} is not a whole number of {prefix}{unit}, "
+                         f"the step the cell's name holds (write {lo}{prefix} or "
+                         f"{lo + 1}{prefix})")
+    return whole
+
+
 def si(x: float, unit: str) -> str:
     """x in engineering notation with up to 6 significant digits: 1.9e-05 -> '19 uA'."""
     for scale, prefix in ((1e-3, "m"), (1e-6, "u"), (1e-9, "n")):
@@ -103,12 +135,45 @@ def _ge(x: float, bound: float) -> bool:
     return x >= bound * (1 - _EPS)
 
 
+def drive_text(itail_ua: int) -> str:
+    """itail / 100 uA with the digits it needs and p for the point: 50 -> '0p5'."""
+    whole, hundredths = divmod(itail_ua, 100)
+    if not hundredths:
+        return str(whole)
+    return f"{whole}p{hundredths:02d}".rstrip("0")
+
+
+def cell_name(values: dict) -> str:
+    """The name of the cell of checked values (the fields of CellParams)."""
+    t = values["type"]
+    if t == "fill":
+        return f"gs_fill_{values['sites']}"
+    if t == "bias":
+        name = "gs_bias"
+    else:
+        name = f"gs_{t}_{drive_text(round(values['itail'] / ITAIL_STEP))}"
+
+    # suffixes for values off the default, in this order
+    if values["nx"] > 1:
+        name += f"_x{values['nx']}"
+    swing_mv = round(values["swing"] / SWING_STEP)
+    if swing_mv != round(_DEFAULT["swing"] / SWING_STEP):
+        name += f"_s{swing_mv}"
+    if values["load"] == "rsil":
+        name += "_rsil"
+    if len(LEVELS[t]) > 1 and values["levels"] != LEVELS[t][0]:
+        name += f"_l{values['levels']}"
+    if not values["switch"]:
+        name += "_nosw"
+    return name
+
+
 @dataclass(frozen=True)
 class CellParams:
     type: str
     nx: int = 1
-    itail: float = 100e-6      # A
-    swing: float = 0.3         # V
+    itail: float = 100e-6      # A, whole uA
+    swing: float = 0.3         # V, whole mV
     load: str = "rppd"
     levels: int = None         # None: the type's default (LEVELS[type][0])
     switch: bool = True
@@ -146,16 +211,15 @@ class CellParams:
         return self.itail * self.trees
 
     @property
-    def drive(self) -> int:
-        return int(round(self.itail / DRIVE_UNIT))
+    def drive(self) -> float:
+        return round(self.itail / ITAIL_STEP) / 100
 
     @property
     def name(self) -> str:
-        if self.type == "bias":
-            return "gs_bias"
-        if self.type == "fill":
-            return f"gs_fill_{self.sites}"
-        return f"gs_{self.type}_{self.drive}"
+        return cell_name(self.as_dict())
+
+
+_DEFAULT = {f.name: f.default for f in fields(CellParams) if f.name != "type"}
 
 
 def _normalise(p: CellParams) -> dict:
@@ -181,10 +245,12 @@ def _normalise(p: CellParams) -> dict:
                          f"({trees} tree{'s' if trees > 1 else ''} of {t}) is over the "
                          f"tile's rail capacity {si(cap, 'A')} (0.8 mA/um x 1.68 um of "
                          f"Metal1); itail of {t} is at most {si(cap / trees, 'A')}")
+    itail = _steps("itail", itail, ITAIL_STEP, "A", "u") / 1e6
 
     swing = parse_number("swing", p.swing, "V")
     if not (_ge(swing, SWING_MIN) and _le(swing, SWING_MAX)):
         raise ParamError(f"swing {swing:.6g} V is outside {SWING_MIN} .. {SWING_MAX} V")
+    swing = _steps("swing", swing, SWING_STEP, "V", "m") / 1e3
 
     load = p.load
     if not isinstance(load, str) or load not in LOADS:
@@ -214,46 +280,155 @@ def _normalise(p: CellParams) -> dict:
     elif sites != 1:
         raise ParamError(f"sites {sites}: only a fill cell takes a width in sites")
 
-    # resistors within the tile
+    values = {"type": t, "nx": nx, "itail": itail, "swing": swing, "load": load,
+              "levels": levels, "switch": sw, "sites": sites}
+
+    # parameters that bias and fill do not take stay at their defaults
+    if t in TAKES:
+        for k in ("nx", "itail", "swing", "load", "switch"):
+            if k not in TAKES[t] and values[k] != _DEFAULT[k]:
+                raise ParamError(f"{k} {_shown(k, values[k])}: type {t} takes no {k} (it "
+                                 f"takes {' and '.join(TAKES[t])} only)")
+
+    # Rref within gs_bias; the sizing of a tree's resistors checks their own fit
     if t == "bias":
-        _check_rref_fits(load, nx)
-    elif t != "fill":
-        _check_load_fits(load, swing / itail)
-    return {"nx": nx, "itail": itail, "swing": swing, "load": load, "levels": levels,
-            "switch": sw, "sites": sites}
+        _check_rref_fits(values)
+    return values
 
 
-def _check_load_fits(load: str, r_ohm: float) -> None:
-    """The load resistor RL = swing/itail must fit the tile in at most RES_MAX_SEGMENTS
-    series segments and be no shorter than the kit allows (Rppd.e, Rsil.f)."""
-    from . import design
-    seg = design.RES_CHAIN_SEG_L[load]
-    longest = seg * RES_MAX_SEGMENTS
-    try:
-        length = design.res_length(r_ohm, load)
-    except ValueError:
-        raise ParamError(f"load {load} of {r_ohm:.0f} ohm (swing/itail) is below the "
-                         f"resistance of the device's heads") from None
-    n, _ = design.segments(r_ohm, load, seg, chain_l=seg)
-    if n > RES_MAX_SEGMENTS:
-        raise ParamError(f"load {load} of {r_ohm:.0f} ohm (swing/itail) would be "
-                         f"{length:.3f} um long, over the {longest:g} um that fit the tile "
-                         f"({RES_MAX_SEGMENTS} segments of {seg} um)")
-    if length < design.RES_MIN_L[load] - 1e-9:
-        raise ParamError(f"load {load} of {r_ohm:.0f} ohm (swing/itail) would be "
-                         f"{length:.3f} um long, under the kit's minimum of "
-                         f"{design.RES_MIN_L[load]} um"
-                         + ("; rsil suits currents near 1 mA" if load == "rppd" else ""))
+def _shown(key: str, value) -> str:
+    if key == "itail":
+        return si(value, "A")
+    if key == "swing":
+        return f"{round(value / SWING_STEP)} mV"
+    if key == "switch":
+        return "on" if value else "off"
+    return str(value)
 
 
-def _check_rref_fits(load: str, nx: int) -> None:
+def _check_rref_fits(values: dict) -> None:
     """The reference resistor of gs_bias, which swing and itail do not size, must fit in at
     most BIAS_MAX_SEGMENTS series segments."""
     from types import SimpleNamespace
     from . import design
-    b = design.bias_sizes(SimpleNamespace(type="bias", load=load, nx=nx))
+    load = values["load"]
+    b = design.bias_sizes(SimpleNamespace(type="bias", load=load, nx=values["nx"]))
     if b.rref_segments > BIAS_MAX_SEGMENTS:
         length = design.res_length(b.rref, load)
-        raise ParamError(f"load {load}: the reference resistor of gs_bias, {b.rref:.0f} ohm, "
-                         f"would be {length:.3f} um long, {b.rref_segments} segments of "
-                         f"{b.rref_seg_l:g} um, over the {BIAS_MAX_SEGMENTS} that fit the cell")
+        raise FitError(f"load {load}: the reference resistor of gs_bias, {b.rref:.0f} ohm, "
+                       f"would be {length:.3f} um long, {b.rref_segments} segments of "
+                       f"{b.rref_seg_l:g} um, over the {BIAS_MAX_SEGMENTS} that fit the cell",
+                       values)
+
+
+# --- the generator's own check: the circuit and the layout in memory ---------------------
+
+def check(given: dict) -> CellParams:
+    """The CellParams of `given` (keys and values as CellParams.checked takes them) once the
+    generator has made its circuit and drawn its layout in memory. Nothing is written. A set
+    that does not build raises ParamError with the cell's name, the part that does not fit
+    and what would fit."""
+    try:
+        p = CellParams.checked(**given)
+    except FitError as e:
+        problem, values, hint = str(e), e.values, True
+    else:
+        values = p.as_dict()
+        problem, hint = _problem(p)
+        if problem is None:
+            return p
+    name = cell_name(values)
+    text = problem if problem.startswith(f"{name}: ") else f"{name}: {problem}"
+    if hint:
+        text += "".join(f"; {h}" for h in _hints(values))
+    raise ParamError(text)
+
+
+def _problem(p: CellParams):
+    """What stops the generator drawing p and whether another value could help, or
+    (None, False) when it draws."""
+    from . import circuits, layout, verilog
+    try:
+        layout.generate(circuits.make(p), p)
+        verilog.write(p)
+    except NotImplementedError as e:
+        return str(e), False
+    except (ValueError, RuntimeError) as e:
+        return str(e), True
+    return None, False
+
+
+def _builds(values: dict) -> bool:
+    try:
+        p = CellParams(**values)
+    except ParamError:
+        return False
+    return _problem(p)[0] is None
+
+
+def _hints(values: dict) -> list:
+    """What would fit: the nearest itail that builds with the other values, and the single
+    changes that make the asked set build."""
+    out = []
+    if values["type"] not in TAKES:
+        out.append(_itail_hint(values))
+
+    # one value changed
+    changes = []
+    if values["nx"] != 1:
+        changes.append(("nx 1", {"nx": 1}))
+    if values["swing"] != _DEFAULT["swing"]:
+        changes.append(("swing 300 mV", {"swing": _DEFAULT["swing"]}))
+    other = "rppd" if values["load"] == "rsil" else "rsil"
+    changes.append((f"load {other}", {"load": other}))
+    if values["switch"]:
+        changes.append(("the switch off", {"switch": False}))
+    takes = TAKES.get(values["type"], tuple(_DEFAULT))
+    fits = [text for text, change in changes
+            if all(k in takes for k in change) and _builds(dict(values, **change))]
+    if fits:
+        at = "" if values["type"] in TAKES else f"at {si(values['itail'], 'A')} "
+        out.append(f"{at}it builds with {' or with '.join(fits)}")
+    return out
+
+
+def _itail_hint(values: dict) -> str:
+    """The itail next to the asked one where the cell starts or stops building, found on a
+    grid across the range and then in whole uA between the asked value and the nearest
+    grid point that builds."""
+    lo = round(ITAIL_MIN / ITAIL_STEP)
+    top = min(ITAIL_MAX_PER_EMITTER * values["nx"], rail_capacity() / TREES[values["type"]])
+    hi = math.floor(top / ITAIL_STEP * (1 + _EPS))
+    asked = round(values["itail"] / ITAIL_STEP)
+    others = _others(values)
+
+    def builds(ua):
+        return _builds(dict(values, itail=ua / 1e6))
+
+    # grid across the range
+    grid = sorted({round(lo * (hi / lo) ** (k / (HINT_POINTS - 1))) for k in range(HINT_POINTS)}
+                  - {asked})
+    good = [ua for ua in grid if builds(ua)]
+    if not good:
+        return (f"none of {len(grid)} values of itail from {si(lo * ITAIL_STEP, 'A')} to "
+                f"{si(hi * ITAIL_STEP, 'A')} builds {others}")
+    near = min(good, key=lambda ua: abs(math.log(ua / asked)))
+
+    # whole uA between the asked value and the nearest that builds
+    fails, works = asked, near
+    while abs(works - fails) > 1:
+        mid = (works + fails) // 2
+        if builds(mid):
+            works = mid
+        else:
+            fails = mid
+    return (f"itail {si(works * ITAIL_STEP, 'A')} builds {others}, "
+            f"{si(fails * ITAIL_STEP, 'A')} does not")
+
+
+def _others(values: dict) -> str:
+    parts = [f"nx {values['nx']}", f"swing {round(values['swing'] / SWING_STEP)} mV",
+             f"load {values['load']}"]
+    if len(LEVELS[values["type"]]) > 1:
+        parts.append(f"levels {values['levels']}")
+    return f"with {', '.join(parts)} and the switch {'on' if values['switch'] else 'off'}"

@@ -91,11 +91,39 @@ def test_cell_without_type(tmp_path):
 
 
 def test_duplicate_names(tmp_path):
-    # 100 uA and 120 uA are both drive 1: the same name gs_buf_1
-    p = write(tmp_path, BUF + BUF.replace('"100u"', '"120u"'))
+    # the same cell twice, the second with its swing written another way
+    p = write(tmp_path, BUF + BUF + "swing = \"300m\"\n")
     with pytest.raises(LibraryError) as e:
         load(p)
     assert str(e.value) == f"{p}: cell 2 (buf): its name gs_buf_1 is that of cell 1 too"
+
+
+def test_currents_a_drive_apart_get_their_own_names(tmp_path):
+    text = "".join(BUF.replace('"100u"', f'"{i}"') for i in ("100u", "120u", "150u", "101u"))
+    assert [c.name for c in load(write(tmp_path, text))] == [
+        "gs_buf_1", "gs_buf_1p2", "gs_buf_1p5", "gs_buf_1p01"]
+
+
+def test_load_alone_draws_nothing(monkeypatch):
+    from gesteer import params
+
+    def drawn(p):
+        raise AssertionError(f"{p.name} drawn")
+    monkeypatch.setattr(params, "_problem", drawn)
+    assert len(load(ROOT / "library.toml")) == 6
+
+
+def test_load_with_the_generator_check(monkeypatch, tmp_path):
+    from gesteer import params
+    monkeypatch.setattr(params, "_problem", lambda p: ("MN: the switch does not fit", True)
+                        if p.itail > 163e-6 else (None, False))
+    p = write(tmp_path, BUF + BUF.replace('"100u"', '"200u"'))
+    with pytest.raises(LibraryError) as e:
+        load(p, check=params.check)
+    with pytest.raises(params.ParamError) as alone:
+        params.check({"type": "buf", "itail": "200u"})
+    assert str(e.value) == f"{p}: cell 2 (buf): {alone.value}"
+    assert str(alone.value).startswith("gs_buf_2: MN: the switch does not fit; itail 163 uA")
 
 
 # command line
@@ -121,6 +149,20 @@ def test_cli_library_checks_all_before_building(fake_build, tmp_path):
     p = write(tmp_path, BUF + '[[cell]]\ntype = "buf"\nitail = "200u"\nlevels = 2\n')
     assert main(["library", str(p), "--out", str(tmp_path)]) == 2
     assert fake_build == []
+
+
+def test_cli_library_checks_every_cell_with_the_generator(monkeypatch, fake_build, tmp_path,
+                                                         capsys):
+    from gesteer import params
+    from gesteer.__main__ import main
+    monkeypatch.setattr(params, "_problem", lambda p: ("MN: the switch does not fit", True)
+                        if p.itail > 163e-6 else (None, False))
+    p = write(tmp_path, BUF + BUF.replace('"100u"', '"200u"') + BUF.replace('"100u"', '"50u"'))
+    assert main(["library", str(p), "--out", str(tmp_path)]) == 2
+    assert fake_build == []
+    err = capsys.readouterr().err
+    assert err.startswith(f"gesteer: {p}: cell 2 (buf): gs_buf_2: MN: the switch does not fit")
+    assert files_under(tmp_path) == ["lib.toml"]
 
 
 def test_cli_library_builds_every_cell(fake_build, tmp_path, capsys):

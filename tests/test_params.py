@@ -2,7 +2,9 @@
 import pytest
 
 from conftest import files_under
-from gesteer.params import CellParams, ParamError, LEVELS, TREES, TYPES, rail_capacity
+from gesteer import params as P
+from gesteer.params import (CellParams, FitError, ParamError, LEVELS, TREES, TYPES, cell_name,
+                            drive_text, rail_capacity)
 
 
 def ok(**kw):
@@ -25,7 +27,7 @@ def test_defaults():
     p = ok(type="buf")
     assert (p.nx, p.itail, p.swing, p.load, p.levels, p.switch) == (1, 100e-6, 0.3, "rppd", 1,
                                                                     True)
-    assert p.name == "gs_buf_1" and p.drive == 1
+    assert p.name == "gs_buf_1" and p.drive == 1.0
     assert ok(type="bias").name == "gs_bias"
     assert ok(type="buf", itail="200u").name == "gs_buf_2"
 
@@ -70,10 +72,10 @@ def test_nx_not_whole(nx):
 # itail
 
 def test_itail_lower_limit():
-    # 20 uA needs a swing whose RL fits: 0.2 V / 20 uA = 10 kohm, 18.96 um of rppd
     assert ok(type="buf", itail="20u", swing=0.2).itail == pytest.approx(20e-6)
     msg = refused("itail", type="buf", itail="19.9u", swing=0.2)
     assert "19.9 uA" in msg and "20 uA" in msg
+    refused("itail", type="buf", itail="19u", swing=0.2)
 
 
 @pytest.mark.parametrize("itail", [0, -100e-6, "-100u"])
@@ -82,10 +84,10 @@ def test_itail_zero_or_negative(itail):
 
 
 def test_itail_per_emitter_limit():
-    # 1.2 mA x nx 1; rsil, 0.3 V / 1.2 mA = 250 ohm = 17.86 um fits
     assert ok(type="buf", nx=1, itail="1.2m", load="rsil").itail == pytest.approx(1.2e-3)
     msg = refused("itail", type="buf", nx=1, itail="1.2001m", load="rsil")
     assert "1.2 mA per emitter" in msg and "nx 1" in msg
+    assert "1.2 mA per emitter" in refused("itail", type="buf", itail="1201u", load="rsil")
 
 
 def test_itail_per_emitter_scales_with_nx():
@@ -93,6 +95,8 @@ def test_itail_per_emitter_scales_with_nx():
     assert ok(type="buf", nx=2, itail="1.3m", load="rsil").nx == 2
     msg = refused("itail", type="buf", nx=2, itail="1.4m", load="rsil")
     assert "rail" in msg
+    assert ok(type="buf", nx=2, itail="1344u").itail == pytest.approx(1.344e-3)
+    assert "rail" in refused("itail", type="buf", nx=2, itail="1345u")
 
 
 def test_rail_capacity():
@@ -101,10 +105,11 @@ def test_rail_capacity():
 
 @pytest.mark.parametrize("t", ["ef", "msff", "div2"])
 def test_cell_current_two_trees(t):
-    # 2 x 0.672 mA = 1.344 mA exactly; swing 0.5 V: 744 ohm of rppd, 1.16 um, fits
+    # 2 x 0.672 mA = 1.344 mA exactly
     assert ok(type=t, itail="0.672m", swing=0.5).cell_current == pytest.approx(1.344e-3)
     msg = refused("itail", type=t, itail="0.6725m", swing=0.5)
     assert "1.345 mA" in msg and "1.344 mA" in msg and f"2 trees of {t}" in msg
+    assert "1.346 mA" in refused("itail", type=t, itail="673u")
 
 
 def test_cell_current_one_tree_within_rail():
@@ -131,7 +136,7 @@ def test_swing_accepted(swing):
     assert ok(type="buf", swing=swing).swing in (0.2, 0.5)
 
 
-@pytest.mark.parametrize("swing", [0.199, 0.501, 0.15, "0.15"])
+@pytest.mark.parametrize("swing", [0.199, 0.501, 0.15, "0.15", "199m", "501m"])
 def test_swing_refused(swing):
     msg = refused("swing", type="buf", swing=swing)
     assert "0.2 .. 0.5 V" in msg
@@ -184,33 +189,7 @@ def test_switch_refused(sw):
     refused("switch", type="buf", switch=sw)
 
 
-# load resistor fit
-
-def test_rsil_load_that_does_not_fit():
-    # 0.3 V / 100 uA = 3 kohm of rsil at 7 ohm/sq, 0.5 um wide: 214.285 um
-    msg = refused("load", type="buf", load="rsil")
-    assert "214.285 um" in msg and "21.2 um" in msg
-
-
-def test_load_at_four_segments():
-    # A chain of n rppd segments of l um is n x (520 l + 140) ohm, so four segments of at most
-    # 5.2 um (design.RES_CHAIN_SEG_L) make 11376 ohm. 0.45 V / 40 uA = 11250 ohm fits as four
-    # segments of 5.139 um. 0.46 V / 40 uA = 11500 ohm (21.846 um in one piece) does not fit.
-    assert ok(type="buf", itail="40u", swing=0.45).swing == 0.45
-    msg = refused("load", type="buf", itail="40u", swing=0.46)
-    assert "21.84" in msg and "over" in msg
-
-
-def test_load_too_short_for_the_kit():
-    # 0.3 V / 1 mA = 300 ohm of rppd: (300 - 140) x 0.5 / 260 = 0.31 um < 0.5 um (Rppd.e)
-    msg = refused("load", type="buf", itail="1m")
-    assert "0.310 um" in msg and "minimum" in msg
-    # rsil at 1 mA and 0.3 V is 300 ohm, 21.43 um: over four chain segments of 5.3 um, so the
-    # tile refuses it and says how long it would be; at 1.2 mA (250 ohm, 17.86 um) it fits
-    msg = refused("load", type="buf", itail="1m", load="rsil")
-    assert "21.430 um" in msg
-    assert ok(type="buf", itail="1.2m", load="rsil").load == "rsil"
-
+# gs_bias reference resistor
 
 def test_bias_reference_resistor_must_fit():
     assert ok(type="bias", load="rppd").load == "rppd"
@@ -242,13 +221,15 @@ def test_cli_params_prints_name(gesteer_cli, tmp_path):
     r = gesteer_cli(["params", "buf", "--nx", "1", "--itail", "100u", "--swing", "0.3",
                      "--load", "rppd", "--levels", "1", "--switch", "on"], tmp_path)
     assert r.returncode == 0, r.stderr
-    assert r.stdout.strip() == "gs_buf_1"
+    assert r.stdout == "gs_buf_1\n"
+    assert files_under(tmp_path) == []
 
 
 @pytest.mark.parametrize("args,name", [
     (["--nx", "11"], "nx"), (["--nx", "0"], "nx"), (["--itail", "19.9u"], "itail"),
     (["--swing", "0.199"], "swing"), (["--load", "poly"], "load"), (["--levels", "3"], "levels"),
-    (["--switch", "maybe"], "switch"), (["--load", "rsil"], "load"), (["--itail", "x"], "itail"),
+    (["--switch", "maybe"], "switch"), (["--itail", "x"], "itail"),
+    (["--itail", "100.5u"], "itail"), (["--swing", "300.5m"], "swing"),
 ])
 @pytest.mark.parametrize("command", ["cell", "params"])
 def test_cli_bad_input_exits_2_and_writes_nothing(gesteer_cli, tmp_path, command, args, name):
@@ -313,3 +294,339 @@ def test_fill_sites_past_the_limits(sites):
 
 def test_sites_only_for_fill():
     refused("sites", type="buf", sites=2)
+
+
+# whole uA and whole mV
+
+@pytest.mark.parametrize("itail,ua", [("101u", 101), (101e-6, 101), (1.01e-4, 101),
+                                      ("1.5e-4", 150), ("0.00015", 150), (150e-6, 150),
+                                      ("1.01m", 1010)])
+def test_itail_in_whole_ua(itail, ua):
+    p = ok(type="buf", itail=itail)
+    assert p.itail == ua / 1e6
+
+
+@pytest.mark.parametrize("itail,write", [
+    ("100.5u", "100u or 101u"), (100.4e-6, "100u or 101u"), ("100.0001u", "100u or 101u"),
+    ("1.0005m", "1000u or 1001u"), ("20.5u", "20u or 21u")])
+def test_itail_finer_than_a_ua(itail, write):
+    msg = refused("itail", type="buf", itail=itail)
+    assert "not a whole number of uA" in msg and write in msg
+
+
+@pytest.mark.parametrize("swing,mv", [("301m", 301), (0.301, 301), (0.1 + 0.2, 300),
+                                      ("0.4", 400), ("500mV", 500)])
+def test_swing_in_whole_mv(swing, mv):
+    assert ok(type="buf", swing=swing).swing == mv / 1e3
+
+
+@pytest.mark.parametrize("swing", ["300.5m", 0.3004, 0.3001, "0.2999", "499.9m"])
+def test_swing_finer_than_a_mv(swing):
+    assert "not a whole number of mV" in refused("swing", type="buf", swing=swing)
+
+
+# cell names
+
+def name_of(**kw):
+    """The name of a set that passes every range, whether or not its cell builds."""
+    try:
+        return CellParams.checked(**kw).name
+    except FitError as e:
+        return cell_name(e.values)
+
+
+@pytest.mark.parametrize("ua,text", [(100, "1"), (50, "0p5"), (101, "1p01"), (150, "1p5"),
+                                     (1000, "10"), (20, "0p2"), (110, "1p1"), (1010, "10p1"),
+                                     (1001, "10p01"), (1344, "13p44"), (199, "1p99")])
+def test_drive_text(ua, text):
+    assert drive_text(ua) == text
+
+
+def test_drive_text_is_one_to_one():
+    texts = {drive_text(ua): ua for ua in range(1, 12001)}
+    assert len(texts) == 12000
+    for text, ua in texts.items():
+        whole, _, frac = text.partition("p")
+        assert round(float(f"{whole}.{frac or 0}") * 100) == ua
+        assert not frac.endswith("0")
+
+
+@pytest.mark.parametrize("kw,name", [
+    ({}, "gs_buf_1"), ({"itail": "50u"}, "gs_buf_0p5"), ({"itail": "101u"}, "gs_buf_1p01"),
+    ({"itail": "150u"}, "gs_buf_1p5"), ({"itail": "1m"}, "gs_buf_10"),
+    ({"itail": "20u"}, "gs_buf_0p2"), ({"itail": "1m", "load": "rsil"}, "gs_buf_10_rsil"),
+    ({"swing": "400m", "switch": "off"}, "gs_buf_1_s400_nosw"),
+    ({"swing": "300m", "nx": 1, "load": "rppd", "switch": "on"}, "gs_buf_1"),
+    ({"nx": 2}, "gs_buf_1_x2"), ({"nx": 10, "swing": 0.2}, "gs_buf_1_x10_s200"),
+    ({"swing": "301m"}, "gs_buf_1_s301"), ({"swing": "299m"}, "gs_buf_1_s299"),
+])
+def test_buf_names(kw, name):
+    assert name_of(type="buf", **kw) == name
+
+
+def test_suffix_order():
+    every = {"type": "mux4", "nx": 2, "itail": "1.2m", "swing": "250m", "load": "rsil",
+             "levels": 2, "switch": "off"}
+    assert name_of(**every) == "gs_mux4_12_x2_s250_rsil_l2_nosw"
+    # each suffix alone, and the default height of mux4 adds none
+    assert name_of(type="mux4", levels=1) == "gs_mux4_1"
+    assert name_of(type="mux4", levels=2) == "gs_mux4_1_l2"
+    assert name_of(type="mux4", levels=2, switch="off") == "gs_mux4_1_l2_nosw"
+    assert name_of(type="mux4", load="rsil", levels=2) == "gs_mux4_1_rsil_l2"
+    # a type with one height never takes _l
+    assert name_of(type="mux2", levels=2) == "gs_mux2_1"
+
+
+def test_bias_and_fill_keep_their_forms():
+    assert name_of(type="bias") == "gs_bias"
+    assert name_of(type="bias", load="rsil") == "gs_bias_rsil"
+    assert name_of(type="bias", nx=2) == "gs_bias_x2"
+    assert [name_of(type="fill", sites=n) for n in (1, 2, 4, 8, 64)] == [
+        "gs_fill_1", "gs_fill_2", "gs_fill_4", "gs_fill_8", "gs_fill_64"]
+
+
+@pytest.mark.parametrize("t,kw", [("bias", {"itail": "200u"}), ("bias", {"swing": "400m"}),
+                                  ("bias", {"switch": "off"}), ("fill", {"nx": 2}),
+                                  ("fill", {"itail": "50u"}), ("fill", {"load": "rsil"}),
+                                  ("fill", {"swing": "200m"}), ("fill", {"switch": "off"})])
+def test_cells_without_a_tree_refuse_other_parameters(t, kw):
+    (key,) = kw
+    msg = refused(key, type=t, **kw)
+    assert f"type {t} takes no {key}" in msg
+
+
+def test_cells_without_a_tree_take_defaults_written_out():
+    assert ok(type="bias", itail="100u", swing="300m", switch="on") == CellParams("bias")
+    assert ok(type="fill", sites=2, nx=1, load="rppd") == CellParams("fill", sites=2)
+
+
+GRID = {
+    "type": ["bias", "buf", "mux4", "ef", "fill"],
+    "nx": [1, 2, 10],
+    "itail": ["20u", "50u", "100u", "101u", "110u", "150u", "1m", "1.01m", "1.2m"],
+    "swing": ["200m", "300m", "301m", "400m", "500m"],
+    "load": ["rppd", "rsil"],
+    "levels": [None, 1, 2],
+    "switch": ["on", "off"],
+    "sites": [1, 2, 64],
+}
+
+
+def test_no_two_sets_share_a_name():
+    # Every combination of the grid's values that passes the parameter checks, with a fit
+    # left to the generator, since a set that builds later must keep its name.
+    import itertools
+    owner, accepted = {}, 0
+    for combo in itertools.product(*GRID.values()):
+        kw = dict(zip(GRID, combo))
+        try:
+            values = CellParams.checked(**kw).as_dict()
+        except FitError as e:
+            values = e.values
+        except ParamError:
+            continue
+        accepted += 1
+        name = cell_name(values)
+        assert owner.setdefault(name, values) == values, (name, owner[name], values)
+    print(f"{accepted} sets, {len(owner)} names")
+    assert accepted > 3000 and len(owner) > 1000
+
+
+def test_examples_never_share_a_name():
+    sets = [{}, {"itail": "50u"}, {"itail": "101u"}, {"itail": "150u"}, {"itail": "1m"},
+            {"itail": "20u"}, {"itail": "1m", "load": "rsil"}, {"swing": "400m", "switch": "off"},
+            {"itail": "100u", "swing": "300m"}, {"itail": "99u"}, {"itail": "200u"},
+            {"itail": "250u"}]
+    names = [name_of(type="buf", **kw) for kw in sets]
+    assert len(set(names)) == len(names) - 1        # {} and 100u/300m are the same set
+    assert names[0] == names[8] == "gs_buf_1"
+
+
+# the generator's check: circuit and layout in memory
+
+class FakeGenerator:
+    """Stands in for params._problem: refuses the sets that `refuse(p)` names."""
+
+    def __init__(self, refuse):
+        self.refuse, self.calls = refuse, 0
+
+    def __call__(self, p):
+        self.calls += 1
+        return ("MN: the switch does not fit", True) if self.refuse(p) else (None, False)
+
+
+def ua(p):
+    return round(p.itail * 1e6)
+
+
+def fake(monkeypatch, refuse):
+    generator = FakeGenerator(refuse)
+    monkeypatch.setattr(P, "_problem", generator)
+    return generator
+
+
+def test_check_passes_what_builds(monkeypatch):
+    fake(monkeypatch, lambda p: False)
+    assert P.check({"type": "buf", "itail": "150u"}) == CellParams("buf", itail=150e-6)
+
+
+def test_check_says_the_largest_that_builds(monkeypatch):
+    fake(monkeypatch, lambda p: p.switch and ua(p) > 163)
+    with pytest.raises(ParamError) as e:
+        P.check({"type": "buf", "itail": "200u"})
+    assert str(e.value) == (
+        "gs_buf_2: MN: the switch does not fit; itail 163 uA builds with nx 1, swing 300 mV, "
+        "load rppd and the switch on, 164 uA does not; at 200 uA it builds with the switch off")
+
+
+def test_check_says_the_smallest_that_builds(monkeypatch):
+    fake(monkeypatch, lambda p: ua(p) < 44)
+    with pytest.raises(ParamError) as e:
+        P.check({"type": "buf", "itail": "20u", "swing": "500m"})
+    assert "itail 44 uA builds with nx 1, swing 500 mV, load rppd and the switch on, " \
+           "43 uA does not" in str(e.value)
+    assert "it builds with" not in str(e.value).split("does not")[1]
+
+
+@pytest.mark.parametrize("islands,found", [
+    # the nearer island by ratio: 155 uA (x1.55) over 40 uA (x2.5), then the reverse
+    (((20, 45), (150, 400)), "itail 150 uA builds with nx 1, swing 300 mV, load rppd and the "
+                             "switch on, 149 uA does not"),
+    (((20, 80), (140, 1200)), "itail 80 uA builds with nx 1, swing 300 mV, load rppd and the "
+                              "switch on, 81 uA does not"),
+])
+def test_check_takes_the_nearest_that_builds(monkeypatch, islands, found):
+    fake(monkeypatch, lambda p: not any(lo <= ua(p) <= hi for lo, hi in islands))
+    with pytest.raises(ParamError) as e:
+        P.check({"type": "buf", "itail": "100u"})
+    assert found in str(e.value)
+
+
+def test_check_when_no_itail_builds(monkeypatch):
+    generator = fake(monkeypatch, lambda p: p.nx > 1)
+    with pytest.raises(ParamError) as e:
+        P.check({"type": "buf", "nx": 2})
+    assert str(e.value) == (
+        "gs_buf_1_x2: MN: the switch does not fit; none of 25 values of itail from 20 uA to "
+        "1.344 mA builds with nx 2, swing 300 mV, load rppd and the switch on; at 100 uA it "
+        "builds with nx 1")
+    assert generator.calls < 60
+
+
+def test_check_lists_every_single_change_that_builds(monkeypatch):
+    fake(monkeypatch, lambda p: p.nx > 1 and p.switch and p.swing != 0.3)
+    with pytest.raises(ParamError) as e:
+        P.check({"type": "buf", "nx": 3, "swing": "400m", "itail": "1m"})
+    assert str(e.value).endswith("at 1 mA it builds with nx 1 or with swing 300 mV or with the "
+                                 "switch off")
+
+
+def test_check_without_a_circuit_gives_no_hint():
+    with pytest.raises(ParamError) as e:
+        P.check({"type": "mux2"})
+    assert str(e.value) == "gs_mux2_1: cell type 'mux2' has no circuit yet"
+
+
+def test_check_of_a_bias_that_does_not_fit(monkeypatch):
+    generator = fake(monkeypatch, lambda p: False)
+    with pytest.raises(ParamError) as e:
+        P.check({"type": "bias", "load": "rsil"})
+    msg = str(e.value)
+    assert msg.startswith("gs_bias_rsil: load rsil: the reference resistor of gs_bias")
+    assert msg.endswith("; it builds with load rppd") and "itail" not in msg
+    assert generator.calls == 1
+
+
+def test_check_range_errors_come_first(monkeypatch):
+    generator = fake(monkeypatch, lambda p: True)
+    with pytest.raises(ParamError, match="^swing 0.15 V is outside"):
+        P.check({"type": "buf", "swing": 0.15})
+    assert generator.calls == 0
+
+
+def test_check_draws_with_the_real_generator():
+    # the default cell and its library draw; nothing is written
+    assert P.check({"type": "buf"}).name == "gs_buf_1"
+    assert P.check({"type": "bias"}).name == "gs_bias"
+    assert P.check({"type": "fill", "sites": 64}).name == "gs_fill_64"
+
+
+def test_hint_reads_the_real_generator():
+    # Whatever the generator builds: a hint's value that builds does, the one past it does not.
+    import re
+    pattern = re.compile(r"itail (\S+) (uA|mA) builds .*?, (\S+) (uA|mA) does not")
+    for kw in ({"itail": "600u"}, {"itail": "200u"}, {"nx": 2}, {"itail": "1.2m"},
+               {"itail": "20u", "swing": "500m"}, {"load": "rsil"}):
+        given = dict(type="buf", **kw)
+        try:
+            P.check(given)
+            print(kw, "builds")
+            continue
+        except ParamError as e:
+            msg = str(e)
+        print(kw, msg)
+        found = pattern.search(msg)
+        if found:
+            scale = {"uA": 1, "mA": 1000}
+            works = round(float(found[1]) * scale[found[2]])
+            fails = round(float(found[3]) * scale[found[4]])
+            assert abs(works - fails) == 1
+            assert P._builds(CellParams.checked(**dict(given, itail=f"{works}u")).as_dict())
+            assert not P._builds(CellParams.checked(**dict(given, itail=f"{fails}u")).as_dict())
+
+
+# agreement of params, cell and library
+
+# Sets that cell refused before this check (its issue's list), and sets that built. Each is
+# read from the generator: whatever the outcome, params and cell must agree.
+AGREEMENT = [["--itail", "600u", "--switch", "on"], ["--itail", "200u", "--switch", "on"],
+             ["--nx", "2"], ["--load", "rsil", "--itail", "100u"], [], ["--itail", "150u"],
+             ["--itail", "50u"], ["--swing", "400m", "--switch", "off"],
+             ["--itail", "1m", "--load", "rsil"], ["--itail", "163u"], ["--itail", "164u"]]
+
+
+@pytest.mark.parametrize("args", AGREEMENT, ids=lambda a: " ".join(a) or "default")
+def test_params_and_cell_agree(tmp_path, capsys, args):
+    from gesteer.__main__ import main
+    rc_params = main(["params", "buf", *args])
+    said = capsys.readouterr()
+    rc_cell = main(["cell", "buf", *args, "--out", str(tmp_path)])
+    built = capsys.readouterr()
+    print(args, rc_params, said.err.strip() or said.out.strip())
+    assert rc_params == rc_cell and rc_params in (0, 2)
+    if rc_params:
+        assert said.err == built.err and said.err.startswith("gesteer: gs_buf_")
+        assert said.out == built.out == ""
+        assert files_under(tmp_path) == []
+    else:
+        name = said.out.strip()
+        assert said.out == f"{name}\n" and said.err == ""
+        assert (tmp_path / "build" / "gds" / f"{name}.gds").is_file()
+
+
+def test_default_cell_builds_in_both(tmp_path, capsys):
+    from gesteer.__main__ import main
+    assert main(["params", "buf"]) == 0 and capsys.readouterr().out == "gs_buf_1\n"
+    assert main(["cell", "buf", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "build" / "gds" / "gs_buf_1.gds").is_file()
+
+
+def test_generator_refusal_exits_2_before_a_file(monkeypatch, fake_build, tmp_path, capsys):
+    from gesteer.__main__ import main
+    fake(monkeypatch, lambda p: ua(p) > 163)
+    assert main(["params", "buf", "--itail", "200u"]) == 2
+    said = capsys.readouterr().err
+    assert main(["cell", "buf", "--itail", "200u", "--out", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == said
+    assert said.startswith("gesteer: gs_buf_2: MN: the switch does not fit; itail 163 uA builds")
+    assert fake_build == [] and files_under(tmp_path) == []
+
+
+def test_cli_refusal_as_a_command(gesteer_cli, tmp_path):
+    # a whole run of each command on a set refused before any drawing
+    said = gesteer_cli(["params", "bias", "--load", "rsil"], tmp_path)
+    built = gesteer_cli(["cell", "bias", "--load", "rsil", "--out", "."], tmp_path)
+    assert said.returncode == built.returncode == 2
+    assert said.stderr == built.stderr and "gs_bias_rsil: load rsil" in said.stderr
+    assert said.stdout == built.stdout == ""
+    assert files_under(tmp_path) == []

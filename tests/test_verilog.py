@@ -110,7 +110,7 @@ def test_buf_function(tmp_path):
 
 
 def test_buf_function_without_switch(tmp_path):
-    tb = BUF_TB.replace(", .EN(en)", "")
+    tb = BUF_TB.replace(", .EN(en)", "").replace("gs_buf_1 dut", "gs_buf_1_nosw dut")
     rows = simulate(tmp_path, verilog.write(CellParams("buf", switch=False)), tb)
     got = {r[2]: (r[3], r[4]) for r in rows}
     assert got == {"0": ("0", "1"), "1": ("1", "0")}
