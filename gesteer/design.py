@@ -2,7 +2,8 @@
 import math
 from dataclasses import dataclass
 
-from .params import CellParams, DRIVE_UNIT
+from . import tech
+from .params import CellParams, DRIVE_UNIT, SWING_MIN
 
 VCC = 2.5                      # typical supply
 V_RE = 0.2                     # degeneration drop of every tail on a VB rail (0.15 .. 0.3 V)
@@ -14,18 +15,38 @@ IREF = DRIVE_UNIT              # reference current of gs_bias
 # These are first-order values from the kit's model card. The benches measure the real
 # resistance at each corner.
 SHEET = {"rppd": 260.0, "rsil": 7.0}
-HEAD = {"rppd": 35.0, "rsil": 0.0}
+HEAD = {"rppd": 35.0, "rsil": 4.5}      # ohm um at each end (RCRPPD, RCRSIL)
 RES_W = {"rppd": 0.5, "rsil": 0.5}
 # In a chain the inner upper heads keep 0.22 um (M1.e) off the VCC rail: rppd heads reach
 # 0.43 um past the body, rsil heads 0.33 um.
 RES_CHAIN_SEG_L = {"rppd": 5.2, "rsil": 5.3}
 COLUMN_MAX_SEG_L = 12.0        # longest segment in a full-height column (gs_bias's Rref)
-RE_MAX_SEG_L = 10.0            # longest degeneration segment: a column above the tail's emitter
+# Longest degeneration segment. Its upper head then stays under the Metal1 wire that takes
+# Y_P under the load band where the loads reach past the pair (layout/buf.py).
+RE_MAX_SEG_L = 3.6
 RES_MIN_L = {"rppd": 0.5, "rsil": 0.5}   # um, the kit's shortest body (Rppd.e, Rsil.f)
+LOAD_MAX_SEGMENTS = 12         # series segments of one load, laid over the npn row
+
+# Current limits from the SG13G2 Process Specification (Rev. 1.2, 11 years at 105 C).
+# rppd: IMRPPD, 1.2 mA/um of width (section 2.8). rsil has no body limit there: "limited by
+# contacts" (section 2.7), and a contact carries 0.3 mA (section 2.15, tech.CONT_MA).
+BODY_MA_PER_UM = {"rppd": 1.2, "rsil": None}
+# Each head of an rppd or rsil PCell is one bar contact across the width. It is counted as
+# the square contacts that the width holds, as the kit's PCell code counts them
+# (utility_functions.CbResCurrent): (w - 2 x 0.07 + 0.18) / 0.34, rounded down.
+HEAD_CONT_PITCH = tech.CONT + tech.CONT_SPACE
+HEAD_CONT_EDGE = 2 * tech.GAT_ENC_CONT - tech.CONT_SPACE
 
 SWITCH_W = 2.0e-6              # per drive unit
 SWITCH_L = 0.13e-6
-SWITCH_NG = 1
+
+# The switch stands below the upper head of the last degeneration segment, whose lower edge
+# lies SWITCH_HEAD_Y um above the cell's bottom plus the segment's length (layout/buf.py).
+# One finger needs 2.24 um under its Activ for the gate contact and the EN pin. Several
+# fingers are joined by a poly bar below and a drain bar at the head, and need 1.68 um.
+SWITCH_HEAD_Y = 3.44
+SWITCH_BELOW_ONE = 2.24
+SWITCH_BELOW_FINGERS = 1.68
 
 # supply filter of every switching cell: VCC -Rf- VCCI, Cf from VCCI to VEE
 V_FILTER = 0.05                # Vf, the same drop in every cell, so that L1 levels match
@@ -48,6 +69,10 @@ def snap(x: float, grid: float = 0.005) -> float:
     return round(round(x / grid) * grid, 3)
 
 
+def up(x: float, grid: float = 0.005) -> float:
+    return round(math.ceil(round(x / grid, 6)) * grid, 3)
+
+
 def res_length(r_ohm: float, load: str, w: float = None) -> float:
     """Body length (um) of one resistor segment of r_ohm."""
     w = w or RES_W[load]
@@ -55,6 +80,40 @@ def res_length(r_ohm: float, load: str, w: float = None) -> float:
     if body <= 0:
         raise ValueError(f"{r_ohm:.0f} ohm is below the heads' resistance of {load}")
     return snap(body * w / SHEET[load])
+
+
+def head_contacts(w: float) -> int:
+    """Square contacts that a head w um wide counts as."""
+    return max(1, math.floor(round((w - HEAD_CONT_EDGE) / HEAD_CONT_PITCH, 6)))
+
+
+def res_current_limit(load: str, w: float) -> float:
+    """Current (A) that one segment w um wide may carry: its body and its head contacts."""
+    limit = head_contacts(w) * tech.CONT_MA * 1e-3
+    if BODY_MA_PER_UM[load] is not None:
+        limit = min(limit, BODY_MA_PER_UM[load] * w * 1e-3)
+    return limit
+
+
+def current_width(load: str, current: float) -> float:
+    """The narrowest width (um, at least the plain one) whose segment carries current."""
+    w = RES_W[load]
+    contacts = math.ceil(round(current / (tech.CONT_MA * 1e-3), 6))
+    w = max(w, up(contacts * HEAD_CONT_PITCH + HEAD_CONT_EDGE))
+    if BODY_MA_PER_UM[load] is not None:
+        w = max(w, up(current * 1e3 / BODY_MA_PER_UM[load]))
+    while res_current_limit(load, w) < current * (1 - 1e-9):
+        w = round(w + 0.005, 3)
+    return w
+
+
+def min_length_width(r_ohm: float, load: str) -> float:
+    """The narrowest width (um) at which one segment of r_ohm is no shorter than the kit's
+    minimum body."""
+    w = up((2 * HEAD[load] + SHEET[load] * RES_MIN_L[load]) / r_ohm)
+    while res_length(r_ohm, load, w) < RES_MIN_L[load] - 1e-9:
+        w = round(w + 0.005, 3)
+    return w
 
 
 @dataclass(frozen=True)
@@ -66,38 +125,100 @@ class Sizes:
     re_segments: int           # odd: the chain ends on an upper head, beside the switch
     re_l: float
     switch: bool
-    switch_w: float            # m
+    switch_w: float            # m, all fingers
     switch_ng: int
     nx: int
+    rl_w: float = 0.5          # um
+    re_w: float = 0.5          # um
 
 
-def segments(r_ohm: float, load: str, max_l: float, odd: bool = False, chain_l: float = None):
+def segments(r_ohm: float, load: str, max_l: float, odd: bool = False, chain_l: float = None,
+             w: float = None):
     """The fewest series segments (odd ones only, if asked) of at most max_l um that make
     r_ohm, and the length of each; segments of a chain (more than one) at most chain_l."""
     n = 1
     while True:
-        l = res_length(r_ohm / n, load)
+        l = res_length(r_ohm / n, load, w)
         if l <= (max_l if n == 1 or chain_l is None else chain_l):
             return n, l
         n += 2 if odd else 1
+
+
+def sized_chain(r_ohm: float, load: str, current: float, max_l: float, odd: bool = False,
+                chain_l: float = None):
+    """(segments, length, width) of a chain of r_ohm carrying current: as wide as the current
+    needs, and wider where one segment would be under the kit's minimum length."""
+    w = current_width(load, current)
+    n, l = segments(r_ohm, load, max_l, odd, chain_l, w)
+    if l < RES_MIN_L[load] - 1e-9:
+        w = max(w, min_length_width(r_ohm / n, load))
+        n, l = segments(r_ohm, load, max_l, odd, chain_l, w)
+    return n, l, w
+
+
+def switch_fingers(total_w: float, re_l: float):
+    """(fingers, finger width in um) of a switch total_w um wide below a degeneration
+    segment re_l um long. One finger where it fits, else the fewest that fit, each rounded
+    up to the grid."""
+    head = SWITCH_HEAD_Y + re_l
+    if total_w <= head - SWITCH_BELOW_ONE + 1e-9:
+        return 1, total_w
+    room = head - SWITCH_BELOW_FINGERS
+    fewest = max(2, math.ceil(round(total_w / room, 6)))
+
+    # Prefer a count that splits the width exactly on the grid, up to three more fingers.
+    for ng in range(fewest, fewest + 4):
+        finger = round(total_w / ng, 6)
+        if abs(finger - snap(finger)) < 1e-6:
+            return ng, snap(finger)
+    return fewest, up(total_w / fewest)
 
 
 def tail_sizes(p: CellParams) -> Sizes:
     """A tree's load, degeneration and switch. Without the switch, the degeneration also
     drops the switch's share, so that VB stays common to every tail of the row."""
     # The loads end on VCCI below the VCC rail, so a single segment keeps the chain's bound.
+    # Each load carries the whole tail current when its side is on.
     rl = p.swing / p.itail
-    n, l = segments(rl, p.load, RES_CHAIN_SEG_L[p.load], chain_l=RES_CHAIN_SEG_L[p.load])
+    seg = RES_CHAIN_SEG_L[p.load]
+    n, l, w = sized_chain(rl, p.load, p.itail, seg, chain_l=seg)
+    if n > LOAD_MAX_SEGMENTS:
+        raise ValueError(
+            f"swing {p.swing * 1e3:.0f} mV: the {p.load} load of {rl:.0f} ohm would be "
+            f"{n} segments of {l:g} x {w:g} um (the width that {_ua(p.itail)} needs), over the "
+            f"{LOAD_MAX_SEGMENTS} that the cell holds; {swing_that_fits(p, LOAD_MAX_SEGMENTS)}")
     switch = bool(getattr(p, "switch", True))
     re = (V_RE if switch else V_RE + V_SWITCH) / p.itail
-    n_re, re_l = segments(re, "rppd", RE_MAX_SEG_L, odd=True)
-    if re_l < RES_MIN_L["rppd"]:
-        # Refuse it. A wider degeneration resistor would serve, but the layout does not draw one.
-        raise ValueError(f"itail {p.itail * 1e3:.3g} mA: the degeneration of {re:.0f} ohm would "
-                         f"be {re_l} um of rppd, under the kit's {RES_MIN_L['rppd']} um (Rppd.e)")
+    n_re, re_l, re_w = sized_chain(re, "rppd", p.itail, RE_MAX_SEG_L, odd=True)
     k = p.itail / DRIVE_UNIT
+    switch_w = SWITCH_W * max(1.0, k)
+    ng, finger = switch_fingers(round(switch_w * 1e6, 3), re_l)
+    if ng > 1:
+        switch_w = round(ng * finger, 3) * 1e-6
     return Sizes(rl=rl, rl_segments=n, rl_l=l, re=re, re_segments=n_re, re_l=re_l,
-                 switch=switch, switch_w=SWITCH_W * max(1.0, k), switch_ng=SWITCH_NG, nx=p.nx)
+                 switch=switch, switch_w=switch_w, switch_ng=ng, nx=p.nx, rl_w=w, re_w=re_w)
+
+
+def _ua(current: float) -> str:
+    return f"{current * 1e6:.0f} uA"
+
+
+def largest_swing(p, most: int):
+    """The largest swing (whole mV, under p's) whose load takes at most `most` segments at
+    p's itail, or None if no swing from SWING_MIN does."""
+    seg = RES_CHAIN_SEG_L[p.load]
+    for mv in range(round(p.swing * 1e3) - 1, round(SWING_MIN * 1e3) - 1, -1):
+        n, _, _ = sized_chain(mv * 1e-3 / p.itail, p.load, p.itail, seg, chain_l=seg)
+        if n <= most:
+            return mv
+    return None
+
+
+def swing_that_fits(p, most: int) -> str:
+    mv = largest_swing(p, most)
+    if mv is None:
+        return f"at itail {_ua(p.itail)} no swing from {SWING_MIN * 1e3:.0f} mV fits"
+    return f"at itail {_ua(p.itail)} the swing can be at most {mv} mV"
 
 
 @dataclass(frozen=True)
@@ -151,6 +272,7 @@ def filter_sizes(p: CellParams, mim_l: float) -> FilterSizes:
     shortest = (2 * HEAD["rppd"] + SHEET["rppd"] * RES_MIN_L["rppd"]) / rf
     if shortest > w:
         w = round(math.ceil(round(shortest / 0.005, 6)) * 0.005, 3)
+    w = max(w, current_width("rppd", p.cell_current))
     l = res_length(rf, "rppd", w)
     fmax = fmax_estimate(p)
     cf = RC_FMAX_AIM / (fmax * rf)

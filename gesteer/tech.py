@@ -53,6 +53,7 @@ MN_W = 0.20               # Metal2..5 width (M2.a)
 MN_SPACE = 0.21           # M2.b
 MN_ENC_V = 0.005          # Vn.c
 MN_ENC_V_END = 0.05       # Vn.c1
+M1_AREA = 0.09            # M1.d
 MN_AREA = 0.144           # M2.d, Mn.d
 MN_SPACE_WIDE = 0.24      # Mn.e: beside metal over 0.39 wide, parallel run over 1 um
 TV1 = 0.42                # TV1.a

@@ -9,7 +9,7 @@ from gesteer import cdl, circuits
 from gesteer.params import CellParams
 
 # Terminal order of the kit's devices as CDL cards carry them.
-ORDER = {"npn13G2": ("C", "B", "E", "BN"), "rppd": ("A", "B", "BN"),
+ORDER = {"npn13G2": ("C", "B", "E", "BN"), "rppd": ("A", "B", "BN"), "rsil": ("A", "B", "BN"),
          "sg13_lv_nmos": ("D", "G", "S", "BN"), "cap_cmim": ("PLUS", "MINUS")}
 
 # gs_buf_1 as the comment of gesteer/circuits/buf.py draws it:
@@ -171,3 +171,48 @@ def test_same_parameters_same_bytes(t):
     r = subprocess.run([PYTHON, "-c", code], env=env, capture_output=True, timeout=60)
     assert r.returncode == 0, r.stderr
     assert r.stdout == a.encode()
+
+
+# Cells off the default: several emitters, wide resistors, a switch in fingers, rsil loads
+
+def _cards(**kw):
+    return parse(cdl.write(circuits.make(CellParams("buf", **kw))))[2]
+
+
+def test_nx_reaches_every_npn():
+    devs = _cards(nx=10)
+    for q in ("XQL", "XQR", "XQD", "XQT"):
+        assert devs[q][2] == {"Nx": "10", "le": "900n", "we": "70n"}
+
+
+def test_switch_in_fingers():
+    # 164 uA: 3.28 um of switch as two fingers, the CDL's w the whole width
+    devs = _cards(itail="164u")
+    assert devs["MMN"][0] == "sg13_lv_nmos"
+    assert devs["MMN"][2] == {"w": "3.28u", "l": "130n", "ng": "2"}
+    assert _cards(itail="163u")["MMN"][2] == {"w": "3.26u", "l": "130n", "ng": "1"}
+
+
+def test_wide_degeneration():
+    # 505 uA: 396 ohm, 0.64 um wide so that its heads hold two contacts' current
+    devs = _cards(itail="505u", swing=0.5)
+    assert (devs["XRE"][2]["w"], devs["XRE"][2]["l"]) == ("640n", "705n")
+    assert rppd_ohm(devs["XRE"][2]) == pytest.approx(0.2 / 505e-6, rel=0.01)
+
+
+def test_rsil_loads():
+    # 1 mA, 0.2 V: 200 ohm of rsil in six segments 1.32 um wide, 7 ohm/sq and 4.5 ohm um
+    # at each head
+    devs = _cards(itail="1m", swing=0.2, load="rsil")
+    segs = {i: d for i, d in devs.items() if i.startswith("XRLN")}
+    assert len(segs) == 6 and {d[0] for d in segs.values()} == {"rsil"}
+    ohm = sum(7 * si(d[2]["l"]) / si(d[2]["w"]) + 2 * 4.5e-6 / si(d[2]["w"])
+              for d in segs.values())
+    assert ohm == pytest.approx(200, rel=0.01)
+    assert {d[2]["w"] for d in segs.values()} == {"1.32u"}
+    node = "Y_N"
+    for k in range(1, 7):
+        model, t, _ = devs[f"XRLN{k}"]
+        assert t["A"] == node
+        node = t["B"]
+    assert node == "VCCI"

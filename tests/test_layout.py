@@ -152,9 +152,9 @@ def test_same_parameters_give_identical_views(tmp_path, built):
 
 
 def test_load_that_does_not_fit_writes_nothing(tmp_path):
-    # swing 0.5 V at 20 uA wants a 25 kohm load: refused before a file is written
-    with pytest.raises(ValueError):
-        build_cell(CellParams("buf", itail=20e-6, swing=0.5), tmp_path)
+    # 0.3 V at 100 uA wants 3 kohm of rsil, 33 segments: refused before a file is written
+    with pytest.raises(ValueError, match="33 segments"):
+        build_cell(CellParams("buf", itail=100e-6, swing=0.3, load="rsil"), tmp_path)
     assert not any(tmp_path.rglob("*"))
 
 
@@ -174,23 +174,30 @@ def test_fill_is_its_sites_wide_and_ties_the_substrate(tmp_path, sites):
     assert all(c.width() == 160 and c.height() == 160 for c in conts)
 
 
-# The degeneration V(Re) / itail (V(Re) is 0.2 V, or 0.23 V without the switch) must be at
-# least the kit's 0.5 um of rppd (Rppd.e), which is 400 ohm. The generator therefore draws a
-# tree up to 500 uA (575 uA without the switch) and refuses more before writing a file. The
-# parameters allow up to 1.2 mA per emitter, which would need a wider degeneration resistor.
+# The degeneration V(Re) / itail (0.2 V, or 0.23 V without the switch) was refused above
+# 500 uA (575 uA without the switch), where 0.5 um wide rppd falls under the kit's 0.5 um
+# (Rppd.e). It is now drawn wider, so every segment keeps 0.5 um of body, and at least as
+# wide as its current needs.
 
-@pytest.mark.parametrize("itail,switch", [(500e-6, True), (575e-6, False)])
-def test_degeneration_at_the_kit_minimum(itail, switch):
-    from gesteer import circuits
+@pytest.mark.parametrize("itail,switch", [(500e-6, True), (505e-6, True), (575e-6, False),
+                                          (580e-6, False), (1.2e-3, True)])
+def test_degeneration_keeps_the_kit_minimum(itail, switch):
+    from gesteer import circuits, design
     c = circuits.make(CellParams("buf", itail=itail, swing=0.5, switch=switch))
-    assert min(dv.params["l"] for dv in c.devices if dv.role == "degeneration") >= 0.5e-6
+    segments = [dv for dv in c.devices if dv.role == "degeneration"]
+    print(itail, [(dv.params["w"], dv.params["l"]) for dv in segments])
+    for dv in segments:
+        assert dv.params["l"] >= 0.5e-6 - 1e-12
+        assert design.res_current_limit("rppd", dv.params["w"] * 1e6) >= itail
 
 
-@pytest.mark.parametrize("itail,switch", [(505e-6, True), (580e-6, False)])
-def test_degeneration_under_the_kit_minimum_writes_nothing(tmp_path, itail, switch):
-    with pytest.raises(ValueError, match="Rppd.e"):
-        build_cell(CellParams("buf", itail=itail, swing=0.5, switch=switch), tmp_path)
-    assert not any(tmp_path.rglob("*"))
+def test_degeneration_past_the_old_limit_builds(tmp_path):
+    # 505 uA with the switch: 396 ohm, 0.64 um wide (two contacts' width) and 0.705 um long
+    files = build_cell(CellParams("buf", itail=505e-6, swing=0.5), tmp_path)
+    ly, top = _layout(files["gds"])
+    bodies = [(round(b[2] - b[0], 3), round(b[3] - b[1], 3)) for b in _boxes_um(ly, top, 128, 0)]
+    assert (0.64, 0.705) in bodies, bodies
+    assert all(l >= 0.5 for _, l in bodies), bodies
 
 
 # --- the supply filter: Rf in the load band, Cf's MIM over the cell ----------------------
@@ -249,11 +256,12 @@ def test_buf_1_is_drawn_wider_and_says_so(tmp_path, capsys):
 
 
 # Where the widths cross, with the generator as it is: at swing 0.26 the devices need 32.64 um
-# up to 37 uA and 30.24 um from 38 uA (one degeneration segment instead of three), against
-# 31.20 um for the MIM. At swing 0.25 Cf outgrows the devices' 30.24 um from 84 uA.
+# up to 99 uA and 30.24 um from 100 uA (one degeneration segment instead of three), against
+# 31.68 um for the MIM. At swing 0.25 the switch's second finger takes the devices from
+# 30.24 um to 31.20 um at 164 uA, as wide as the MIM there, and Cf outgrows them at 175 uA.
 @pytest.mark.parametrize("itail,swing,width,devices", [
-    (37e-6, 0.26, 32.64, None), (38e-6, 0.26, 31.20, 30.24),
-    (83e-6, 0.25, 30.24, None), (84e-6, 0.25, 30.72, 30.24)])
+    (99e-6, 0.26, 32.64, None), (100e-6, 0.26, 31.68, 30.24),
+    (163e-6, 0.25, 31.20, 30.24), (164e-6, 0.25, 31.20, None), (175e-6, 0.25, 31.68, 31.20)])
 def test_width_where_cf_stops_fitting(tmp_path, capsys, itail, swing, width, devices):
     files = build_cell(CellParams("buf", itail=itail, swing=swing), tmp_path)
     out = capsys.readouterr().out
@@ -298,3 +306,277 @@ def test_rf_just_under_the_kit_minimum_is_drawn_wider(tmp_path):
     ly, top = _layout(files["gds"])
     bodies = [(round(b[2] - b[0], 3), round(b[3] - b[1], 3)) for b in _boxes_um(ly, top, 128, 0)]
     assert (0.505, 0.5) in bodies, bodies
+
+
+# --- sizes across the ranges: nx, wide resistors, switch fingers, rsil loads --------------
+
+RANGE_CELLS = {
+    "nx 2": CellParams("buf", nx=2),
+    "nx 10": CellParams("buf", nx=10),
+    "fingers": CellParams("buf", itail=164e-6),
+    "600 uA": CellParams("buf", itail=600e-6),
+    "rppd 1 mA": CellParams("buf", itail=1e-3, swing=0.5),
+    "rsil 1 mA": CellParams("buf", itail=1e-3, swing=0.2, load="rsil"),
+    "20 uA": CellParams("buf", itail=20e-6, swing=0.2),
+}
+
+
+@pytest.fixture(scope="module")
+def range_built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("range")
+    out = {}
+    for label, p in RANGE_CELLS.items():
+        print("building", label, p.name)
+        out[label] = build_cell(p, root)
+    return out
+
+
+def _npn_pads(ly, top):
+    """The npn13G2 emitter pads (Metal2.pin marks the PCells leave), left to right."""
+    li = ly.find_layer(10, 2)
+    texts = {(t.text.x, t.text.y) for t in _shapes(ly, top, 10, 25)}
+    pads = [s.bbox() for s in top.shapes(li).each()
+            if not any(s.bbox().contains(x, y) for x, y in texts)]
+    return sorted(pads, key=lambda b: b.left)
+
+
+def _joined(m1, box):
+    """The merged Metal1 polygons that reach into box."""
+    return m1.interacting(db.Region(box))
+
+
+@pytest.mark.parametrize("label,nx", [("nx 2", 2), ("nx 10", 10), ("600 uA", 1)])
+def test_every_emitter_strip_is_joined(range_built, label, nx):
+    ly, top = _layout(range_built[label]["gds"])
+    m1 = db.Region(top.begin_shapes_rec(ly.find_layer(8, 0))).merged()
+    pads = _npn_pads(ly, top)
+    assert len(pads) == 4, pads                        # QL, QR, QD, QT
+    strip_w = round(1.85 * 1000) * (nx - 1) + 1490     # the PCell's pad: 1.49 um at Nx = 1
+    assert all(p.width() == strip_w for p in pads), [p.width() for p in pads]
+
+    # one Metal1 net over each pad's emitter strips, QL and QR on the same one
+    nets = [_joined(m1, p) for p in pads]
+    assert all(n.count() == 1 for n in nets), [n.count() for n in nets]
+    assert (nets[0] ^ nets[1]).is_empty()
+    strips = db.Region(top.begin_shapes_rec(ly.find_layer(8, 0))) & db.Region(pads[0])
+    assert (strips - nets[0]).is_empty()
+
+
+@pytest.mark.parametrize("label", list(RANGE_CELLS))
+def test_range_cell_pins_on_tracks(range_built, label):
+    ly, top = _layout(range_built[label]["gds"])
+    x = {}
+    for name, shapes in _labelled_pins(ly, top).items():
+        for ln, b in shapes:
+            if ln == 10:
+                k = _um(b.center().x) / T.M2_PITCH - 0.5
+                assert k == pytest.approx(round(k)), f"{label}: pin {name} off the Metal2 tracks"
+                assert b.width() == round(T.PIN_W * 1000)
+                x[name] = _um(b.center().x)
+    assert set(x) == {"A_P", "A_N", "Y_P", "Y_N", "EN"}
+    assert x["A_N"] - x["A_P"] == pytest.approx(T.M2_PITCH)
+    assert x["Y_N"] - x["Y_P"] == pytest.approx(T.M2_PITCH)
+    (w, _), pins = _lef_macro(range_built[label]["lef"].read_text())
+    assert w == pytest.approx(_width(ly, top)) and set(pins) == set(_labelled_pins(ly, top))
+
+
+def test_cell_grows_with_nx():
+    from gesteer import circuits, layout
+    widths = []
+    for nx in (1, 2, 10):
+        p = CellParams("buf", nx=nx)
+        d = layout.generate(circuits.make(p), p)
+        widths.append(_um(d.top.bbox().width()))
+        print("nx", nx, "width", widths[-1], d.note)
+    assert widths[0] < widths[1] < widths[2]
+
+
+def test_switch_with_fingers(range_built):
+    # 164 uA wants 3.28 um of switch, more than one finger below the 2.075 um degeneration
+    # holds (3.275 um): two fingers of 1.64 um
+    from gesteer import circuits
+    mn = circuits.make(RANGE_CELLS["fingers"]).device("MN")
+    assert (mn.params["ng"], mn.params["w"]) == (2, pytest.approx(3.28e-6))
+    # two channels (GatPoly over Activ), their gates one poly net
+    ly, top = _layout(range_built["fingers"]["gds"])
+    act = db.Region(top.begin_shapes_rec(ly.find_layer(1, 0)))
+    poly = db.Region(top.begin_shapes_rec(ly.find_layer(5, 0))).merged()
+    channels = (act & poly).merged()
+    assert channels.count() == 2
+    assert poly.interacting(channels).count() == 1
+    # 163 uA still fits one finger of 3.26 um
+    one = circuits.make(CellParams("buf", itail=163e-6)).device("MN")
+    assert (one.params["ng"], one.params["w"]) == (1, pytest.approx(3.26e-6))
+
+
+@pytest.mark.parametrize("itail,nx", [(164e-6, 1), (300e-6, 1), (1.2e-3, 1), (1.201e-3, 2),
+                                     (1.344e-3, 2)])
+def test_switch_keeps_its_width_per_drive_unit(itail, nx):
+    from gesteer import circuits
+    mn = circuits.make(CellParams("buf", nx=nx, itail=itail, swing=0.5)).device("MN")
+    assert mn.params["w"] == pytest.approx(2e-6 * itail / 100e-6, abs=mn.params["ng"] * 5e-9)
+    assert mn.params["w"] >= 2e-6 * itail / 100e-6 - 1e-12
+
+
+def test_switch_fingers_at_their_bound():
+    from gesteer import design
+    # one finger up to head - 2.24 um, that is re_l + 1.2 um; 5 nm more takes two
+    assert design.switch_fingers(3.2, 2.0) == (1, 3.2)
+    assert design.switch_fingers(3.205, 2.0) == (2, pytest.approx(1.605))
+    # fingers of at most re_l + 1.76 um, split exactly where the grid allows
+    assert design.switch_fingers(24.0, 0.575) == (12, 2.0)
+    ng, finger = design.switch_fingers(24.02, 0.575)
+    assert finger <= 0.575 + 1.76 and ng * finger >= 24.02 - 1e-9
+
+
+def test_rsil_load_near_one_milliamp(range_built):
+    # 200 ohm of rsil carrying 1 mA: four contacts' width (1.32 um) in six segments
+    from gesteer import circuits, design
+    c = circuits.make(RANGE_CELLS["rsil 1 mA"])
+    loads = [dv for dv in c.devices if dv.role == "load"]
+    assert {dv.model for dv in loads} == {"rsil"} and len(loads) == 12
+    for dv in loads:
+        assert dv.params["w"] == pytest.approx(1.32e-6)
+        assert dv.params["l"] <= design.RES_CHAIN_SEG_L["rsil"] * 1e-6
+        assert design.res_current_limit("rsil", dv.params["w"] * 1e6) >= 1e-3
+    ohm = sum(design.SHEET["rsil"] * dv.params["l"] / dv.params["w"]
+              + 2 * design.HEAD["rsil"] / (dv.params["w"] * 1e6) for dv in loads[:6])
+    assert ohm == pytest.approx(200, rel=0.01)
+    ly, top = _layout(range_built["rsil 1 mA"]["gds"])
+    assert len(_boxes_um(ly, top, 128, 0)) == 12 + 1 + 1     # loads, Rf, the degeneration
+
+
+def test_rppd_load_at_high_current_is_wide():
+    from gesteer import circuits, design
+    c = circuits.make(RANGE_CELLS["rppd 1 mA"])
+    for dv in c.devices:
+        if dv.model in ("rppd", "rsil"):
+            current = 1e-3
+            assert design.res_current_limit(dv.model, dv.params["w"] * 1e6) >= current, dv.name
+            assert dv.params["l"] >= 0.5e-6 - 1e-12, dv.name
+
+
+@pytest.mark.parametrize("current,width", [(300e-6, 0.5), (301e-6, 0.64), (600e-6, 0.64),
+                                           (601e-6, 0.98), (1.2e-3, 1.32), (1.201e-3, 1.66)])
+def test_width_for_a_current(current, width):
+    from gesteer import design
+    assert design.current_width("rsil", current) == pytest.approx(width)
+    assert design.current_width("rppd", current) == pytest.approx(width)
+    assert design.res_current_limit("rsil", width) >= current
+    assert design.res_current_limit("rsil", round(width - 0.005, 3)) < current or width == 0.5
+
+
+def test_current_limit_takes_the_lesser(monkeypatch):
+    from gesteer import design
+    # contacts bind at the kit's numbers; a body limit under them binds instead
+    assert design.res_current_limit("rppd", 0.5) == pytest.approx(0.3e-3)
+    monkeypatch.setitem(design.BODY_MA_PER_UM, "rppd", 0.2)
+    assert design.res_current_limit("rppd", 0.5) == pytest.approx(0.1e-3)
+    assert design.current_width("rppd", 0.2e-3) == pytest.approx(1.0)
+
+
+def test_load_past_its_segments_is_refused(tmp_path):
+    # rsil at 300 uA, 0.5 um wide: twelve segments of at most 5.3 um (92.2 ohm each, the
+    # length on the 5 nm grid) hold 332 mV; 333 mV is refused before a file is written
+    from gesteer import circuits, layout
+    p = CellParams("buf", itail=300e-6, swing=0.332, load="rsil")
+    c = circuits.make(p)
+    assert len([dv for dv in c.devices if dv.role == "load"]) == 24
+    layout.generate(c, p)
+    with pytest.raises(ValueError, match=r"swing 333 mV: .* 13 segments .* at most 332 mV"):
+        build_cell(CellParams("buf", itail=300e-6, swing=0.333, load="rsil"), tmp_path)
+    assert not any(tmp_path.rglob("*"))
+
+
+def test_load_too_long_for_any_swing_says_so():
+    from gesteer import circuits
+    with pytest.raises(ValueError, match="no swing from 200 mV fits"):
+        circuits.make(CellParams("buf", itail=100e-6, swing=0.2, load="rsil"))
+
+
+def test_loads_beyond_the_pair_need_a_low_degeneration(tmp_path, monkeypatch):
+    # At 0.3 V, 27 uA takes four 0.5 um segments, which fit over the pair. 26 uA takes five,
+    # which reach past QR. With degeneration segments of up to 10 um (the limit before
+    # design.RE_MAX_SEG_L kept them under the Y_P wire) its column rises into the wire's way.
+    # The refusal names the swing that keeps four segments at 26 uA, which builds.
+    from gesteer import circuits, design, layout
+    p = CellParams("buf", itail=26e-6)
+    layout.generate(circuits.make(p), p)
+    monkeypatch.setattr(design, "RE_MAX_SEG_L", 10.0)
+    for p in (CellParams("buf", itail=27e-6), CellParams("buf", itail=26e-6, swing=0.295)):
+        layout.generate(circuits.make(p), p)
+    with pytest.raises(ValueError, match=r"^itail 26 uA, swing 300 mV: .*degeneration's "
+                                         r"column.* swing can be at most 295 mV$"):
+        build_cell(CellParams("buf", itail=26e-6), tmp_path)
+    assert not any(tmp_path.rglob("*"))
+
+
+def test_npn_terminal_reader_refuses_a_garbled_device():
+    from gesteer.layout.draw import Drawer, _terminals
+    d = Drawer("t")
+    cell = d.ly.create_cell("npn13G2", "SG13_dev", {"Nx": 3, "le": "0.9u", "we": "0.07u"})
+    t = _terminals(d.ly, cell, "npn13G2", {"Nx": 3})
+    assert [k for k in t if k[:1] == "E" and k[1:].isdigit()] == ["E0", "E1", "E2"]
+    assert t["B"].cy < t["E1"].cy < t["C"].cy
+    assert t["EM2"].x0 <= t["E0"].x0 and t["E2"].x1 <= t["EM2"].x1
+    with pytest.raises(RuntimeError, match="5 Metal1 shapes, expected 4"):
+        _terminals(d.ly, cell, "npn13G2", {"Nx": 2})
+
+
+def test_switch_room_in_the_sizing_is_the_drawn_one(monkeypatch):
+    # design.switch_fingers counts on the head's lower edge at SWITCH_HEAD_Y + the segment's
+    # length; the drawing must put it there
+    from gesteer import circuits, design, layout
+    from gesteer.layout import buf
+    seen = []
+    for name in ("_switch", "_switch_fingers"):
+        real = getattr(buf, name)
+
+        def spy(d, MN, head, x_left, real=real):
+            seen.append(head)
+            return real(d, MN, head, x_left)
+        monkeypatch.setattr(buf, name, spy)
+    for itail in (100e-6, 164e-6, 1.2e-3):
+        seen.clear()
+        p = CellParams("buf", itail=itail, swing=0.5)
+        c = circuits.make(p)
+        layout.generate(c, p)
+        re_l = c.device("RE").params["l"] * 1e6
+        assert seen[0].y0 == pytest.approx(design.SWITCH_HEAD_Y + re_l), itail
+
+
+def test_fingers_that_do_not_fit_are_refused():
+    from gesteer import circuits
+    from gesteer.layout import buf
+    from gesteer.layout.draw import Box, Drawer
+    mn = circuits.make(CellParams("buf", itail=164e-6)).device("MN")
+    # two fingers of 1.64 um need the head's lower edge at 1.64 + 1.68 = 3.32 um at least
+    with pytest.raises(ValueError, match="do not fit below the degeneration's head"):
+        buf._switch_fingers(Drawer("t"), mn, Box(10.0, 3.315, 10.46, 3.615), 10.7)
+    width, foot = buf._switch_fingers(Drawer("t"), mn, Box(10.0, 3.32, 10.46, 3.62), 10.7)
+    assert foot is None and width > 10.7
+
+
+@pytest.mark.parametrize("switch", ["on", "off"])
+def test_currents_across_the_range_draw(switch):
+    # a coarse sweep; every whole uA is swept outside pytest (see the range notes in
+    # doc/template.md)
+    from gesteer import circuits, layout
+    for ua in range(164, 1201, 73):
+        p = CellParams.checked(type="buf", itail=f"{ua}u", swing=0.3, switch=switch)
+        layout.generate(circuits.make(p), p)
+
+
+@pytest.mark.parametrize("itail", [163e-6, 164e-6, 600e-6, 1200e-6])
+def test_every_metal1_piece_keeps_the_minimum_area(itail, tmp_path):
+    # The finger switch's gate pad once fell to 0.075 um2 at 1.2 mA, where EN's track
+    # comes close (M1.d in the kit DRC).
+    files = build_cell(CellParams.checked(type="buf", itail=itail), tmp_path)
+    ly = db.Layout()
+    ly.read(str(files["gds"]))
+    top = ly.top_cell()
+    metal1 = db.Region(top.begin_shapes_rec(ly.find_layer(8, 0)))
+    metal1.merge()
+    smallest = min(p.area() for p in metal1.each()) * ly.dbu ** 2
+    print(f"{itail * 1e6:.0f} uA: smallest Metal1 piece {smallest:.4f} um2")
+    assert smallest >= 0.09 - 1e-9

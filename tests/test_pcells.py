@@ -18,6 +18,9 @@ def _shapes(ly, cell):
 
 @pytest.mark.parametrize("cell_type,kw", [("buf", {"itail": 100e-6, "swing": 0.3}),
                                           ("buf", {"swing": 0.5, "switch": False}),
+                                          ("buf", {"nx": 2}),
+                                          ("buf", {"itail": 164e-6}),
+                                          ("buf", {"itail": 1e-3, "swing": 0.2, "load": "rsil"}),
                                           ("bias", {})])
 def test_pcell_draws_the_generator_cell(cell_type, kw):
     lib = pcells.register()

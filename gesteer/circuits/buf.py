@@ -1,7 +1,7 @@
 """Circuit of gs_buf."""
 from . import Circuit, Device
 from .. import template
-from ..design import RES_W, SWITCH_L, filter_sizes, tail_sizes
+from ..design import SWITCH_L, filter_sizes, tail_sizes
 
 
 def circuit(p):
@@ -32,7 +32,7 @@ def circuit(p):
         Device("QR", "npn13G2", {"C": "Y_P", "B": "A_N", "E": "CE", "BN": "VEE"}, dict(npn), "pair"),
         Device("QD", "npn13G2", {"C": "CE", "B": "CE", "E": "TC", "BN": "VEE"}, dict(npn), "diode"),
         Device("QT", "npn13G2", {"C": "TC", "B": "VB", "E": "RE", "BN": "VEE"}, dict(npn), "tail"),
-    ] + chain("RE", "RE", tail_foot, "rppd", s.re_segments, s.re_l, "degeneration")
+    ] + chain("RE", "RE", tail_foot, "rppd", s.re_segments, s.re_l, s.re_w, "degeneration")
     if s.switch:
         c.devices.append(Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"},
                                 {"w": s.switch_w, "l": SWITCH_L, "ng": s.switch_ng}, "switch"))
@@ -48,14 +48,14 @@ def circuit(p):
 
 def load_chain(name, out, load, s):
     """A load of s.rl_segments equal segments in series, from the output `out` to VCCI."""
-    return chain(name, out, "VCCI", load, s.rl_segments, s.rl_l, "load")
+    return chain(name, out, "VCCI", load, s.rl_segments, s.rl_l, s.rl_w, "load")
 
 
-def chain(name, a, b, model, n, l_um, role):
+def chain(name, a, b, model, n, l_um, w_um, role):
     """n equal resistor segments in series from net a (first segment) to net b (last).
     One segment keeps the plain name (RLN); more are RLN1, RLN2, ... with nets a_1, a_2..."""
     nets = [a] + [f"{a}_{k}" for k in range(1, n)] + [b]
-    res = {"w": RES_W[model] * 1e-6, "l": l_um * 1e-6}
+    res = {"w": w_um * 1e-6, "l": l_um * 1e-6}
     return [Device(name if n == 1 else f"{name}{k + 1}", model,
                    {"A": nets[k], "B": nets[k + 1], "BN": "VEE"}, dict(res), role)
             for k in range(n)]

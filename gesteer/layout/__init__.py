@@ -6,7 +6,9 @@ def generate(circuit, params):
     from . import bias, buf, fill
     if params.type == "fill":
         return fill.draw(circuit, params.sites)
-    drawers = {"bias": bias.draw, "buf": buf.draw}
+    if params.type == "buf":
+        return buf.draw(circuit, params)
+    drawers = {"bias": bias.draw}
     if params.type not in drawers:
         raise NotImplementedError(f"cell type {params.type!r} has no layout yet")
     return drawers[params.type](circuit)

@@ -57,6 +57,12 @@ def place_npn_row(d, devs, x_start):
     return placed, x
 
 
+def column_pitch(dev):
+    """Pitch (um) from a resistor column to the next: SEG_PITCH for the plain 0.5 um width,
+    wider by what the device is wider."""
+    return round(SEG_PITCH + (dev.params["w"] * 1e6 - 0.5), 3)
+
+
 def track_between(lo, hi, count=1, width=T.PIN_W):
     """The first `count` Metal2 tracks whose wires lie wholly inside [lo, hi]."""
     ks = []

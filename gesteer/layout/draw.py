@@ -58,7 +58,8 @@ class Device:
 
     def __init__(self, name, cell, x, y, terminals):
         self.name, self.cell, self.x, self.y = name, cell, x, y
-        self.t = terminals        # terminal -> Box on Metal1 (npn E: the Metal1 centre strip;
+        self.t = terminals        # terminal -> Box on Metal1 (npn E: the leftmost emitter
+                                  # strip, E0 .. E<Nx-1> each strip, EM2 their Metal2 pad;
                                   # cmim: PLUS on TopMetal1, MINUS on Metal5, and MIM)
         self.bbox = None
 
@@ -130,7 +131,7 @@ class Drawer:
         if c is None:
             raise RuntimeError(f"the kit PCell {pcell} did not build with {params}")
         self.top.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
-        terms = _terminals(self.ly, c, pcell)
+        terms = _terminals(self.ly, c, pcell, params)
         d = Device(name, c, x, y, {k: v.moved(x, y) for k, v in terms.items()})
         bb = c.bbox()
         d.bbox = Box(bb.left / 1000 + x, bb.bottom / 1000 + y, bb.right / 1000 + x, bb.top / 1000 + y)
@@ -166,14 +167,60 @@ def _boxes(ly, cell, layer):
             for p in r.each()]
 
 
-def _terminals(ly, cell, pcell):
-    """Terminal shapes of a kit device on Metal1, read from the PCell as built."""
+def _texts(ly, cell, layer):
+    li = ly.find_layer(*layer)
+    if li is None:
+        return []
+    out = []
+    for it in cell.begin_shapes_rec(li).each():
+        if it.shape().is_text():
+            t = it.shape().text.transformed(it.trans())
+            out.append((t.string, t.x / 1000, t.y / 1000))
+    return out
+
+
+def _inside(b, x, y):
+    return b.x0 <= x <= b.x1 and b.y0 <= y <= b.y1
+
+
+def _npn_terminals(ly, cell, params):
+    """The strips of an npn13G2: base (lowest), Nx emitter strips side by side, collector
+    (highest), and the Metal2 pad that joins the emitters. The PCell's pin texts on 63/0
+    must lie on them."""
+    nx = int((params or {}).get("Nx", 1))
     m1 = sorted(_boxes(ly, cell, tech.LAYERS["Metal1"]), key=lambda b: (b.cy, b.cx))
+    if len(m1) != nx + 2:
+        raise RuntimeError(f"npn13G2 Nx={nx} has {len(m1)} Metal1 shapes, expected {nx + 2}")
+    base, collector = m1[0], m1[-1]
+    emitters = sorted(m1[1:-1], key=lambda b: b.cx)
+    if not all(base.y1 < e.y0 and e.y1 < collector.y0 for e in emitters):
+        raise RuntimeError(f"npn13G2 Nx={nx}: the emitter strips are not between base and "
+                           f"collector")
+    m2 = _boxes(ly, cell, tech.LAYERS["Metal2"])
+    if len(m2) != 1 or not all(m2[0].x0 <= e.x0 and e.x1 <= m2[0].x1 for e in emitters):
+        raise RuntimeError(f"npn13G2 Nx={nx}: no single Metal2 pad over its emitters")
+    t = {"B": base, "C": collector, "E": emitters[0], "EM2": m2[0]}
+    t.update({f"E{k}": e for k, e in enumerate(emitters)})
+
+    # check the PCell's own names
+    where = {"B": base, "C": collector, "E": m2[0]}
+    found = set()
+    for name, x, y in _texts(ly, cell, (63, 0)):
+        if name in where:
+            if not _inside(where[name], x, y):
+                raise RuntimeError(f"npn13G2 Nx={nx}: its {name} text is off the strip read "
+                                   f"as {name}")
+            found.add(name)
+    if found != set(where):
+        raise RuntimeError(f"npn13G2 Nx={nx}: no {', '.join(sorted(set(where) - found))} text")
+    return t
+
+
+def _terminals(ly, cell, pcell, params=None):
+    """Terminal shapes of a kit device on Metal1, read from the PCell as built."""
     if pcell == "npn13G2":
-        # three strips stacked: base (lowest), emitter (centre), collector (highest)
-        if len(m1) != 3:
-            raise RuntimeError(f"npn13G2 has {len(m1)} Metal1 shapes, expected 3")
-        return {"B": m1[0], "E": m1[1], "C": m1[2]}
+        return _npn_terminals(ly, cell, params)
+    m1 = sorted(_boxes(ly, cell, tech.LAYERS["Metal1"]), key=lambda b: (b.cy, b.cx))
     if pcell in ("rppd", "rsil"):
         if len(m1) != 2:
             raise RuntimeError(f"{pcell} has {len(m1)} Metal1 shapes, expected 2")

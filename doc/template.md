@@ -20,8 +20,13 @@ reason for each. Layer names are the kit's.
 | VB | Metal3, 0.42 um wide, centred at y = 18 x 0.42 = 7.56 um, full width, a pin with SHAPE ABUTMENT | joins by abutment; mid-height, so a row flip leaves it in place; every other Metal3 of the cell (the filter's via stacks) keeps at least one 0.42 um pitch from it |
 | signal pins | Metal2, 0.20 um wide, on the tracks x = (k + 0.5) x 0.48 um; a pair on adjacent tracks, P left of N | the router's Metal2 tracks; gs_buf_1: A_P, A_N, Y_P, Y_N on four adjacent tracks between the pair, EN beside the switch |
 | npn row | npn13G2 rings 0.22 um apart (Act.b), the first ring's Activ 0.58 um from the left edge and 0.57 um above the bottom edge | Nx = 1: 6.52 um a device |
+| several emitters | an npn13G2 of Nx emitters is 1.85 um wider for each emitter past the first; its Nx emitter strips stand between its base strip (below) and its collector strip (above), and a Metal1 wire at the emitters' height runs across every strip (the PCell also joins them on its own Metal2) | the PCell's emitter pitch; the pin tracks between QL and QR keep 0.21 um (M2.b) from the PCells' Metal2 over the emitters |
 | load band | rppd loads above the npn row, body from y = 8.42 um, at most 5.2 um of body in one segment; each chain ends on VCCI, and Rf's upper head is tied to the VCC rail | EXTB.c (0.31 um to the npn13G2's pSD) below; an upper head keeps 0.22 um (M1.e) from the wide VCC rail, and 0.16 um of margin to the top edge lets a flipped row's loads keep EXTB.a/pSD.b across the VCC edge |
 | resistor columns | rppd columns 1.32 um apart; Rf in the column right of the RLP chain | Sal.b: 0.42 um between SalBlocks; a wider Rf grows to the right |
+| resistor width | 0.5 um, or as wide as the segment's current needs, or wider where one segment would be under 0.5 um long (Rppd.e, Rsil.f); a wider segment's column is wider by as much | the SG13G2 process specification: rppd 1.2 mA/um (section 2.8), rsil limited by its contacts (section 2.7), 0.3 mA a contact (section 2.15); each head's bar contact counts as (w + 0.04 um) / 0.34 um contacts, rounded down, as the kit's PCell code counts it |
+| loads past the pair | where RLN needs more columns than fit between QL and QR, RLP starts one column right of RLN's last, and Y_P runs from QR's collector on a 0.24 um Metal1 wire 0.19 um under the lowest lower head | the wire keeps M1.b to the heads above it; the degeneration must end 0.18 um under the wire, or the cell is refused |
+| load segments | at most 12 series segments in each load | the cell grows by a column for each |
+| switch | one sg13_lv_nmos finger where its width fits 2.24 um under the degeneration's free head; else the fewest fingers that fit 1.68 um under it, with their drains joined by a Metal1 bar at the head, their sources taken down to the VEE rail and their gates joined by a GatPoly bar under the Activ, contacted right of it; 2 um of width per 100 uA of itail, split on the 5 nm grid where it can be | one finger needs room under its Activ for the gate contact and EN's via; the finger's Activ keeps 0.20 um under the drain bar |
 | bias columns | gs_bias's Rref in full-height columns, body from y = 1.50 um, at most 12 um a segment | M1.e: a head 0.22 um from the wide VEE rail |
 
 ## Supply filter
@@ -51,9 +56,12 @@ cell is drawn that wide and the build prints a note beside its views:
     gs_buf_1: drawn 36.00 um wide, the width that Cf's MIM (32.075 x 13.32 um) sets; its devices need 30.24 um
 
 The devices' width falls where the degeneration needs fewer segments, and Cf grows slowly
-with the current. At 0.26 V of swing the devices set 32.64 um up to 37 uA, and from 38 uA
-the MIM sets 31.20 um over the devices' 30.24 um (`tests/test_layout.py` holds both cases).
-At the default 0.3 V every buf cell that the generator draws is as wide as its MIM sets.
+with the current. At 0.26 V of swing the devices set 32.64 um up to 99 uA, and from 100 uA
+the MIM sets 31.68 um over the devices' 30.24 um (`tests/test_layout.py` holds both cases).
+At the default 0.3 V and nx 1 the devices set 35.52 um from 20 to 33 uA (five degeneration
+segments), and from 34 uA every buf cell is as wide as its MIM sets. Cf grows with nx as well,
+because the hand model's load holds 9.8 fF for each emitter, so gs_buf_1_x10 is 313.44 um wide
+where its devices need 96.48 um.
 
 ## Power straps
 
