@@ -26,25 +26,56 @@ Python is `$PYTHON_EXE` (3.11 with the klayout module) when set, else `python3`;
 ## One cell from parameters
 
     python -m gesteer cell buf --nx 1 --itail 100u --swing 0.3 --load rppd --levels 1 --switch on
-    python -m gesteer params buf --itail 200u     # only checks the parameters, prints gs_buf_2
+    python -m gesteer params buf --itail 200u     # checks and draws in memory, prints gs_buf_2
     python -m gesteer library mine.toml           # every cell of another library (make LIBRARY=mine.toml)
 
 | parameter | values | default |
 |---|---|---|
 | type | bias, buf, fill (built now); mux2, dlat, ef, and2, xor2, mux4, dlatc, msff, div2 (planned) | — |
 | nx | 1 .. 10 npn13G2 emitters of each switching pair | 1 |
-| itail | 20 uA .. 1.2 mA x nx per tree, the cell within 1.344 mA (the tile's rails) | 100u |
-| swing | 0.2 .. 0.5 V, single-ended | 0.3 |
-| load | rppd or rsil; the resistor swing/itail must fit the tile | rppd |
+| itail | 20 uA .. 1.2 mA x nx per tree in whole uA, the cell within 1.344 mA (the tile's rails) | 100u |
+| swing | 200 .. 500 mV in whole mV, single-ended | 300m |
+| load | rppd or rsil | rppd |
 | levels | 1 or 2, as the type allows | by type |
 | switch | on or off (the NMOS tree switch EN; off drops EN) | on |
 | sites | fill only: width in sites of 0.48 um, 1 .. 64 | 1 |
 
-The cell is named `gs_<type>_<itail / 100 uA>` (gs_buf_1), a filler `gs_fill_<sites>`. Cells
-of one library must have distinct names. Two buf cells that differ only in swing, load, nx
-or switch get the same name, and the library refuses them. Bad input prints what is wrong
-and the allowed range, exits 2 and writes no file. Cell types other than bias, buf and fill
-are refused until their circuits exist.
+gs_bias takes nx and load only, and a filler takes sites only. Their other parameters must be
+left at the defaults.
+
+Within these ranges every buf with rppd loads builds: every nx, both switch settings and every
+swing from 200 to 500 mV, at every itail from 20 uA up to 1.2 mA x nx or the rails' 1.344 mA.
+An rsil load is 7 ohm/sq, so it builds only where swing / itail is small enough, and in bands
+where a wider resistor (every 300 uA, for its contacts' current) makes it longer:
+
+| swing | rsil builds at itail |
+|---|---|
+| 200 mV | 181 uA .. 1.344 mA |
+| 300 mV | 272 .. 300 uA, 347 uA .. 1.344 mA |
+| 400 mV | 463 .. 600 uA, 709 .. 900 uA, 955 uA .. 1.344 mA |
+| 500 mV | 579 .. 600 uA, 886 .. 900 uA, 1193 .. 1200 uA |
+
+gs_bias builds with rppd at every nx, and not with rsil, whose reference resistor would need
+81 segments. Above 163 uA the tree switch is drawn in fingers.
+
+The cell is named `gs_<type>_<drive>`, where the drive is itail / 100 uA written with the
+digits it needs and `p` for the point: gs_buf_1 (100 uA), gs_buf_0p5 (50 uA), gs_buf_1p01
+(101 uA), gs_buf_10 (1 mA). Each parameter off its default adds a suffix, in this order:
+`_x<nx>`, `_s<swing in mV>`, `_rsil`, `_l1` or `_l2` (a type with both heights), `_nosw`. A
+1 mA buf on rsil is therefore gs_buf_10_rsil, and a 400 mV buf without its switch is
+gs_buf_1_s400_nosw. gs_bias (gs_bias_rsil, gs_bias_x2) and `gs_fill_<sites>` keep their own
+forms. Because itail is read in whole uA and swing in whole mV, and a finer value is refused,
+two parameter sets never share a name. Cells of one library must still have distinct names.
+
+`params`, `cell` and `library` run the same check before a file is written: the parameters,
+then the circuit and the layout drawn in memory. A set that fails it is refused by all three
+with the same message, exit 2 and no file. The message names the cell and the part that does
+not fit, then what would fit: the itail next to yours that builds with your other values, and
+each single change (nx 1, swing 300 mV, the other load, the switch off) that makes your set
+build. For example, `params buf --itail 320u --load rsil` says that 347 uA builds and 346 uA
+does not, and that 320 uA builds with rppd. The library command checks every cell before it
+builds the first. Cell types other than bias, buf and fill are refused until their circuits
+exist.
 
 Every switching cell carries its own supply filter. Its loads hang from an inner node VCCI,
 fed from VCC through Rf (an rppd that drops 50 mV at the cell's current) and held by Cf (a
