@@ -49,9 +49,11 @@ worst model sections), not from extracted netlists.
      - high
      - Rref of the load type; rsil only near 1 mA, in series segments; a resistor that does
        not fit is refused with its length.
-     - ``tests/test_params.py::test_rsil_load_that_does_not_fit``, ``test_load_at_four_segments``,
-       ``test_bias_reference_resistor_must_fit``. Open: no rsil cell is drawn yet,
-       ``gesteer:drc:gs_buf_10``.
+     - ``tests/test_layout.py::test_load_past_its_segments_is_refused``,
+       ``test_rsil_load_near_one_milliamp``; ``tests/test_params.py::test_bias_reference_resistor_must_fit``;
+       rsil bufs from 181 uA (200 mV) build and
+       pass the kit DRC and signoff's lvs (``reports/range.md``). Open: gs_bias with an rsil
+       reference (81 segments) and the rsil swing's drift, ``gesteer:drc:gs_buf_10``.
    * - DR-4
      - A 0.84 um Metal1 rail carries 0.84 mA; gs_buf_10 alone draws 1 mA.
      - high
@@ -59,8 +61,11 @@ worst model sections), not from extracted netlists.
        pins on high-current cells.
      - ``tests/test_params.py::test_cell_current_two_trees``,
        ``test_cell_current_one_tree_within_rail``;
-       ``tests/test_layout.py::test_rails_and_vb_span_the_cell``. Open: Metal2 supply pins,
-       ``gesteer:lef:gs_buf_10``; density per rail segment, ``gesteer:routed:run``.
+       ``tests/test_layout.py::test_rails_and_vb_span_the_cell``; resistor widths from their
+       current (``gesteer.design``). Open: Metal2 supply pins, ``gesteer:lef:gs_buf_10``;
+       density per rail segment, ``gesteer:routed:run``; the cells' inner Metal1 wires and
+       single vias, which carry more than the kit's limits above about 0.36 mA and are not
+       checked.
    * - DR-5
      - 40 ngspice runs a bench and corner overrun the 60-minute CI limit eightfold.
      - high
@@ -135,8 +140,9 @@ worst model sections), not from extracted netlists.
      - 20 and 50 uA are both named gs_buf_0; 100.4 uA takes the default cell's name.
      - medium
      - itail in whole uA and swing in whole mV; the drive written with the digits it needs.
-     - Open: the names still carry type and rounded drive only; ``tests/test_library.py::test_duplicate_names``
-       refuses a clash within one library.
+     - ``tests/test_params.py`` (the naming examples, the suffix order, whole uA and mV at
+       and just past each step, and a grid of 24,300 sets in which no two accepted sets share
+       a name); ``tests/test_library.py::test_duplicate_names``.
    * - SR-1
      - The swing follows VCC: -9.3 % at 2.375 V, 25 C to +7.6 % at 2.625 V, 125 C, 0.7 %
        inside the row before extraction.
