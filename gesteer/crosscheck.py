@@ -212,15 +212,21 @@ def parts(text: str, cell: str) -> dict:
     return found
 
 
+def corner_section(library: str, section: str) -> str:
+    """The text of one `.lib SECTION` of a kit corner file."""
+    folder = tech.pdk_root() / "libs.tech" / "ngspice" / "models"
+    text = (folder / library).read_text(encoding="latin-1")
+    body = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", text, re.M | re.S | re.I)
+    if not body:
+        raise CrossCheckError(f"{library} has no section {section}")
+    return body.group(1)
+
+
 def kit_resistor(corner: str, model: str = "rppd") -> tuple:
     """(sheet ohm/sq, head ohm um) of a kit resistor at a corner, from the kit's model files."""
     folder = tech.pdk_root() / "libs.tech" / "ngspice" / "models"
     section = spice.SECTIONS[corner]["res"]
-    corner_text = (folder / "cornerRES.lib").read_text(encoding="latin-1")
-    body = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", corner_text, re.M | re.S | re.I)
-    if not body:
-        raise CrossCheckError(f"cornerRES.lib has no section {section}")
-    sheet = re.search(rf"rsh_{model}\s*=\s*(\S+)", body.group(1))
+    sheet = re.search(rf"rsh_{model}\s*=\s*(\S+)", corner_section("cornerRES.lib", section))
     if not sheet:
         raise CrossCheckError(f"cornerRES.lib {section} gives no rsh_{model}")
     mod_text = (folder / "resistors_mod.lib").read_text(encoding="latin-1")
@@ -254,11 +260,8 @@ def kit_mim(corner: str) -> tuple:
     """(area F/um2, perimeter F/um) of cap_cmim at a corner, from the kit's model files."""
     folder = tech.pdk_root() / "libs.tech" / "ngspice" / "models"
     section = spice.SECTIONS[corner]["cap"]
-    corner_text = (folder / "cornerCAP.lib").read_text(encoding="latin-1")
-    body = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", corner_text, re.M | re.S | re.I)
-    if not body:
-        raise CrossCheckError(f"cornerCAP.lib has no section {section}")
-    area = re.search(r"cap_carea\s*=\s*(?:(\S+?)\*)?(\S+)", body.group(1))
+    area = re.search(r"cap_carea\s*=\s*(?:(\S+?)\*)?(\S+)",
+                     corner_section("cornerCAP.lib", section))
     if not area:
         raise CrossCheckError(f"cornerCAP.lib {section} gives no cap_carea")
     factor = spice_number(area.group(1), "cap_carea factor") if area.group(1) else 1.0
