@@ -117,7 +117,7 @@ run named under the table. A row whose work does not exist yet is marked so.
 | work | bound | measured |
 |---|---|---|
 | `make setup` (klayout-pex venv, pytest) | 1 min | 35 s |
-| pytest | 2 min | 71 s (583 tests) |
+| pytest | 2 min | 78 s (746 tests) |
 | `make` (all views of the default library) | 2 min on 2 cores | 0.7 s |
 | one cell's GDS, CDL, LEF and Verilog | 10 s | 0.6 s (gs_buf_1) |
 | klayout-pex, every cell | 5 min on 2 cores | 16 s (gs_bias, gs_buf_1) |
@@ -128,13 +128,13 @@ run named under the table. A row whose work does not exist yet is marked so.
 | spec benches | 20 min on 2 cores | 164 s (gs_bias and gs_buf_1, 14 corner and supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
 | signoff run, benches included | 30 min on 2 cores | 158 s |
-| `.ci/run`, whole | 60 min on 2 cores | 312 s |
+| `.ci/run`, whole | 60 min on 2 cores | 274 s |
 
 The set-up, `make`, one-cell and extraction rows come from a clean clone of commit c5742b3
 on 2 cores (`taskset -c 2,3`) with an empty HOME, one command at a time: `make setup`, `make`,
-`python -m gesteer cell buf`, `make pex` and `python -m gesteer.pex gs_buf_1`. The pytest,
-spec bench and `.ci/run` rows come from `.ci/run` on a clean clone of commit a60f7bf on 2 cores
-(`taskset -c 0,1`, empty HOME, 312 s whole). The signoff row comes from `signoff run
+`python -m gesteer cell buf`, `make pex` and `python -m gesteer.pex gs_buf_1`. The spec bench
+row comes from `.ci/run` on a clean clone of commit a60f7bf on 2 cores (`taskset -c 0,1`,
+empty HOME), and the pytest and `.ci/run` rows from the same on commit ce271bf (274 s whole). The signoff row comes from `signoff run
 signoff/gesteer.toml` on a clean clone of eb2f967, before the supply filter, on the same 2
 cores. The bench row is
 `benches/gs_buf_1.py` run outside signoff at tt through `gesteer.bench.local_setup`.
