@@ -268,15 +268,10 @@ def filter_sizes(p: CellParams, mim_l: float) -> FilterSizes:
     multiple of the top rate's period. An Rf too short for the kit at the plain width is
     drawn wider."""
     rf = V_FILTER / p.cell_current
-    w = RES_W["rppd"]
-    shortest = (2 * HEAD["rppd"] + SHEET["rppd"] * RES_MIN_L["rppd"]) / rf
-    if shortest > w:
-        w = round(math.ceil(round(shortest / 0.005, 6)) * 0.005, 3)
-    w = max(w, current_width("rppd", p.cell_current))
+    w = max(min_length_width(rf, "rppd"), current_width("rppd", p.cell_current))
     l = res_length(rf, "rppd", w)
     fmax = fmax_estimate(p)
     cf = RC_FMAX_AIM / (fmax * rf)
-    cf_w = max(CMIM_MIN_W, round(math.ceil(round(cf / (CMIM_DENSITY * mim_l * 1e-12) / 0.005, 6))
-                                 * 0.005, 3))
+    cf_w = max(CMIM_MIN_W, up(cf / (CMIM_DENSITY * mim_l * 1e-12)))
     return FilterSizes(vf=V_FILTER, rf=rf, rf_w=w, rf_l=l, fmax=fmax,
                        cf=CMIM_DENSITY * cf_w * mim_l * 1e-12, cf_w=cf_w, cf_l=mim_l)
