@@ -322,22 +322,29 @@ def test_cli_library_with_a_type_not_built_exits_2(tmp_path, capsys):
 T_Q = ".subckt t_q C B E VEE\nXQ1 C B E VEE npn13G2 Nx=1 le=0.9u we=0.07u\n.ends\n"
 
 
-@pytest.fixture(scope="module")
-def t_q(tmp_path_factory):
-    """A cell of one npn13G2 and a p+ tie (a ptap1 PCell without its marker text), drawn
-    with the kit's PCells, labelled C, B, E and VEE on Metal1."""
+def kit_cell(tmp_path_factory, name):
+    """A run folder (gds, cdl, pex) and an empty top cell NAME in a layout that has the kit's
+    PCells; fails when klayout-pex is not set up."""
     if not pex.kpex_exe().exists():
         pytest.fail(f"{pex.kpex_exe()} is missing: run `make setup` first")
     import klayout.db as db
     from gesteer.layout.draw import load_kit_pcells
     load_kit_pcells()
-    root = tmp_path_factory.mktemp("t_q")
+    root = tmp_path_factory.mktemp(name)
     for d in ("gds", "cdl", "pex"):
         (root / d).mkdir()
     ly = db.Layout()
     ly.dbu = 0.001
     ly.technology_name = "sg13g2"
-    top = ly.create_cell("t_q")
+    return root, ly, ly.create_cell(name)
+
+
+@pytest.fixture(scope="module")
+def t_q(tmp_path_factory):
+    """A cell of one npn13G2 and a p+ tie (a ptap1 PCell without its marker text), drawn
+    with the kit's PCells, labelled C, B, E and VEE on Metal1."""
+    import klayout.db as db
+    root, ly, top = kit_cell(tmp_path_factory, "t_q")
     um = lambda x: int(round(x * 1000))
     for name, params, x, y in (("npn13G2", {"Nx": 1}, 0, 0),
                                ("ptap1", {"w": "0.78u", "l": "0.78u"}, 5, -3)):
@@ -374,18 +381,8 @@ def test_kpex_lvs_mismatch_fails(t_q):
 @pytest.fixture(scope="module")
 def t_c(tmp_path_factory):
     """A cell of one cmim PCell, 7 x 5 um, labelled PLUS on TopMetal1 and MINUS on Metal5."""
-    if not pex.kpex_exe().exists():
-        pytest.fail(f"{pex.kpex_exe()} is missing: run `make setup` first")
     import klayout.db as db
-    from gesteer.layout.draw import load_kit_pcells
-    load_kit_pcells()
-    root = tmp_path_factory.mktemp("t_c")
-    for d in ("gds", "cdl", "pex"):
-        (root / d).mkdir()
-    ly = db.Layout()
-    ly.dbu = 0.001
-    ly.technology_name = "sg13g2"
-    top = ly.create_cell("t_c")
+    root, ly, top = kit_cell(tmp_path_factory, "t_c")
     mim = ly.create_cell("cmim", "SG13_dev", {"w": "7u", "l": "5u"})
     top.insert(db.CellInstArray(mim.cell_index(), db.Trans()))
     top.flatten(-1, True)
