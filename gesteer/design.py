@@ -187,16 +187,42 @@ def tail_sizes(p: CellParams) -> Sizes:
             f"swing {p.swing * 1e3:.0f} mV: the {p.load} load of {rl:.0f} ohm would be "
             f"{n} segments of {l:g} x {w:g} um (the width that {_ua(p.itail)} needs), over the "
             f"{LOAD_MAX_SEGMENTS} that the cell holds; {swing_that_fits(p, LOAD_MAX_SEGMENTS)}")
+    src = source_sizes(p, p.itail)
+    return Sizes(rl=rl, rl_segments=n, rl_l=l, re=src.re, re_segments=src.re_segments,
+                 re_l=src.re_l, switch=src.switch, switch_w=src.switch_w,
+                 switch_ng=src.switch_ng, nx=p.nx, rl_w=w, re_w=src.re_w)
+
+
+@dataclass(frozen=True)
+class SourceSizes:
+    re: float                  # degeneration of each source, ohm
+    re_segments: int
+    re_l: float
+    re_w: float
+    switch: bool
+    switch_w: float            # m, all fingers
+    switch_ng: int
+    nx: int
+
+
+def source_sizes(p, switched: float) -> SourceSizes:
+    """The degeneration of a current source of p.itail and the tree switch that carries
+    `switched` (A) at the same drop as a drive-1 switch. Without the switch, the degeneration
+    also drops the switch's share, so that VB stays common to every tail of the row."""
     switch = bool(getattr(p, "switch", True))
     re = (V_RE if switch else V_RE + V_SWITCH) / p.itail
     n_re, re_l, re_w = sized_chain(re, "rppd", p.itail, RE_MAX_SEG_L, odd=True)
-    k = p.itail / DRIVE_UNIT
-    switch_w = SWITCH_W * max(1.0, k)
+    switch_w = SWITCH_W * max(1.0, switched / DRIVE_UNIT)
     ng, finger = switch_fingers(round(switch_w * 1e6, 3), re_l)
     if ng > 1:
         switch_w = round(ng * finger, 3) * 1e-6
-    return Sizes(rl=rl, rl_segments=n, rl_l=l, re=re, re_segments=n_re, re_l=re_l,
-                 switch=switch, switch_w=switch_w, switch_ng=ng, nx=p.nx, rl_w=w, re_w=re_w)
+    return SourceSizes(re=re, re_segments=n_re, re_l=re_l, re_w=re_w, switch=switch,
+                       switch_w=switch_w, switch_ng=ng, nx=p.nx)
+
+
+def ef_sizes(p: CellParams) -> SourceSizes:
+    """gs_ef: two sources of p.itail on one switch."""
+    return source_sizes(p, p.cell_current)
 
 
 def _ua(current: float) -> str:

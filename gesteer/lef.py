@@ -35,6 +35,7 @@ KINDS = {
     "L2": ("INPUT", "SIGNAL", None),
     "cmos": ("INPUT", "SIGNAL", None),
     "out": ("OUTPUT", "SIGNAL", None),
+    "out2": ("OUTPUT", "SIGNAL", None),        # an emitter follower's L2 output
     "bias": ("INOUT", "ANALOG", "ABUTMENT"),
     "supply": ("INOUT", None, "ABUTMENT"),     # USE from SUPPLY_USE
 }

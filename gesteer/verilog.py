@@ -61,6 +61,80 @@ def _buf(p) -> list:
     ] + _footer()
 
 
+def _module(p, outputs, inputs) -> list:
+    """The module line and port declarations of a switched cell (EN last, if it has one)."""
+    inputs = inputs + (["EN"] if p.switch else [])
+    return [f"module {p.name} ({', '.join(outputs + inputs)});", "",
+            f"\toutput {', '.join(outputs)};", f"\tinput {', '.join(inputs)};", ""]
+
+
+def _mux2(p) -> list:
+    head = _header(p.name, f"CML 2-input multiplexer, tail current {p.itail * 1e6:g} uA")
+    body = _module(p, ["Y_P", "Y_N"], ["A_P", "A_N", "B_P", "B_N", "S_P", "S_N"]) + [
+        "\t// Function: Y = S ? B : A. S_P and S_N are L2 (one Vbe below L1) and are",
+        "\t// driven through an emitter follower; the models read the _P pins only.",
+        "\twire int_fwire_y;",
+        "",
+        "\tassign int_fwire_y = S_P ? B_P : A_P;",
+    ]
+    if not p.switch:
+        return head + body + ["\tbuf (Y_P, int_fwire_y);", "\tnot (Y_N, int_fwire_y);",
+                              ""] + _footer()
+    return head + body + [
+        "",
+        "\t// EN low: no tail current, both outputs at VCC (Y_P = Y_N = 1).",
+        "\tassign Y_P = !EN | int_fwire_y;",
+        "\tassign Y_N = !EN | !int_fwire_y;",
+        "",
+    ] + _footer()
+
+
+def _dlat(p) -> list:
+    head = _header(p.name, f"CML D-latch, transparent while CK is high, tail current "
+                           f"{p.itail * 1e6:g} uA")
+    body = _module(p, ["Q_P", "Q_N"], ["D_P", "D_N", "CK_P", "CK_N"]) + [
+        "\t// Function: Q follows D while CK is high and holds while CK is low. CK_P and",
+        "\t// CK_N are L2 (one Vbe below L1) and are driven through an emitter follower.",
+        "\treg int_fwire_q;",
+        "",
+    ]
+    if not p.switch:
+        return head + body + [
+            "\talways @(D_P or CK_P)",
+            "\t\tif (CK_P) int_fwire_q = D_P;",
+            "",
+            "\tbuf (Q_P, int_fwire_q);",
+            "\tnot (Q_N, int_fwire_q);",
+            "",
+        ] + _footer()
+    return head + body + [
+        "\t// EN low: no tail current, both outputs at VCC, and the state is lost. When EN",
+        "\t// rises with CK low the hold pair starts balanced, so the state is unknown.",
+        "\talways @(D_P or CK_P or EN)",
+        "\t\tif (!EN) int_fwire_q = 1'bx;",
+        "\t\telse if (CK_P) int_fwire_q = D_P;",
+        "",
+        "\tassign Q_P = !EN | int_fwire_q;",
+        "\tassign Q_N = !EN | !int_fwire_q;",
+        "",
+    ] + _footer()
+
+
+def _ef(p) -> list:
+    head = _header(p.name, f"CML emitter-follower pair, L1 to L2, {p.itail * 1e6:g} uA a side")
+    body = _module(p, ["Y_P", "Y_N"], ["A_P", "A_N"]) + [
+        "\t// Function: Y = A, one Vbe lower (L1 in, L2 out).",
+    ]
+    if not p.switch:
+        return head + body + ["\tbuf (Y_P, A_P);", "\tnot (Y_N, A_P);", ""] + _footer()
+    return head + body + [
+        "\t// EN low: the sources carry no current and the outputs are not driven.",
+        "\tbufif1 (Y_P, A_P, EN);",
+        "\tnotif1 (Y_N, A_P, EN);",
+        "",
+    ] + _footer()
+
+
 def _no_logic(p, description, why) -> list:
     """A module with no port: a cell that has no logic (bias reference, filler)."""
     return _header(p.name, description) + [f"module {p.name} ();", ""] + \
@@ -80,7 +154,8 @@ def _fill(p) -> list:
 
 
 # writer of each cell type
-MODELS = {"buf": _buf, "bias": _bias, "fill": _fill}
+MODELS = {"buf": _buf, "bias": _bias, "fill": _fill, "mux2": _mux2, "dlat": _dlat,
+          "ef": _ef}
 
 
 def write(params) -> str:

@@ -257,9 +257,9 @@ def test_cli_cell_calls_build(fake_build, tmp_path):
 
 def test_cli_cell_type_without_circuit_builds_nothing(fake_build, tmp_path, capsys):
     from gesteer.__main__ import main
-    assert main(["cell", "mux2", "--out", str(tmp_path)]) == 2
+    assert main(["cell", "xor2", "--out", str(tmp_path)]) == 2
     assert fake_build == []
-    assert "gs_mux2_1" in capsys.readouterr().err
+    assert "gs_xor2_1" in capsys.readouterr().err
 
 
 def test_cli_bad_input_never_reaches_build(fake_build, tmp_path):
@@ -523,8 +523,8 @@ def test_check_lists_every_single_change_that_builds(monkeypatch):
 
 def test_check_without_a_circuit_gives_no_hint():
     with pytest.raises(ParamError) as e:
-        P.check({"type": "mux2"})
-    assert str(e.value) == "gs_mux2_1: cell type 'mux2' has no circuit yet"
+        P.check({"type": "xor2"})
+    assert str(e.value) == "gs_xor2_1: cell type 'xor2' has no circuit yet"
 
 
 def test_check_of_a_bias_that_does_not_fit(monkeypatch):

@@ -76,8 +76,8 @@ def test_bias_ports():
 
 
 def test_unknown_type_has_no_model_yet():
-    with pytest.raises(NotImplementedError, match="mux2"):
-        verilog.write(CellParams("mux2"))
+    with pytest.raises(NotImplementedError, match="and2"):
+        verilog.write(CellParams("and2"))
 
 
 def test_same_parameters_same_text():

@@ -31,7 +31,8 @@ class Circuit:
     ports: list                # port order of the subcircuit
     devices: list = field(default_factory=list)
     ground: str = "VEE"        # substrate net
-    pins: dict = field(default_factory=dict)   # port -> "L1", "L2", "cmos", "bias", "supply", "out"
+    pins: dict = field(default_factory=dict)   # port -> "L1", "L2", "cmos", "bias", "supply",
+                                               # "out" (L1) or "out2" (L2)
 
     def device(self, name: str) -> Device:
         for d in self.devices:
@@ -51,8 +52,9 @@ class Circuit:
 
 def make(params):
     """The circuit of a cell from its parameters."""
-    from . import bias, buf, fill
-    builders = {"bias": bias.circuit, "buf": buf.circuit, "fill": fill.circuit}
+    from . import bias, buf, ef, fill, tree2
+    builders = {"bias": bias.circuit, "buf": buf.circuit, "fill": fill.circuit,
+                "ef": ef.circuit, "mux2": tree2.circuit, "dlat": tree2.circuit}
     if params.type not in builders:
         raise NotImplementedError(f"cell type {params.type!r} has no circuit yet")
     return builders[params.type](params)

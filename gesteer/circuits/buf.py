@@ -15,7 +15,6 @@ def circuit(p):
     With the switch off there is no MN and no EN, and RE goes to VEE.
     """
     s = tail_sizes(p)
-    f = filter_sizes(p, template.MIM_L)
     ports = ["A_P", "A_N", "Y_P", "Y_N"] + (["EN"] if s.switch else []) + ["VB", "VCC", "VEE"]
     c = Circuit(name=p.name, ports=ports)
     c.pins = {"A_P": "L1", "A_N": "L1", "Y_P": "out", "Y_N": "out", "EN": "cmos",
@@ -24,7 +23,7 @@ def circuit(p):
         del c.pins["EN"]
 
     # loads, pair, diode, tail and switch
-    npn = {"Nx": s.nx, "le": 0.9e-6, "we": 0.07e-6}
+    npn = npn_params(s)
     loads = load_chain("RLN", "Y_N", p.load, s) + load_chain("RLP", "Y_P", p.load, s)
     tail_foot = "SW" if s.switch else "VEE"
     c.devices = loads + [
@@ -37,13 +36,21 @@ def circuit(p):
         c.devices.append(Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"},
                                 {"w": s.switch_w, "l": SWITCH_L, "ng": s.switch_ng}, "switch"))
 
-    # supply filter
-    c.devices += [
-        Device("RF", "rppd", {"A": "VCCI", "B": "VCC", "BN": "VEE"},
-               {"w": f.rf_w * 1e-6, "l": f.rf_l * 1e-6}, "filter"),
-        Device("CF", "cap_cmim", {"PLUS": "VCCI", "MINUS": "VEE"},
-               {"w": f.cf_w * 1e-6, "l": f.cf_l * 1e-6}, "filter")]
+    c.devices += filter_devices(p)
     return c
+
+
+def npn_params(s):
+    return {"Nx": s.nx, "le": 0.9e-6, "we": 0.07e-6}
+
+
+def filter_devices(p):
+    """The supply filter of a switching cell: Rf from VCC to VCCI, Cf from VCCI to VEE."""
+    f = filter_sizes(p, template.MIM_L)
+    return [Device("RF", "rppd", {"A": "VCCI", "B": "VCC", "BN": "VEE"},
+                   {"w": f.rf_w * 1e-6, "l": f.rf_l * 1e-6}, "filter"),
+            Device("CF", "cap_cmim", {"PLUS": "VCCI", "MINUS": "VEE"},
+                   {"w": f.cf_w * 1e-6, "l": f.cf_l * 1e-6}, "filter")]
 
 
 def load_chain(name, out, load, s):
