@@ -1,5 +1,6 @@
 """Drawing on klayout.db with the kit's PCells."""
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -18,7 +19,17 @@ def load_kit_pcells():
         if str(p) not in sys.path:
             sys.path.insert(0, str(p))
     import pya  # noqa: F401  (the kit's PCell code imports pya)
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+    # Import the kit's library with a temporary folder of this process's own. It writes and
+    # then deletes a fixed file name in the temporary folder (via_stack_code_pre.py), so two
+    # builds at once, as signoff's faults check runs them, can crash each other.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="gesteer-kit-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        finally:
+            tempfile.tempdir = shared
     if "SG13_dev" not in db.Library.library_names():
         raise RuntimeError("the kit's SG13_dev PCell library did not register")
     _KIT_LOADED = True
