@@ -310,10 +310,10 @@ def test_cli_exit_codes(tmp_path, capsys):
 
 def test_cli_library_with_a_type_not_built_exits_2(tmp_path, capsys):
     library = tmp_path / "lib.toml"
-    library.write_text('[[cell]]\ntype = "buf"\n\n[[cell]]\ntype = "mux2"\n')
+    library.write_text('[[cell]]\ntype = "buf"\n\n[[cell]]\ntype = "xor2"\n')
     assert pex.main(["--library", str(library), "--gds-dir", str(tmp_path),
                      "--cdl-dir", str(tmp_path), "--out-dir", str(tmp_path / "pex")]) == 2
-    assert "gs_mux2_1" in capsys.readouterr().err
+    assert "gs_xor2_1" in capsys.readouterr().err
     assert not (tmp_path / "pex").exists()
 
 
