@@ -76,7 +76,7 @@ worst model sections), not from extracted netlists.
      - Benches drove the L2 select of gs_mux2_1 from a gs_buf, saturating the lower pair.
      - high
      - L2 pins are driven through gs_ef; the bench writer uses the block's level check.
-     - Open: ``gesteer:spec:gs_mux2_1_*``, ``gesteer:drc:gs_ef_1``.
+     - Open: ``gesteer:spec:gs_mux2_1_*``, ``gesteer:spec:gs_ef_1_*``.
    * - DR-7
      - A sequential cell with EN low forgets its state while its Verilog keeps it.
      - medium

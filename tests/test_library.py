@@ -17,13 +17,14 @@ BUF = '[[cell]]\ntype = "buf"\nitail = "100u"\n'
 
 def test_default_library():
     cells = load(ROOT / "library.toml")
-    assert [c.name for c in cells] == ["gs_bias", "gs_buf_1", "gs_fill_1", "gs_fill_2",
-                                       "gs_fill_4", "gs_fill_8"]
-    bias, buf = cells[:2]
-    assert [c.sites for c in cells[2:]] == [1, 2, 4, 8]
+    assert [c.name for c in cells] == ["gs_bias", "gs_buf_1", "gs_ef_1", "gs_fill_1",
+                                       "gs_fill_2", "gs_fill_4", "gs_fill_8"]
+    bias, buf, ef = cells[:3]
+    assert [c.sites for c in cells[3:]] == [1, 2, 4, 8]
     assert bias.type == "bias" and bias.load == "rppd"
     assert buf == CellParams("buf", nx=1, itail=100e-6, swing=0.3, load="rppd", levels=1,
                              switch=True)
+    assert ef == CellParams("ef", nx=1, itail=100e-6, swing=0.3, load="rppd", switch=True)
 
 
 def test_values_as_numbers_or_strings(tmp_path):
@@ -110,7 +111,7 @@ def test_load_alone_draws_nothing(monkeypatch):
     def drawn(p):
         raise AssertionError(f"{p.name} drawn")
     monkeypatch.setattr(params, "_problem", drawn)
-    assert len(load(ROOT / "library.toml")) == 6
+    assert len(load(ROOT / "library.toml")) == 7
 
 
 def test_load_with_the_generator_check(monkeypatch, tmp_path):
@@ -170,7 +171,7 @@ def test_cli_library_builds_every_cell(fake_build, tmp_path, capsys):
     from gesteer.__main__ import main
     assert main(["library", str(ROOT / "library.toml"), "--out", str(tmp_path)]) == 0
     assert [(p.name, root) for p, root in fake_build] == [
-        (n, Path(tmp_path)) for n in ("gs_bias", "gs_buf_1", "gs_fill_1", "gs_fill_2",
-                                      "gs_fill_4", "gs_fill_8")]
+        (n, Path(tmp_path)) for n in ("gs_bias", "gs_buf_1", "gs_ef_1", "gs_fill_1",
+                                      "gs_fill_2", "gs_fill_4", "gs_fill_8")]
     out = capsys.readouterr().out
     assert "gs_bias" in out and "gs_buf_1" in out

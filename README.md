@@ -31,7 +31,7 @@ Python is `$PYTHON_EXE` (3.11 with the klayout module) when set, else `python3`;
 
 | parameter | values | default |
 |---|---|---|
-| type | bias, buf, fill (built now); mux2, dlat, ef, and2, xor2, mux4, dlatc, msff, div2 (planned) | — |
+| type | bias, buf, ef, fill (built now); mux2, dlat, and2, xor2, mux4, dlatc, msff, div2 (planned) | — |
 | nx | 1 .. 10 npn13G2 emitters of each switching pair | 1 |
 | itail | 20 uA .. 1.2 mA x nx per tree in whole uA, the cell within 1.344 mA (the tile's rails) | 100u |
 | swing | 200 .. 500 mV in whole mV, single-ended | 300m |

@@ -3,15 +3,15 @@
 Every row cell of gesteer is drawn on one tile, so that you can place any two cells side by
 side, or flipped in the row above, and their rails, bias track and substrate ties join. The
 numbers below are those of `gesteer/template.py`, `gesteer/layout/tile.py` and
-`gesteer/layout/supply_filter.py`, as drawn by gs_bias, gs_buf_1 and the fillers, with the
-reason for each. Layer names are the kit's.
+`gesteer/layout/supply_filter.py`, as drawn by gs_bias, gs_buf_1, gs_ef_1 and the fillers,
+with the reason for each. Layer names are the kit's.
 
 | item | value | why |
 |---|---|---|
 | grid | 0.005 um | the kit's manufacturing grid; every shape is snapped to it |
 | site | `gesteer_cml`, 0.48 um x 15.12 um, SYMMETRY Y | 0.48 um is the Metal2 pitch and the kit's CoreSite width, so gesteer rows and kit rows share the Metal2 tracks |
 | height H | 15.12 um = 36 x 0.42 um = 4 kit rows | on the Metal1/Metal3 0.42 um grid; holds the npn13G2 row (its Activ ring 6.71 um high) above the VEE tie, and the rppd load band above it with the 0.31 um EXTBlock-to-pSD space (EXTB.c) to the npn13G2's pSD |
-| width | a whole number of sites, set by the devices or by Cf's MIM (below) | gs_bias 13.44 um (28 sites), gs_buf_1 36.00 um (75 sites, its devices need 30.24 um), gs_fill_N N sites |
+| width | a whole number of sites, set by the devices or by Cf's MIM (below) | gs_bias 13.44 um (28 sites), gs_buf_1 36.00 um (75 sites, its devices need 30.24 um), gs_ef_1 68.16 um (142 sites, its devices need 46.08 um), gs_fill_N N sites |
 | VEE rail | Metal1, 1.68 um, centred on the bottom edge (0.84 um inside) | shared with the flipped row below; 1.68 um x 0.8 mA/um = 1.34 mA per rail segment (the kit's process specification, section 2.15: Metal1 1 mA/um at 105 C, 20 % kept for 125 C) |
 | VCC rail | Metal1, 1.68 um, centred on the top edge | shared with the flipped row above |
 | substrate ties | p+ Activ strips 0.36 um wide inside the boundary, along the VEE edge and both sides, pSD over them by 0.03 um, contacts every 0.36 um, Metal1 over the side strips up to 0.18 um below the VCC rail | abutting tiles (and the flipped row that shares VEE) merge two halves into one 0.72 um strip; the side Metal1 ties VEE to the substrate beside every device (LU.b). No strip runs along the VCC edge: a tie there could not be contacted under the VCC rail, and an uncontacted tie breaks LU.d1 (found by the kit DRC on the first gs_buf_1) |
@@ -62,6 +62,21 @@ At the default 0.3 V and nx 1 the devices set 35.52 um from 20 to 33 uA (five de
 segments), and from 34 uA every buf cell is as wide as its MIM sets. Cf grows with nx as well,
 because the hand model's load holds 9.8 fF for each emitter, so gs_buf_1_x10 is 313.44 um wide
 where its devices need 96.48 um.
+
+## Emitter followers
+
+gs_ef_1 places its six npn13G2 in one row. The P half (QTP, QDP, QFP) mirrors the N half
+(QFN, QDN, QTN) about the pin tracks, so A_P, A_N, Y_P and Y_N lie on four adjacent tracks
+between the followers, and each diode and source is wired as in gs_buf. REP's segments stand
+left of QTP and REN's right of QTN, with the switch and EN right of REN. Rf stands in the first
+column, above the npn row and left of REP. The follower collectors rise on Metal1 to the VCCI
+bus, and a Metal1 wire 0.5 um wide above the bus joins the free heads of the two chains (SW,
+or VEE when the switch is off).
+
+Across the parameter ranges (nx 1 to 10, itail 20 to 672 uA, the switch on or off) every
+gs_ef cell is as wide as its MIM sets. The devices are then moved right by whole sites, so
+that the switch's source strap to the right strip stays short, and the left part of the
+cell holds the MIM alone.
 
 ## Power straps
 
