@@ -128,7 +128,8 @@ def _ef(p) -> list:
     if not p.switch:
         return head + body + ["\tbuf (Y_P, A_P);", "\tnot (Y_N, A_P);", ""] + _footer()
     return head + body + [
-        "\t// EN low: the sources carry no current and the outputs are not driven.",
+        "\t// EN low: the sources carry no current. A follower can still source but not",
+        "\t// sink, so the outputs have no defined level and are modelled as not driven.",
         "\tbufif1 (Y_P, A_P, EN);",
         "\tnotif1 (Y_N, A_P, EN);",
         "",
