@@ -55,13 +55,31 @@ def draw(circuit, params=None):
 
     # gap 3: TC and VB
     x_tc = snap(QD.t["B"].x1 + 0.9)
-    x_vb = snap(QT.t["B"].x0 - 0.9)
     d.rect("Metal1", QD.x, yE - W1 / 2, x_tc + W1 / 2, yE + W1 / 2)
     d.rect("Metal1", x_tc - W1 / 2, yE - W1 / 2, x_tc + W1 / 2, yC + W1 / 2)
     d.rect("Metal1", x_tc - W1 / 2, yC - W1 / 2, QT.t["C"].x0 + 0.1, yC + W1 / 2)
+    tie_vb(d, QT)
+
+    rs, devices_w, foot = tail_column(d, c, QT)
+    vcci, rf, devices_w = load_band(d, c, QL, QR, rs, params, devices_w)
+    close(d, c, devices_w, foot, vcci, rf)
+    return d
+
+
+def tie_vb(d, QT):
+    """Tie the tail's base to the VB track through a via stack left of the base; return the
+    stack's x."""
+    x_vb = snap(QT.t["B"].x0 - 0.9)
+    yB = QT.t["B"].cy
     d.rect("Metal1", x_vb - 0.145, yB - W1 / 2, QT.t["B"].x0 + 0.1, yB + W1 / 2)
     via_stack_to_m3(d, x_vb, yB, T.VB_Y)
+    return x_vb
 
+
+def tail_column(d, c, QT):
+    """Draw the degeneration chain right of the tail QT, from its emitter, and the switch
+    beside the chain. Return the segments, the width they need and the foot strap still to
+    be run to the ring (None where the switch's fingers reach the VEE rail themselves)."""
     # degeneration chain (odd) right of QT
     x_re = column_right_of(QT.act.x1 + NPN_RING_IN)
     e_lo = QT.t["B"].y1 + tech.M1_SPACE + 0.01        # QT's emitter leaves above its base
@@ -85,7 +103,12 @@ def draw(circuit, params=None):
     else:
         devices_w = T.width_for(rs[-1].bbox.x1 + EXT_GAP + tech.PSD_ENC_ACT + T.TAP_W + 0.01)
         foot = head
+    return rs, devices_w, foot
 
+
+def load_band(d, c, QL, QR, rs, params, devices_w):
+    """Draw the loads over QL and QR, which carry the outputs, and Rf right of them. Return
+    the VCCI heads, Rf and the width the devices need with Rf."""
     # loads above the pair, Rf right of them; each chain's last free head is VCCI
     loads = [dv for dv in c.devices if dv.role == "load"]
     chains = _loads(d, c, QL, QR, [dv for dv in loads if dv.name.startswith("RLN")],
@@ -96,7 +119,12 @@ def draw(circuit, params=None):
     vcci.append(rf.t["A"])
     devices_w = max(devices_w, T.width_for(rf.bbox.x1 + EXT_GAP + tech.PSD_ENC_ACT + T.TAP_W
                                            + 0.01))
+    return vcci, rf, devices_w
 
+
+def close(d, c, devices_w, foot, vcci, rf):
+    """Set the width, run the tail's foot to the ring, draw Cf over the cell, join VCCI and
+    draw the tile."""
     # Widen the cell where Cf's MIM and its island need more than the devices.
     cf = c.device("CF")
     mim_w = supply_filter.width_for_mim(cf.params["w"] * 1e6)
@@ -117,7 +145,7 @@ def draw(circuit, params=None):
     # tile
     tile.draw(d, width)
     d.finish(width, T.H)
-    return d
+    return width
 
 
 def _switch(d, MN, head, x_left):
