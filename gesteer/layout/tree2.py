@@ -31,6 +31,8 @@ def draw(circuit, params):
     y_p = round(y_n + 2 * T.ROW_PITCH, 3)
 
     # far pair's gap: its inputs, or the hold pair's bases on the outputs
+    # Start the tracks one Metal1 space right of the collector strip, because the hold
+    # wiring puts a via pad at the collectors' height.
     lo = FL.t["C"].x1 + tech.M1_SPACE + 0.05
     hi = FR.t["EM2"].x0 - tech.MN_SPACE - 0.05
     if far[1] == out_p:

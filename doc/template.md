@@ -11,7 +11,7 @@ reason for each. Layer names are the kit's.
 | grid | 0.005 um | the kit's manufacturing grid; every shape is snapped to it |
 | site | `gesteer_cml`, 0.48 um x 15.12 um, SYMMETRY Y | 0.48 um is the Metal2 pitch and the kit's CoreSite width, so gesteer rows and kit rows share the Metal2 tracks |
 | height H | 15.12 um = 36 x 0.42 um = 4 kit rows | on the Metal1/Metal3 0.42 um grid; holds the npn13G2 row (its Activ ring 6.71 um high) above the VEE tie, and the rppd load band above it with the 0.31 um EXTBlock-to-pSD space (EXTB.c) to the npn13G2's pSD |
-| width | a whole number of sites, set by the devices or by Cf's MIM (below) | gs_bias 13.44 um (28 sites), gs_buf_1 36.00 um (75 sites, its devices need 30.24 um), gs_fill_N N sites |
+| width | a whole number of sites, set by the devices or by Cf's MIM (below) | gs_bias 13.44 um (28 sites), gs_buf_1 36.00 um (75 sites, its devices need 30.24 um), gs_mux2_1 and gs_dlat_1 49.44 um (103 sites, set by their devices), gs_fill_N N sites |
 | VEE rail | Metal1, 1.68 um, centred on the bottom edge (0.84 um inside) | shared with the flipped row below; 1.68 um x 0.8 mA/um = 1.34 mA per rail segment (the kit's process specification, section 2.15: Metal1 1 mA/um at 105 C, 20 % kept for 125 C) |
 | VCC rail | Metal1, 1.68 um, centred on the top edge | shared with the flipped row above |
 | substrate ties | p+ Activ strips 0.36 um wide inside the boundary, along the VEE edge and both sides, pSD over them by 0.03 um, contacts every 0.36 um, Metal1 over the side strips up to 0.18 um below the VCC rail | abutting tiles (and the flipped row that shares VEE) merge two halves into one 0.72 um strip; the side Metal1 ties VEE to the substrate beside every device (LU.b). No strip runs along the VCC edge: a tie there could not be contacted under the VCC rail, and an uncontacted tie breaks LU.d1 (found by the kit DRC on the first gs_buf_1) |
@@ -28,6 +28,22 @@ reason for each. Layer names are the kit's.
 | load segments | at most 12 series segments in each load | the cell grows by a column for each |
 | switch | one sg13_lv_nmos finger where its width fits 2.24 um under the degeneration's free head; else the fewest fingers that fit 1.68 um under it, with their drains joined by a Metal1 bar at the head, their sources taken down to the VEE rail and their gates joined by a GatPoly bar under the Activ, contacted right of it; 2 um of width per 100 uA of itail, split on the 5 nm grid where it can be | one finger needs room under its Activ for the gate contact and EN's via; the finger's Activ keeps 0.20 um under the drain bar |
 | bias columns | gs_bias's Rref in full-height columns, body from y = 1.50 um, at most 12 um a segment | M1.e: a head 0.22 um from the wide VEE rail |
+
+## Two-level trees
+
+gs_mux2 and gs_dlat place seven npn13G2 in the row: the far upper pair, the near upper pair,
+the lower pair and the tail QT, with the degeneration and the switch right of QT as in gs_buf.
+The near pair is the one whose emitters go to the lower pair's left collector, so its
+emitters reach that collector through the gap between them. The far pair's emitters run
+down to a Metal1 channel 0.84 um under the base strips, along it to the gap of the lower
+pair, and up on Metal2 to the right collector. Each pair's inputs are on two tracks in the
+gap between its devices. The loads stand over the far pair. The left collectors join on
+Metal2 0.65 um above the collector strips and the right ones on Metal1 two pitches higher,
+and Y_P and Y_N (Q_P and Q_N) are on two tracks between the upper pairs.
+
+In gs_dlat the hold pair is the far pair. Its left base runs up on Metal2 to the right
+device's collector (Q_P), and its right base runs up to the left collectors' Metal2 wire
+(Q_N), so the latch has no hold pins.
 
 ## Supply filter
 
