@@ -111,7 +111,7 @@ def test_load_alone_draws_nothing(monkeypatch):
     def drawn(p):
         raise AssertionError(f"{p.name} drawn")
     monkeypatch.setattr(params, "_problem", drawn)
-    assert len(load(ROOT / "library.toml")) == 7
+    assert len(load(ROOT / "library.toml")) == 9
 
 
 def test_load_with_the_generator_check(monkeypatch, tmp_path):
