@@ -18,6 +18,7 @@ DEFAULT_WORK = "build/crosscheck"
 CORNER = "tt"
 CELL = "gs_buf_1"
 BIAS = "gs_bias"
+FOLLOWER = "gs_ef_1"
 BOLTZMANN_OVER_Q = 8.617333262e-5   # V/K
 KELVIN = 273.15
 MOS_LIMIT = 1.65
@@ -43,6 +44,7 @@ BAND_KIT_DELAY = 0.25
 BAND_KIT_POWER = 0.20
 BAND_POWER = 0.05
 BAND_VB = 0.05
+BAND_LEVEL = 0.05
 
 # ring of five: run length and time step by count of the hand period
 RING_STAGES = 5
@@ -518,6 +520,32 @@ def off_deck(header: str, found: dict, hand: dict) -> str:
             + "\n.control\nop\nprint i(vee) v(sw)\n.endc\n.end\n")
 
 
+def follower_deck(header: str, part: Part, vcc: float, base: float, current: float) -> str:
+    """One follower npn13G2 alone: collector at VCC, base held, `current` out of its emitter."""
+    body = [f"VCC c 0 {vcc}", f"VB b 0 {base}", f"IE e 0 {current}",
+            npn_call("QF", "c b e 0", part)]
+    return (f"* lone follower at {current * 1e6:g} uA\n{header}\n" + "\n".join(body)
+            + "\n.control\nop\nprint v(e)\n.endc\n.end\n")
+
+
+def follower_vbe(runner, header, part, vcc, base, current) -> float:
+    output = runner.run("follower", follower_deck(header, part, vcc, base, current))
+    vbe = base - measure.read_prints(output, ["v(e)"])["v(e)"]
+    if not 0.5 < vbe < 1.0:
+        raise CrossCheckError(f"the lone follower's Vbe of {vbe:g} V is not a junction's")
+    return vbe
+
+
+def level_rows(figures, vf, swing, vbe, current) -> list:
+    """gs_ef_1's L2 levels, as VCC minus the level, against Vf + Vbe and Vf + swing + Vbe."""
+    how = (f"Vf {vf * 1e3:g} mV + {{}}Vbe {vbe:.4f} V of one follower npn13G2 alone at "
+           f"{current * 1e6:g} uA with its base at the L1 high (second simulation)")
+    return [Row("high_v", FOLLOWER, figure(figures, "high_v"), vf + vbe, "V",
+                how.format(""), within(BAND_LEVEL)),
+            Row("low_v", FOLLOWER, figure(figures, "low_v"), vf + swing + vbe, "V",
+                how.format(f"swing {swing:g} V + "), within(BAND_LEVEL))]
+
+
 def off_current(runner, header, found, hand) -> float:
     output = runner.run("tail_off", off_deck(header, found, hand))
     return abs(measure.read_prints(output, ["i(vee)"])["i(vee)"])
@@ -762,7 +790,7 @@ def guarded(rows: list, figure_name: str, cell: str, band: Band, make):
 def run_checks(work: Path) -> dict:
     started = time.monotonic()
     buf_bench, bias_bench = load_bench(CELL), load_bench(BIAS)
-    folders = {name: work / name for name in (CELL, BIAS, "second")}
+    folders = {name: work / name for name in (CELL, BIAS, FOLLOWER, "second")}
     for folder in folders.values():
         clear(folder)
 
@@ -1063,6 +1091,25 @@ def run_checks(work: Path) -> dict:
 
     guarded(rows, "kit_ripple_pct", CELL, within(BAND_KIT_RIPPLE), kit_rows)
 
+    # the follower's L2 levels
+    ef_params = bench.cell_params(FOLLOWER)
+    ef_figures = {}
+
+    def levels():
+        ef_bench = load_bench(FOLLOWER)
+        say(f"{FOLLOWER} bench at {CORNER} in {folders[FOLLOWER]}")
+        ef_setup = bench.local_setup(FOLLOWER, CORNER, folders[FOLLOWER],
+                                     others=ef_bench.OTHERS)
+        ef_figures.update(ef_bench.figures(ef_setup))
+        ef_found = parts(ef_setup.netlists[FOLLOWER], FOLLOWER)
+        vf = design.V_FILTER
+        vbe = follower_vbe(second, setup.header, ef_found["XQFP"], vcc, vcc - vf,
+                           ef_params.itail)
+        return level_rows(ef_figures, vf, ef_params.swing, vbe, ef_params.itail)
+
+    guarded(rows, "high_v", FOLLOWER, within(BAND_LEVEL), levels)
+    bench_runs += ef_figures.get("runs", 0)
+
     return {"rows": rows, "seconds": time.monotonic() - started,
             "runs": bench_runs + second.runs, "bench_runs": bench_runs,
             "second_runs": second.runs, "temp": temp, "vdd": vcc}
@@ -1094,8 +1141,10 @@ def format_report(result: dict, command: str, commit: str) -> str:
         "<!-- Written by gesteer.crosscheck. Run it again rather than editing this file. -->",
         "# Second opinions on the bench figures",
         "",
-        f"Each kind of figure that the benches of {CELL} and {BIAS} report is compared here "
-        "at least once with a hand calculation or a second simulation, at tt. The bands are tight "
+        f"Each kind of figure that the benches of {CELL} and {BIAS} report, and the L2 "
+        f"levels that {FOLLOWER}'s bench adds, is compared here at least once with a hand "
+        "calculation or a second simulation, at tt. The other cells' benches report the same "
+        "kinds of figure by the same measures in gesteer.measure. The bands are tight "
         "enough to catch a factor of 2, a swapped edge or a swapped sense. The ratio is the "
         "bench's value over the second opinion, and a row passes when the ratio lies in its "
         "band.",

@@ -557,3 +557,34 @@ def test_probe_current_reads_inside_a_subcircuit(runner):
     from gesteer import measure
     value = measure.read_prints(runner.run("probe", deck), ["iloads"])["iloads"]
     assert value == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_level_rows_from_vf_swing_and_vbe():
+    print("L2 levels of the follower against Vf + Vbe and Vf + swing + Vbe")
+    rows = cc.level_rows({"high_v": 0.842, "low_v": 1.142}, 0.05, 0.3, 0.792, 100e-6)
+    assert [row.figure for row in rows] == ["high_v", "low_v"]
+    assert rows[0].second == pytest.approx(0.842) and rows[1].second == pytest.approx(1.142)
+    assert all(row.passed for row in rows)
+
+
+def test_level_rows_catch_swapped_levels():
+    print("high and low swapped, and a doubled Vbe")
+    rows = cc.level_rows({"high_v": 1.142, "low_v": 0.842}, 0.05, 0.3, 0.792, 100e-6)
+    assert not any(row.passed for row in rows)
+    rows = cc.level_rows({"high_v": 0.842 + 0.792, "low_v": 1.142}, 0.05, 0.3, 0.792, 100e-6)
+    assert not rows[0].passed and rows[1].passed
+
+
+def test_level_rows_fail_on_a_missing_level():
+    print("no low_v figure")
+    with pytest.raises(cc.CrossCheckError):
+        cc.level_rows({"high_v": 0.842}, 0.05, 0.3, 0.792, 100e-6)
+
+
+def test_lone_follower_vbe_near_the_design_value(tmp_path):
+    print("one npn13G2 follower of build/pex/gs_ef_1.spice at 100 uA, tt")
+    from gesteer import spice
+    header = f"{spice.models('tt')}\n.temp 25"
+    part = cc.parts(bench.extracted("gs_ef_1").read_text(), "gs_ef_1")["XQFP"]
+    vbe = cc.follower_vbe(spice.Runner(tmp_path), header, part, 2.5, 2.45, 100e-6)
+    assert vbe == pytest.approx(design.VBE_100U_25C, abs=0.01)
