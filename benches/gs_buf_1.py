@@ -4,37 +4,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from gesteer import bench, design, measure, spice  # noqa: E402
-from gesteer.bench import EN_HIGH, HI_SUPPLY, KIT_VDD, Instance  # noqa: E402
+from gesteer import bench, measure, spice  # noqa: E402
+from gesteer.bench import (BRACKET, EDGE_S, EN_HIGH, FMAX_STEPS, HI_SUPPLY,  # noqa: E402
+                           KIT_VDD, PROBE_PERIODS, SLOW_HZ, SLOW_PERIODS, TOGGLE_PERIODS,
+                           Instance, tran)
 
 CELL = "gs_buf_1"
 STAGES = 5                     # the cell under test is stage 3 of a chain of five
 DUT = 3
-SLOW_HZ = 1e9                  # delay and the 1 GHz ripple of both cells
-SLOW_PERIODS = 3
-PROBE_PERIODS = 12             # fmax probes: the last half is judged
-TOGGLE_PERIODS = 16            # ripple and soa at fmax: the last half is judged
-STEPS_A_PERIOD = 400
-FMAX_STEPS = 6
-BRACKET = (0.6, 1.6)           # fmax bracket around the hand estimate
-EDGE_S = 20e-12                # source edges, shaped by two stages before the cell
-
-
-def hand_fmax(delay_s: float) -> float:
-    """A stage reaches 80 % of its swing in about 2.3 time constants, and its delay is
-    0.69 of one, so a half period of 3.3 delays is the hand estimate of the top rate."""
-    return 1.0 / (2 * 3.3 * delay_s)
-
-
-def levels(params, vdd):
-    """(low, high) of an L1 signal: a filtered stage's load hangs from VCC - Vf."""
-    high = vdd - design.V_FILTER
-    return round(high - params.swing, 6), round(high, 6)
 
 
 def chain(params, vdd, period, periods):
     """The deck body of a gs_buf chain toggling at `period`, and its analysis line."""
-    low, high = levels(params, vdd)
+    low, high = bench.l1_levels(params, vdd)
     edge = min(EDGE_S, period / 10)
     width = period / 2 - edge
     lines = [f"VCC vcc 0 {vdd}", f"VEN en 0 {EN_HIGH}", "XBIAS vb vcc 0 gs_bias",
@@ -60,11 +42,6 @@ def kit_chain(period, periods):
     return "\n".join(lines), tran(period, periods)
 
 
-def tran(period, periods):
-    step = period / STEPS_A_PERIOD
-    return f"tran {step:.4g} {periods * period:.4g} 0 {step:.4g}"
-
-
 def kit_run(setup, runner, period, periods, name):
     """Ripple, power and stage delay of the kit cell at its own supply pin, judged over the
     last half of the run as the gs_buf chain is."""
@@ -75,16 +52,7 @@ def kit_run(setup, runner, period, periods, name):
                          f"wrdata {name}.txt ikit kin kout"])
     runner.run(name, setup.deck(f"sg13g2_buf_1 chain {name}", body, control))
     record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit", "kin", "kout"])
-    return kit_figures(record, period, periods / 2 * period)
-
-
-def kit_figures(record, period, after):
-    """Ripple, power and worst stage delay of a kit cell's record (ikit, kin, kout)."""
-    delays = measure.edge_delays(record["time"], record["kin"], record["kout"], after=after)
-    return {"ripple": measure.ripple_pct(record["time"], record["ikit"], period, after),
-            "power": KIT_VDD * measure.mean_current(record["time"], record["ikit"], period,
-                                                    after),
-            "delay": max(delay for _, delay in delays)}
+    return bench.kit_figures(record, period, periods / 2 * period)
 
 
 def dut_instance(sub):
@@ -110,7 +78,7 @@ def toggle(setup, runner, params, sub, vdd, period, periods, name):
 def dc(setup, runner, params, sub):
     """Both input states and EN low, at VCC and at VCC + 5 %, and the load resistor alone."""
     vdd = setup.vdd
-    low, high = levels(params, vdd)
+    low, high = bench.l1_levels(params, vdd)
     body = [f"VCC vcc 0 {vdd}", f"VEN en 0 {EN_HIGH}", "XBIAS vb vcc 0 gs_bias",
             f"VAP a_p 0 {high}", f"VAN a_n 0 {low}",
             "VCCD vccd vcc 0", "VEED veed 0 0",
@@ -119,21 +87,14 @@ def dc(setup, runner, params, sub):
     dut = Instance("XDUT", sub, ["a_p", "a_n", "y_p", "y_n", "en", "vb", "vccd", "veed"])
 
     # load resistor alone, at the tail current
-    top = load_top(sub)
-    loads = load_path(sub, "Y_P", top)
-    body.append(f"IRL 0 rl_y_p {params.itail}")
-    for device in loads:
-        a, b, bulk = device.nodes[:3]
-        rename = {"Y_P": "rl_y_p", top: "0", "VEE": "0"}
-        nodes = [rename.get(n, f"rl_{n.lower()}") for n in (a, b, bulk)]
-        body.append(f"XR{device.name} {' '.join(nodes)} {device.model} "
-                    f"{device_params(setup, sub, device.name)}")
+    loads, rl_node = bench.load_alone(setup, CELL, sub, "Y_P", params.itail)
+    body += loads
 
-    probes = ["v(y_p)", "v(y_n)", "i(veed)", "v(rl_y_p)", *dut.vectors()]
+    probes = ["v(y_p)", "v(y_n)", "i(veed)", rl_node, *dut.vectors()]
     printed = " ".join(probes)
     steps = []
     for tag, supply in (("", vdd), ("hi_", vdd * HI_SUPPLY)):
-        low, high = levels(params, supply)
+        low, high = bench.l1_levels(params, supply)
         steps += [f"alter VCC dc={supply}", f"alter VEN dc={EN_HIGH}",
                   f"alter VAP dc={high}", f"alter VAN dc={low}", "op",
                   f"echo @@ {tag}one", f"print {printed}",
@@ -144,35 +105,6 @@ def dc(setup, runner, params, sub):
                                          "\n".join(steps)))
     names = ["one", "zero", "off", "hi_one", "hi_zero", "hi_off"]
     return bench.states(output, {n: probes for n in names}), dut
-
-
-def load_top(sub):
-    """The net that the loads hang from: the filtered node VCCI, or VCC in a cell without
-    a filter."""
-    nets = {n for d in sub.devices for n in d.nodes}
-    return "VCCI" if "VCCI" in nets else "VCC"
-
-
-def load_path(sub, start, end):
-    """The resistor devices of the series chain from net `start` to net `end`."""
-    resistors = sub.of(bench.RES_MODELS)
-    chain, net = [], start
-    while net != end:
-        step = [d for d in resistors if net in d.nodes[:2] and d not in chain]
-        if len(step) != 1:
-            raise bench.BenchError(f"{sub.name}: no single resistor chain from {start} to {end}")
-        chain.append(step[0])
-        a, b = step[0].nodes[:2]
-        net = b if a == net else a
-    return chain
-
-
-def device_params(setup, sub, name):
-    text = setup.netlists[CELL]
-    for line in text.splitlines():
-        if line.split() and line.split()[0] == name:
-            return " ".join(w for w in line.split() if "=" in w)
-    raise bench.BenchError(f"{sub.name}: no device {name}")
 
 
 def figures(setup):
@@ -222,9 +154,7 @@ def figures(setup):
                                   after=PROBE_PERIODS / 2 / rate)
 
     probes = []
-    estimate = hand_fmax(delay)
-    fmax, _ = measure.bisect_max(passes, BRACKET[0] * estimate, BRACKET[1] * estimate,
-                                 FMAX_STEPS)
+    fmax = bench.find_fmax(passes, delay)
     result["fmax_ghz"] = fmax / 1e9
 
     # ripple, soa and mos toggling at fmax

@@ -6,13 +6,24 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure, spice, tech
+from . import design, levels, measure, spice, tech
 from .library import load
+from .params import CellParams, ParamError
 
 ROOT = Path(__file__).resolve().parents[1]
 EN_HIGH = 1.2                  # CMOS high of the tree switches
 KIT_VDD = 1.2                  # the kit's digital supply
 HI_SUPPLY = 1.05               # soa_hi: VCC + 5 %
+
+# transients of every bench
+SLOW_HZ = 1e9                  # delay runs: one input edge every half period
+SLOW_PERIODS = 3
+PROBE_PERIODS = 12             # fmax probes: the last half is judged
+TOGGLE_PERIODS = 16            # ripple and soa at fmax: the last half is judged
+STEPS_A_PERIOD = 400
+FMAX_STEPS = 6
+BRACKET = (0.6, 1.6)           # fmax bracket around the hand estimate
+EDGE_S = 20e-12                # source edges, shaped by the driving stages
 
 HBT_MODELS = ("npn13G2",)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -176,6 +187,23 @@ def cell_params(name: str, library: Path = ROOT / "library.toml"):
     raise BenchError(f"{name} is not a cell of {library}")
 
 
+def library_or_default(name: str, library: Path = ROOT / "library.toml"):
+    """The parameters of NAME from the library, or else the default set of the type that
+    NAME spells, when that set is named exactly NAME (a cell that the library lists later)."""
+    try:
+        return cell_params(name, library)
+    except BenchError:
+        pass
+    parts = name.split("_")
+    try:
+        params = CellParams(type=parts[1]) if len(parts) == 3 and parts[0] == "gs" else None
+    except (ParamError, TypeError):
+        params = None
+    if params is None or params.name != name:
+        raise BenchError(f"{name} is not a cell of {library}, nor the default set of a type")
+    return params
+
+
 def states(output: str, names) -> dict:
     """Split ngspice's output at the `echo @@ NAME` markers and read each part's prints."""
     parts = re.split(r"^@@ (\S+)\s*$", output, flags=re.M)
@@ -244,3 +272,269 @@ def run_main(bench, cell: str, others=("gs_bias",)):
         return 1
     report(figures)
     return 0
+
+
+# ------------------------------------------------------------------ shared by the benches
+
+def hand_fmax(delay_s: float) -> float:
+    """A stage reaches 80 % of its swing in about 2.3 time constants, and its delay is
+    0.69 of one, so a half period of 3.3 delays is the hand estimate of the top rate."""
+    return 1.0 / (2 * 3.3 * delay_s)
+
+
+def l1_levels(params, vdd):
+    """(low, high) of an L1 signal: a filtered stage's load hangs from VCC - Vf."""
+    high = vdd - design.V_FILTER
+    return round(high - params.swing, 6), round(high, 6)
+
+
+def tran(period, periods):
+    step = period / STEPS_A_PERIOD
+    return f"tran {step:.4g} {periods * period:.4g} 0 {step:.4g}"
+
+
+def load_top(sub):
+    """The net that the loads hang from: the filtered node VCCI, or VCC in a cell without
+    a filter."""
+    nets = {n for d in sub.devices for n in d.nodes}
+    return "VCCI" if "VCCI" in nets else "VCC"
+
+
+def load_path(sub, start, end):
+    """The resistor devices of the series chain from net `start` to net `end`."""
+    resistors = sub.of(RES_MODELS)
+    chain, net = [], start
+    while net != end:
+        step = [d for d in resistors if net in d.nodes[:2] and d not in chain]
+        if len(step) != 1:
+            raise BenchError(f"{sub.name}: no single resistor chain from {start} to {end}")
+        chain.append(step[0])
+        a, b = step[0].nodes[:2]
+        net = b if a == net else a
+    return chain
+
+
+def device_params(text, sub, name):
+    """The `key=value` words of device NAME in a netlist's text."""
+    for line in logical_lines(text):
+        if line.split() and line.split()[0] == name:
+            return " ".join(w for w in line.split() if "=" in w)
+    raise BenchError(f"{sub.name}: no device {name}")
+
+
+def load_alone(setup, cell, sub, output, current):
+    """Deck lines of one output's load chain alone, fed with CURRENT from node rl_<output>,
+    and the vector of that node: RL at the corner is its voltage over CURRENT."""
+    top = load_top(sub)
+    node = f"rl_{output.lower()}"
+    lines = [f"IRL 0 {node} {current}"]
+    for device in load_path(sub, output, top):
+        a, b, bulk = device.nodes[:3]
+        rename = {output: node, top: "0", "VEE": "0"}
+        nodes = [rename.get(n, f"rl_{n.lower()}") for n in (a, b, bulk)]
+        lines.append(f"XR{device.name} {' '.join(nodes)} {device.model} "
+                     f"{device_params(setup.netlists[cell], sub, device.name)}")
+    return lines, f"v({node})"
+
+
+def kit_figures(record, period, after):
+    """Ripple, power and worst stage delay of a kit cell's record (ikit, kin, kout)."""
+    delays = measure.edge_delays(record["time"], record["kin"], record["kout"], after=after)
+    return {"ripple": measure.ripple_pct(record["time"], record["ikit"], period, after),
+            "power": KIT_VDD * measure.mean_current(record["time"], record["ikit"], period,
+                                                    after),
+            "delay": max(delay for _, delay in delays)}
+
+
+def find_fmax(passes, delay_s, scale=1.0):
+    """The top rate by FMAX_STEPS bisection probes of PASSES(rate), bracketed around SCALE
+    times the hand estimate from DELAY_S."""
+    estimate = scale * hand_fmax(delay_s)
+    fmax, _ = measure.bisect_max(passes, BRACKET[0] * estimate, BRACKET[1] * estimate,
+                                 FMAX_STEPS)
+    return fmax
+
+
+def window(record, start, end):
+    """The samples of a record from START to END."""
+    keep = (record["time"] >= start) & (record["time"] <= end)
+    if keep.sum() < 2:
+        raise BenchError(f"no samples between {start:g} and {end:g} s")
+    return {name: values[keep] for name, values in record.items()}
+
+
+def hbt_current(instance: Instance, device: str, which: str = "ic") -> str:
+    """The ngspice vector of one terminal current of an HBT inside a placed cell."""
+    return f"@q.{instance.name.lower()}.{device.lower()}.qnpn13g2[{which}]"
+
+
+def device_by_base(sub, base):
+    """The one HBT of a cell whose base is net BASE."""
+    found = [d for d in sub.of(HBT_MODELS) if d.nodes[1] == base]
+    if len(found) != 1:
+        raise BenchError(f"{sub.name}: {len(found)} HBTs with their base on {base}, not one")
+    return found[0]
+
+
+def worst_of(ratios):
+    """The greatest of (device, ratio, what) entries, refusing an empty list."""
+    if not ratios:
+        raise BenchError("no soa or mos ratio was measured")
+    return max(ratio for _, ratio, _ in ratios)
+
+
+# ------------------------------------------------------------------ decks under the level rule
+
+@dataclass
+class Fixture:
+    """The cells of a bench deck and the nets its sources drive, kept under the level rule.
+
+    cells holds (instance, cell, {pin: net}); sources maps a net to the level of the source
+    that drives it (L1, L2 or cmos)."""
+    cells: list
+    sources: dict
+
+    def check(self, kinds: dict) -> dict:
+        """{net: level}, or LevelError for a connection that breaks the level rule."""
+        return levels.check(self.cells, kinds, self.sources)
+
+    def lines(self, ports: dict) -> list:
+        """One X line a cell, with its pins in the order of PORTS[cell]."""
+        out = []
+        for instance, cell, pins in self.cells:
+            if cell not in ports:
+                raise BenchError(f"{instance}: no port order of {cell}")
+            missing = [p for p in ports[cell] if p not in pins]
+            if missing:
+                raise BenchError(f"{instance} ({cell}): pin {missing[0]} is not connected")
+            out.append(f"{instance} {' '.join(pins[p] for p in ports[cell])} {cell}")
+        return out
+
+
+def kinds_of(names) -> dict:
+    """{cell: {pin: kind}} of the named cells, from their circuits."""
+    return levels.cell_kinds([library_or_default(name) for name in names])
+
+
+def ports_of(setup, names) -> dict:
+    """{cell: [port]} of the named cells, as their netlists declare them."""
+    return {name: read_subckt(setup.netlists[name], name).ports for name in names}
+
+
+def drive(fixture, name, source, pins, level, en="en", stages=2, buffer="gs_buf_1",
+          follower="gs_ef_1"):
+    """Drive a cell's input pair PINS from an L1 source pair on nets SOURCE through STAGES
+    gs_buf stages, and through a gs_ef after them for an L2 pin."""
+    nets = [source] + [(f"{name}{k}_p", f"{name}{k}_n") for k in range(1, stages + 1)]
+    if level == "L2":
+        nets.append((f"{name}f_p", f"{name}f_n"))
+    nets[-1] = pins
+    fixture.sources[source[0]] = fixture.sources[source[1]] = "L1"
+    for k in range(1, len(nets)):
+        cell = follower if level == "L2" and k == len(nets) - 1 else buffer
+        (a_p, a_n), (y_p, y_n) = nets[k - 1], nets[k]
+        fixture.cells.append((f"X{name.upper()}{k}", cell,
+                              {"A_P": a_p, "A_N": a_n, "Y_P": y_p, "Y_N": y_n, "EN": en,
+                               "VB": "vb", "VCC": "vcc", "VEE": "0"}))
+
+
+def pwl(initial, changes, low, high, edge=EDGE_S):
+    """A PWL wave that starts at bit INITIAL and ramps in EDGE to each (time, bit) of
+    CHANGES, at the levels LOW and HIGH."""
+    value = {0: low, 1: high}
+    points = [(0.0, value[initial])]
+    bit = initial
+    for time, new in sorted(changes):
+        if time < points[-1][0] + edge or new not in value:
+            raise BenchError(f"pwl: change to {new!r} at {time:g} s overlaps the one before")
+        if new != bit:
+            points += [(time, value[bit]), (time + edge, value[new])]
+            bit = new
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def pair_sources(name, nets, wave_p, wave_n):
+    """The two voltage sources of a differential source pair."""
+    return [f"V{name.upper()}P {nets[0]} 0 {wave_p}", f"V{name.upper()}N {nets[1]} 0 {wave_n}"]
+
+
+def check_states(values, expected, out_p, out_n, least):
+    """Refuse a state whose output pair reads against its expected bit, or sits within LEAST
+    of balance (a latch stuck at its metastable point reads neither)."""
+    for state, bit in expected.items():
+        difference = values[state][out_p] - values[state][out_n]
+        if abs(difference) < least:
+            raise BenchError(f"state {state}: the output pair is {difference:.4g} V apart, "
+                             f"less than {least:g} V")
+        reads = int(difference > 0)
+        if reads != bit:
+            raise BenchError(f"state {state}: the output reads {reads}, {bit} was expected")
+
+
+def placed(fixture, instance, sub) -> Instance:
+    """The probe view of one cell placed in a fixture."""
+    for name, cell, pins in fixture.cells:
+        if name == instance:
+            return Instance(name, sub, [pins[port] for port in sub.ports])
+    raise BenchError(f"no instance {instance} in the fixture")
+
+
+def supply_lines(vdd, dut_en=EN_HIGH):
+    """The rails of a bench deck: the cell under test takes VCC through VCCD, VEE through
+    VEED and EN from en_dut; every other cell takes en."""
+    return [f"VCC vcc 0 {vdd}", f"VEN en 0 {EN_HIGH}", f"VEND en_dut 0 {dut_en}",
+            "VCCD vccd vcc 0", "VEED veed 0 0", "XBIAS vb vcc 0 gs_bias"]
+
+
+def pulse_pair(low, high, period, delay=0.0, edge=EDGE_S):
+    """The P and N waves of a differential square wave of PERIOD that rises at DELAY."""
+    edge = min(edge, period / 10)
+    width = period / 2 - edge
+    return (f"pulse({low} {high} {delay:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})",
+            f"pulse({high} {low} {delay:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})")
+
+
+def dc_pair(bit, low, high):
+    """The P and N values of a differential DC source at BIT."""
+    return (high, low) if bit else (low, high)
+
+
+def state_steps(states, sources, printed, low, high, tag=""):
+    """Control lines that set each state's source pairs, run op and print under its marker.
+
+    states: {state: {input: bit}}; sources: {input: name of its source pair}."""
+    steps = []
+    for state, bits in states.items():
+        for name, bit in bits.items():
+            value_p, value_n = dc_pair(bit, low, high)
+            steps += [f"alter V{sources[name].upper()}P dc={value_p}",
+                      f"alter V{sources[name].upper()}N dc={value_n}"]
+        steps += ["op", f"echo @@ {tag}{state}", f"print {printed}"]
+    return steps
+
+
+def read_state_bits(control, sources, low, high):
+    """{state: {input: bit}} read back from the control lines that state_steps wrote; a pair
+    whose two sources do not sit at opposite levels is refused."""
+    sides = {}
+    for name, source in sources.items():
+        sides[f"V{source.upper()}P"] = (name, 0)
+        sides[f"V{source.upper()}N"] = (name, 1)
+    found, current = {}, {}
+    for line in control.splitlines():
+        words = line.split()
+        if words[:1] == ["alter"] and len(words) == 3 and words[1] in sides:
+            level = float(words[2].split("=")[1])
+            if level not in (low, high):
+                raise BenchError(f"{line}: {level} is neither {low} nor {high}")
+            name, side = sides[words[1]]
+            current.setdefault(name, [None, None])[side] = level
+        elif words[:2] == ["echo", "@@"]:
+            bits = {}
+            for name, (level_p, level_n) in current.items():
+                if {level_p, level_n} != {low, high}:
+                    raise BenchError(f"state {words[2]}: pair {name} sits at {level_p} and "
+                                     f"{level_n}")
+                bits[name] = int(level_p == high)
+            found[words[2]] = bits
+    return found

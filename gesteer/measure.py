@@ -215,6 +215,79 @@ def full_swing(t, vin, vout, vsw, after, frac=0.8, invert=False) -> bool:
     return True
 
 
+def _latch_cycles(what, t, clock, data, out, after, by_fall):
+    """[(rise time, wanted sense, delay or None, right)] for every rising clock crossing at or
+    after AFTER. Q must take D's sign at the rise: by one output crossing of that sense before
+    the next rise (before the clock falls when BY_FALL), or by none when it already has it."""
+    t, clock, data, out = _waveforms(what, t, clock, data, out)
+    clocks = crossings(t, clock)
+    outs = crossings(t, out)
+    cycles = []
+    for k, (time, sense) in enumerate(clocks):
+        if sense < 0 or time < after:
+            continue
+        later = clocks[k + 1:]
+        rise = next((c for c, s in later if s > 0), math.inf)
+        fall = next((c for c, s in later if s < 0), math.inf)
+        end = min(rise, fall) if by_fall else rise
+        want = 1 if np.interp(time, t, data) > 0 else -1
+        was = 1 if np.interp(time, t, out) > 0 else -1
+        found = [(o, s) for o, s in outs if time <= o < rise]
+        if want == was:
+            cycles.append((time, want, None, not found))
+        else:
+            right = len(found) == 1 and found[0][1] == want and found[0][0] < end
+            cycles.append((time, want, found[0][0] - time if right else None, right))
+    if not cycles:
+        raise MeasureError(f"{what}: the clock does not rise at or after {after:g} s")
+    return cycles
+
+
+def latch_delays(t, clock, data, out, after=0.0) -> list:
+    """[(output sense, delay)] of every rising clock crossing at or after AFTER that changes
+    the output; each must cross once to D's sign before the clock falls, and no other output
+    crossing may come before the next rise."""
+    cycles = _latch_cycles("latch_delays", t, clock, data, out, after, by_fall=True)
+    for time, want, delay, right in cycles:
+        if not right:
+            raise MeasureError(f"latch_delays: after the clock rise at {time:.6g} s the output "
+                               f"does not turn {_edge(want)} exactly once while transparent, "
+                               "or moves while holding")
+    found = [(want, delay) for _, want, delay, _ in cycles if delay is not None]
+    if not found:
+        raise MeasureError(f"latch_delays: no clock rise after {after:g} s changes the output")
+    return found
+
+
+def latch_full_swing(t, clock, data, out, vsw, after, frac=0.8) -> bool:
+    """True when the output takes D's sign after every rising clock crossing from AFTER, by
+    one crossing before the next rise, and reaches +-FRAC x VSW between its crossings. D must
+    change every cycle, so that the output toggles every cycle."""
+    if not vsw > 0 or not 0 < frac <= 1:
+        raise MeasureError(f"latch_full_swing: vsw {vsw} must be positive and frac {frac} in "
+                           "(0, 1]")
+    cycles = _latch_cycles("latch_full_swing", t, clock, data, out, after, by_fall=False)
+    if len(cycles) < 2:
+        raise MeasureError(f"latch_full_swing: the clock rises {len(cycles)} times after "
+                           f"{after:g} s, at least 2 are needed")
+    wants = [want for _, want, _, _ in cycles]
+    if any(a == b for a, b in zip(wants, wants[1:])):
+        raise MeasureError("latch_full_swing: the data does not change every clock cycle")
+    if not all(right for *_, right in cycles):
+        return False
+
+    # check every whole half-cycle of the output
+    t = np.asarray(t, dtype=float)
+    out = np.asarray(out, dtype=float)
+    edges = [(time, sense) for time, sense in crossings(t, out) if time >= after]
+    for (start, sense), (end, _) in zip(edges, edges[1:]):
+        inside = out[(t > start) & (t < end)]
+        peak = sense * inside if len(inside) else np.zeros(1)
+        if peak.max() < frac * vsw:
+            return False
+    return True
+
+
 def ripple_pct(t, i, period, after) -> float:
     """100 x (max - min) / mean of I over the most whole periods from AFTER."""
     values, mean = _whole_periods("ripple_pct", t, i, period, after)

@@ -86,35 +86,33 @@ def test_soa_and_mos_pick_the_worst_device_in_either_order():
 
 
 def test_load_path_follows_the_chain_and_refuses_a_branch():
-    buf = load_bench("gs_buf_1")
     sub = bench.read_subckt(NETLIST, "t_pair")
-    assert [d.name for d in buf.load_path(sub, "Y", "VCC")] == ["XR1", "XR2"]
+    assert [d.name for d in bench.load_path(sub, "Y", "VCC")] == ["XR1", "XR2"]
     branched = bench.read_subckt(NETLIST.replace("Cext_1", "XR3 Y VCC VEE rppd w=5e-07 l=2e-06\n"
                                                  "Cext_1"), "t_pair")
     with pytest.raises(BenchError, match="no single resistor chain"):
-        buf.load_path(branched, "Y", "VCC")
+        bench.load_path(branched, "Y", "VCC")
 
 
 def test_load_top_is_the_filtered_node_where_there_is_one():
-    buf = load_bench("gs_buf_1")
     plain = bench.read_subckt(NETLIST, "t_pair")
-    assert buf.load_top(plain) == "VCC"
+    assert bench.load_top(plain) == "VCC"
     filtered = bench.read_subckt(NETLIST.replace("XR2 M VCC", "XR2 M VCCI").replace(
         "Cext_1", "XRF VCCI VCC VEE rppd w=5e-07 l=6.9e-07\nXCF VCCI VEE cap_cmim w=3e-05 "
                   "l=1.3e-05\nCext_1"), "t_pair")
-    assert buf.load_top(filtered) == "VCCI"
+    assert bench.load_top(filtered) == "VCCI"
     # the chain stops at VCCI, before the filter resistor
-    assert [d.name for d in buf.load_path(filtered, "Y", "VCCI")] == ["XR1", "XR2"]
+    assert [d.name for d in bench.load_path(filtered, "Y", "VCCI")] == ["XR1", "XR2"]
 
 
 def test_inputs_sit_at_a_filtered_stage_levels():
     buf = load_bench("gs_buf_1")
     params = bench.cell_params("gs_buf_1")
-    vf = buf.design.V_FILTER
-    assert buf.levels(params, 2.5) == (pytest.approx(2.5 - vf - params.swing),
+    vf = bench.design.V_FILTER
+    assert bench.l1_levels(params, 2.5) == (pytest.approx(2.5 - vf - params.swing),
                                        pytest.approx(2.5 - vf))
     body, _ = buf.chain(params, 2.5, 1e-9, 3)
-    low, high = buf.levels(params, 2.5)
+    low, high = bench.l1_levels(params, 2.5)
     assert f"VSP n0_p 0 pulse({low} {high} 0 " in body
     assert f"VSN n0_n 0 pulse({high} {low} 0 " in body
 
@@ -128,9 +126,8 @@ def test_signoff_setup_needs_signoff_environment(monkeypatch):
 
 
 def test_hand_fmax_from_delay():
-    buf = load_bench("gs_buf_1")
     # a 25 ps stage reaches 80 % of its swing in a 82.5 ps half period
-    assert buf.hand_fmax(25e-12) == pytest.approx(1 / 165e-12)
+    assert bench.hand_fmax(25e-12) == pytest.approx(1 / 165e-12)
 
 
 def extracted_or_fail(*cells):
