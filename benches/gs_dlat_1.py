@@ -79,7 +79,7 @@ class Bench:
 
     def __init__(self, setup, fixtures=None, runner=None):
         self.setup = setup
-        self.params = bench.library_or_default(CELL)
+        self.params = bench.cell_params(CELL)
         self.sub = bench.read_subckt(setup.netlists[CELL], CELL)
         self.fixtures = fixtures or {"one": fixture(), "two": fixture(tuple(COPIES))}
         self.kinds = bench.kinds_of(CELLS)

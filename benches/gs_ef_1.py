@@ -8,14 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gesteer import bench, design, levels, measure, spice  # noqa: E402
 from gesteer.bench import EN_HIGH, HI_SUPPLY, KIT_VDD, Instance  # noqa: E402
-from gesteer.params import CellParams  # noqa: E402
 
 CELL = "gs_ef_1"
 DRIVER = "gs_buf_1"
 LOAD = "gs_mux2_1"
 LOAD_PAIR = "S"                # the follower drives the lower (select) pair of the mux
 OTHERS = ("gs_bias", DRIVER, LOAD)
-TYPES = {"gs_bias": "bias", "gs_buf_1": "buf", "gs_ef_1": "ef", "gs_mux2_1": "mux2"}
 
 SLOW_HZ = 1e9                  # delay and the 1 GHz ripple of both cells
 SLOW_PERIODS = 3
@@ -29,25 +27,6 @@ RUNS = 5 + FMAX_STEPS          # dc, slow, kit, toggle, toggle at VCC + 5 %, and
 
 
 # ------------------------------------------------------------------ parts a bench can share
-
-def params_of(name):
-    """The library's parameters of a cell, or, for a cell not listed there yet, the default
-    parameters of its type, which must give the same name."""
-    try:
-        return bench.cell_params(name)
-    except bench.BenchError:
-        if name not in TYPES:
-            raise
-    default = CellParams(type=TYPES[name])
-    if default.name != name:
-        raise bench.BenchError(f"{name}: the default {TYPES[name]} cell is {default.name}")
-    return default
-
-
-def kinds_of(names) -> dict:
-    """{cell: {pin: kind}} for the level rule."""
-    return levels.cell_kinds([params_of(name) for name in names])
-
 
 def l1_levels(params, vdd):
     """(low, high) of an L1 signal: a filtered stage's load hangs from VCC - Vf."""
@@ -449,9 +428,9 @@ def figures(setup):
     from the cell's own VCC current toggling at fmax over the last 8 of 16 periods, 400 steps
     a period. soa_ratio covers every HBT in the DC states and at fmax, soa_hi_ratio the same
     at VCC + 5 %, and mos_ratio the switch with EN high and low and at fmax."""
-    kinds = kinds_of(("gs_bias", DRIVER, CELL, LOAD))
-    driver_params = params_of(DRIVER)
-    own = params_of(CELL)
+    kinds = bench.kinds_of(("gs_bias", DRIVER, CELL, LOAD))
+    driver_params = bench.cell_params(DRIVER)
+    own = bench.cell_params(CELL)
     limits = bench.hbt_limits()
     runner = spice.Runner(setup.folder)
     result = {}

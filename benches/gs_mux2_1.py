@@ -66,7 +66,7 @@ class Bench:
 
     def __init__(self, setup, fix=None, runner=None):
         self.setup = setup
-        self.params = bench.library_or_default(CELL)
+        self.params = bench.cell_params(CELL)
         self.sub = bench.read_subckt(setup.netlists[CELL], CELL)
         self.fixture = fixture() if fix is None else fix
         self.kinds = bench.kinds_of(CELLS)

@@ -187,23 +187,6 @@ def cell_params(name: str, library: Path = ROOT / "library.toml"):
     raise BenchError(f"{name} is not a cell of {library}")
 
 
-def library_or_default(name: str, library: Path = ROOT / "library.toml"):
-    """The parameters of NAME from the library, or else the default set of the type that
-    NAME spells, when that set is named exactly NAME (a cell that the library lists later)."""
-    try:
-        return cell_params(name, library)
-    except BenchError:
-        pass
-    parts = name.split("_")
-    try:
-        params = CellParams(type=parts[1]) if len(parts) == 3 and parts[0] == "gs" else None
-    except (ParamError, TypeError):
-        params = None
-    if params is None or params.name != name:
-        raise BenchError(f"{name} is not a cell of {library}, nor the default set of a type")
-    return params
-
-
 def states(output: str, names) -> dict:
     """Split ngspice's output at the `echo @@ NAME` markers and read each part's prints."""
     parts = re.split(r"^@@ (\S+)\s*$", output, flags=re.M)
@@ -413,7 +396,7 @@ class Fixture:
 
 def kinds_of(names) -> dict:
     """{cell: {pin: kind}} of the named cells, from their circuits."""
-    return levels.cell_kinds([library_or_default(name) for name in names])
+    return levels.cell_kinds([cell_params(name) for name in names])
 
 
 def ports_of(setup, names) -> dict:

@@ -39,7 +39,7 @@ def schematic_setup(folder, extracted=False):
 
 @pytest.fixture(scope="module")
 def kinds():
-    return ef.kinds_of(("gs_bias", ef.DRIVER, ef.CELL, ef.LOAD))
+    return bench.kinds_of(("gs_bias", ef.DRIVER, ef.CELL, ef.LOAD))
 
 
 # ------------------------------------------------------------------ level rule
@@ -55,7 +55,7 @@ def test_decks_keep_the_level_rule(kinds):
 def test_a_follower_loaded_by_an_l1_pin_is_refused_before_ngspice(tmp_path, kinds, which):
     setup = schematic_setup(tmp_path)
     runner = RefusingRunner()
-    params = ef.params_of(ef.DRIVER)
+    params = bench.cell_params(ef.DRIVER)
     print(f"{which}: gs_ef_1 loaded by the A pair of gs_buf_1")
     with pytest.raises(LevelError, match="an L1 pin on net y_n, driven by XDUT.Y_N at L2"):
         if which == "dc":
@@ -74,14 +74,11 @@ def test_a_load_without_the_pair_or_with_an_l2_input_is_refused(kinds):
         ef.chain_deck(kinds, (ef.LOAD, "A"))
 
 
-def test_a_default_cell_must_carry_its_own_name():
-    assert ef.params_of("gs_mux2_1").name == "gs_mux2_1"
-    ef.TYPES["gs_ef_2"] = "ef"
-    try:
-        with pytest.raises(BenchError, match="the default ef cell is gs_ef_1"):
-            ef.params_of("gs_ef_2")
-    finally:
-        del ef.TYPES["gs_ef_2"]
+def test_a_cell_outside_the_library_is_refused():
+    print("the driver's parameters come from the library, by name")
+    assert bench.cell_params(ef.DRIVER).name == ef.DRIVER
+    with pytest.raises(BenchError, match="gs_ef_2 is not a cell of"):
+        bench.cell_params("gs_ef_2")
 
 
 # ------------------------------------------------------------------ netlist handling

@@ -36,7 +36,7 @@ def stand_in_setup(cells):
     from gesteer import cdl, circuits, spice
     netlists = {}
     for name in cells:
-        params = bench.library_or_default(name)
+        params = bench.cell_params(name)
         netlists[name] = spice.as_subcircuit_calls(cdl.write(circuits.make(params)))
     return SimpleNamespace(vdd=2.5, netlists=netlists, folder=ROOT / "build")
 
