@@ -5,7 +5,7 @@ from . import circuits, layout
 from .params import CellParams, ParamError
 
 LIBRARY = "gesteer"
-BUILT_TYPES = ("bias", "buf")
+BUILT_TYPES = ("bias", "buf", "mux2", "dlat", "ef")
 
 
 def _declaration(cell_type):
@@ -60,8 +60,8 @@ def register():
     """Register the library once and return it.
 
     In KLayout's GUI, run `klayout -e -rm scripts/gesteer_pcells.py` with PDK_ROOT set and
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout, then place gs_buf or gs_bias from the
-    library browser. In a script, call register() and then
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout, then place gs_buf, gs_mux2, gs_dlat,
+    gs_ef or gs_bias from the library browser. In a script, call register() and then
     `layout.create_cell("gs_buf", "gesteer", {"itail": 100e-6})`.
     """
     global _LIB

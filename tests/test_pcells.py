@@ -43,3 +43,15 @@ def test_pcell_with_bad_parameters_says_so():
     decl.swing = 0.6
     decl.nx, decl.itail, decl.load, decl.switch = 1, 100e-6, "rppd", True
     assert "swing" in decl.display_text_impl()
+
+
+@pytest.mark.parametrize("cell_type", ["mux2", "dlat", "ef"])
+def test_two_level_and_follower_pcells_draw_the_generator_cell(cell_type):
+    print(f"gs_{cell_type} PCell against the generator's drawing")
+    pcells.register()
+    ly = db.Layout()
+    ly.technology_name = "sg13g2"
+    cell = ly.create_cell(f"gs_{cell_type}", pcells.LIBRARY, {})
+    p = CellParams(type=cell_type)
+    drawn = layout.generate(circuits.make(p), p)
+    assert cell.dbbox().width() == pytest.approx(drawn.top.dbbox().width(), abs=1e-3)
