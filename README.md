@@ -31,7 +31,7 @@ Python is `$PYTHON_EXE` (3.11 with the klayout module) when set, else `python3`;
 
 | parameter | values | default |
 |---|---|---|
-| type | bias, buf, ef, fill (built now); mux2, dlat, and2, xor2, mux4, dlatc, msff, div2 (planned) | — |
+| type | bias, buf, mux2, dlat, ef, fill (built now); and2, xor2, mux4, dlatc, msff, div2 (planned) | — |
 | nx | 1 .. 10 npn13G2 emitters of each switching pair | 1 |
 | itail | 20 uA .. 1.2 mA x nx per tree in whole uA, the cell within 1.344 mA (the tile's rails) | 100u |
 | swing | 200 .. 500 mV in whole mV, single-ended | 300m |
@@ -74,8 +74,8 @@ not fit, then what would fit: the itail next to yours that builds with your othe
 each single change (nx 1, swing 300 mV, the other load, the switch off) that makes your set
 build. For example, `params buf --itail 320u --load rsil` says that 347 uA builds and 346 uA
 does not, and that 320 uA builds with rppd. The library command checks every cell before it
-builds the first. Cell types other than bias, buf and fill are refused until their circuits
-exist.
+builds the first. Cell types other than bias, buf, mux2, dlat, ef and fill are refused until
+their circuits exist.
 
 Every switching cell carries its own supply filter. Its loads hang from an inner node VCCI,
 fed from VCC through Rf (an rppd that drops 50 mV at the cell's current) and held by Cf (a
@@ -85,20 +85,50 @@ the cell is drawn wider and the build prints a line that says so (gs_buf_1: 36.0
 its devices need 30.24 um). doc/template.md shows where Cf sits and where a block's power
 straps can still land.
 
+## Signal levels
+
+The outputs of gs_buf, gs_mux2 and gs_dlat hang from their load resistors, so they are at
+level L1: VCC - 50 mV high and VCC - 50 mV - swing low. The lower pair of a two-level cell
+sits one Vbe lower, at level L2, and its pins must be driven by the emitter-follower pair
+gs_ef, which shifts an L1 pair down by about 0.8 V at tt and 0.7 V at ss. An L1 output on an
+L2 pin would saturate the lower pair.
+
+| pin | level | cells |
+|---|---|---|
+| A, B, D (inputs) | L1 | gs_buf, gs_mux2, gs_dlat, gs_ef |
+| S, CK (inputs) | L2 | gs_mux2, gs_dlat |
+| Y, Q (outputs) | L1 | gs_buf, gs_mux2, gs_dlat |
+| Y (outputs) | L2 | gs_ef |
+| EN | CMOS, 0 or 1.2 V | every switched cell |
+
+`gesteer.levels.check` takes a netlist of cells with their pin tables and refuses an L1 output
+on an L2 pin, an L2 output on an L1 pin, an input without a driver and a net with two drivers.
+Every bench runs it on its own deck before the first simulation.
+
+gs_dlat_1 is transparent while CK is high and holds while CK is low. With EN low its tree
+carries no current, both outputs go to VCC and the state is lost, so a latch switched back
+on with CK low holds an unknown value. gs_ef_1 with EN low can still source current but not
+sink it, so its outputs have no defined level. The logic checks of both cells therefore hold
+EN high, and their benches judge EN low in the off run.
+
 In KLayout's GUI the same cells are PCells of a library named gesteer. Start KLayout with
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm scripts/gesteer_pcells.py
 
-and place gs_buf or gs_bias from the library browser. A PCell draws what
+and place gs_buf, gs_mux2, gs_dlat, gs_ef or gs_bias from the library browser. A PCell draws what
 `python -m gesteer cell` draws for the same parameters.
 
 ## Benches, reports and datasheets
 
 Every cell with a bench is simulated by signoff on its klayout-pex netlist at tt (2.5 V,
 25 C) and ss (2.375 V, 125 C, the kit's worst-case models), and at the supply points of the
-project's own rows. The benches are Python commands (benches/gs_buf_1.py, benches/gs_bias.py)
-that print `name = value` lines. gs_buf_1 runs as stage 3 of a chain of five fed by one
-gs_bias, and the kit's sg13g2_buf_1 runs in the same chain at 1.2 V for comparison.
+project's own rows. The benches are Python commands (benches/CELL.py) that print
+`name = value` lines. gs_buf_1 runs as stage 3 of a chain of five fed by one gs_bias, and the
+kit's sg13g2_buf_1 runs in the same chain at 1.2 V for comparison. gs_mux2_1 and gs_dlat_1
+are driven by two gs_buf_1 on each L1 input and by two gs_buf_1 and a gs_ef_1 on their L2
+pair, and each output is loaded by a gs_buf_1. gs_ef_1 is driven by two gs_buf_1 and loaded
+by the S pair of a gs_mux2_1. The kit's sg13g2_mux2_1 runs beside gs_mux2_1 at the same
+rate.
 
     signoff sim signoff/gesteer.toml gs_buf_1     # one bench at every corner, while you work
     make reports                                  # reports/CELL.csv from signoff's runs
@@ -108,6 +138,22 @@ gs_bias, and the kit's sg13g2_buf_1 runs in the same chain at 1.2 V for comparis
 
 The datasheets hold the measured tables at both corners beside the kit's cell. The PDF adds a
 picture of the layout and the supply current of both cells at the same rate.
+
+## Planted faults
+
+signoff's faults check applies each patch of tests/faults/ to a copy of the project, rebuilds
+the touched view with `make && make views` and expects lvs to fail. Each patch says in its
+first lines that it is a deliberate test bug.
+
+| fault | patch touches | caught by |
+|---|---|---|
+| buf_outputs_crossed | layout: Y_P and Y_N of gs_buf crossed | lvs of gs_buf_1 |
+| buf_load_length | layout: every segment of gs_buf's RLN 1.5 % longer than its CDL | lvs of gs_buf_1 (5.31 against 5.23 um after the series merge) |
+| mux2_cdl_data_select_swapped | CDL writer: A and S of gs_mux2 swapped | lvs of gs_mux2_1 |
+| dlat_tail_cut | layout: gs_dlat's lower pair left off the tail's collector | lvs of gs_dlat_1 |
+
+In `signoff run signoff/gesteer.toml` at commit f59d570 each fault failed lvs in its own cell
+only.
 
 ## Budgets
 
@@ -158,12 +204,14 @@ cores. The bench row is
       spice.py          ngspice runs with the kit's models, one thread a run
       bench.py          parts shared by the benches: netlists, setups, limits
       measure.py        crossings, delays, ripple, device limits, fmax bisection
+      levels.py         the level rule: which output may drive which input
       supply.py         the supply study
       crosscheck.py     second opinions on the bench figures
       datasheet.py      measured tables and datasheets
     benches/            one bench a cell, run by signoff
     reports/            supply.md, checks.md and the measured tables (generated)
-    library.toml        the default library: gs_bias, gs_buf_1, gs_fill_1/2/4/8
+    library.toml        the default library: gs_bias, gs_buf_1, gs_mux2_1, gs_dlat_1, gs_ef_1,
+                        gs_fill_1/2/4/8
     cells/ lef/ verilog/   committed views (generated; `make views` copies them from build/)
     signoff/            gesteer.toml (the configuration), the locked limits and pending list
     scripts/            gesteer_pcells.py: the PCell library in KLayout's GUI;
@@ -171,5 +219,5 @@ cores. The bench row is
     doc/                template.md (the tile), design_review.rst (the review table),
                         datasheets/ (generated)
     tests/              pytest; tests/cases/ holds inputs written for the tests,
-                        tests/fixtures/ files taken from tools
+                        tests/fixtures/ files taken from tools, tests/faults/ the planted faults
     Makefile, README.md, pyproject.toml, .ci/run
