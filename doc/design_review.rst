@@ -4,7 +4,8 @@ Design review
 This table holds every finding of the reviews of the plan: the first review (DR rows), the
 review of the next release, the naming rule and the budgets (NR rows), the second review's
 four cases (SR rows), the supply-current case that the first benches found (RP-1) and the
-review of the supply filter (SF rows). Each row gives the failing case, its severity, the fix or the
+review of the supply filter (SF rows), and what the benches of the first two-level cells and
+the follower found (CC rows). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers the fix as far as it is built. Where the part
 is not built, the row says "open" and names the row of ``signoff/pending`` that holds it.
 
@@ -32,7 +33,10 @@ worst model sections), not from extracted netlists.
        tree drops its spare Vbe in a diode-connected npn13G2 (QD); soa also at VCC + 5 %.
      - ``tests/test_cdl.py::test_buf_terminals_as_drawn``; signoff lvs of gs_buf_1; signoff
        spec rows ``gs_buf_1_soa`` and ``gs_buf_1_soa_hi`` (worst 0.74 and 0.80 at ss),
-       ``gs_bias_soa`` and ``gs_bias_soa_hi``.
+       ``gs_bias_soa`` and ``gs_bias_soa_hi``. The two-level tails (gs_mux2_1, gs_dlat_1) and
+       the follower's sources (gs_ef_1, each with its diode QDP/QDN): signoff spec rows
+       ``gs_mux2_1_soa_hi`` (0.76), ``gs_dlat_1_soa_hi`` (0.76) and ``gs_ef_1_soa_hi``
+       (0.70), worst at tt, at commit f59d570.
    * - DR-2
      - A beta-helper reference makes Rref see VCC - 2 Vbe - V(Re): the swing moves +9 % from
        tt to ss.
@@ -76,12 +80,17 @@ worst model sections), not from extracted netlists.
      - Benches drove the L2 select of gs_mux2_1 from a gs_buf, saturating the lower pair.
      - high
      - L2 pins are driven through gs_ef; the bench writer uses the block's level check.
-     - Open: ``gesteer:spec:gs_mux2_1_*``, ``gesteer:spec:gs_ef_1_*``.
+     - ``gesteer/levels.py``; ``tests/test_levels.py::test_l1_output_on_an_l2_pin_is_refused``,
+       ``tests/test_tree2_bench.py`` and ``tests/test_ef_bench.py`` (a miswired deck is
+       refused before any ngspice run); the benches of gs_mux2_1, gs_dlat_1 and gs_ef_1 in
+       signoff.
    * - DR-7
      - A sequential cell with EN low forgets its state while its Verilog keeps it.
      - medium
      - The Verilog and datasheet say EN low loses the state; logic runs hold EN high.
-     - Open: ``gesteer:logic:gs_dlat_1/*``.
+     - ``verilog/gs_dlat_1.v`` (the state becomes x with EN low); the configuration's
+       ``legal`` of gs_dlat_1; signoff logic of gs_dlat_1 at tt and ss; the bench's off run
+       (``gs_dlat_1_off``, 0.084 % at ss).
    * - DR-8
      - An NMOS select between pair emitters and a shared tail never turns on from 1.2 V and
        sees Vgd over 1.65 V.
@@ -94,7 +103,8 @@ worst model sections), not from extracted netlists.
      - medium
      - Swing 0.2 to 0.5 V.
      - ``tests/test_params.py::test_swing_accepted``, ``test_swing_refused``; signoff spec row
-       ``gs_buf_1_off`` (0.0008 % at ss).
+       ``gs_buf_1_off`` (0.0008 % at ss); ``gs_mux2_1_off`` (0.056 % at ss, the unselected
+       pair's current over the tail's).
    * - DR-10
      - At 3.5 mA per emitter the collector resistance saturates the upper pair.
      - medium
@@ -216,3 +226,34 @@ worst model sections), not from extracted netlists.
        ripple decides.
      - ``tests/test_cdl.py::test_buf_sizes`` (Cf of gs_buf_1 from its estimated 6.24 GHz);
        signoff spec row ``gs_buf_1_ripple``.
+   * - CC-1
+     - A follower's supply ripple does not fall below its top rate: gs_ef_1 shows 3.07 %
+       at 1 GHz and 1.15 % at its fmax of 9.4 GHz (tt, extracted), and on the schematic
+       2.0 to 2.1 % from 0.25 to 3 GHz. The ripple row is judged at fmax only, so it
+       understates a follower's worst by about 2.5 times.
+     - medium
+     - Cf of gs_ef_1 keeps the rule of SF-5 (Rf Cf 0.32 ns, 1.29 pF, the cell 68.16 um wide);
+       its flat ripple of about 0.67 % ns / (Rf Cf) stays under 5 % at every rate. The bench
+       also prints ``ripple_1g_pct``.
+     - signoff spec row ``gs_ef_1_ripple`` (1.15 % at tt); the bench's ``ripple_1g_pct``
+       (3.07 % at tt, 2.76 % at ss) at commit f59d570. Not judged by a row.
+   * - CC-2
+     - gs_ef_1 with EN low: the sources carry no current, but a follower still sources. The
+       logic check's pulls took an output to 2.499 V (up) and 1.658 V (down) at tt, neither
+       a level nor a float, against a model that said z.
+     - low
+     - The configuration's ``legal`` holds EN high for gs_ef_1, as for a latch; the Verilog
+       models EN low as not driven; the off bench judges EN low.
+     - signoff logic of gs_ef_1 at tt and ss; spec row ``gs_ef_1_off`` (0.00058 % at ss).
+   * - CC-3
+     - The benches of the two-level cells hang every driver's tail on one gs_bias (ten tails
+       for gs_mux2_1, sixteen in gs_dlat_1's DC deck). Each gs_buf_1 tail takes about 0.29 %
+       of the tail current at ss (86.77 uA with one tail, 84.50 uA with ten, from
+       ``scripts/bias_load.py --corner ss`` on build/pex of commit 092df86), so the swing rows
+       at ss read about 2.6 % (mux2) and 4.4 % (dlat) lower than with one tail a gs_bias.
+     - medium
+     - None in the benches, which stay on the pessimistic side. The block flow places one
+       gs_bias per at most N tails (DR-2); seven tails stay within 1.8 % of one at ss.
+     - Open: ``gesteer:spec:gs_mux2_1_swing`` (-10.43 % at ss) and
+       ``gesteer:spec:gs_dlat_1_swing`` (-12.81 % at ss), whose main cause is SR-1;
+       ``gesteer:routed:run`` for the bias count.

@@ -216,6 +216,7 @@ cores. The bench row is
     signoff/            gesteer.toml (the configuration), the locked limits and pending list
     scripts/            gesteer_pcells.py: the PCell library in KLayout's GUI;
                         second_review_dc.py: DC points of the review table's SR-1 and SR-3
+                        bias_load.py: tail current against the tails on one gs_bias (CC-3)
     doc/                template.md (the tile), design_review.rst (the review table),
                         datasheets/ (generated)
     tests/              pytest; tests/cases/ holds inputs written for the tests,
