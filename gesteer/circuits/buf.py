@@ -33,11 +33,16 @@ def circuit(p):
         Device("QT", "npn13G2", {"C": "TC", "B": "VB", "E": "RE", "BN": "VEE"}, dict(npn), "tail"),
     ] + chain("RE", "RE", tail_foot, "rppd", s.re_segments, s.re_l, s.re_w, "degeneration")
     if s.switch:
-        c.devices.append(Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"},
-                                {"w": s.switch_w, "l": SWITCH_L, "ng": s.switch_ng}, "switch"))
+        c.devices.append(switch_device(s))
 
     c.devices += filter_devices(p)
     return c
+
+
+def switch_device(s):
+    """The tree switch at the foot of the tail: SW to VEE, gate EN."""
+    return Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"},
+                  {"w": s.switch_w, "l": SWITCH_L, "ng": s.switch_ng}, "switch")
 
 
 def npn_params(s):

@@ -1,7 +1,7 @@
 """Circuit of gs_ef."""
 from . import Circuit, Device
-from .buf import chain, filter_devices, npn_params
-from ..design import SWITCH_L, ef_sizes
+from .buf import chain, filter_devices, switch_device, npn_params
+from ..design import ef_sizes
 
 
 def circuit(p):
@@ -41,8 +41,6 @@ def circuit(p):
 
     # one switch for both sources
     if s.switch:
-        devices.append(Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE",
-                                                     "BN": "VEE"},
-                              {"w": s.switch_w, "l": SWITCH_L, "ng": s.switch_ng}, "switch"))
+        devices.append(switch_device(s))
     c.devices = devices + filter_devices(p)
     return c

@@ -1,7 +1,7 @@
 """Circuits of the two-level trees: gs_mux2 and gs_dlat."""
 from . import Circuit, Device
-from .buf import chain, filter_devices, load_chain, npn_params
-from ..design import SWITCH_L, tail_sizes
+from .buf import chain, filter_devices, switch_device, load_chain, npn_params
+from ..design import tail_sizes
 
 # Upper pairs (left, right) and the lower pair: (device, base, collector) of each side.
 # The left device of an upper pair pulls the N output low, so its base is the P input.
@@ -68,8 +68,6 @@ def circuit(p):
                "tail"),
     ] + chain("RE", "RE", tail_foot, "rppd", s.re_segments, s.re_l, s.re_w, "degeneration")
     if s.switch:
-        devices.append(Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE",
-                                                     "BN": "VEE"},
-                              {"w": s.switch_w, "l": SWITCH_L, "ng": s.switch_ng}, "switch"))
+        devices.append(switch_device(s))
     c.devices = devices + filter_devices(p)
     return c
