@@ -17,14 +17,17 @@ BUF = '[[cell]]\ntype = "buf"\nitail = "100u"\n'
 
 def test_default_library():
     cells = load(ROOT / "library.toml")
-    assert [c.name for c in cells] == ["gs_bias", "gs_buf_1", "gs_ef_1", "gs_fill_1",
-                                       "gs_fill_2", "gs_fill_4", "gs_fill_8"]
-    bias, buf, ef = cells[:3]
-    assert [c.sites for c in cells[3:]] == [1, 2, 4, 8]
+    assert [c.name for c in cells] == ["gs_bias", "gs_buf_1", "gs_mux2_1", "gs_dlat_1",
+                                       "gs_ef_1", "gs_fill_1", "gs_fill_2", "gs_fill_4",
+                                       "gs_fill_8"]
+    bias, buf, mux2, dlat, ef = cells[:5]
+    assert [c.sites for c in cells[5:]] == [1, 2, 4, 8]
     assert bias.type == "bias" and bias.load == "rppd"
     assert buf == CellParams("buf", nx=1, itail=100e-6, swing=0.3, load="rppd", levels=1,
                              switch=True)
     assert ef == CellParams("ef", nx=1, itail=100e-6, swing=0.3, load="rppd", switch=True)
+    assert mux2 == CellParams("mux2", itail=100e-6, levels=2)
+    assert dlat == CellParams("dlat", itail=100e-6, levels=2)
 
 
 def test_values_as_numbers_or_strings(tmp_path):
@@ -171,7 +174,8 @@ def test_cli_library_builds_every_cell(fake_build, tmp_path, capsys):
     from gesteer.__main__ import main
     assert main(["library", str(ROOT / "library.toml"), "--out", str(tmp_path)]) == 0
     assert [(p.name, root) for p, root in fake_build] == [
-        (n, Path(tmp_path)) for n in ("gs_bias", "gs_buf_1", "gs_ef_1", "gs_fill_1",
-                                      "gs_fill_2", "gs_fill_4", "gs_fill_8")]
+        (n, Path(tmp_path)) for n in ("gs_bias", "gs_buf_1", "gs_mux2_1", "gs_dlat_1",
+                                      "gs_ef_1", "gs_fill_1", "gs_fill_2", "gs_fill_4",
+                                      "gs_fill_8")]
     out = capsys.readouterr().out
     assert "gs_bias" in out and "gs_buf_1" in out
