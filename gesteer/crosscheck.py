@@ -649,7 +649,7 @@ def kit_pair(runner, setup, period, periods, edge, name) -> dict:
                          f"wrdata {name}.txt ikit kin kout"])
     runner.run(name, setup.deck(f"sg13g2_buf_1 pair {name}", body, control))
     record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit", "kin", "kout"])
-    return load_bench(CELL).kit_figures(record, period, periods / 2 * period)
+    return bench.kit_figures(record, period, periods / 2 * period)
 
 
 # ------------------------------------------------------------------ rows
@@ -810,7 +810,7 @@ def run_checks(work: Path) -> dict:
     bias_params = bench.cell_params(BIAS)
     found = parts(setup.netlists[CELL], CELL)
     bias_found = parts(setup.netlists[BIAS], BIAS)
-    top = buf_bench.load_top(bench.read_subckt(setup.netlists[CELL], CELL))
+    top = bench.load_top(bench.read_subckt(setup.netlists[CELL], CELL))
     sheet, head = kit_resistor(CORNER)
     rl, rl_parts = chain_resistance(found, "Y_P", top, sheet, head)
     rref, rref_parts = chain_resistance(bias_found, "VB", "VCC", sheet, head)
