@@ -1,11 +1,11 @@
 <!-- Written by gesteer.crosscheck. Run it again rather than editing this file. -->
 # Second opinions on the bench figures
 
-Each kind of figure that the benches of gs_buf_1 and gs_bias report is compared here at least once with a hand calculation or a second simulation, at tt. The bands are tight enough to catch a factor of 2, a swapped edge or a swapped sense. The ratio is the bench's value over the second opinion, and a row passes when the ratio lies in its band.
+Each kind of figure that the benches of gs_buf_1 and gs_bias report, and the L2 levels that gs_ef_1's bench adds, is compared here at least once with a hand calculation or a second simulation, at tt. The other cells' benches report the same kinds of figure by the same measures in gesteer.measure. The bands are tight enough to catch a factor of 2, a swapped edge or a swapped sense. The ratio is the bench's value over the second opinion, and a row passes when the ratio lies in its band.
 
 ## Run
 
-The figures come from `python -m gesteer.crosscheck` on commit beedf13, corner tt (25 C, VCC 2.5 V). It ran each bench once (13 ngspice runs) on build/pex and then 7 ngspice runs of its own, one thread each, in 41 s. The decks, outputs and records stay in the work folder (build/crosscheck unless --work names another). You can run the comparison again from the repository's top folder with `python -m gesteer.crosscheck`, which exits non-zero when any row fails.
+The figures come from `python -m gesteer.crosscheck` on commit 001d979, corner tt (25 C, VCC 2.5 V). It ran each bench once (24 ngspice runs) on build/pex and then 8 ngspice runs of its own, one thread each, in 82 s. The decks, outputs and records stay in the work folder (build/crosscheck unless --work names another). You can run the comparison again from the repository's top folder with `python -m gesteer.crosscheck`, which exits non-zero when any row fails.
 
 ## Comparisons
 
@@ -32,9 +32,11 @@ The figures come from `python -m gesteer.crosscheck` on commit beedf13, corner t
 | kit_ripple_pct | gs_buf_1 | 255.3 % | 263.4 % | second simulation: one sg13g2_buf_1 at 1.2 V driven by a pulse of 35.2 ps edges (the bench's 10-90 % input edge at fmax / 0.8) and loaded by a second one, 16 periods at 6.118 GHz, the last half judged | 0.969 | within 35 % | pass |
 | kit_power_uw | gs_buf_1 | 86.97 uW | 87.77 uW | second simulation: one sg13g2_buf_1 at 1.2 V driven by a pulse of 35.2 ps edges (the bench's 10-90 % input edge at fmax / 0.8) and loaded by a second one, 16 periods at 6.118 GHz, the last half judged | 0.991 | within 20 % | pass |
 | kit_delay_ps | gs_buf_1 | 54.71 ps | 53.14 ps | second simulation: one sg13g2_buf_1 at 1.2 V driven by a pulse of 33.9 ps edges (the bench's 10-90 % input edge at 1 GHz / 0.8) and loaded by a second one, 3 periods at 1 GHz, the last half judged | 1.030 | within 25 % | pass |
+| high_v | gs_ef_1 | 0.8418 V | 0.8421 V | Vf 50 mV + Vbe 0.7921 V of one follower npn13G2 alone at 100 uA with its base at the L1 high (second simulation) | 1.000 | within 5 % | pass |
+| low_v | gs_ef_1 | 1.134 V | 1.142 V | Vf 50 mV + swing 0.3 V + Vbe 0.7921 V of one follower npn13G2 alone at 100 uA with its base at the L1 high (second simulation) | 0.993 | within 5 % | pass |
 
 The row ripple_pct, loads' branch checks the charge that the supply filter holds inside the cell. Its left value is not a bench figure but the ripple of the loads' current, which the filter does not see, in a rerun of the bench's chain with a 0 V source between VCCI and the loads. That rerun's VCC pin must give the bench's ripple_pct within 1 %.
 
 ripple_1g_pct, power_1g_uw, kit_ripple_1g_pct and kit_power_1g_uw are the same kinds of figure at 1 GHz and are compared at the top rate only. The runs counts are not figures of the cell.
 
-Every one of the 21 comparisons lies inside its band.
+Every one of the 23 comparisons lies inside its band.
