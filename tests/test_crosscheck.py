@@ -588,3 +588,15 @@ def test_lone_follower_vbe_near_the_design_value(tmp_path):
     part = cc.parts(bench.extracted("gs_ef_1").read_text(), "gs_ef_1")["XQFP"]
     vbe = cc.follower_vbe(spice.Runner(tmp_path), header, part, 2.5, 2.45, 100e-6)
     assert vbe == pytest.approx(design.VBE_100U_25C, abs=0.01)
+
+
+def test_the_bench_parts_it_reads_exist():
+    print("names that run_checks takes from the benches and gesteer.bench")
+    buf_bench = cc.load_bench(cc.CELL)
+    for name in ("figures", "toggle", "chain", "DUT", "SLOW_HZ", "SLOW_PERIODS",
+                 "TOGGLE_PERIODS"):
+        assert hasattr(buf_bench, name), name
+    for name in ("figures", "OTHERS"):
+        assert hasattr(cc.load_bench(cc.FOLLOWER), name), name
+    for name in ("load_top", "kit_figures", "local_setup", "read_subckt"):
+        assert hasattr(bench, name), name
