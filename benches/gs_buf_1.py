@@ -75,6 +75,24 @@ def toggle(setup, runner, params, sub, vdd, period, periods, name):
     return measure.read_wrdata(runner.folder / f"{name}.txt", vectors), dut
 
 
+def supply_waves(corner, folder, rate, periods):
+    """The supply current of the cell and of sg13g2_buf_1, each at its own pin in its chain,
+    toggling at RATE on build/pex: {cell: (time, current)}."""
+    setup = bench.local_setup(CELL, corner, folder)
+    params = bench.cell_params(CELL)
+    sub = bench.read_subckt(setup.netlists[CELL], CELL)
+    runner = spice.Runner(folder)
+    period = 1 / rate
+    record, _ = toggle(setup, runner, params, sub, setup.vdd, period, periods, "wave")
+
+    # kit chain, metered at its third stage
+    body, analysis = kit_chain(period, periods)
+    control = "\n".join([analysis, "let ikit = -i(vddkd)", "wrdata kit_wave.txt ikit"])
+    runner.run("kit_wave", setup.deck("sg13g2_buf_1 chain kit_wave", body, control))
+    kit = measure.read_wrdata(runner.folder / "kit_wave.txt", ["ikit"])
+    return {CELL: (record["time"], record["icc"]), "sg13g2_buf_1": (kit["time"], kit["ikit"])}
+
+
 def dc(setup, runner, params, sub):
     """Both input states and EN low, at VCC and at VCC + 5 %, and the load resistor alone."""
     vdd = setup.vdd

@@ -242,6 +242,14 @@ class Bench:
         return self.transient(name, vdd, waves, bench.tran(period, periods))
 
 
+def supply_waves(corner, folder, rate, periods):
+    """The cell's supply current clocked at RATE with Q toggling every cycle, as in the
+    ripple run, on build/pex: {cell: (time, current)}. No kit cell is a latch of this kind."""
+    run = Bench(bench.local_setup(CELL, corner, folder, others=CELLS[1:]))
+    record = run.toggle("wave", 1 / rate, periods, run.setup.vdd)
+    return {CELL: (record["time"], record["icc"])}
+
+
 def figures(setup, fixtures=None, runner=None):
     run = Bench(setup, fixtures, runner)
     params = run.params

@@ -418,6 +418,24 @@ def stage_delay(record, vin, vout, after):
     return max(d for _, d in delays)
 
 
+def supply_waves(corner, folder, rate, periods):
+    """The supply current of the cell in its chain and of sg13g2_buf_1 at its own pin in the
+    kit chain, toggling at RATE on build/pex: {cell: (time, current)}."""
+    setup = bench.local_setup(CELL, corner, folder, others=OTHERS)
+    kinds = bench.kinds_of(("gs_bias", DRIVER, CELL, LOAD))
+    runner = spice.Runner(folder)
+    period = 1 / rate
+    record, _ = toggle(setup, runner, kinds, bench.cell_params(DRIVER), setup.vdd, period,
+                       periods, "wave")
+
+    # kit chain, metered at its third stage
+    body, analysis = kit_chain(period, periods)
+    control = "\n".join([analysis, "let ikit = -i(vddkd)", "wrdata kit_wave.txt ikit"])
+    runner.run("kit_wave", setup.deck("sg13g2_buf_1 chain kit_wave", body, control))
+    kit = measure.read_wrdata(runner.folder / "kit_wave.txt", ["ikit"])
+    return {CELL: (record["time"], record["icc"]), "sg13g2_buf_1": (kit["time"], kit["ikit"])}
+
+
 def figures(setup):
     """The follower's figures, with gs_buf_1 driving it and the S pair of gs_mux2_1 as its load.
 

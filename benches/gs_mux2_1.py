@@ -225,16 +225,33 @@ class Bench:
             worst = max(worst, max(d for _, d in delays))
         return worst
 
-    def kit_toggle(self, input_name, period):
-        """Ripple and power of the kit cell with INPUT_NAME toggling at PERIOD."""
+    def kit_toggle_waves(self, input_name, period):
         waves = {x: f"dc {KIT_VDD * bit}" for x, bit in TOGGLE_HOLD[input_name].items()}
         waves[input_name] = bench.pulse_pair(0, KIT_VDD, period)[0]
-        record = self.kit_run("kit_toggle", waves, bench.tran(period, TOGGLE_PERIODS),
-                              [input_name])
+        return waves
+
+    def kit_toggle(self, input_name, period):
+        """Ripple and power of the kit cell with INPUT_NAME toggling at PERIOD."""
+        record = self.kit_run("kit_toggle", self.kit_toggle_waves(input_name, period),
+                              bench.tran(period, TOGGLE_PERIODS), [input_name])
         settle = TOGGLE_PERIODS / 2 * period
         return {"ripple": measure.ripple_pct(record["time"], record["ikit"], period, settle),
                 "power": KIT_VDD * measure.mean_current(record["time"], record["ikit"],
                                                         period, settle)}
+
+
+def supply_waves(corner, folder, rate, periods):
+    """The supply current of the cell and of sg13g2_mux2_1, each at its own pin, with the
+    slowest input toggling at RATE as in the ripple run, on build/pex: {cell: (time,
+    current)}. The slowest input comes from a delay run of its own."""
+    run = Bench(bench.local_setup(CELL, corner, folder, others=CELLS[1:]))
+    delays = run.delays()
+    slowest = max(delays, key=delays.get)
+    period = 1 / rate
+    record = run.toggle("wave", slowest, period, periods, run.setup.vdd)
+    kit = run.kit_run("kit_wave", run.kit_toggle_waves(slowest, period),
+                      bench.tran(period, periods), [slowest])
+    return {CELL: (record["time"], record["icc"]), KIT_CELL: (kit["time"], kit["ikit"])}
 
 
 def figures(setup, fix=None, runner=None):
