@@ -47,16 +47,17 @@ test: check
 # benches simulate build/pex, which `make pex` writes. signoff sim exits 1 when a row is
 # missed, which the table records rather than stops on. A bench that failed printed no
 # figures, and the collector refuses its run.
+CELLS ?= gs_bias gs_buf_1 gs_mux2_1 gs_dlat_1 gs_ef_1
+
 reports:
-	PYTHON_EXE=$(PYTHON) signoff sim signoff/gesteer.toml gs_buf_1 || [ $$? -eq 1 ]
-	$(PYTHON) -m gesteer.datasheet table gs_buf_1
-	PYTHON_EXE=$(PYTHON) signoff sim signoff/gesteer.toml gs_bias || [ $$? -eq 1 ]
-	$(PYTHON) -m gesteer.datasheet table gs_bias
+	for cell in $(CELLS); do \
+	  PYTHON_EXE=$(PYTHON) signoff sim signoff/gesteer.toml $$cell || [ $$? -eq 1 ]; \
+	  $(PYTHON) -m gesteer.datasheet table $$cell; \
+	done
 
 # datasheets from the committed tables, with PDFs under build/datasheets
 datasheets:
-	$(PYTHON) -m gesteer.datasheet sheet gs_buf_1
-	$(PYTHON) -m gesteer.datasheet sheet gs_bias
+	for cell in $(CELLS); do $(PYTHON) -m gesteer.datasheet sheet $$cell; done
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 import argparse
 import csv
 import importlib.util
+import inspect
 import io
 import itertools
 import os
@@ -12,7 +13,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, design, layout, measure, spice, tech
+from . import bench, design, layout, levels, measure, spice, tech
 from .circuits import make as make_circuit
 from .params import si
 
@@ -26,6 +27,7 @@ BUILD = "build/datasheets"
 CORNERS = ("tt", "ss")
 
 KIT_CELL = "sg13g2_buf_1"
+KIT_CELLS = {"buf": KIT_CELL, "mux2": "sg13g2_mux2_1", "ef": KIT_CELL}   # beside each type
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_LYP = "libs.tech/klayout/tech/sg13g2.lyp"
 KIT_VDD = bench.KIT_VDD
@@ -43,7 +45,7 @@ WAVE_PERIODS = 8
 WAVE_SHOWN = 3
 
 PAGE = (8.27, 11.69)           # A4, inches
-ROW_H = 0.0155                 # a table row, fraction of the page
+ROW_H = 0.0135                 # a table row, fraction of the page
 LAYOUT_PX = 1600
 
 
@@ -315,8 +317,8 @@ def read_lef(path, macro: str) -> Abstract:
     return Abstract(size[0], size[1], {name: tuple(v) for name, v in pins.items()})
 
 
-def kit_abstract() -> Abstract:
-    return read_lef(tech.pdk_root() / KIT_LEF, KIT_CELL)
+def kit_abstract(cell: str = KIT_CELL) -> Abstract:
+    return read_lef(tech.pdk_root() / KIT_LEF, cell)
 
 
 def read_verilog(path) -> tuple:
@@ -344,6 +346,14 @@ class Row:
     kit: str = ""              # the kit cell's figure beside it
 
 
+LIMIT_ROWS = (
+    Row("soa_ratio", "Worst HBT voltage over the kit model's limit"),
+    Row("soa_hi_ratio", "Worst HBT voltage over the kit model's limit, VCC + 5 %"),
+    Row("mos_ratio", "Worst MOS terminal voltage over 1.65 V"),
+    Row("runs", "ngspice runs of the bench"),
+)
+
+
 def rows_of(params) -> list:
     if params.type == "buf":
         return [
@@ -364,6 +374,52 @@ def rows_of(params) -> list:
             Row("mos_ratio", "Worst MOS terminal voltage over 1.65 V"),
             Row("runs", "ngspice runs of the bench"),
         ]
+    if params.type == "mux2":
+        return [
+            Row("swing_err_pct", f"Output swing against {params.swing:g} V, worst output and "
+                                 f"state"),
+            Row("swing_ir_err_pct", "Output swing against tail current times load resistance"),
+            Row("off_pct", "Off current (unselected pair, EN low) over tail current"),
+            Row("itail_err_pct", f"Tail current against {si(params.itail, 'A')}, worst select"),
+            Row("delay_ps", "Delay, worst of A, B and S to Y, worst edge", "kit_delay_ps"),
+            Row("fmax_ghz", "Highest toggle rate (fmax), slowest input, 80 % swing"),
+            Row("power_uw", "Supply power, slowest input toggling at fmax", "kit_power_uw"),
+            Row("ripple_pct", "Supply current ripple, slowest input toggling at fmax",
+                "kit_ripple_pct"),
+            *LIMIT_ROWS,
+        ]
+    if params.type == "dlat":
+        return [
+            Row("swing_err_pct", f"Output swing against {params.swing:g} V, worst output and "
+                                 f"state"),
+            Row("swing_ir_err_pct", "Output swing against tail current times load resistance"),
+            Row("off_pct", "Off current (unselected pair, EN low) over tail current"),
+            Row("itail_err_pct", f"Tail current against {si(params.itail, 'A')}, worst state"),
+            Row("delay_ps", "Delay, worst of D to Q (transparent) and CK to Q"),
+            Row("fmax_ghz", "Highest clock rate (fmax), Q toggling, 80 % swing"),
+            Row("power_uw", "Supply power, clocked at fmax"),
+            Row("ripple_pct", "Supply current ripple, clocked at fmax, whole Q periods"),
+            *LIMIT_ROWS,
+        ]
+    if params.type == "ef":
+        return [
+            Row("swing_err_pct", f"Output swing against the {params.swing:g} V L1 swing it "
+                                 f"follows"),
+            Row("swing_ir_err_pct", "Output swing against the driving gs_buf_1's Itail x RL"),
+            Row("high_v", "VCC minus the L2 high level, lower of the two outputs"),
+            Row("low_v", "VCC minus the L2 low level, higher of the two outputs"),
+            Row("itail_err_pct", f"Source current against {si(params.itail, 'A')}, worst "
+                                 f"source and state"),
+            Row("off_pct", "Source current with EN low over its least with EN high"),
+            Row("delay_ps", "Delay, A to Y, worst edge, toggling at 1 GHz", "kit_delay_ps"),
+            Row("power_1g_uw", "Supply power, toggling at 1 GHz", "kit_power_1g_uw"),
+            Row("ripple_1g_pct", "Supply current ripple, toggling at 1 GHz",
+                "kit_ripple_1g_pct"),
+            Row("fmax_ghz", "Highest toggle rate (fmax) with 80 % of the swing"),
+            Row("power_uw", "Supply power, toggling at fmax"),
+            Row("ripple_pct", "Supply current ripple, toggling at fmax"),
+            *LIMIT_ROWS,
+        ]
     if params.type == "bias":
         return [
             Row("itail_err_pct", f"Reference current against {si(design.IREF, 'A')}"),
@@ -381,37 +437,106 @@ def needed(cell: str) -> list:
     return [name for row in rows for name in (row.figure, row.kit) if name]
 
 
+def filter_text(params, circuit, hangs: str, draws: str) -> str:
+    """The paragraph on the supply filter: what hangs from VCCI and what draws from Cf."""
+    drop = f"{design.V_FILTER * 1e3:g} mV"
+    rf, cf = circuit.device("RF"), circuit.device("CF")
+    cf_w, cf_l = cf.params["w"] * 1e6, cf.params["l"] * 1e6
+    farad = design.CMIM_DENSITY * cf_w * cf_l * 1e-12
+    return (f"{hangs} from an inner supply node VCCI, which Rf (an rppd of "
+            f"{design.V_FILTER / params.cell_current:.0f} ohm, {rf.params['w'] * 1e6:g} um "
+            f"wide) feeds from VCC with a drop of {drop}, and which Cf (a cap_cmim of "
+            f"{farad * 1e12:.2f} pF, {cf_w:g} um x {cf_l:g} um, over the cell on Metal5 and "
+            f"TopMetal1) holds. The charge that {draws} draw at each crossing comes from Cf, so "
+            f"the current at the VCC pin stays nearly constant.")
+
+
+def en_text(outputs, lost=False) -> str:
+    text = (f"EN is a CMOS input (0 or {bench.EN_HIGH:g} V) on the NMOS switch at the foot of "
+            f"the current tree. EN low turns the tree off, and both outputs then go to VCC "
+            f"({outputs[0]} = {outputs[1]} = 1)")
+    if not lost:
+        return text + "."
+    return (text + ", so the latch loses its state. When EN rises again with CK low, the "
+            "hold pair starts balanced and Q is unknown until CK goes high. The latch's logic "
+            "is therefore judged with EN held high, and only the bench's off run turns EN "
+            "low.")
+
+
 def description(params) -> list:
     """Paragraphs of plain text on what the cell does."""
-    if params.type == "buf":
-        tail, swing = si(params.itail, "A"), f"{params.swing:g} V"
-        drop = f"{design.V_FILTER * 1e3:g} mV"
+    tail, swing = si(params.itail, "A"), f"{params.swing:g} V"
+    drop = f"{design.V_FILTER * 1e3:g} mV"
+    l1 = f"high at VCC - {drop} and low at VCC - {drop} - {swing}"
+    if params.type in ("buf", "mux2", "dlat", "ef"):
         circuit = make_circuit(params)
-        rf, cf = circuit.device("RF"), circuit.device("CF")
-        cf_w, cf_l = cf.params["w"] * 1e6, cf.params["l"] * 1e6
-        farad = design.CMIM_DENSITY * cf_w * cf_l * 1e-12
+    if params.type == "buf":
         lines = [
             f"{params.name} is a current-mode logic (CML) buffer. Its differential input A "
             f"(A_P, A_N) steers a {tail} tail current through a pair of npn13G2 into one of "
             f"two {params.load} load resistors, so the output Y (Y_P, Y_N) follows A with a "
-            f"swing of {swing}. Inputs and outputs are at level L1, high at VCC - {drop} and "
-            f"low at VCC - {drop} - {swing}, and you can drive an input from any L1 output. "
+            f"swing of {swing}. Inputs and outputs are at level L1, {l1}, and you can drive an "
+            f"input from any L1 output. "
             f"The tail current source mirrors the VB rail, which the row's gs_bias drives by "
             f"abutment. For an inverter, cross the outputs in your netlist.",
-            f"The loads hang from an inner supply node VCCI, which Rf (an rppd of "
-            f"{design.V_FILTER / params.cell_current:.0f} ohm, {rf.params['w'] * 1e6:g} um "
-            f"wide) feeds from VCC with a drop of {drop}, and which Cf (a cap_cmim of "
-            f"{farad * 1e12:.2f} pF, {cf_w:g} um x {cf_l:g} um, over the cell on Metal5 and "
-            f"TopMetal1) holds. The charge that the pair and its tail draw at each crossing "
-            f"comes from Cf, so the current at the VCC pin stays nearly constant."]
+            filter_text(params, circuit, "The loads hang", "the pair and its tail")]
+        outputs, lost = ("Y_P", "Y_N"), False
+    elif params.type == "mux2":
+        lines = [
+            f"{params.name} is a CML 2-input multiplexer (Y = S ? B : A). Two upper pairs of "
+            f"npn13G2, one on A (A_P, A_N) and one on B (B_P, B_N), share one pair of "
+            f"{params.load} load resistors. Below them a lower pair on S (S_P, S_N) steers the "
+            f"{tail} tail current into pair B while S is high and into pair A while S is low, "
+            f"so the output Y (Y_P, Y_N) follows the selected input with a swing of {swing}. "
+            f"For an inverting mux, cross the outputs in your netlist.",
+            f"A, B and Y are at level L1, {l1}, and you can drive A and B from any L1 output. "
+            f"S is at level L2, one Vbe lower, because the lower pair's collectors are the upper "
+            f"pairs' emitters. An L2 pin must be driven through a gs_ef_1 and never "
+            f"straight from an L1 output. The tail current source mirrors the VB rail, which "
+            f"the row's gs_bias drives by abutment.",
+            filter_text(params, circuit, "The loads hang", "the three pairs and their tail")]
+        outputs, lost = ("Y_P", "Y_N"), False
+    elif params.type == "dlat":
+        lines = [
+            f"{params.name} is a CML D-latch. It holds two upper pairs of npn13G2 on one pair "
+            f"of {params.load} load resistors: a data pair on D (D_P, D_N) and a hold pair "
+            f"whose bases are the outputs, crossed. A lower pair on CK (CK_P, CK_N) steers "
+            f"the {tail} tail current into the data pair while CK is high, so Q (Q_P, Q_N) "
+            f"follows D with a swing of {swing}, and into the hold pair while CK is low, so "
+            f"Q keeps the value it had when CK fell.",
+            f"D and Q are at level L1, {l1}, and you can drive D from any L1 output. CK is at "
+            f"level L2, one Vbe lower, because the lower pair's collectors are the upper pairs' "
+            f"emitters. An L2 pin must be driven through a gs_ef_1 and never straight "
+            f"from an L1 output. The tail current source mirrors the VB rail, which the row's "
+            f"gs_bias drives by abutment.",
+            filter_text(params, circuit, "The loads hang", "the three pairs and their tail")]
+        outputs, lost = ("Q_P", "Q_N"), True
+    elif params.type == "ef":
+        lines = [
+            f"{params.name} is a pair of emitter followers that shifts an L1 signal down one "
+            f"Vbe to level L2. Each npn13G2 follower copies one side of the input A (A_P, "
+            f"A_N) to its output Y (Y_P, Y_N), and a diode-connected npn13G2 and a {tail} "
+            f"current source sit below each output. The diode takes the spare Vbe, so that a "
+            f"source's Vce stays near that of a two-level tail. The swing is that of the L1 "
+            f"input ({swing}).",
+            f"A is at level L1, {l1}, and you can drive it from any L1 output. Y is at level "
+            f"L2, one Vbe lower, and is the only output that can drive an L2 pin (S of "
+            f"gs_mux2_1, CK of gs_dlat_1). Both current sources mirror the VB rail, which the "
+            f"row's gs_bias drives by abutment.",
+            filter_text(params, circuit, "The follower collectors hang",
+                        "the followers and their sources")]
+        outputs, lost = ("Y_P", "Y_N"), False
+    if params.type in ("buf", "mux2", "dlat", "ef"):
         note = layout.generate(circuit, params).note
         if note:
             lines.append(f"The cell is {note}.")
-        if params.switch:
+        if params.switch and params.type == "ef":
             lines.append(
-                f"EN is a CMOS input (0 or {bench.EN_HIGH:g} V) on the NMOS switch at the foot "
-                f"of the current tree. EN low turns the tree off, and both outputs then go to "
-                f"VCC (Y_P = Y_N = 1).")
+                f"EN is a CMOS input (0 or {bench.EN_HIGH:g} V) on the NMOS switch under both "
+                f"current sources. EN low turns both sources off. A follower can then still "
+                f"source current but not sink it, so the outputs have no defined level.")
+        elif params.switch:
+            lines.append(en_text(outputs, lost))
         return lines
     if params.type == "bias":
         sizes = design.bias_sizes(params)
@@ -427,6 +552,12 @@ def description(params) -> list:
     raise DatasheetError(f"{GENERATOR} has no datasheet for cell type {params.type} yet")
 
 
+def changes_in(changes, name, window, to=None) -> int:
+    """How many (slot, input, bit) entries of a delay schedule change NAME inside WINDOW."""
+    return sum(1 for slot, which, bit in changes
+               if which == name and window[0] <= slot <= window[1] and to in (None, bit))
+
+
 def method(params, module) -> str:
     """How the cell's bench measures it, from the bench's own constants."""
     cell = params.name
@@ -438,6 +569,63 @@ def method(params, module) -> str:
                 f"{module.SLOW_HZ / 1e9:g} GHz and at the fmax of {cell} at that corner. "
                 f"Ripple is the peak-to-peak over the mean of a cell's own supply current, over "
                 f"whole periods after settling.")
+    if params.type == "mux2":
+        rate = f"{module.SLOW_HZ / 1e9:g} GHz"
+        edges = {name: changes_in(module.DELAY_CHANGES, name, window)
+                 for name, window in module.DELAY_WINDOWS.items()}
+        counts = ", ".join(f"{name} {count}" for name, count in edges.items())
+        kit_pins = ", ".join(f"{module.KIT_PINS[name]} for {name}" for name in module.INPUTS)
+        return (f"Each input pair of {cell} is driven from its source through two gs_buf_1 "
+                f"stages, S through a gs_ef_1 after them, and Y is loaded by one gs_buf_1 "
+                f"input. gs_bias drives VB. The DC figures come from {len(module.STATES)} "
+                f"states, A or B selected at each output value, with the unselected input "
+                f"opposite to the selected one. The delay comes from one run in half periods "
+                f"of {rate}, in which each input changes in its own window while the others "
+                f"pass it to Y (edges: {counts}). fmax, power and ripple toggle the slowest of "
+                f"the three alone, with the other inputs set so that Y follows it, and are "
+                f"judged over the last {module.TOGGLE_PERIODS // 2} of "
+                f"{module.TOGGLE_PERIODS} periods. The kit's {module.KIT_CELL} ({kit_pins}) "
+                f"is measured at its own {KIT_VDD:g} V supply, each input through two "
+                f"sg13g2_buf_1 and X loaded by one, through the same delay schedule and at the "
+                f"fmax of {cell} at that corner. Ripple is the peak-to-peak over the mean of a "
+                f"cell's own supply current, over whole periods after settling.")
+    if params.type == "dlat":
+        half = 0.5 / module.SLOW_HZ
+        data = changes_in(module.DELAY_CHANGES, "D", module.DATA_WINDOW)
+        clock = changes_in(module.DELAY_CHANGES, "CK", module.CLOCK_WINDOW, to=1)
+        return (f"D of {cell} is driven from its source through two gs_buf_1 stages, CK "
+                f"through two gs_buf_1 stages and a gs_ef_1, and Q is loaded by one gs_buf_1 "
+                f"input. gs_bias drives VB. The DC figures come from two copies of the "
+                f"cell, one storing 1 and one 0, with EN high. The transparent "
+                f"states are operating points. An operating point of a held latch lands on "
+                f"its balanced point, so the held states are read at the end of a "
+                f"{module.HOLD_SLOTS * half * 1e9:g} ns transient in which CK falls and D then "
+                f"flips. The delay comes from one run in half periods of "
+                f"{module.SLOW_HZ / 1e9:g} GHz, in which D changes {data} times while the "
+                f"latch is transparent and CK then passes a new D to Q {clock} times. For "
+                f"fmax, power and ripple, D changes in the middle of every low phase of CK, so "
+                f"that Q toggles every cycle. Power and ripple are judged over whole periods "
+                f"of Q (two clock periods) in the last {module.TOGGLE_PERIODS // 2} of "
+                f"{module.TOGGLE_PERIODS} clock periods. Ripple is the peak-to-peak over the "
+                f"mean of the cell's own supply current. No kit cell is a latch of this kind, "
+                f"so the table has no kit columns.")
+    if params.type == "ef":
+        stages = inspect.signature(module.kit_chain).parameters
+        return (f"The DC figures come from {cell} driven by one {module.DRIVER} and loading "
+                f"the {module.LOAD_PAIR} pair of {module.LOAD}, an L2 input. The transient "
+                f"figures come from a chain in which two {module.DRIVER} stages drive the "
+                f"cell into the same load. gs_bias drives VB in both. The output swing is held "
+                f"against the cell's swing parameter, which is that of the L1 signal it "
+                f"follows, and against the driving {module.DRIVER}'s tail current times its "
+                f"load resistance at the corner, the latter from a separate DC run of the load "
+                f"alone. The fmax bisection is bracketed around the slower "
+                f"of the driver and the cell, because the follower only copies its input. The "
+                f"kit's {KIT_CELL} is measured in a chain of "
+                f"{stages['stages'].default} with the metered cell as stage "
+                f"{stages['dut'].default}, at its own {KIT_VDD:g} V supply and at "
+                f"{module.SLOW_HZ / 1e9:g} GHz only, because it stops toggling well under the "
+                f"follower's fmax. Ripple is the peak-to-peak over the mean of a cell's own "
+                f"supply current, over whole periods after settling.")
     if params.type == "bias":
         return (f"The bench loads VB with one {module.TAIL} and reads the reference current "
                 f"at the VCC pin of {cell}.")
@@ -465,8 +653,8 @@ def pin_table(params, verilog: dict, abstract: Abstract) -> list:
             text = "ground, 0 V (substrate)"
         elif kind in ("L1", "L2"):
             text = kind
-        elif kind == "out":
-            text = "L1"
+        elif kind in levels.OUTPUTS:
+            text = levels.OUTPUTS[kind]
         elif kind == "cmos":
             text = f"CMOS, 0 or {bench.EN_HIGH:g} V"
         elif kind == "bias":
@@ -499,11 +687,17 @@ class Sheet:
     rows: list
     area: Abstract
     method: str                # how the bench measures the cell
+    kit_cell: str = ""
     kit_area: Abstract = None
 
     @property
     def has_kit(self) -> bool:
         return any(row.kit for row in self.rows)
+
+    @property
+    def has_waves(self) -> bool:
+        """A switching cell's sheet shows its supply current at fmax."""
+        return any(row.figure == "fmax_ghz" for row in self.rows)
 
 
 def build_sheet(cell: str, table: Table, source: str) -> Sheet:
@@ -520,11 +714,14 @@ def build_sheet(cell: str, table: Table, source: str) -> Sheet:
     if unshown:
         raise DatasheetError(f"{source}: figure {', '.join(unshown)} has no row in the "
                              f"{cell} datasheet")
+    kit_cell = KIT_CELLS.get(params.type, "") if any(row.kit for row in rows) else ""
+    if any(row.kit for row in rows) and not kit_cell:
+        raise DatasheetError(f"{cell}: kit rows but no kit cell beside type {params.type}")
     return Sheet(cell=cell, subtitle=subtitle, source=source, table=table,
                  paragraphs=description(params), pins=pin_table(params, verilog, abstract),
                  params=param_table(params), rows=rows, area=abstract,
-                 method=method(params, bench_module(cell)),
-                 kit_area=kit_abstract() if any(row.kit for row in rows) else None)
+                 method=method(params, bench_module(cell)), kit_cell=kit_cell,
+                 kit_area=kit_abstract(kit_cell) if kit_cell else None)
 
 
 def number(value: float, figure: str = "") -> str:
@@ -548,7 +745,7 @@ def measured_rows(sheet: Sheet) -> tuple:
     table = sheet.table
     header = ["Figure", "Unit", *(f"{sheet.cell} {c}" for c in CORNERS)]
     if sheet.has_kit:
-        header += [f"{KIT_CELL} {c}" for c in CORNERS]
+        header += [f"{sheet.kit_cell} {c}" for c in CORNERS]
     rows = []
     for row in sheet.rows:
         cells = [row.label, table.units[row.figure],
@@ -582,7 +779,7 @@ def markdown(sheet: Sheet) -> str:
     for paragraph in sheet.paragraphs:
         lines += [paragraph, ""]
     picture = ("The layout picture and the supply-current waveform are"
-               if sheet.has_kit else "The layout picture is")
+               if sheet.has_waves else "The layout picture is")
     lines += [f"{picture} in build/datasheets/{sheet.cell}.pdf, which `make datasheets` "
               f"builds. It is not committed.", ""]
 
@@ -655,32 +852,24 @@ def bench_module(cell: str):
 
 
 def waveforms(cell: str, rate: float, folder: Path) -> dict:
-    """Supply current of the cell and of the kit's buffer in the bench's chain, toggling at
-    `rate` at tt: {name: (time, current)} over the last WAVE_SHOWN periods."""
+    """Supply current of the cell, and of its kit counterpart where it has one, toggling at
+    `rate` at tt, from the bench's supply_waves: {name: (time, current)} over the last
+    WAVE_SHOWN periods."""
     module = bench_module(cell)
-    setup = bench.local_setup(cell, WAVE_CORNER, folder)
-    params = bench.cell_params(cell)
-    sub = bench.read_subckt(setup.netlists[cell], cell)
-    runner = spice.Runner(folder)
+    if not hasattr(module, "supply_waves"):
+        raise DatasheetError(f"benches/{cell}.py has no supply_waves")
+    print(f"{GENERATOR}: {cell} supply current at {rate / 1e9:.4g} GHz, {WAVE_CORNER}",
+          flush=True)
+    waves = module.supply_waves(WAVE_CORNER, Path(folder), rate, WAVE_PERIODS)
+    if cell not in waves:
+        raise DatasheetError(f"benches/{cell}.py: supply_waves gave no wave of {cell}")
+
     period = 1 / rate
-
-    # the cell at its own supply pin
-    print(f"{GENERATOR}: {cell} chain at {rate / 1e9:.4g} GHz, {WAVE_CORNER}", flush=True)
-    record, _ = module.toggle(setup, runner, params, sub, setup.vdd, period, WAVE_PERIODS,
-                              "wave")
-    waves = {cell: (record["time"], record["icc"])}
-
-    # the kit's buffer in the same chain
-    print(f"{GENERATOR}: {KIT_CELL} chain at {rate / 1e9:.4g} GHz, {WAVE_CORNER}", flush=True)
-    body, analysis = module.kit_chain(period, WAVE_PERIODS)
-    control = "\n".join([analysis, "let ikit = -i(vddkd)", "wrdata kit_wave.txt ikit"])
-    runner.run("kit_wave", setup.deck(f"{KIT_CELL} chain kit_wave", body, control))
-    kit = measure.read_wrdata(runner.folder / "kit_wave.txt", ["ikit"])
-    waves[KIT_CELL] = (kit["time"], kit["ikit"])
-
     start = (WAVE_PERIODS - WAVE_SHOWN) * period
     for name, (time, current) in waves.items():
         keep = time >= start
+        if keep.sum() < 2:
+            raise DatasheetError(f"{name}: no supply current after {start:g} s")
         waves[name] = (time[keep] - start, current[keep])
     return waves
 
@@ -722,9 +911,9 @@ def write_pdf(sheet: Sheet, layout_png: Path, styled: bool, waves: dict, rate: f
 
     # description
     for paragraph in sheet.paragraphs:
-        text = textwrap.fill(paragraph, 118)
-        fig.text(left, y, text, size=8, va="top", linespacing=1.35)
-        y -= 0.0125 * (text.count("\n") + 1) + 0.008
+        text = textwrap.fill(paragraph, 124)
+        fig.text(left, y, text, size=7.5, va="top", linespacing=1.3)
+        y -= 0.0113 * (text.count("\n") + 1) + 0.007
 
     # pins and parameters side by side
     y -= 0.005
@@ -752,7 +941,7 @@ def write_pdf(sheet: Sheet, layout_png: Path, styled: bool, waves: dict, rate: f
     tt, ss = (corner_heading(sheet.table, c) for c in CORNERS)
     note = f"Extracted netlist, {tt} and {ss}. Rounded to four significant digits."
     if sheet.has_kit:
-        note += f" {KIT_CELL} runs at {KIT_VDD:g} V in the same chain."
+        note += f" {sheet.kit_cell} runs at its own {KIT_VDD:g} V supply."
     fig.text(left, y, note, size=7, va="top")
     y -= 0.03
 
@@ -769,17 +958,17 @@ def write_pdf(sheet: Sheet, layout_png: Path, styled: bool, waves: dict, rate: f
     ax.set_axis_off()
     if waves:
         fig.text(0.56, y, "Supply current", size=10, weight="bold", va="top")
-        caption = (f"Toggling at {rate / 1e9:.3g} GHz (fmax at tt), {WAVE_CORNER}, the last "
+        caption = (f"At {rate / 1e9:.3g} GHz, the cell's fmax at {WAVE_CORNER}, the last "
                    f"{WAVE_SHOWN} of {WAVE_PERIODS} periods of a local run on build/pex")
         fig.text(0.56, y - 0.018, textwrap.fill(caption, 66), size=7, va="top")
-        ax = fig.add_axes([0.62, bottom + 0.03, 0.32, y - bottom - 0.085])
+        ax = fig.add_axes([0.62, bottom + 0.03, 0.32, y - bottom - 0.09])
         for name, (time, current) in waves.items():
             ax.plot(time * 1e12, current * 1e6, linewidth=0.9, label=name)
         ax.set_xlabel("time (ps)", size=8)
         ax.set_ylabel("supply current (uA)", size=8)
         ax.tick_params(labelsize=7)
         ax.grid(linewidth=0.3)
-        ax.legend(fontsize=7, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=2,
+        ax.legend(fontsize=6, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=2,
                   frameon=False)
 
     fig.text(left, 0.02, textwrap.fill(f"Generated by {GENERATOR} from {sheet.source}, the "
@@ -811,7 +1000,7 @@ def make_sheet(cell: str, source: str, md: Path, pdf: Path, work: Path):
     print(f"{GENERATOR}: rendering build/gds/{cell}.gds", flush=True)
     styled = render_layout(ROOT / "build" / "gds" / f"{cell}.gds", png)
     waves, rate = {}, 0.0
-    if sheet.has_kit:
+    if sheet.has_waves:
         rate = table.value("fmax_ghz", WAVE_CORNER) * 1e9
         waves = waveforms(cell, rate, work / "runs" / cell)
     write_pdf(sheet, png, styled, waves, rate, pdf)

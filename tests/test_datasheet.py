@@ -415,3 +415,227 @@ def test_layout_picture_without_the_kit_layer_file(tmp_path, monkeypatch):
 def test_layout_picture_of_a_missing_gds_fails(tmp_path):
     with pytest.raises(DatasheetError, match="missing"):
         datasheet.render_layout(tmp_path / "nokit.gds", tmp_path / "layout.png")
+
+
+# ------------------------------------------------------------------ the two-level trees and the follower
+
+MUX2 = "gs_mux2_1"
+DLAT = "gs_dlat_1"
+EF = "gs_ef_1"
+NEW = (MUX2, DLAT, EF)
+KITS = {MUX2: "sg13g2_mux2_1", DLAT: "", EF: "sg13g2_buf_1"}
+
+
+def sheet_text(tmp_path, cell):
+    table = datasheet.read_table(small_table(tmp_path, cell))
+    sheet = datasheet.build_sheet(cell, table, f"reports/{cell}.csv")
+    return table, sheet, datasheet.markdown(sheet)
+
+
+@pytest.mark.parametrize("cell", NEW)
+def test_committed_table_has_a_row_for_every_printed_figure(cell):
+    source = f"reports/{cell}.csv"
+    table = datasheet.read_table(datasheet.ROOT / source)
+    print(f"{cell}: {len(table.values)} figures, columns {table.columns}", flush=True)
+    sheet = datasheet.build_sheet(cell, table, source)
+    shown = {name for row in sheet.rows for name in (row.figure, row.kit) if name}
+    assert shown == set(table.values)
+    assert table.command == f"signoff sim signoff/gesteer.toml {cell}"
+
+
+@pytest.mark.parametrize("cell", NEW)
+def test_every_signoff_figure_of_the_cell_has_a_row(cell):
+    config = datasheet.read_config(datasheet.ROOT / datasheet.CONFIG)
+    figures_ = {row["figure"].split(".", 1)[1] for row in config.get("spec", [])
+                if str(row.get("figure", "")).startswith(f"{cell}.")}
+    print(f"{cell}: signoff rows on {sorted(figures_)}", flush=True)
+    assert figures_, f"no signoff row names {cell}"
+    assert figures_ <= set(datasheet.needed(cell))
+
+
+@pytest.mark.parametrize("cell", NEW)
+def test_markdown_of_a_new_cell_holds_every_figure_in_place(tmp_path, cell):
+    table, sheet, text = sheet_text(tmp_path, cell)
+    rows = measured(text)
+    print(f"{cell}: rows {list(rows)}", flush=True)
+    header = f"| Figure | Unit | {cell} tt | {cell} ss |"
+    if KITS[cell]:
+        header += f" {KITS[cell]} tt | {KITS[cell]} ss |"
+    assert [line for line in text.splitlines() if line.startswith("| Figure")] == [header]
+    assert sheet.kit_cell == KITS[cell]
+    assert sheet.has_waves
+    for row in sheet.rows:
+        unit, *values = rows[row.label]
+        assert unit == table.units[row.figure]
+        assert values[:2] == [datasheet.number(table.value(row.figure, c), row.figure)
+                              for c in ("tt", "ss")]
+        if row.kit:
+            assert values[2:] == [datasheet.number(table.value(row.kit, c), row.kit)
+                                  for c in ("tt", "ss")]
+        elif KITS[cell]:
+            assert values[2:] == ["", ""]
+        else:
+            assert len(values) == 2
+    assert "The layout picture and the supply-current waveform are in" in text
+
+
+@pytest.mark.parametrize("cell", NEW)
+def test_sheet_of_a_new_cell_refuses_a_figure_it_has_no_row_for(tmp_path, cell):
+    path = small_table(tmp_path, cell)
+    path.write_text(path.read_text().replace("\nruns,", "\nextra_pct,%,1,2\nruns,"))
+    with pytest.raises(DatasheetError, match="extra_pct has no row"):
+        datasheet.build_sheet(cell, datasheet.read_table(path), f"reports/{cell}.csv")
+
+
+@pytest.mark.parametrize("cell, figure", [(MUX2, "kit_ripple_pct"), (DLAT, "delay_ps"),
+                                          (EF, "high_v"), (EF, "low_v")])
+def test_sheet_of_a_new_cell_refuses_a_table_without_a_figure(tmp_path, cell, figure):
+    path = small_table(tmp_path, cell)
+    path.write_text(re.sub(rf"\n{figure},[^\n]*", "", path.read_text()))
+    with pytest.raises(DatasheetError, match=f"no figure {figure}"):
+        datasheet.build_sheet(cell, datasheet.read_table(path), f"reports/{cell}.csv")
+
+
+@pytest.mark.parametrize("cell", NEW)
+def test_a_new_cell_whose_run_lacks_a_figure_fails(tmp_path, capsys, cell):
+    good_runs(tmp_path / "runs", cell)
+    lines = [f"{k} = {v}" for k, v in figures(cell, 10.25).items() if k != "fmax_ghz"]
+    write_log(tmp_path / "runs", "tt", lines)
+    rc, out = run_table(tmp_path, cell)
+    error = capsys.readouterr().err
+    print("refused:", error.strip(), flush=True)
+    assert rc == 1 and "tt/command.log: no fmax_ghz" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("cell", NEW)
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.split("\n", 1)[1], "no comment line"),
+    (lambda t: re.sub(r"\ndelay_ps,ps,([^,\n]+),", r"\ndelay_ps,ps,", t), "3 fields, not 4"),
+    (lambda t: re.sub(r"\ndelay_ps,ps,[^,\n]+,", r"\ndelay_ps,ps,50 ps,", t), "not a number"),
+    (lambda t: t.replace("figure,unit,tt,ss", "figure,unit,tt,ff"), "no column ss"),
+])
+def test_a_garbled_table_of_a_new_cell_fails(tmp_path, cell, change, message):
+    path = small_table(tmp_path, cell)
+    path.write_text(change(path.read_text()))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.build_sheet(cell, datasheet.read_table(path), f"reports/{cell}.csv")
+
+
+def test_missing_table_of_a_new_cell_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="missing: run make reports first"):
+        datasheet.read_table(tmp_path / "reports" / f"{MUX2}.csv")
+
+
+def test_rows_of_the_mux2(tmp_path):
+    _, sheet, text = sheet_text(tmp_path, MUX2)
+    labels = {row.figure: row.label for row in sheet.rows}
+    assert labels["delay_ps"] == "Delay, worst of A, B and S to Y, worst edge"
+    assert "slowest input" in labels["fmax_ghz"] and "slowest input" in labels["ripple_pct"]
+    assert {row.figure: row.kit for row in sheet.rows if row.kit} == {
+        "delay_ps": "kit_delay_ps", "power_uw": "kit_power_uw",
+        "ripple_pct": "kit_ripple_pct"}
+
+    # the kit's mux2 beside it, its area from the kit's LEF
+    area = measured(text)["Area, 49.44 um x 15.12 um from the LEF"]
+    print("mux2 area row:", area, flush=True)
+    assert area == ["um2", "747.5", "747.5", "18.14", "18.14"]
+    kit = datasheet.kit_abstract("sg13g2_mux2_1")
+    assert (kit.width, kit.height) == (4.8, 3.78)
+
+
+def test_texts_of_the_mux2(tmp_path):
+    _, sheet, text = sheet_text(tmp_path, MUX2)
+    assert "CML 2-input multiplexer (Y = S ? B : A)" in text
+    assert "S is at level L2" in text
+    assert "An L2 pin must be driven through a gs_ef_1" in text
+    assert "EN low turns the tree off, and both outputs then go to VCC (Y_P = Y_N = 1)." in text
+    assert "Rf (an rppd of 500 ohm" in text and "Cf (a cap_cmim of 0.64 pF" in text
+    for pin in ("A_P", "B_N"):
+        assert f"| {pin} | input | L1 |" in text
+    assert "| S_P | input | L2 |" in text and "| S_N | input | L2 |" in text
+    assert "| Y_P | output | L1 |" in text
+    assert "edges: A 4, B 4, S 4" in sheet.method
+    assert "last 8 of 16 periods" in sheet.method
+    assert "sg13g2_mux2_1 (A0 for A, A1 for B, S for S)" in sheet.method
+
+
+def test_texts_of_the_latch(tmp_path):
+    _, sheet, text = sheet_text(tmp_path, DLAT)
+    labels = {row.figure: row.label for row in sheet.rows}
+    assert labels["delay_ps"].startswith("Delay, worst of D to Q (transparent) and CK to Q")
+    assert not any(row.kit for row in sheet.rows) and sheet.kit_area is None
+    assert "sg13g2" not in "".join(measured(text))
+    assert "CML D-latch" in text and "CK is at level L2" in text
+    assert "An L2 pin must be driven through a gs_ef_1" in text
+    assert "(Q_P = Q_N = 1), so the latch loses its state" in text
+    assert "judged with EN held high" in text
+    assert "| CK_P | input | L2 |" in text and "| D_P | input | L1 |" in text
+    assert "| Q_N | output | L1 |" in text
+    assert "read at the end of a 1.5 ns transient" in sheet.method
+    assert "D changes 4 times while the latch is transparent" in sheet.method
+    assert "passes a new D to Q 4 times" in sheet.method
+
+
+def test_texts_of_the_follower(tmp_path):
+    table, sheet, text = sheet_text(tmp_path, EF)
+    labels = {row.figure: row.label for row in sheet.rows}
+    assert labels["swing_err_pct"] == "Output swing against the 0.3 V L1 swing it follows"
+    assert labels["high_v"].startswith("VCC minus the L2 high level")
+    assert labels["low_v"].startswith("VCC minus the L2 low level")
+    assert table.units["high_v"] == table.units["low_v"] == "V"
+    assert "| A_P | input | L1 |" in text and "| Y_P | output | L2 |" in text
+    assert "The cell is drawn 68.16 um wide, the width that Cf's MIM" in text
+    assert "Rf (an rppd of 250 ohm" in text and "1.28 pF" in text
+    assert "EN low turns both sources off" in text
+    assert "loading the S pair of gs_mux2_1" in sheet.method
+    assert "at 1 GHz only" in sheet.method
+    area = measured(text)["Area, 68.16 um x 15.12 um from the LEF"]
+    assert area[-2:] == ["7.258", "7.258"]
+
+
+# ------------------------------------------------------------------ supply waveforms
+
+@pytest.mark.parametrize("cell", (BUF, *NEW))
+def test_every_switching_bench_gives_supply_waves(cell):
+    import inspect
+    module = datasheet.bench_module(cell)
+    assert hasattr(module, "supply_waves"), f"benches/{cell}.py has no supply_waves"
+    names = list(inspect.signature(module.supply_waves).parameters)
+    print(f"{cell}: supply_waves{tuple(names)}", flush=True)
+    assert names == ["corner", "folder", "rate", "periods"]
+
+
+def test_waveforms_keep_the_last_periods(tmp_path, monkeypatch):
+    import numpy as np
+
+    class Module:
+        @staticmethod
+        def supply_waves(corner, folder, rate, periods):
+            time = np.linspace(0, periods / rate, 801)
+            return {DLAT: (time, 100e-6 + 0 * time)}
+
+    monkeypatch.setattr(datasheet, "bench_module", lambda cell: Module)
+    waves = datasheet.waveforms(DLAT, 1e9, tmp_path)
+    time, current = waves[DLAT]
+    shown = datasheet.WAVE_SHOWN * 1e-9
+    print(f"kept {len(time)} samples over {time[-1]:g} s", flush=True)
+    assert time[0] == pytest.approx(0, abs=1e-15) and time[-1] == pytest.approx(shown)
+    assert list(waves) == [DLAT]
+
+
+def test_waveforms_of_a_bench_without_supply_waves_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "bench_module", lambda cell: object())
+    with pytest.raises(DatasheetError, match="has no supply_waves"):
+        datasheet.waveforms(MUX2, 1e9, tmp_path)
+
+
+def test_waveforms_without_the_cell_fail(tmp_path, monkeypatch):
+    class Module:
+        @staticmethod
+        def supply_waves(corner, folder, rate, periods):
+            return {}
+
+    monkeypatch.setattr(datasheet, "bench_module", lambda cell: Module)
+    with pytest.raises(DatasheetError, match="no wave of gs_mux2_1"):
+        datasheet.waveforms(MUX2, 1e9, tmp_path)
