@@ -465,11 +465,23 @@ def en_text(outputs, lost=False) -> str:
 
 def description(params) -> list:
     """Paragraphs of plain text on what the cell does."""
+    if params.type == "bias":
+        sizes = design.bias_sizes(params)
+        return [
+            f"{params.name} sets the VB rail of a row of CML cells. A reference current of "
+            f"{si(sizes.iref, 'A')} flows from VCC through Rref ({sizes.rref / 1e3:.3g} kohm "
+            f"of {params.load} in {sizes.rref_segments} segments) into a diode-connected "
+            f"npn13G2 with an rppd emitter resistor. Every tail current source on the rail "
+            f"mirrors this diode. VB joins the tails of the row by abutment.",
+            f"Rref is of the cells' load type, so a cell's swing (tail current times load "
+            f"resistance) follows the ratio of its load to Rref over corner and temperature. "
+            f"{params.name} has no logic and no counterpart among the kit's standard cells."]
+    if params.type not in ("buf", "mux2", "dlat", "ef"):
+        raise DatasheetError(f"{GENERATOR} has no datasheet for cell type {params.type} yet")
+    circuit = make_circuit(params)
     tail, swing = si(params.itail, "A"), f"{params.swing:g} V"
     drop = f"{design.V_FILTER * 1e3:g} mV"
     l1 = f"high at VCC - {drop} and low at VCC - {drop} - {swing}"
-    if params.type in ("buf", "mux2", "dlat", "ef"):
-        circuit = make_circuit(params)
     if params.type == "buf":
         lines = [
             f"{params.name} is a current-mode logic (CML) buffer. Its differential input A "
@@ -526,29 +538,19 @@ def description(params) -> list:
             filter_text(params, circuit, "The follower collectors hang",
                         "the followers and their sources")]
         outputs, lost = ("Y_P", "Y_N"), False
-    if params.type in ("buf", "mux2", "dlat", "ef"):
-        note = layout.generate(circuit, params).note
-        if note:
-            lines.append(f"The cell is {note}.")
-        if params.switch and params.type == "ef":
-            lines.append(
-                f"EN is a CMOS input (0 or {bench.EN_HIGH:g} V) on the NMOS switch under both "
-                f"current sources. EN low turns both sources off. A follower can then still "
-                f"source current but not sink it, so the outputs have no defined level.")
-        elif params.switch:
-            lines.append(en_text(outputs, lost))
-        return lines
-    if params.type == "bias":
-        sizes = design.bias_sizes(params)
-        return [
-            f"{params.name} sets the VB rail of a row of CML cells. A reference current of "
-            f"{si(sizes.iref, 'A')} flows from VCC through Rref ({sizes.rref / 1e3:.3g} kohm "
-            f"of {params.load} in {sizes.rref_segments} segments) into a diode-connected "
-            f"npn13G2 with an rppd emitter resistor. Every tail current source on the rail "
-            f"mirrors this diode. VB joins the tails of the row by abutment.",
-            f"Rref is of the cells' load type, so a cell's swing (tail current times load "
-            f"resistance) follows the ratio of its load to Rref over corner and temperature. "
-            f"{params.name} has no logic and no counterpart among the kit's standard cells."]
+
+    # width note of the layout, then EN
+    note = layout.generate(circuit, params).note
+    if note:
+        lines.append(f"The cell is {note}.")
+    if params.switch and params.type == "ef":
+        lines.append(
+            f"EN is a CMOS input (0 or {bench.EN_HIGH:g} V) on the NMOS switch under both "
+            f"current sources. EN low turns both sources off. A follower can then still "
+            f"source current but not sink it, so the outputs have no defined level.")
+    elif params.switch:
+        lines.append(en_text(outputs, lost))
+    return lines
     raise DatasheetError(f"{GENERATOR} has no datasheet for cell type {params.type} yet")
 
 
