@@ -7,7 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gesteer import bench, design, levels, measure, spice  # noqa: E402
-from gesteer.bench import EN_HIGH, HI_SUPPLY, KIT_VDD, Instance  # noqa: E402
+from gesteer.bench import (EN_HIGH, HI_SUPPLY, KIT_VDD, Instance, device_params,  # noqa: E402
+                           hand_fmax, kit_figures, l1_levels, load_path, load_top, tran)
 
 CELL = "gs_ef_1"
 DRIVER = "gs_buf_1"
@@ -27,12 +28,6 @@ RUNS = 5 + FMAX_STEPS          # dc, slow, kit, toggle, toggle at VCC + 5 %, and
 
 
 # ------------------------------------------------------------------ parts a bench can share
-
-def l1_levels(params, vdd):
-    """(low, high) of an L1 signal: a filtered stage's load hangs from VCC - Vf."""
-    high = vdd - design.V_FILTER
-    return round(high - params.swing, 6), round(high, 6)
-
 
 @dataclasses.dataclass
 class Deck:
@@ -119,36 +114,6 @@ def meter_vector(instance, device):
     return f"i(v.{instance.lower()}.{meter_name(device).lower()})"
 
 
-def load_top(sub):
-    """The net that the loads hang from: the filtered node VCCI, or VCC in a cell without
-    a filter."""
-    nets = {n for d in sub.devices for n in d.nodes}
-    return "VCCI" if "VCCI" in nets else "VCC"
-
-
-def load_path(sub, start, end):
-    """The resistor devices of the series chain from net `start` to net `end`."""
-    resistors = sub.of(bench.RES_MODELS)
-    chain, net = [], start
-    while net != end:
-        step = [d for d in resistors if net in d.nodes[:2] and d not in chain]
-        if len(step) != 1:
-            raise bench.BenchError(f"{sub.name}: no single resistor chain from {start} to {end}")
-        chain.append(step[0])
-        a, b = step[0].nodes[:2]
-        net = b if a == net else a
-    return chain
-
-
-def device_params(text, sub, name):
-    """The name=value words of one device line of a netlist."""
-    for line in bench.logical_lines(text):
-        words = line.split()
-        if words and words[0] == name:
-            return " ".join(w for w in words if "=" in w)
-    raise bench.BenchError(f"{sub.name}: no device {name}")
-
-
 def load_alone(setup, cell, current, prefix="rl"):
     """Lines that drive `current` into one load chain of `cell` copied alone, from Y_P to
     ground, and the vector of its top: its resistance is that voltage over the current."""
@@ -161,11 +126,6 @@ def load_alone(setup, cell, current, prefix="rl"):
         lines.append(f"X{prefix.upper()}{device.name} {' '.join(nodes)} {device.model} "
                      f"{device_params(setup.netlists[cell], sub, device.name)}")
     return lines, f"v({prefix}_y_p)"
-
-
-def tran(period, periods):
-    step = period / STEPS_A_PERIOD
-    return f"tran {step:.4g} {periods * period:.4g} 0 {step:.4g}"
 
 
 def kit_chain(period, periods, stages=5, dut=3):
@@ -191,21 +151,6 @@ def kit_run(setup, runner, period, periods, name, dut=3):
     runner.run(name, setup.deck(f"sg13g2_buf_1 chain {name}", body, control))
     record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit", "kin", "kout"])
     return kit_figures(record, period, periods / 2 * period)
-
-
-def kit_figures(record, period, after):
-    """Ripple, power and worst stage delay of a kit cell's record (ikit, kin, kout)."""
-    delays = measure.edge_delays(record["time"], record["kin"], record["kout"], after=after)
-    return {"ripple": measure.ripple_pct(record["time"], record["ikit"], period, after),
-            "power": KIT_VDD * measure.mean_current(record["time"], record["ikit"], period,
-                                                    after),
-            "delay": max(delay for _, delay in delays)}
-
-
-def hand_fmax(delay_s: float) -> float:
-    """A stage reaches 80 % of its swing in about 2.3 time constants, and its delay is
-    0.69 of one, so a half period of 3.3 delays is the hand estimate of the top rate."""
-    return 1.0 / (2 * 3.3 * delay_s)
 
 
 def fmax_bracket(*delays):
