@@ -163,27 +163,28 @@ run named under the table. A row whose work does not exist yet is marked so.
 | work | bound | measured |
 |---|---|---|
 | `make setup` (klayout-pex venv, pytest) | 1 min | 35 s |
-| pytest | 2 min | 78 s (746 tests) |
-| `make` (all views of the default library) | 2 min on 2 cores | 0.7 s |
+| pytest | 2 min | 283 s (922 tests), over: four whole benches run at tt to hold their run counts |
+| `make` (all views of the default library) | 2 min on 2 cores | 0.75 s (nine cells) |
 | one cell's GDS, CDL, LEF and Verilog | 10 s | 0.6 s (gs_buf_1) |
-| klayout-pex, every cell | 5 min on 2 cores | 16 s (gs_bias, gs_buf_1) |
+| klayout-pex, every cell | 5 min on 2 cores | 35 s (five cells, `make pex` with its build) |
 | klayout-pex, one cell | 30 s | 5.6 s (gs_buf_1) |
 | block flows | 8 min on 2 cores | not built |
-| one bench, one corner | 75 core-seconds | 32 s on one core (gs_buf_1 at tt, 12 ngspice runs) |
+| one bench, one corner | 75 core-seconds | 32 s (gs_buf_1, 12 ngspice runs), 55 to 59 s (gs_mux2_1 and gs_dlat_1, 13 runs), 34 to 42 s (gs_ef_1, 11 runs) |
 | characterisation of the library | 10 min on 2 cores | not built |
-| spec benches | 20 min on 2 cores | 164 s (gs_bias and gs_buf_1, 14 corner and supply points) |
+| spec benches | 20 min on 2 cores | 409 s (five cells at tt and ss, and gs_buf_1's and gs_bias's supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
-| signoff run, benches included | 30 min on 2 cores | 158 s |
-| `.ci/run`, whole | 60 min on 2 cores | 274 s |
+| signoff run, benches included | 30 min on 2 cores | 360 s |
+| `.ci/run`, whole | 60 min on 2 cores | 830 s |
 
-The set-up, `make`, one-cell and extraction rows come from a clean clone of commit c5742b3
-on 2 cores (`taskset -c 2,3`) with an empty HOME, one command at a time: `make setup`, `make`,
-`python -m gesteer cell buf`, `make pex` and `python -m gesteer.pex gs_buf_1`. The spec bench
-row comes from `.ci/run` on a clean clone of commit a60f7bf on 2 cores (`taskset -c 0,1`,
-empty HOME), and the pytest and `.ci/run` rows from the same on commit ce271bf (274 s whole). The signoff row comes from `signoff run
-signoff/gesteer.toml` on a clean clone of eb2f967, before the supply filter, on the same 2
-cores. The bench row is
-`benches/gs_buf_1.py` run outside signoff at tt through `gesteer.bench.local_setup`.
+The set-up, one-cell and one-cell extraction rows come from a clean clone of commit c5742b3
+on 2 cores (`taskset -c 2,3`) with an empty HOME, one command at a time: `make setup`,
+`python -m gesteer cell buf` and `python -m gesteer.pex gs_buf_1`. The pytest, spec bench and
+`.ci/run` rows come from `.ci/run` on a clean clone of commit c61d5c9 on 2 cores
+(`taskset -c 0,1`, empty HOME); the spec bench row is the spec check's own time in that run.
+The `make`, every-cell extraction and signoff rows come from the same clone afterwards, on
+2 cores (`taskset -c 2,3`). The bench row is user time at tt: gs_buf_1's from
+`benches/gs_buf_1.py` through `gesteer.bench.local_setup`, the others' from `signoff sim`
+of each bench on the schematics, before the layouts existed.
 
 ## Repository
 
