@@ -459,15 +459,7 @@ def figures(setup):
                     TOGGLE_PERIODS, "toggle_hi")
 
     # soa and mos, worst over states and toggling runs
-    soa = [bench.soa(dut, values[s], limits) for s in ("one", "zero", "off")]
-    soa.append(bench.soa(dut_fast, fast, limits))
-    soa_hi = [bench.soa(dut, values[s], limits) for s in ("hi_one", "hi_zero", "hi_off")]
-    soa_hi.append(bench.soa(dut_fast, hot, limits))
-    mos = [bench.mos(dut, values[s]) for s in ("one", "off")]
-    mos.append(bench.mos(dut_fast, fast))
-    result["soa_ratio"] = max(r for _, r, _ in soa)
-    result["soa_hi_ratio"] = max(r for _, r, _ in soa_hi)
-    result["mos_ratio"] = max(r for _, r, _ in mos)
+    result.update(bench.limit_figures(dut, values, dut_fast, fast, hot, limits))
     result["runs"] = runner.runs
     return result
 

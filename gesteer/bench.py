@@ -220,6 +220,20 @@ def mos(instance: Instance, values: dict, limit=1.65):
     return measure.worst(ratios)
 
 
+def limit_figures(dut, states: dict, dut_fast, fast, hot, limits) -> dict:
+    """soa_ratio, soa_hi_ratio and mos_ratio of a single-pair bench: the worst over the DC
+    states one, zero and off (hi_ at VCC + 5 %) and the toggling runs at VCC and VCC + 5 %."""
+    nominal = [soa(dut, states[s], limits) for s in ("one", "zero", "off")]
+    nominal.append(soa(dut_fast, fast, limits))
+    high = [soa(dut, states[s], limits) for s in ("hi_one", "hi_zero", "hi_off")]
+    high.append(soa(dut_fast, hot, limits))
+    switch = [mos(dut, states[s]) for s in ("one", "off")]
+    switch.append(mos(dut_fast, fast))
+    return {"soa_ratio": max(r for _, r, _ in nominal),
+            "soa_hi_ratio": max(r for _, r, _ in high),
+            "mos_ratio": max(r for _, r, _ in switch)}
+
+
 def hbt_limits() -> dict:
     return measure.hbt_limits(tech.pdk_root() / "libs.tech" / "ngspice" / "models"
                               / "sg13g2_hbt_mod.lib")

@@ -159,3 +159,28 @@ def test_buf_bench_at_tt_counts_its_runs(tmp_path):
     assert buf.BRACKET[0] < figures["fmax_ghz"] * 1e9 * figures["delay_ps"] * 1e-12 * 6.6 \
         < buf.BRACKET[1]
     assert figures["soa_ratio"] < figures["soa_hi_ratio"] < 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limit_figures_take_the_worst_state_in_either_order(monkeypatch, order):
+    print(f"worst of the DC states and toggling runs, order {order}")
+    from gesteer import bench as shared
+    ratios = dict(zip(["one", "zero", "off", "fast"], [0.5, 0.7, 0.6, 0.65][::order]))
+    ratios.update(hi_one=0.8, hi_zero=0.75, hi_off=0.9 if order == 1 else 0.7, hot=0.85)
+    monkeypatch.setattr(shared, "soa", lambda dut, values, limits: ("Q", ratios[values], "vce"))
+    monkeypatch.setattr(shared, "mos", lambda dut, values: ("M", ratios[values], "v"))
+    states = {k: k for k in ("one", "zero", "off", "hi_one", "hi_zero", "hi_off")}
+    got = shared.limit_figures(None, states, None, "fast", "hot", {})
+    assert got["soa_ratio"] == max(ratios[k] for k in ("one", "zero", "off", "fast"))
+    assert got["soa_hi_ratio"] == (0.9 if order == 1 else 0.85)
+    assert got["mos_ratio"] == max(ratios[k] for k in ("one", "off", "fast"))
+
+
+def test_limit_figures_fail_on_a_missing_state(monkeypatch):
+    print("no hi_off state")
+    from gesteer import bench as shared
+    monkeypatch.setattr(shared, "soa", lambda dut, values, limits: ("Q", 0.5, "vce"))
+    monkeypatch.setattr(shared, "mos", lambda dut, values: ("M", 0.5, "v"))
+    with pytest.raises(KeyError):
+        shared.limit_figures(None, {"one": 1, "zero": 1, "off": 1, "hi_one": 1, "hi_zero": 1},
+                             None, 1, 1, {})
