@@ -5,9 +5,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gesteer import bench, measure, spice  # noqa: E402
-from gesteer.bench import (BRACKET, EDGE_S, EN_HIGH, FMAX_STEPS, HI_SUPPLY,  # noqa: E402
-                           KIT_VDD, PROBE_PERIODS, SLOW_HZ, SLOW_PERIODS, TOGGLE_PERIODS,
-                           Instance, tran)
+from gesteer.bench import (EDGE_S, EN_HIGH, HI_SUPPLY, PROBE_PERIODS, SLOW_HZ,  # noqa: E402
+                           SLOW_PERIODS, TOGGLE_PERIODS, Instance, kit_chain, kit_run, tran)
 
 CELL = "gs_buf_1"
 STAGES = 5                     # the cell under test is stage 3 of a chain of five
@@ -28,31 +27,6 @@ def chain(params, vdd, period, periods):
         lines.append(f"X{stage} n{stage - 1}_p n{stage - 1}_n n{stage}_p n{stage}_n en vb "
                      f"{supply} 0 {CELL}")
     return "\n".join(lines), tran(period, periods)
-
-
-def kit_chain(period, periods):
-    """The same chain of the kit's sg13g2_buf_1 at its own 1.2 V supply."""
-    edge = min(EDGE_S, period / 10)
-    width = period / 2 - edge
-    lines = [f"VDDK vddk 0 {KIT_VDD}", "VDDKD vddkd vddk 0",
-             f"VK k0 0 pulse(0 {KIT_VDD} 0 {edge} {edge} {width} {period})"]
-    for stage in range(1, STAGES + 1):
-        supply = "vddkd" if stage == DUT else "vddk"
-        lines.append(f"XK{stage} k{stage} k{stage - 1} {supply} 0 sg13g2_buf_1")
-    return "\n".join(lines), tran(period, periods)
-
-
-def kit_run(setup, runner, period, periods, name):
-    """Ripple, power and stage delay of the kit cell at its own supply pin, judged over the
-    last half of the run as the gs_buf chain is."""
-    body, analysis = kit_chain(period, periods)
-    control = "\n".join([analysis, "let ikit = -i(vddkd)",
-                         f"let kin = v(k{DUT - 1}) - {KIT_VDD / 2}",
-                         f"let kout = v(k{DUT}) - {KIT_VDD / 2}",
-                         f"wrdata {name}.txt ikit kin kout"])
-    runner.run(name, setup.deck(f"sg13g2_buf_1 chain {name}", body, control))
-    record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit", "kin", "kout"])
-    return bench.kit_figures(record, period, periods / 2 * period)
 
 
 def dut_instance(sub):
@@ -152,10 +126,7 @@ def figures(setup):
     delays = measure.edge_delays(slow["time"], slow["vin"], slow["vout"], after=slow_after)
     delay = max(d for _, d in delays)
     result["delay_ps"] = delay * 1e12
-    result["ripple_1g_pct"] = measure.ripple_pct(slow["time"], slow["icc"], slow_period,
-                                                 slow_after)
-    result["power_1g_uw"] = 1e6 * setup.vdd * measure.mean_current(
-        slow["time"], slow["icc"], slow_period, slow_after)
+    result.update(bench.supply_figures(slow, slow_period, slow_after, setup.vdd, "_1g"))
     kit = kit_run(setup, runner, slow_period, SLOW_PERIODS, "kit_slow")
     result["kit_delay_ps"] = kit["delay"] * 1e12
     result["kit_ripple_1g_pct"] = kit["ripple"]
@@ -180,9 +151,7 @@ def figures(setup):
     settle = TOGGLE_PERIODS / 2 * period
     fast, dut_fast = toggle(setup, runner, params, sub, setup.vdd, period, TOGGLE_PERIODS,
                             "toggle")
-    result["ripple_pct"] = measure.ripple_pct(fast["time"], fast["icc"], period, settle)
-    result["power_uw"] = 1e6 * setup.vdd * measure.mean_current(fast["time"], fast["icc"],
-                                                               period, settle)
+    result.update(bench.supply_figures(fast, period, settle, setup.vdd))
     kit = kit_run(setup, runner, period, TOGGLE_PERIODS, "kit_toggle")
     result["kit_ripple_pct"] = kit["ripple"]
     result["kit_power_uw"] = kit["power"] * 1e6

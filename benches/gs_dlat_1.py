@@ -308,9 +308,7 @@ def figures(setup, fixtures=None, runner=None):
     period = 1 / fmax
     settle = TOGGLE_PERIODS / 2 * period
     fast = run.toggle("toggle", period, TOGGLE_PERIODS, setup.vdd)
-    result["ripple_pct"] = measure.ripple_pct(fast["time"], fast["icc"], 2 * period, settle)
-    result["power_uw"] = 1e6 * setup.vdd * measure.mean_current(fast["time"], fast["icc"],
-                                                               2 * period, settle)
+    result.update(bench.supply_figures(fast, 2 * period, settle, setup.vdd))
     hot = run.toggle("toggle_hi", period, TOGGLE_PERIODS, setup.vdd * HI_SUPPLY)
 
     # soa and mos, worst over both copies' states and the toggling runs

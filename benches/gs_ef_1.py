@@ -7,8 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gesteer import bench, design, levels, measure, spice  # noqa: E402
-from gesteer.bench import (EN_HIGH, HI_SUPPLY, KIT_VDD, Instance, device_params,  # noqa: E402
-                           hand_fmax, kit_figures, l1_levels, load_path, load_top, tran)
+from gesteer.bench import (EDGE_S, EN_HIGH, FMAX_STEPS, HI_SUPPLY,  # noqa: E402
+                           PROBE_PERIODS, SLOW_HZ, SLOW_PERIODS, TOGGLE_PERIODS, Instance,
+                           device_params, kit_chain, kit_run, l1_levels, load_path, load_top,
+                           tran)
 
 CELL = "gs_ef_1"
 DRIVER = "gs_buf_1"
@@ -16,14 +18,6 @@ LOAD = "gs_mux2_1"
 LOAD_PAIR = "S"                # the follower drives the lower (select) pair of the mux
 OTHERS = ("gs_bias", DRIVER, LOAD)
 
-SLOW_HZ = 1e9                  # delay and the 1 GHz ripple of both cells
-SLOW_PERIODS = 3
-PROBE_PERIODS = 12             # fmax probes: the last half is judged
-TOGGLE_PERIODS = 16            # ripple and soa at fmax: the last half is judged
-STEPS_A_PERIOD = 400
-FMAX_STEPS = 6
-BRACKET = (0.6, 1.6)           # fmax bracket around the hand estimate
-EDGE_S = 20e-12                # source edges, shaped by the two gs_buf_1 stages
 RUNS = 5 + FMAX_STEPS          # dc, slow, kit, toggle, toggle at VCC + 5 %, and the probes
 
 
@@ -126,39 +120,6 @@ def load_alone(setup, cell, current, prefix="rl"):
         lines.append(f"X{prefix.upper()}{device.name} {' '.join(nodes)} {device.model} "
                      f"{device_params(setup.netlists[cell], sub, device.name)}")
     return lines, f"v({prefix}_y_p)"
-
-
-def kit_chain(period, periods, stages=5, dut=3):
-    """A chain of the kit's sg13g2_buf_1 at its own 1.2 V supply, stage `dut` metered."""
-    edge = min(EDGE_S, period / 10)
-    width = period / 2 - edge
-    lines = [f"VDDK vddk 0 {KIT_VDD}", "VDDKD vddkd vddk 0",
-             f"VK k0 0 pulse(0 {KIT_VDD} 0 {edge} {edge} {width} {period})"]
-    for stage in range(1, stages + 1):
-        supply = "vddkd" if stage == dut else "vddk"
-        lines.append(f"XK{stage} k{stage} k{stage - 1} {supply} 0 sg13g2_buf_1")
-    return "\n".join(lines), tran(period, periods)
-
-
-def kit_run(setup, runner, period, periods, name, dut=3):
-    """Ripple, power and stage delay of the kit cell at its own supply pin, judged over the
-    last half of the run."""
-    body, analysis = kit_chain(period, periods, dut=dut)
-    control = "\n".join([analysis, "let ikit = -i(vddkd)",
-                         f"let kin = v(k{dut - 1}) - {KIT_VDD / 2}",
-                         f"let kout = v(k{dut}) - {KIT_VDD / 2}",
-                         f"wrdata {name}.txt ikit kin kout"])
-    runner.run(name, setup.deck(f"sg13g2_buf_1 chain {name}", body, control))
-    record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit", "kin", "kout"])
-    return kit_figures(record, period, periods / 2 * period)
-
-
-def fmax_bracket(*delays):
-    """The bisection's bracket round the hand estimate of the slowest stage in the chain."""
-    if not delays or not all(d > 0 for d in delays):
-        raise bench.BenchError(f"stage delays {delays} must be positive")
-    estimate = hand_fmax(max(delays))
-    return BRACKET[0] * estimate, BRACKET[1] * estimate
 
 
 # ------------------------------------------------------------------ the decks of gs_ef_1
@@ -419,10 +380,7 @@ def figures(setup):
     delay = stage_delay(slow, "vin", "vout", slow_after)
     driver_delay = stage_delay(slow, "vdrv", "vin", slow_after)
     result["delay_ps"] = delay * 1e12
-    result["ripple_1g_pct"] = measure.ripple_pct(slow["time"], slow["icc"], slow_period,
-                                                 slow_after)
-    result["power_1g_uw"] = 1e6 * setup.vdd * measure.mean_current(
-        slow["time"], slow["icc"], slow_period, slow_after)
+    result.update(bench.supply_figures(slow, slow_period, slow_after, setup.vdd, "_1g"))
 
     # the kit's buffer at the same 1 GHz
     # Compare the kit cell at 1 GHz only, because sg13g2_buf_1 stops toggling well under the
@@ -444,7 +402,7 @@ def figures(setup):
         return measure.full_swing(record["time"], record["vin"], record["vout"],
                                   swing["swing"], after=PROBE_PERIODS / 2 / rate)
 
-    fmax, _ = measure.bisect_max(passes, *fmax_bracket(delay, driver_delay), FMAX_STEPS)
+    fmax = bench.find_fmax(passes, max(delay, driver_delay))
     result["fmax_ghz"] = fmax / 1e9
 
     # ripple, soa and mos toggling at fmax
@@ -452,9 +410,7 @@ def figures(setup):
     settle = TOGGLE_PERIODS / 2 * period
     fast, dut_fast = toggle(setup, runner, kinds, driver_params, setup.vdd, period,
                             TOGGLE_PERIODS, "toggle")
-    result["ripple_pct"] = measure.ripple_pct(fast["time"], fast["icc"], period, settle)
-    result["power_uw"] = 1e6 * setup.vdd * measure.mean_current(fast["time"], fast["icc"],
-                                                               period, settle)
+    result.update(bench.supply_figures(fast, period, settle, setup.vdd))
     hot, _ = toggle(setup, runner, kinds, driver_params, setup.vdd * HI_SUPPLY, period,
                     TOGGLE_PERIODS, "toggle_hi")
 

@@ -309,9 +309,7 @@ def figures(setup, fix=None, runner=None):
     period = 1 / fmax
     settle = TOGGLE_PERIODS / 2 * period
     fast = run.toggle("toggle", slowest, period, TOGGLE_PERIODS, setup.vdd)
-    result["ripple_pct"] = measure.ripple_pct(fast["time"], fast["icc"], period, settle)
-    result["power_uw"] = 1e6 * setup.vdd * measure.mean_current(fast["time"], fast["icc"],
-                                                               period, settle)
+    result.update(bench.supply_figures(fast, period, settle, setup.vdd))
     kit = run.kit_toggle(slowest, period)
     result["kit_ripple_pct"] = kit["ripple"]
     result["kit_power_uw"] = kit["power"] * 1e6

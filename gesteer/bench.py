@@ -343,9 +343,45 @@ def kit_figures(record, period, after):
             "delay": max(delay for _, delay in delays)}
 
 
+def supply_figures(record, period, after, vdd, suffix="") -> dict:
+    """ripple{suffix}_pct and power{suffix}_uw of a record's own supply current icc, over
+    whole periods after `after`."""
+    return {f"ripple{suffix}_pct": measure.ripple_pct(record["time"], record["icc"], period,
+                                                      after),
+            f"power{suffix}_uw": 1e6 * vdd * measure.mean_current(record["time"], record["icc"],
+                                                                   period, after)}
+
+
+def kit_chain(period, periods, stages=5, dut=3):
+    """A chain of the kit's sg13g2_buf_1 at its own 1.2 V supply, stage `dut` metered."""
+    edge = min(EDGE_S, period / 10)
+    width = period / 2 - edge
+    lines = [f"VDDK vddk 0 {KIT_VDD}", "VDDKD vddkd vddk 0",
+             f"VK k0 0 pulse(0 {KIT_VDD} 0 {edge} {edge} {width} {period})"]
+    for stage in range(1, stages + 1):
+        supply = "vddkd" if stage == dut else "vddk"
+        lines.append(f"XK{stage} k{stage} k{stage - 1} {supply} 0 sg13g2_buf_1")
+    return "\n".join(lines), tran(period, periods)
+
+
+def kit_run(setup, runner, period, periods, name, dut=3):
+    """Ripple, power and stage delay of the kit's buffer at its own supply pin, judged over the
+    last half of the run."""
+    body, analysis = kit_chain(period, periods, dut=dut)
+    control = "\n".join([analysis, "let ikit = -i(vddkd)",
+                         f"let kin = v(k{dut - 1}) - {KIT_VDD / 2}",
+                         f"let kout = v(k{dut}) - {KIT_VDD / 2}",
+                         f"wrdata {name}.txt ikit kin kout"])
+    runner.run(name, setup.deck(f"sg13g2_buf_1 chain {name}", body, control))
+    record = measure.read_wrdata(runner.folder / f"{name}.txt", ["ikit", "kin", "kout"])
+    return kit_figures(record, period, periods / 2 * period)
+
+
 def find_fmax(passes, delay_s, scale=1.0):
     """The top rate by FMAX_STEPS bisection probes of PASSES(rate), bracketed around SCALE
-    times the hand estimate from DELAY_S."""
+    times the hand estimate from DELAY_S (the slowest stage's delay)."""
+    if not delay_s > 0:
+        raise BenchError(f"a stage delay of {delay_s} s gives no hand estimate of the top rate")
     estimate = scale * hand_fmax(delay_s)
     fmax, _ = measure.bisect_max(passes, BRACKET[0] * estimate, BRACKET[1] * estimate,
                                  FMAX_STEPS)

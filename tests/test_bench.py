@@ -153,11 +153,11 @@ def test_buf_bench_at_tt_counts_its_runs(tmp_path):
     figures = buf.figures(bench.local_setup("gs_buf_1", "tt", tmp_path))
     print(figures)
     assert "VAP a_p 0 2.45\n" in (tmp_path / "dc.sp").read_text()
-    assert figures["runs"] == 6 + buf.FMAX_STEPS == 12
+    assert figures["runs"] == 6 + bench.FMAX_STEPS == 12
     assert -10 < figures["swing_err_pct"] < 10
     assert 10 < figures["delay_ps"] < 60
-    assert buf.BRACKET[0] < figures["fmax_ghz"] * 1e9 * figures["delay_ps"] * 1e-12 * 6.6 \
-        < buf.BRACKET[1]
+    assert bench.BRACKET[0] < figures["fmax_ghz"] * 1e9 * figures["delay_ps"] * 1e-12 * 6.6 \
+        < bench.BRACKET[1]
     assert figures["soa_ratio"] < figures["soa_hi_ratio"] < 1
 
 
@@ -184,3 +184,36 @@ def test_limit_figures_fail_on_a_missing_state(monkeypatch):
     with pytest.raises(KeyError):
         shared.limit_figures(None, {"one": 1, "zero": 1, "off": 1, "hi_one": 1, "hi_zero": 1},
                              None, 1, 1, {})
+
+
+@pytest.mark.parametrize("delays", [(18e-12, 3e-12), (3e-12, 18e-12)])
+def test_find_fmax_brackets_the_slower_stage(delays):
+    print(f"bisection bracket from the slower of {delays}")
+    probes = []
+    estimate = 1 / (6.6 * 18e-12)
+
+    def passes(rate):
+        probes.append(rate)
+        return rate < estimate
+
+    fmax = bench.find_fmax(passes, max(delays))
+    assert len(probes) == bench.FMAX_STEPS
+    assert bench.BRACKET[0] * estimate < min(probes) and max(probes) < bench.BRACKET[1] * estimate
+    assert fmax == pytest.approx(max(rate for rate in probes if rate < estimate))
+
+
+@pytest.mark.parametrize("delay", [0.0, -1e-12, float("nan")])
+def test_find_fmax_refuses_a_bad_delay(delay):
+    print(f"stage delay {delay}")
+    with pytest.raises(BenchError, match="no hand estimate"):
+        bench.find_fmax(lambda rate: True, delay)
+
+
+def test_supply_figures_of_a_known_current():
+    print("a 100 uA current with a 10 uA square ripple at 1 GHz")
+    import numpy as np
+    time = np.linspace(0, 4e-9, 4001)
+    icc = 100e-6 + 5e-6 * np.sign(np.sin(2 * np.pi * 1e9 * time + 0.1))
+    got = bench.supply_figures({"time": time, "icc": icc}, 1e-9, 2e-9, 2.5, "_1g")
+    assert got["ripple_1g_pct"] == pytest.approx(10.0, rel=0.02)
+    assert got["power_1g_uw"] == pytest.approx(250.0, rel=0.02)

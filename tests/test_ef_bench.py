@@ -216,19 +216,6 @@ def test_sources_with_missing_or_dead_input_fail(on, off, meters, says):
         ef.source_currents(on, off, meters, 100e-6)
 
 
-@pytest.mark.parametrize("delays", [(18e-12, 3e-12), (3e-12, 18e-12)])
-def test_fmax_bracket_follows_the_slower_stage(delays):
-    low, high = ef.fmax_bracket(*delays)
-    estimate = 1 / (6.6 * 18e-12)
-    assert (low, high) == (pytest.approx(0.6 * estimate), pytest.approx(1.6 * estimate))
-
-
-@pytest.mark.parametrize("delays", [(), (18e-12, 0.0), (-1e-12,)])
-def test_fmax_bracket_refuses_a_missing_or_bad_delay(delays):
-    with pytest.raises(BenchError):
-        ef.fmax_bracket(*delays)
-
-
 # ------------------------------------------------------------------ the bench itself
 
 def test_bench_at_tt_on_the_schematic_counts_its_runs(tmp_path):

@@ -3,9 +3,9 @@ from .. import design
 from .. import template as T
 from .. import tech
 from . import supply_filter, tile
-from .common import (W1, EXT_GAP, NPN_RING_IN, ACT_GAP, place_npn_row, track_between,
-                     m2_pin, via_stack_to_m3, res_params, nmos_params, snap, up,
-                     column_right_of, column_pitch, join_chain)
+from .common import (pair_inputs, W1, EXT_GAP, NPN_RING_IN, ACT_GAP, place_npn_row, track_between,
+                     m2_pin, via_stack_to_m3, res_params, nmos_params, snap, up, column_right_of,
+                     column_pitch, join_chain)
 from .draw import Box, Drawer
 
 
@@ -27,12 +27,7 @@ def draw(circuit, params=None):
     x_ap, x_an, x_yp, x_yn = track_between(lo, hi, 4)
 
     # join the bases to the input pins
-    d.rect("Metal1", QL.t["B"].x1 - 0.1, yB - W1 / 2, x_ap, yB + W1 / 2)
-    d.via1(x_ap, yB)
-    d.rect("Metal1", x_an, yB - W1 / 2, QR.t["B"].x0 + 0.1, yB + W1 / 2)
-    d.via1(x_an, yB)
-    m2_pin(d, "A_P", x_ap, yB - 1.2, yB + 0.6)
-    m2_pin(d, "A_N", x_an, yB - 1.2, yB + 0.6)
+    pair_inputs(d, QL, QR, "A_P", "A_N", x_ap, x_an)
 
     # join every emitter strip of the pair (CE) and run on into gap 2
     x_ce = snap((_last_emitter_x(QR) + QD.x) / 2)

@@ -81,6 +81,17 @@ def m2_pin(d, name, x, y0, y1):
     d.pin("Metal2", name, Box(x - T.PIN_W / 2, y0, x + T.PIN_W / 2, y1))
 
 
+def pair_inputs(d, left, right, name_p, name_n, x_p, x_n):
+    """Take a pair's bases to its input pins on the Metal2 tracks x_p and x_n between them."""
+    y = left.t["B"].cy
+    d.rect("Metal1", left.t["B"].x1 - 0.1, y - W1 / 2, x_p, y + W1 / 2)
+    d.via1(x_p, y)
+    d.rect("Metal1", x_n, y - W1 / 2, right.t["B"].x0 + 0.1, y + W1 / 2)
+    d.via1(x_n, y)
+    m2_pin(d, name_p, x_p, y - 1.2, y + 0.6)
+    m2_pin(d, name_n, x_n, y - 1.2, y + 0.6)
+
+
 def via_stack_to_m3(d, x, y_m1, y_m3):
     """Metal1 at (x, y_m1) up to Metal3 at (x, y_m3) through Via1, Metal2 and Via2."""
     d.via1(x, y_m1)

@@ -5,9 +5,9 @@ from .. import template as T
 from .. import tech
 from . import supply_filter, tile
 from .buf import _switch, _switch_fingers
-from .common import (W1, EXT_GAP, NPN_RING_IN, RES_EXT, place_npn_row, track_between,
-                     m2_pin, via_stack_to_m3, res_params, snap, up, column_right_of,
-                     column_pitch, join_chain)
+from .common import (pair_inputs, W1, EXT_GAP, NPN_RING_IN, RES_EXT, place_npn_row, track_between,
+                     m2_pin, via_stack_to_m3, res_params, snap, up, column_right_of, column_pitch,
+                     join_chain)
 from .draw import Box, Drawer, nm
 
 SW_W = 0.50          # Metal1 width of the SW wire between the two chains
@@ -40,12 +40,7 @@ def draw(circuit, params=None):
     x_ap, x_an, x_yp, x_yn = track_between(lo, hi, 4)
 
     # join the follower bases to the input pins
-    d.rect("Metal1", QFP.t["B"].x1 - 0.1, yB - W1 / 2, x_ap, yB + W1 / 2)
-    d.via1(x_ap, yB)
-    d.rect("Metal1", x_an, yB - W1 / 2, QFN.t["B"].x0 + 0.1, yB + W1 / 2)
-    d.via1(x_an, yB)
-    m2_pin(d, "A_P", x_ap, yB - 1.2, yB + 0.6)
-    m2_pin(d, "A_N", x_an, yB - 1.2, yB + 0.6)
+    pair_inputs(d, QFP, QFN, "A_P", "A_N", x_ap, x_an)
 
     # run the follower emitters to the output pins and out to the diodes
     x_dp = snap((QDP.t["B"].x1 + QFP.t["B"].x0) / 2)

@@ -3,7 +3,7 @@ from .. import tech
 from .. import template as T
 from ..circuits.tree2 import KINDS
 from . import buf
-from .common import W1, ACT_GAP, place_npn_row, track_between, m2_pin, snap
+from .common import W1, ACT_GAP, pair_inputs, place_npn_row, track_between, m2_pin, snap
 from .draw import Drawer
 
 
@@ -95,13 +95,7 @@ def draw(circuit, params):
 def _inputs(d, left, right, name_p, name_n, lo, hi, tracks=None):
     """Take a pair's bases to its input pins on the first two tracks between lo and hi."""
     x_p, x_n = tracks or track_between(lo, hi, 2)
-    y = left.t["B"].cy
-    d.rect("Metal1", left.t["B"].x1 - 0.1, y - W1 / 2, x_p, y + W1 / 2)
-    d.via1(x_p, y)
-    d.rect("Metal1", x_n, y - W1 / 2, right.t["B"].x0 + 0.1, y + W1 / 2)
-    d.via1(x_n, y)
-    m2_pin(d, name_p, x_p, y - 1.2, y + 0.6)
-    m2_pin(d, name_n, x_n, y - 1.2, y + 0.6)
+    pair_inputs(d, left, right, name_p, name_n, x_p, x_n)
 
 
 def _hold(d, left, right, lo, hi, y_n):
