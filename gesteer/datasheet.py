@@ -369,10 +369,7 @@ def rows_of(params) -> list:
             Row("fmax_ghz", "Highest toggle rate (fmax) with 80 % of the swing"),
             Row("power_uw", "Supply power, toggling at fmax", "kit_power_uw"),
             Row("ripple_pct", "Supply current ripple, toggling at fmax", "kit_ripple_pct"),
-            Row("soa_ratio", "Worst HBT voltage over the kit model's limit"),
-            Row("soa_hi_ratio", "Worst HBT voltage over the kit model's limit, VCC + 5 %"),
-            Row("mos_ratio", "Worst MOS terminal voltage over 1.65 V"),
-            Row("runs", "ngspice runs of the bench"),
+            *LIMIT_ROWS,
         ]
     if params.type == "mux2":
         return [
