@@ -13,6 +13,19 @@ if str(ROOT) not in sys.path:
 PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
 
 
+def read_gds(path):
+    """(layout, top cell) of a GDS file."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(path))
+    return ly, ly.top_cell()
+
+
+def um(dbu_value):
+    """Database units (1 nm) to um, rounded to the nm."""
+    return round(dbu_value / 1000.0, 3)
+
+
 def files_under(path: Path) -> list:
     return sorted(str(p.relative_to(path)) for p in path.rglob("*"))
 

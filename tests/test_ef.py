@@ -4,6 +4,8 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
+from conftest import read_gds, um
+
 from gesteer import circuits, layout
 from gesteer import template as T
 from gesteer.build import build_cell
@@ -26,16 +28,6 @@ def built(tmp_path_factory):
     return out
 
 
-def _layout(path):
-    ly = db.Layout()
-    ly.read(str(path))
-    return ly, ly.top_cell()
-
-
-def _um(v):
-    return round(v / 1000.0, 3)
-
-
 def _merged(ly, top, ln, dt):
     li = ly.find_layer(ln, dt)
     return db.Region() if li is None else db.Region(top.begin_shapes_rec(li)).merged()
@@ -43,7 +35,7 @@ def _merged(ly, top, ln, dt):
 
 def _width(ly, top):
     (b,) = [s.bbox() for s in top.shapes(ly.find_layer(189, 4)).each()]
-    return _um(b.right)
+    return um(b.right)
 
 
 def _pins(ly, top, ln):
@@ -60,13 +52,13 @@ def _pins(ly, top, ln):
 
 @pytest.mark.parametrize("label", list(SETS))
 def test_pins_on_tracks_p_left_of_n(built, label):
-    ly, top = _layout(built[label]["gds"])
+    ly, top = read_gds(built[label]["gds"])
     x = {}
     for name, b in _pins(ly, top, 10).items():
-        k = _um(b.center().x) / T.M2_PITCH - 0.5
+        k = um(b.center().x) / T.M2_PITCH - 0.5
         assert k == pytest.approx(round(k)), f"{label}: pin {name} is off the Metal2 tracks"
         assert b.width() == round(T.PIN_W * 1000)
-        x[name] = _um(b.center().x)
+        x[name] = um(b.center().x)
     print(label, "Metal2 pins", x)
     expected = {"A_P", "A_N", "Y_P", "Y_N"} | ({"EN"} if SETS[label].switch else set())
     assert set(x) == expected
@@ -77,14 +69,14 @@ def test_pins_on_tracks_p_left_of_n(built, label):
     w = round(_width(ly, top) * 1000)
     vb = _pins(ly, top, 30)["VB"]
     assert (vb.left, vb.right) == (0, w)
-    assert _um(vb.center().y) == pytest.approx(T.VB_Y)
+    assert um(vb.center().y) == pytest.approx(T.VB_Y)
     rails = _pins(ly, top, 8)
-    assert _um(rails["VEE"].center().y) == 0 and _um(rails["VCC"].center().y) == T.H
+    assert um(rails["VEE"].center().y) == 0 and um(rails["VCC"].center().y) == T.H
 
 
 @pytest.mark.parametrize("label", list(SETS))
 def test_width_is_whole_sites_and_holds_the_mim(built, label):
-    ly, top = _layout(built[label]["gds"])
+    ly, top = read_gds(built[label]["gds"])
     w = _width(ly, top)
     sites = w / T.SITE_W
     print(label, "width", w, "um,", round(sites), "sites")
@@ -94,15 +86,15 @@ def test_width_is_whole_sites_and_holds_the_mim(built, label):
 
     # Cf's MIM inside the edges
     (mim,) = [p.bbox() for p in _merged(ly, top, 36, 0).each()]
-    assert _um(mim.left) >= T.MIM_EDGE - 1e-9 and _um(mim.right) <= w - T.MIM_EDGE + 1e-9
-    assert _um(mim.width()) == pytest.approx(cf.params["w"] * 1e6)
+    assert um(mim.left) >= T.MIM_EDGE - 1e-9 and um(mim.right) <= w - T.MIM_EDGE + 1e-9
+    assert um(mim.width()) == pytest.approx(cf.params["w"] * 1e6)
 
 
 def test_default_is_as_wide_as_its_mim_and_says_so(tmp_path, capsys):
     files = build_cell(SETS["default"], tmp_path)
     out = capsys.readouterr().out
     print(out.strip())
-    ly, top = _layout(files["gds"])
+    ly, top = read_gds(files["gds"])
     w = _width(ly, top)
     cf = circuits.make(SETS["default"]).device("CF")
     assert w == pytest.approx(supply_filter.width_for_mim(cf.params["w"] * 1e6))
@@ -111,10 +103,10 @@ def test_default_is_as_wide_as_its_mim_and_says_so(tmp_path, capsys):
 
 @pytest.mark.parametrize("label", list(SETS))
 def test_metal3_keeps_a_pitch_from_vb(built, label):
-    ly, top = _layout(built[label]["gds"])
+    ly, top = read_gds(built[label]["gds"])
     w = _width(ly, top)
     lo, hi = T.VB_Y - T.VB_W / 2, T.VB_Y + T.VB_W / 2
-    boxes = [tuple(_um(v) for v in (p.bbox().left, p.bbox().bottom, p.bbox().right,
+    boxes = [tuple(um(v) for v in (p.bbox().left, p.bbox().bottom, p.bbox().right,
                                     p.bbox().top))
              for p in _merged(ly, top, 30, 0).each()]
     others = [b for b in boxes if b != (0.0, round(lo, 3), w, round(hi, 3))]
@@ -146,19 +138,19 @@ def test_every_device_is_drawn_once(monkeypatch, label):
     npn = [dv for dv in c.devices if dv.model == "npn13G2"]
     emitters = _merged(d.ly, top, 33, 0)          # EmWind, one strip per emitter
     assert emitters.count() == sum(int(dv.params["Nx"]) for dv in npn)
-    bodies = Counter((_um(b.bbox().width()), _um(b.bbox().height()))
+    bodies = Counter((um(b.bbox().width()), um(b.bbox().height()))
                      for b in _merged(d.ly, top, 128, 0).each())
     wanted = Counter((round(dv.params["w"] * 1e6, 3), round(dv.params["l"] * 1e6, 3))
                      for dv in c.devices if dv.model == "rppd")
     assert bodies == wanted
-    mim = [(_um(b.bbox().width()), _um(b.bbox().height()))
+    mim = [(um(b.bbox().width()), um(b.bbox().height()))
            for b in _merged(d.ly, top, 36, 0).each()]
     cf = c.device("CF")
     assert mim == [(round(cf.params["w"] * 1e6, 3), round(cf.params["l"] * 1e6, 3))]
 
     # the switch's channels: GatPoly over Activ outside the npn rings
     gates = (_merged(d.ly, top, 5, 0) & _merged(d.ly, top, 1, 0))
-    channels = [g for g in gates.each() if _um(g.bbox().width()) == 0.13]
+    channels = [g for g in gates.each() if um(g.bbox().width()) == 0.13]
     ng = int(c.device("MN").params["ng"]) if p.switch else 0
     assert len(channels) == ng
 
@@ -180,5 +172,5 @@ def test_current_over_the_rails_is_refused(tmp_path, gesteer_cli):
 def test_highest_current_builds(tmp_path):
     files = build_cell(CellParams("ef", itail=672e-6), tmp_path)
     print("built", files["gds"].name)
-    ly, top = _layout(files["gds"])
+    ly, top = read_gds(files["gds"])
     assert _width(ly, top) / T.SITE_W == pytest.approx(round(_width(ly, top) / T.SITE_W))

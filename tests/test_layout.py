@@ -4,6 +4,8 @@ import re
 import klayout.db as db
 import pytest
 
+from conftest import read_gds, um
+
 from gesteer import template as T
 from gesteer.build import build_cell
 from gesteer.params import CellParams
@@ -20,19 +22,9 @@ def built(tmp_path_factory):
     return root, {name: build_cell(p, root) for name, p in CELLS.items()}
 
 
-def _layout(path):
-    ly = db.Layout()
-    ly.read(str(path))
-    return ly, ly.top_cell()
-
-
 def _shapes(ly, cell, ln, dt):
     li = ly.find_layer(ln, dt)
     return [] if li is None else list(cell.shapes(li).each())
-
-
-def _um(v):
-    return round(v / 1000.0, 3)
 
 
 def test_tile_numbers_on_their_grids():
@@ -48,19 +40,19 @@ def test_tile_numbers_on_their_grids():
 @pytest.mark.parametrize("name", CELLS)
 def test_boundary_is_whole_sites(built, name):
     _, files = built
-    ly, top = _layout(files[name]["gds"])
+    ly, top = read_gds(files[name]["gds"])
     assert top.name == name
     (b,) = [s.bbox() for s in _shapes(ly, top, 189, 4)]
     assert (b.left, b.bottom) == (0, 0)
-    assert _um(b.top) == pytest.approx(T.H)
-    sites = _um(b.right) / T.SITE_W
+    assert um(b.top) == pytest.approx(T.H)
+    sites = um(b.right) / T.SITE_W
     assert sites == pytest.approx(round(sites)) and round(sites) > 0
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_rails_and_vb_span_the_cell(built, name):
     _, files = built
-    ly, top = _layout(files[name]["gds"])
+    ly, top = read_gds(files[name]["gds"])
     (b,) = [s.bbox() for s in _shapes(ly, top, 189, 4)]
     labels = {}
     for ln in (8, 10, 30):
@@ -93,14 +85,14 @@ def _labelled_pins(ly, top):
 
 def test_buf_signal_pins_on_tracks_p_left_of_n(built):
     _, files = built
-    ly, top = _layout(files["gs_buf_1"]["gds"])
+    ly, top = read_gds(files["gs_buf_1"]["gds"])
     x = {}
     for name, shapes in _labelled_pins(ly, top).items():
         for ln, b in shapes:
             if ln != 10:
                 continue
             assert b.width() == round(T.PIN_W * 1000)
-            x_um = _um(b.center().x)
+            x_um = um(b.center().x)
             k = x_um / T.M2_PITCH - 0.5
             assert k == pytest.approx(round(k)), f"pin {name} at x={x_um} is off the Metal2 tracks"
             x[name] = x_um
@@ -132,9 +124,9 @@ def test_lef_size_site_and_pins_equal_the_gds(built, name):
     text = files[name]["lef"].read_text()
     assert "SITE gesteer_cml ;" in text
     (w, h), pins = _lef_macro(text)
-    ly, top = _layout(files[name]["gds"])
+    ly, top = read_gds(files[name]["gds"])
     (b,) = [s.bbox() for s in _shapes(ly, top, 189, 4)]
-    assert (w, h) == (_um(b.right), _um(b.top))
+    assert (w, h) == (um(b.right), um(b.top))
     drawn = _labelled_pins(ly, top)
     assert set(pins) == set(drawn)
     for p in pins:
@@ -161,9 +153,9 @@ def test_load_that_does_not_fit_writes_nothing(tmp_path):
 @pytest.mark.parametrize("sites", [1, 2, 8])
 def test_fill_is_its_sites_wide_and_ties_the_substrate(tmp_path, sites):
     files = build_cell(CellParams("fill", sites=sites), tmp_path)
-    ly, top = _layout(files["gds"])
+    ly, top = read_gds(files["gds"])
     (b,) = [s.bbox() for s in _shapes(ly, top, 189, 4)]
-    assert _um(b.right) == pytest.approx(sites * T.SITE_W)
+    assert um(b.right) == pytest.approx(sites * T.SITE_W)
     conts = [s.bbox() for s in _shapes(ly, top, 6, 0)]
     assert conts, "no substrate contact"
     # contacts never overlap (a one-site filler has a single column of them)
@@ -194,7 +186,7 @@ def test_degeneration_keeps_the_kit_minimum(itail, switch):
 def test_degeneration_past_the_old_limit_builds(tmp_path):
     # 505 uA with the switch: 396 ohm, 0.64 um wide (two contacts' width) and 0.705 um long
     files = build_cell(CellParams("buf", itail=505e-6, swing=0.5), tmp_path)
-    ly, top = _layout(files["gds"])
+    ly, top = read_gds(files["gds"])
     bodies = [(round(b[2] - b[0], 3), round(b[3] - b[1], 3)) for b in _boxes_um(ly, top, 128, 0)]
     assert (0.64, 0.705) in bodies, bodies
     assert all(l >= 0.5 for _, l in bodies), bodies
@@ -207,19 +199,19 @@ def _boxes_um(ly, top, ln, dt):
     if li is None:
         return []
     r = db.Region(top.begin_shapes_rec(li)).merged()
-    return [tuple(_um(v) for v in (p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top))
+    return [tuple(um(v) for v in (p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top))
             for p in r.each()]
 
 
 def _width(ly, top):
     (b,) = [s.bbox() for s in _shapes(ly, top, 189, 4)]
-    return _um(b.right)
+    return um(b.right)
 
 
 def test_buf_mim_is_cf_and_keeps_the_edges(built):
     from gesteer import circuits
     _, files = built
-    ly, top = _layout(files["gs_buf_1"]["gds"])
+    ly, top = read_gds(files["gs_buf_1"]["gds"])
     w = _width(ly, top)
     cf = circuits.make(CELLS["gs_buf_1"]).device("CF")
     (mim,) = _boxes_um(ly, top, 36, 0)
@@ -238,7 +230,7 @@ def test_buf_mim_is_cf_and_keeps_the_edges(built):
 
 def test_buf_metal3_keeps_a_pitch_from_vb(built):
     _, files = built
-    ly, top = _layout(files["gs_buf_1"]["gds"])
+    ly, top = read_gds(files["gs_buf_1"]["gds"])
     w = _width(ly, top)
     lo, hi = T.VB_Y - T.VB_W / 2, T.VB_Y + T.VB_W / 2
     others = [b for b in _boxes_um(ly, top, 30, 0) if b != (0.0, round(lo, 3), w, round(hi, 3))]
@@ -250,7 +242,7 @@ def test_buf_metal3_keeps_a_pitch_from_vb(built):
 def test_buf_1_is_drawn_wider_and_says_so(tmp_path, capsys):
     files = build_cell(CellParams("buf"), tmp_path)
     out = capsys.readouterr().out
-    ly, top = _layout(files["gds"])
+    ly, top = read_gds(files["gds"])
     assert _width(ly, top) == pytest.approx(36.0)
     assert "gs_buf_1: drawn 36.00 um wide" in out and "its devices need 30.24 um" in out, out
 
@@ -265,7 +257,7 @@ def test_buf_1_is_drawn_wider_and_says_so(tmp_path, capsys):
 def test_width_where_cf_stops_fitting(tmp_path, capsys, itail, swing, width, devices):
     files = build_cell(CellParams("buf", itail=itail, swing=swing), tmp_path)
     out = capsys.readouterr().out
-    ly, top = _layout(files["gds"])
+    ly, top = read_gds(files["gds"])
     assert _width(ly, top) == pytest.approx(width)
     if devices is None:
         assert "drawn" not in out, out
@@ -303,7 +295,7 @@ def test_rf_just_under_the_kit_minimum_is_drawn_wider(tmp_path):
     rf = circuits.make(p).device("RF")
     assert (rf.params["w"], rf.params["l"]) == pytest.approx((0.505e-6, 0.5e-6))
     files = build_cell(p, tmp_path)
-    ly, top = _layout(files["gds"])
+    ly, top = read_gds(files["gds"])
     bodies = [(round(b[2] - b[0], 3), round(b[3] - b[1], 3)) for b in _boxes_um(ly, top, 128, 0)]
     assert (0.505, 0.5) in bodies, bodies
 
@@ -347,7 +339,7 @@ def _joined(m1, box):
 
 @pytest.mark.parametrize("label,nx", [("nx 2", 2), ("nx 10", 10), ("600 uA", 1)])
 def test_every_emitter_strip_is_joined(range_built, label, nx):
-    ly, top = _layout(range_built[label]["gds"])
+    ly, top = read_gds(range_built[label]["gds"])
     m1 = db.Region(top.begin_shapes_rec(ly.find_layer(8, 0))).merged()
     pads = _npn_pads(ly, top)
     assert len(pads) == 4, pads                        # QL, QR, QD, QT
@@ -364,15 +356,15 @@ def test_every_emitter_strip_is_joined(range_built, label, nx):
 
 @pytest.mark.parametrize("label", list(RANGE_CELLS))
 def test_range_cell_pins_on_tracks(range_built, label):
-    ly, top = _layout(range_built[label]["gds"])
+    ly, top = read_gds(range_built[label]["gds"])
     x = {}
     for name, shapes in _labelled_pins(ly, top).items():
         for ln, b in shapes:
             if ln == 10:
-                k = _um(b.center().x) / T.M2_PITCH - 0.5
+                k = um(b.center().x) / T.M2_PITCH - 0.5
                 assert k == pytest.approx(round(k)), f"{label}: pin {name} off the Metal2 tracks"
                 assert b.width() == round(T.PIN_W * 1000)
-                x[name] = _um(b.center().x)
+                x[name] = um(b.center().x)
     assert set(x) == {"A_P", "A_N", "Y_P", "Y_N", "EN"}
     assert x["A_N"] - x["A_P"] == pytest.approx(T.M2_PITCH)
     assert x["Y_N"] - x["Y_P"] == pytest.approx(T.M2_PITCH)
@@ -386,7 +378,7 @@ def test_cell_grows_with_nx():
     for nx in (1, 2, 10):
         p = CellParams("buf", nx=nx)
         d = layout.generate(circuits.make(p), p)
-        widths.append(_um(d.top.bbox().width()))
+        widths.append(um(d.top.bbox().width()))
         print("nx", nx, "width", widths[-1], d.note)
     assert widths[0] < widths[1] < widths[2]
 
@@ -398,7 +390,7 @@ def test_switch_with_fingers(range_built):
     mn = circuits.make(RANGE_CELLS["fingers"]).device("MN")
     assert (mn.params["ng"], mn.params["w"]) == (2, pytest.approx(3.28e-6))
     # two channels (GatPoly over Activ), their gates one poly net
-    ly, top = _layout(range_built["fingers"]["gds"])
+    ly, top = read_gds(range_built["fingers"]["gds"])
     act = db.Region(top.begin_shapes_rec(ly.find_layer(1, 0)))
     poly = db.Region(top.begin_shapes_rec(ly.find_layer(5, 0))).merged()
     channels = (act & poly).merged()
@@ -442,7 +434,7 @@ def test_rsil_load_near_one_milliamp(range_built):
     ohm = sum(design.SHEET["rsil"] * dv.params["l"] / dv.params["w"]
               + 2 * design.HEAD["rsil"] / (dv.params["w"] * 1e6) for dv in loads[:6])
     assert ohm == pytest.approx(200, rel=0.01)
-    ly, top = _layout(range_built["rsil 1 mA"]["gds"])
+    ly, top = read_gds(range_built["rsil 1 mA"]["gds"])
     assert len(_boxes_um(ly, top, 128, 0)) == 12 + 1 + 1     # loads, Rf, the degeneration
 
 

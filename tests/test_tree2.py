@@ -4,6 +4,8 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
+from conftest import read_gds, um
+
 from gesteer import template as T
 from gesteer.build import build_cell
 from gesteer.params import CellParams
@@ -33,16 +35,6 @@ def built(tmp_path_factory):
     return out
 
 
-def _layout(path):
-    ly = db.Layout()
-    ly.read(str(path))
-    return ly, ly.top_cell()
-
-
-def _um(v):
-    return round(v / 1000.0, 3)
-
-
 def _pins(ly, top):
     """Labelled pin shapes by name: (layer, box)."""
     pins = {}
@@ -62,14 +54,14 @@ def _pins(ly, top):
 
 def _width(ly, top):
     (b,) = [s.bbox() for s in top.shapes(ly.find_layer(189, 4)).each()]
-    assert (b.left, b.bottom) == (0, 0) and _um(b.top) == pytest.approx(T.H)
-    return _um(b.right)
+    assert (b.left, b.bottom) == (0, 0) and um(b.top) == pytest.approx(T.H)
+    return um(b.right)
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_pins_on_their_tracks_p_left_of_n(built, name):
     p = CELLS[name]
-    ly, top = _layout(built[name]["gds"])
+    ly, top = read_gds(built[name]["gds"])
     pins = _pins(ly, top)
     expected = {n for pair in PAIRS[p.type] for n in pair} | {"VB", "VCC", "VEE"}
     if p.switch:
@@ -82,9 +74,9 @@ def test_pins_on_their_tracks_p_left_of_n(built, name):
         (ln, b), = pins[pin]
         assert ln == 10, pin
         assert b.width() == round(T.PIN_W * 1000), pin
-        k = _um(b.center().x) / T.M2_PITCH - 0.5
+        k = um(b.center().x) / T.M2_PITCH - 0.5
         assert k == pytest.approx(round(k)), f"{name}: {pin} is off the Metal2 tracks"
-        x[pin] = _um(b.center().x)
+        x[pin] = um(b.center().x)
     for pos, neg in PAIRS[p.type]:
         assert x[neg] - x[pos] == pytest.approx(T.M2_PITCH), (pos, neg)
     print(name, " ".join(f"{k}={v:.2f}" for k, v in sorted(x.items(), key=lambda kv: kv[1])))
@@ -92,12 +84,12 @@ def test_pins_on_their_tracks_p_left_of_n(built, name):
     # rails on Metal1 and VB on its Metal3 track
     assert pins["VEE"][0][0] == 8 and pins["VCC"][0][0] == 8
     (ln, vb), = pins["VB"]
-    assert ln == 30 and _um(vb.center().y) == pytest.approx(T.VB_Y)
+    assert ln == 30 and um(vb.center().y) == pytest.approx(T.VB_Y)
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_width_is_whole_sites(built, name):
-    ly, top = _layout(built[name]["gds"])
+    ly, top = read_gds(built[name]["gds"])
     w = _width(ly, top)
     sites = w / T.SITE_W
     print(name, f"{w:.2f} um, {round(sites)} sites")
@@ -108,11 +100,11 @@ def test_width_is_whole_sites(built, name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_metal3_keeps_a_pitch_from_vb(built, name):
-    ly, top = _layout(built[name]["gds"])
+    ly, top = read_gds(built[name]["gds"])
     w = _width(ly, top)
     lo, hi = T.VB_Y - T.VB_W / 2, T.VB_Y + T.VB_W / 2
     merged = db.Region(top.begin_shapes_rec(ly.find_layer(30, 0))).merged()
-    boxes = [tuple(_um(v) for v in (q.bbox().left, q.bbox().bottom, q.bbox().right,
+    boxes = [tuple(um(v) for v in (q.bbox().left, q.bbox().bottom, q.bbox().right,
                                     q.bbox().top)) for q in merged.each()]
     others = [b for b in boxes if b != (0.0, round(lo, 3), w, round(hi, 3))]
     assert len(others) == 3                    # two VEE stacks and the island stack
@@ -149,7 +141,7 @@ def test_every_device_is_drawn_once(name, monkeypatch):
 
 
 def test_hold_pair_has_no_pins_of_its_own(built):
-    ly, top = _layout(built["gs_dlat_1"]["gds"])
+    ly, top = read_gds(built["gs_dlat_1"]["gds"])
     assert not set(_pins(ly, top)) & {"B_P", "B_N", "H_P", "H_N"}
 
 
