@@ -4,7 +4,7 @@ import klayout.db as db
 from .. import template as T
 from .. import tech
 from . import supply_filter, tile
-from .buf import _switch, _switch_fingers
+from .buf import _last_emitter_x, _switch, _switch_fingers
 from .common import (pair_inputs, W1, EXT_GAP, NPN_RING_IN, RES_EXT, place_npn_row, track_between,
                      m2_pin, via_stack_to_m3, res_params, snap, up, column_right_of, column_pitch,
                      join_chain)
@@ -66,7 +66,7 @@ def draw(circuit, params=None):
         near_t = q_t.t["B"].x1 if outward < 0 else q_t.t["B"].x0
         x_t = snap(near_d + outward * 0.9)
         x_vb = snap(near_t - outward * 0.9)
-        d.rect("Metal1", _emitter_x(q_d, last=outward < 0), yE - W1 / 2,
+        d.rect("Metal1", _last_emitter_x(q_d) if outward < 0 else q_d.x, yE - W1 / 2,
                x_t + outward * W1 / 2, yE + W1 / 2)
         d.rect("Metal1", x_t - W1 / 2, yE - W1 / 2, x_t + W1 / 2, yC + W1 / 2)
         strip_c = q_t.t["C"].x1 - 0.1 if outward < 0 else q_t.t["C"].x0 + 0.1
@@ -86,7 +86,7 @@ def draw(circuit, params=None):
 
     # join the chains to the source emitters and in series; odd chains end on an upper head
     a = rs_p[0].t["A"]
-    d.rect("Metal1", a.x0, a.y0, _emitter_x(QTP, last=True), a.y1)
+    d.rect("Metal1", a.x0, a.y0, _last_emitter_x(QTP), a.y1)
     a = rs_n[0].t["A"]
     d.rect("Metal1", QTN.x, a.y0, a.x1, a.y1)
     join_chain(d, rs_p[::-1], "B" if len(rs_p) % 2 == 0 else "A")
@@ -150,8 +150,3 @@ def draw(circuit, params=None):
     d.finish(width, T.H)
     return d
 
-
-def _emitter_x(q, last):
-    """Centre of an npn's first or last emitter strip."""
-    xs = sorted(b.cx for k, b in q.t.items() if k[:1] == "E" and k[1:].isdigit())
-    return q.x + (xs[-1] - xs[0] if last else 0.0)
