@@ -8,7 +8,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 
-.PHONY: all views setup pex check signoff test clean reports datasheets
+.PHONY: all views setup pex liberty lib check signoff test clean reports datasheets
 
 all:
 	$(PYTHON) -m gesteer library $(LIBRARY)
@@ -30,6 +30,17 @@ setup:
 pex: all setup
 	$(PYTHON) -m gesteer.pex --library $(LIBRARY)
 
+# Liberty of the default library at tt and ss from ngspice runs on build/pex, into build/lib
+liberty: pex
+	$(PYTHON) -m gesteer.characterise
+
+# copy the characterised Liberty to the committed folder; make again so that the Verilog
+# takes its specify delays from it
+lib: liberty
+	mkdir -p lib
+	cp build/lib/gesteer_tt.lib build/lib/gesteer_ss.lib lib/
+	$(PYTHON) -m gesteer library $(LIBRARY)
+
 # Treat pytest's exit 5 (no test collected) as the failure it is.
 # Extract first, because the bench tests simulate build/pex.
 check: pex
@@ -37,7 +48,7 @@ check: pex
 	if [ $$rc -eq 5 ]; then echo "check: pytest collected no tests" >&2; fi; \
 	exit $$rc
 
-signoff: all pex
+signoff: all pex liberty
 	signoff run signoff/gesteer.toml
 
 test: check

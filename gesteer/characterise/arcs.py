@@ -61,6 +61,7 @@ class Results:
     charges: dict = field(default_factory=dict)       # (pin, rising) -> [C]
     energies: dict = field(default_factory=dict)      # (pin, out, rising) -> {(slew, load): [E]}
     static: dict = field(default_factory=dict)        # state -> [power]
+    supply: dict = field(default_factory=dict)        # (pin, rising) -> [(load, step, Q)]
     senses: dict = field(default_factory=dict)        # (pin, out) -> {+1, -1}
 
     def merge(self, other: "Results"):
@@ -77,6 +78,8 @@ class Results:
                 mine.setdefault(entry, []).extend(items)
         for key, items in other.static.items():
             self.static.setdefault(key, []).extend(items)
+        for key, items in other.supply.items():
+            self.supply.setdefault(key, []).extend(items)
         for key, items in other.senses.items():
             self.senses.setdefault(key, set()).update(items)
 
@@ -227,6 +230,10 @@ def measure(plan_: Plan, outputs, cell: Cell, corner: Corner, data: dict, result
             # Liberty's internal energy leaves out the load's C V^2 of a rising output,
             # which a power tool adds back as switching power.
             energy = corner.vdd * edges.charge(t, supply, when, end)
+            if moved:
+                step = max(found.step for found in moved.values())
+                results.supply.setdefault((pin, rising_in), []).append(
+                    (load, step, edges.charge(t, supply, when, end)))
             for out, found in moved.items():
                 internal = energy / len(moved) - (load * corner.vdd ** 2 if found.rising else 0)
                 results.energies.setdefault((pin, out, found.rising), {}).setdefault(
