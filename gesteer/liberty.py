@@ -298,7 +298,9 @@ def _group(tokens, position):
         following = tokens[position + 1] if position + 1 < len(tokens) else None
         if following == ("mark", ":"):
             position += 2
-            _, value = take()
+            kind_, value = take()
+            if kind_ != "word":
+                raise LibertyError(f"attribute {name} has no value ({value!r} found)")
             if position < len(tokens) and tokens[position] == ("mark", ";"):
                 position += 1
             group.attrs[name] = value
@@ -326,6 +328,8 @@ def _arguments(take, opening):
             return values
         if kind == "word":
             values.append(value)
+        elif value != ",":
+            raise LibertyError(f"{value!r} inside the arguments of a group or attribute")
 
 
 def numbers(text: str) -> list:
@@ -334,3 +338,31 @@ def numbers(text: str) -> list:
         return [float(item) for item in text.replace(" ", "").split(",") if item]
     except ValueError:
         raise LibertyError(f"not a list of numbers: {text!r}") from None
+
+
+def lookup(top: Group, group: Group, first: float, second: float) -> float:
+    """A table's value at (FIRST, SECOND) in the template's units (ns and pF), by bilinear
+    interpolation inside its index; a point past either end of an index is refused."""
+    from .characterise.grid import inside
+    template = (top.find("lu_table_template", group.args[0]) or
+                top.find("power_lut_template", group.args[0]))
+    if not template:
+        raise LibertyError(f"no template {group.args[0]}")
+    index_1 = numbers(template[0].attrs["index_1"][0])
+    index_2 = numbers(template[0].attrs["index_2"][0])
+    rows = [numbers(row) for row in group.attrs["values"]]
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"{group.kind}: the values do not fill the {group.args[0]} grid")
+    inside(first, index_1, f"{group.kind} first index")
+    inside(second, index_2, f"{group.kind} second index")
+
+    def between(index, value):
+        upper = min(max(1, next(k for k, item in enumerate(index) if item >= value)),
+                    len(index) - 1) if value < index[-1] else len(index) - 1
+        lower = upper - 1
+        return lower, upper, (value - index[lower]) / (index[upper] - index[lower])
+    row_low, row_high, row_share = between(index_1, first)
+    col_low, col_high, col_share = between(index_2, second)
+    top_row = rows[row_low][col_low] * (1 - col_share) + rows[row_low][col_high] * col_share
+    bottom = rows[row_high][col_low] * (1 - col_share) + rows[row_high][col_high] * col_share
+    return top_row * (1 - row_share) + bottom * row_share

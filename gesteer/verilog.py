@@ -202,16 +202,25 @@ def specify(name: str, path: Path) -> list:
                     _entry(top, timing, table, SPECIFY_SLEW, SPECIFY_SLEW)
                     for table in ("rise_constraint", "fall_constraint"))
                 continue
+            if kind not in ("combinational", "rising_edge"):
+                raise liberty.LibertyError(f"{name}: timing type {kind} has no specify form")
             slew = SPECIFY_EN_SLEW if related == "EN" else SPECIFY_SLEW
-            rise, fall = (_entry(top, timing, table, slew, SPECIFY_LOAD)
-                          for table in ("cell_rise", "cell_fall"))
+            found = [_entry(top, timing, table, slew, SPECIFY_LOAD)
+                     for table in ("cell_rise", "cell_fall") if timing.find(table)]
+            if not found:
+                raise liberty.LibertyError(f"{name}: the arc from {related} to {output} has "
+                                           "no delay table")
+            delays = ", ".join(f"{value:.4f}" for value in found)
             if kind == "rising_edge":
                 data = cells[0].one("latch").attrs["data_in"]
-                lines.append(f"\t\t(posedge {related} => ({output} : {data})) = "
-                             f"({rise:.4f}, {fall:.4f});")
+                lines.append(f"\t\t(posedge {related} => ({output} : {data})) = ({delays});")
             else:
-                lines.append(f"\t\t({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+                lines.append(f"\t\t({related} => {output}) = ({delays});")
     for data, clock in sorted({(key[1], key[2]) for key in checks}):
+        if ("setup_falling", data, clock) not in checks or \
+                ("hold_falling", data, clock) not in checks:
+            raise liberty.LibertyError(f"{name}: {data} against {clock} needs both a setup and "
+                                       "a hold group")
         setup = checks[("setup_falling", data, clock)]
         hold = checks[("hold_falling", data, clock)]
         lines.append(f"\t\t$setuphold(negedge {clock}, {data}, {setup:.4f}, {hold:.4f});")

@@ -92,8 +92,6 @@ def test_bad_run_fails(tmp_path, edit, says):
         simulate(tmp_path, edit((CASES / "wave.txt").read_text()))
 
 
-@pytest.mark.xfail(reason="arcs.simulate reads a result file that ends, at a line end, before "
-                   "the run's stop time; the last edge's window then ends early", strict=True)
 def test_run_short_of_stop_time_fails(tmp_path):
     lines = (CASES / "wave.txt").read_text().splitlines(keepends=True)
     with pytest.raises(MeasureError):
@@ -254,6 +252,12 @@ def test_charge_of_a_triangle_pulse():
     assert edges.charge(T, current, 0.3 * NS, 1.8 * NS) == pytest.approx(50e-15, rel=1e-9)
 
 
+def test_charge_window_ends_between_samples():
+    # a window that starts and ends between samples still counts the whole pulse
+    current = np.interp(T, [0.5 * NS, 0.55 * NS, 0.6 * NS], [0, 1e-3, 0])
+    assert edges.charge(T, current, 0.3005 * NS, 1.7995 * NS) == pytest.approx(50e-15, rel=1e-6)
+
+
 def test_charge_needs_three_samples():
     with pytest.raises(MeasureError, match="fewer than three"):
         edges.charge(T, np.zeros_like(T), 0.5 * NS, 0.5011 * NS)
@@ -331,7 +335,8 @@ def test_volts(item, volts):
     assert setup.volts(item, 2.5, "test") == pytest.approx(volts)
 
 
-@pytest.mark.parametrize("item", ["vdd * 2", "abc", "vdd - ", "2.5 - vdd", True, None])
+@pytest.mark.parametrize("item", ["vdd * 2", "abc", "vdd - ", "2.5 - vdd", True, None,
+                                  float("inf"), float("nan")])
 def test_garbled_level_fails(item):
     with pytest.raises(SetupError, match="neither a number nor vdd"):
         setup.volts(item, 2.5, "test")

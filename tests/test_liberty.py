@@ -132,9 +132,6 @@ def test_parse_refuses(text, says):
         liberty.parse(text)
 
 
-@pytest.mark.xfail(reason="liberty.parse takes a mark as a simple attribute's value or drops it "
-                   "from a group's arguments, so such garbled text reads without error",
-                   strict=True)
 @pytest.mark.parametrize("text", [
     WHOLE.replace("area : 1", "area : "),
     WHOLE.replace("area : 1;", "area : {"),
@@ -212,3 +209,32 @@ def test_specify_point_off_the_index_fails(tmp_path):
     path.write_text(text.replace('index_2 ("0.002, 0.01");', 'index_2 ("0.002, 0.02");', 1))
     with pytest.raises(LibertyError, match="is not a point of the index"):
         verilog.specify("gs_buf_1", path)
+
+
+def test_specify_arc_with_one_table(tmp_path):
+    # an output that only rises keeps one delay
+    path = tmp_path / "specify.lib"
+    text = SPECIFY.read_text()
+    start = text.index("        cell_fall (delay_cml) {")
+    end = text.index("}", start) + 1
+    path.write_text(text[:start] + text[end:])
+    lines = verilog.specify("gs_buf_1", path)
+    assert any(line.strip().startswith("(A_P => Y_P) = (") and line.count(",") == 0
+               for line in lines)
+
+
+def test_specify_setup_without_hold_fails(tmp_path):
+    path = tmp_path / "specify.lib"
+    text = SPECIFY.read_text()
+    start = text.rindex("      timing () {", 0, text.index("hold_falling"))
+    end = text.index("\n      }\n", text.index("hold_falling")) + len("\n      }\n")
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(LibertyError, match="needs both a setup and a hold"):
+        verilog.specify("gs_dlat_1", path)
+
+
+def test_specify_unknown_timing_type_fails(tmp_path):
+    path = tmp_path / "specify.lib"
+    path.write_text(SPECIFY.read_text().replace("hold_falling", "hold_rising"))
+    with pytest.raises(LibertyError, match="has no specify form"):
+        verilog.specify("gs_dlat_1", path)

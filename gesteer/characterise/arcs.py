@@ -283,4 +283,8 @@ def simulate(cell: Cell, corner: Corner, plan_: Plan, outputs, runner, netlists:
     stop = stop_time(plan_) if stop is None else stop
     text, names = deck(cell, corner, plan_.points, list(outputs), stop, netlists, result)
     runner.run(name, text)
-    return read_wrdata(runner.folder / result, names)
+    data = read_wrdata(runner.folder / result, names)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{name}: the run ends at {data['time'][-1]:g} s, short of its "
+                           f"stop time {stop:g} s")
+    return data

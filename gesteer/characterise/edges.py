@@ -60,8 +60,9 @@ def response(t, v, start, mid_in, end, swing, what) -> Response:
 
 def charge(t, i, start, end) -> float:
     """The integral of a current over [START, END], less its value at END over that time."""
-    mask = (t >= start) & (t <= end)
+    mask = (t > start) & (t < end)
     if mask.sum() < 3:
         raise MeasureError(f"fewer than three samples between {start:g} and {end:g} s")
-    settled = value_at(t, i, end)
-    return float(np.trapezoid(i[mask] - settled, t[mask]))
+    times = np.concatenate(([start], t[mask], [end]))
+    values = np.concatenate(([value_at(t, i, start)], i[mask], [value_at(t, i, end)]))
+    return float(np.trapezoid(values - values[-1], times))

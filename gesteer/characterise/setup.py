@@ -1,4 +1,5 @@
 """Cells and corners as the signoff configuration states them."""
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -45,7 +46,7 @@ class Cell:
 
 def volts(item, vdd: float, where: str) -> float:
     """A level as written in the configuration: a number, or vdd with an offset."""
-    if isinstance(item, (int, float)) and not isinstance(item, bool):
+    if isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item):
         return float(item)
     if isinstance(item, str):
         match = EXPRESSION.match(item)
