@@ -34,12 +34,13 @@ pex: all setup
 liberty: pex
 	$(PYTHON) -m gesteer.characterise
 
-# copy the characterised Liberty to the committed folder; make again so that the Verilog
-# takes its specify delays from it
+# copy the characterised Liberty to the committed folder, then make the views again so that
+# the Verilog takes its specify delays from it
 lib: liberty
 	mkdir -p lib
 	cp build/lib/gesteer_tt.lib build/lib/gesteer_ss.lib lib/
 	$(PYTHON) -m gesteer library $(LIBRARY)
+	$(MAKE) views
 
 # Treat pytest's exit 5 (no test collected) as the failure it is.
 # Extract first, because the bench tests simulate build/pex.

@@ -4,10 +4,11 @@ Design review
 This table holds every finding of the reviews of the plan: the first review (DR rows), the
 review of the next release, the naming rule and the budgets (NR rows), the second review's
 four cases (SR rows), the supply-current case that the first benches found (RP-1) and the
-review of the supply filter (SF rows), and what the benches of the first two-level cells and
-the follower found (CC rows). Each row gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers the fix as far as it is built. Where the part
-is not built, the row says "open" and names the row of ``signoff/pending`` that holds it.
+review of the supply filter (SF rows), what the benches of the first two-level cells and the
+follower found (CC rows) and what the Liberty characterisation found (LB rows). Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that
+covers the fix as far as it is built. Where the part is not built, the row says "open" and
+names the row of ``signoff/pending`` that holds it.
 
 A test named here runs in ``make check``. "signoff" means ``signoff run signoff/gesteer.toml``
 as run by ``make test``. The DC points of SR-1 and SR-3 come from
@@ -115,9 +116,14 @@ worst model sections), not from extracted netlists.
      - A CML latch's switching energy is lost against its static current in signoff's
        energy comparison.
      - medium
-     - A 'tool:' row if the comparison cannot resolve it; the project's own charge-per-edge
-       check stands in.
-     - Open: ``gesteer:liberty:gs_dlat_1/*``.
+     - signoff's energy items pass for every cell at tt and ss, but on the load's term
+       alone: it subtracts C x VCC^2 for each rising output (25.0 fJ for gs_buf_1 at 2 fF,
+       where it read -25.04 fJ), and the cell's own net supply energy of an edge (under
+       0.7 fJ at tt) is below what its comparison resolves. No 'tool:' row, because no item
+       fails. The characteriser's own energy check (``gesteer/characterise/energy.py``)
+       compares the supply charge of every edge with C dV and stands in for the cell's part.
+     - signoff arcs (energy items); ``tests/test_liberty_figures.py``; the energy check in
+       every ``make liberty``.
    * - NR-1
      - A kit CMOS row beside a CML row shorts VCC to VDD or covers the kit's pins with VEE.
      - high
@@ -257,3 +263,37 @@ worst model sections), not from extracted netlists.
      - Open: ``gesteer:spec:gs_mux2_1_swing`` (-10.43 % at ss) and
        ``gesteer:spec:gs_dlat_1_swing`` (-12.81 % at ss), whose main cause is SR-1;
        ``gesteer:routed:run`` for the bias count.
+   * - LB-1
+     - signoff's leakage sums every source of its deck, the fixture's gs_bias included: at tt
+       it reads 506.4 uW for gs_buf_1 with EN high and 255.7 uW with EN low, where the cell's
+       own VCC source gives 250.3 uW and 109 pW.
+     - low
+     - The Liberty keeps the cell's own supply (a zero-volt source in series with its VCC),
+       because a block has one gs_bias per many tails. The four cells' leakage items stand as
+       'tool:' rows.
+     - Open: ``gesteer:arcs:gs_buf_1/*/leakage/*`` and the rows of gs_mux2_1, gs_dlat_1 and
+       gs_ef_1; ``tests/test_liberty_figures.py`` compares each with Itail x VCC.
+   * - LB-2
+     - gs_dlat_1's opening delay (CK_P rising to Q) grows with the time the latch stayed
+       closed, because the data pair carries no current and its emitter node drifts. With
+       0.4 ns closed the table read 48.3 ps where signoff's run, 2 ns closed, gave 54.0 ps
+       (tt, 40 ps, 2 fF), over its 5 %.
+     - medium
+     - The characteriser holds each closed phase for 2 ns before it opens the latch.
+       Latches clocked faster see the shorter delay.
+     - signoff arcs of gs_dlat_1 (CK_P to Q_P and Q_N) at tt and ss.
+   * - LB-3
+     - A hold search that judges only the stored bit puts gs_dlat_1's hold 15 to 35 ps too
+       early: signoff found an output that should stand moving by 62 to 65 % of its swing.
+     - medium
+     - Hold is met only when the old value is kept and neither output moves by half of the
+       swing between the configured output levels.
+     - signoff arcs (hold items) of gs_dlat_1 at tt and ss;
+       ``tests/test_characterise.py`` (glitch just under and over the bound).
+   * - LB-4
+     - After EN falls the tail turns off slowly and the outputs creep towards VCC, so a
+       1.5 ns window read gs_buf_1's EN to Y_P rise at ss as 321.7 ps against signoff's
+       339.6 ps (-5.3 %).
+     - low
+     - EN edges are 2.5 ns apart in the characterisation.
+     - signoff arcs of gs_buf_1 and gs_mux2_1 (EN items) at tt and ss.

@@ -9,11 +9,10 @@ import os
 import re
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, design, layout, levels, measure, spice, tech
+from . import bench, config, design, layout, levels, measure, spice, tech
 from .circuits import make as make_circuit
 from .params import si
 
@@ -66,22 +65,10 @@ class Point:
 
 def read_config(path) -> dict:
     """A signoff configuration with its included files, lists joined."""
-    path = Path(path)
     try:
-        doc = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: not valid TOML: {error}") from None
-    included = doc.pop("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        other = read_config(ROOT / name if not Path(name).is_absolute() else name)
-        for key, value in other.items():
-            if isinstance(value, list):
-                doc[key] = doc.get(key, []) + value
-            else:
-                doc.setdefault(key, value)
-    return doc
+        return config.read(path)
+    except config.ConfigError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def _word(value) -> str:

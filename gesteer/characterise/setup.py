@@ -1,9 +1,10 @@
 """Cells and corners as the signoff configuration states them."""
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .. import config
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "gesteer.toml"
@@ -59,33 +60,11 @@ def volts(item, vdd: float, where: str) -> float:
 
 
 def read(path: Path = CONFIG) -> dict:
-    """The configuration with its includes merged: lists joined, tables merged."""
-    path = Path(path)
+    """The configuration with its includes merged."""
     try:
-        doc = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SetupError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SetupError(f"{path}: {error}") from None
-    merged = {}
-    for include in _list(doc.pop("include", [])):
-        _merge(merged, read(ROOT / include))
-    _merge(merged, doc)
-    return merged
-
-
-def _list(item):
-    return item if isinstance(item, list) else [item]
-
-
-def _merge(into: dict, doc: dict):
-    for key, item in doc.items():
-        if isinstance(item, list) and isinstance(into.get(key), list):
-            into[key] = into[key] + item
-        elif isinstance(item, dict) and isinstance(into.get(key), dict):
-            into[key] = dict(into[key], **item)
-        else:
-            into[key] = item
+        return config.read(path)
+    except config.ConfigError as error:
+        raise SetupError(str(error)) from None
 
 
 def corners(doc: dict) -> dict:

@@ -8,7 +8,7 @@ extraction, and benches at the typical and slow corners.
 ## Use
 
     make            # builds the default library (library.toml): GDS, CDL, LEF, Verilog under build/
-    make test       # the unit tests (pytest), then signoff run signoff/gesteer.toml
+    make test       # the unit tests (pytest), the Liberty, then signoff run signoff/gesteer.toml
 
 These two commands do all the set-up. `make test` installs what it needs on first use
 (pytest, and the klayout-pex venv in build/kpex-venv through `make setup`). CI (`.ci/run`)
@@ -139,6 +139,18 @@ rate.
 The datasheets hold the measured tables at both corners beside the kit's cell. The PDF adds a
 picture of the layout and the supply current of both cells at the same rate.
 
+## Liberty
+
+lib/gesteer_tt.lib and lib/gesteer_ss.lib come from the project's own characteriser, which
+simulates the same klayout-pex netlists and fixtures as signoff (doc/liberty.md gives the grids,
+thresholds and conventions). The Verilog models take their specify delays from the tt file.
+
+    make liberty                                  # build/lib/gesteer_tt.lib and gesteer_ss.lib
+    make lib                                      # the same, copied to lib/, then make again
+    $PYTHON_EXE scripts/liberty_vs_kit.py         # delays beside the kit's cells at one load
+
+`make test` characterises again, and signoff's rebuilt check compares build/lib with lib/.
+
 ## Planted faults
 
 signoff's faults check applies each patch of tests/faults/ to a copy of the project, rebuilds
@@ -170,7 +182,7 @@ run named under the table. A row whose work does not exist yet is marked so.
 | klayout-pex, one cell | 30 s | 5.6 s (gs_buf_1) |
 | block flows | 8 min on 2 cores | not built |
 | one bench, one corner | 75 core-seconds | 32 s (gs_buf_1, 12 ngspice runs), 55 to 59 s (gs_mux2_1 and gs_dlat_1, 13 runs), 34 to 42 s (gs_ef_1, 11 runs) |
-| characterisation of the library | 10 min on 2 cores | not built |
+| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | CHARTIME (four cells, tt and ss, 76 ngspice runs) |
 | spec benches | 20 min on 2 cores | 409 s (five cells at tt and ss, and gs_buf_1's and gs_bias's supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
 | signoff run, benches included | 30 min on 2 cores | 360 s |
@@ -209,16 +221,21 @@ of each bench on the schematics, before the layouts existed.
       supply.py         the supply study
       crosscheck.py     second opinions on the bench figures
       datasheet.py      measured tables and datasheets
+      characterise/     Liberty from ngspice runs on build/pex: arcs, latch constraints, power
+      liberty.py        Liberty writer, reader and table lookup
     benches/            one bench a cell, run by signoff
     reports/            supply.md, checks.md and the measured tables (generated)
     library.toml        the default library: gs_bias, gs_buf_1, gs_mux2_1, gs_dlat_1, gs_ef_1,
                         gs_fill_1/2/4/8
     cells/ lef/ verilog/   committed views (generated; `make views` copies them from build/)
+    lib/                the Liberty at tt and ss (generated; `make lib`)
     signoff/            gesteer.toml (the configuration), the locked limits and pending list
     scripts/            gesteer_pcells.py: the PCell library in KLayout's GUI;
                         second_review_dc.py: DC points of the review table's SR-1 and SR-3
                         bias_load.py: tail current against the tails on one gs_bias (CC-3)
-    doc/                template.md (the tile), design_review.rst (the review table),
+                        liberty_vs_kit.py: Liberty delays beside the kit's cells
+    doc/                template.md (the tile), liberty.md (the timing views),
+                        design_review.rst (the review table),
                         datasheets/ (generated)
     tests/              pytest; tests/cases/ holds inputs written for the tests,
                         tests/fixtures/ files taken from tools, tests/faults/ the planted faults

@@ -1,0 +1,110 @@
+# Liberty
+
+The timing views lib/gesteer_tt.lib and lib/gesteer_ss.lib are written by the project's own
+characteriser, `python -m gesteer.characterise`, from ngspice runs on the klayout-pex netlists
+that signoff simulates (build/pex/CELL.spice, capacitance only). Each cell sits in the same
+fixture as in signoff's checks: its own gs_bias on VB, VCC at the corner's supply and VEE at 0 V.
+The tt library is at 2.5 V and 25 C with the kit's typical models. The ss library is at 2.375 V
+and 125 C with mos_ss and the worst-case resistor, capacitor and HBT sections.
+
+    make liberty      # build/lib/gesteer_tt.lib and gesteer_ss.lib
+    make lib          # the same, copied to lib/, and the Verilog made again from them
+
+The library holds every default cell with logic: gs_buf_1, gs_mux2_1, gs_dlat_1 and gs_ef_1.
+gs_bias and the fillers have no output and no Liberty group.
+
+## Pins and levels
+
+Each pin of a differential pair is a pin of its own. The function is written on the _P pins
+(gs_mux2_1: `Y_P = (A_P & !S_P) | (B_P & S_P)`), and every arc starts at a _P pin. The _N
+pins carry their capacitance only. In a netlist you must drive X_N with the complement of X_P,
+as the cells' Verilog assumes.
+
+| group | pins | read as 0 below | read as 1 above | range (tt) |
+|---|---|---|---|---|
+| cml_l1 | L1 inputs | VCC - 0.32 V | VCC - 0.08 V | VCC - 0.35 V to VCC - 0.05 V |
+| cml_l2 | S of gs_mux2_1, CK of gs_dlat_1 | VCC - 1.07 V | VCC - 0.83 V | VCC - 1.10 V to VCC - 0.80 V |
+| cmos | EN | 0.36 V | 0.84 V | 0 to 1.2 V |
+| cml_l1_out | outputs of the switching cells | VCC - 0.32 V | VCC - 0.08 V | VCC - 0.35 V to VCC - 0.05 V |
+| cml_l2_out | outputs of gs_ef_1 | VCC - 1.00 V | VCC - 0.88 V | VCC - 1.015 V to VCC - 0.865 V |
+
+The input levels are the drive levels of signoff's configuration, and an input reads within a
+tenth of its swing of each. The output levels are the configuration's highest 0 and lowest 1.
+
+## Measurement
+
+Every input edge is a straight ramp between the pin's drive levels, and both pins of a pair
+move together. The index of input transition is the 20-80 % time of that ramp. The load is a
+capacitor on each output pin of the pair. A delay runs from the input's 50 % point to the
+output's 50 % point, and a transition is the output's 20-80 % time, both taken on the
+output's own levels before the edge and at the end of its window. This single-ended delay
+lies close to the differential zero-crossing delay of the benches, because both pins of a pair
+move at once.
+
+| table | input transition | load on each output |
+|---|---|---|
+| delay and transition, data and clock pins | 10, 20, 40, 80, 160 ps | 2, 5, 10, 20, 40 fF |
+| delay and transition, EN | 20, 50, 100, 200, 400 ps | 2, 5, 10, 20, 40 fF |
+| setup and hold of gs_dlat_1 | 10, 40, 160 ps (D by CK) | 2 fF |
+
+10 ps is a sharp edge from a lightly loaded cell. 160 ps is what a gs_buf_1 output gives with
+about 40 fF on it. 40 fF is about five gs_buf_1 inputs and 100 um of Metal2, and past it the
+load resistor's RC alone passes 120 ps at tt. The EN pins are driven from the kit's CMOS cells,
+whose edges are slower. The ends of each index are the pins' max_transition and the outputs'
+max_capacitance. Do not use the tables past them.
+
+Each arc's table holds the slowest of its side states at each grid point. A select pin's arc
+(S of gs_mux2_1) is non_unate and holds both output edges. EN arcs hold every state of the
+data inputs.
+
+gs_dlat_1 is transparent while CK_P is high. Its CK_P arc is a rising_edge arc, measured after
+the latch has stayed closed for 2 ns with D changed in between. Closed, the data pair carries no
+current and its emitter node drifts, so the opening delay grows with the time closed: at tt, CK
+to Q_P falling took 48 ps after 0.4 ns closed and 54 ps after 2 ns (40 ps, 2 fF). Setup and
+hold are taken against the closing (falling) edge of CK_P by bisection to 0.47 ps. Setup is
+met when the new value is stored. Hold is met when the old value is kept and neither output
+moves by half of the swing between its levels on the way.
+
+Pin capacitance is the charge that each input source gives over an edge, less its settled
+current, divided by the swing. Leakage is the power of the cell's own VCC current at an
+operating point of each state (a zero-volt source in series with the cell's VCC, so the
+fixture's gs_bias is not counted). For cells with EN it is given for EN high and EN low, and
+cell_leakage_power is the EN-high value.
+
+Internal energy follows the Liberty convention. It is the supply's energy over an edge, less the
+static power, shared between the outputs that switched, less C x VCC^2 for each output that
+rises, because a power tool adds that back as switching power on the output net. A CML edge
+draws almost no net charge from VCC, so the rise tables are close to -C x VCC^2 and the fall
+tables close to zero. The sum that a power tool forms is then the cell's static power, which is
+the CML cell's real power.
+
+## Verilog
+
+The Verilog models carry a specify block taken from lib/gesteer_tt.lib at an input transition of
+40 ps (EN 100 ps) and 10 fF, the edge that a gs_buf_1 output gives into one input and a short
+wire. gs_dlat_1 adds `$setuphold` against the falling edge of CK_P at 40 ps on both pins. A
+cell that the Liberty does not hold (any cell of a library other than the default) has no
+specify block.
+
+## Beside the kit's cells
+
+The delays below come from `$PYTHON_EXE scripts/liberty_vs_kit.py` at commit COMMIT, at an
+input transition of 40 ps and 10 fF, the kit's cells from its typical 1.2 V, 25 C and slow
+1.08 V, 125 C libraries. The gesteer delays are single-ended at a 0.3 V swing, and the kit's
+are rail to rail.
+
+TABLE
+
+## Checks
+
+signoff's liberty and arcs checks read both files and simulate again at one grid point and at
+every sharp bend of each table, the latch's setup and hold, pin capacitance, leakage and
+energy. signoff's leakage sums every source of its deck, the fixture's gs_bias included, so it
+reads about 506 uW for gs_buf_1 with EN high (the cell alone draws 250 uW) and 256 uW with EN
+low. Those items stand as 'tool:' rows of signoff/pending. tests/test_liberty_figures.py holds
+the leakage against Itail x VCC instead, one delay against 0.69 RL CL and against the bench's
+delay, and one pin capacitance against the netlist. The characteriser's own energy check
+compares the supply charge of every edge with C dV.
+
+The characterisation of the four cells at both corners is 76 ngspice runs, one thread each,
+and took TIME on 2 cores (`taskset -c 0,1`) at commit COMMIT.
