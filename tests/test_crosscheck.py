@@ -228,14 +228,14 @@ def write(tmp_path, text, name="cell.spice"):
 def test_wiring_counts_a_coupling_capacitor_once(tmp_path):
     text = write(tmp_path, NETLIST)
     total, used = cc.wiring_capacitance(text, "cell", "Y_P")
-    assert total == pytest.approx(0.85e-15)
+    assert total == pytest.approx(0.85e-15, rel=1e-6, abs=0)
     assert sorted(name for name, *_ in used) == ["Cext_1", "Cext_2", "Cext_3"]
 
 
 def test_wiring_leaves_out_a_capacitor_inside_the_group(tmp_path):
     text = write(tmp_path, NETLIST)
     total, used = cc.wiring_capacitance(text, "cell", ("CE", "TC"))
-    assert total == pytest.approx(1.3e-15)
+    assert total == pytest.approx(1.3e-15, rel=1e-6, abs=0)
     assert "Cext_4" not in [name for name, *_ in used]
 
 
@@ -257,7 +257,7 @@ def test_wiring_fails_on_a_short_line_a_missing_cell_or_no_capacitor(tmp_path):
 
 
 def test_spice_numbers():
-    assert cc.spice_number("0.176f", "x") == pytest.approx(0.176e-15)
+    assert cc.spice_number("0.176f", "x") == pytest.approx(0.176e-15, rel=1e-6, abs=0)
     assert cc.spice_number("5e-07", "x") == pytest.approx(5e-7)
     assert cc.spice_number("2.2k", "x") == pytest.approx(2200)
     assert cc.spice_number("1Meg", "x") == pytest.approx(1e6)
@@ -306,8 +306,9 @@ def test_filter_parts_and_their_values(tmp_path):
 
 
 def test_kit_mim_reads_the_kit():
-    assert cc.kit_mim("tt") == (pytest.approx(1.5e-15), pytest.approx(40e-18))
-    assert cc.kit_mim("ss")[0] == pytest.approx(1.1 * 1.5e-15)
+    assert cc.kit_mim("tt") == (pytest.approx(1.5e-15, rel=1e-6, abs=0),
+                                pytest.approx(40e-18, rel=1e-6, abs=0))
+    assert cc.kit_mim("ss")[0] == pytest.approx(1.1 * 1.5e-15, rel=1e-6, abs=0)
 
 
 def test_schematic_cell_has_an_ideal_filter():
@@ -528,7 +529,7 @@ def test_ac_reading_of_a_known_capacitor(runner):
             "let c_known = -imag(i(v1)) / omega\nprint c_known\n.endc\n.end\n")
     from gesteer import measure
     value = measure.read_prints(runner.run("known", deck), ["c_known"])["c_known"]
-    assert value == pytest.approx(5e-15, rel=1e-6)
+    assert value == pytest.approx(5e-15, rel=1e-6, abs=0)
 
 
 def test_device_capacitances_of_the_extracted_cell(runner):

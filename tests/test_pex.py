@@ -55,7 +55,7 @@ def test_parse_ptap1_netlist():
     assert nmos.params[-2:] == ["ps=4.68e-06", "pd=4.68e-06"]  # the '+' line joined
     assert len(s.caps) == 26
     assert s.caps[0].nodes == ["$12", "D"]
-    assert s.caps[0].farad == pytest.approx(0.0197307e-15)
+    assert s.caps[0].farad == pytest.approx(0.0197307e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text, value", [("0.0197307f", 0.0197307e-15), ("1.5", 1.5),

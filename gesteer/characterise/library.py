@@ -10,7 +10,7 @@ from pathlib import Path
 from .. import circuits, liberty, spice
 from ..library import load
 from ..measure import MeasureError
-from . import arcs, grid, latch
+from . import arcs, energy, grid, latch
 from .setup import ROOT, Cell, Corner, SetupError, cell as config_cell, corners, read
 
 TYPES = ("buf", "ef", "mux2", "dlat")
@@ -136,6 +136,8 @@ def characterise(corner_names, params_list, folder: Path, workers: int, log=prin
     texts = {}
     for corner_name in corner_names:
         corner = corners(doc)[corner_name]
+        for params in params_list:
+            energy_check(params, corner, results[(corner_name, params.name)], log)
         views = [view(params, config_cell(doc, params.name), corner,
                       results[(corner_name, params.name)]) for params in params_list]
         texts[corner_name] = liberty.text(library_view(corner, views, doc))
@@ -183,14 +185,29 @@ def level_of(cell: Cell, pin: str, kind: str, corner: Corner) -> liberty.Level:
                          high - READ_BAND * swing)
 
 
-def view(params, cell: Cell, corner: Corner, outcomes) -> liberty.CellView:
-    """One cell's Liberty group from its jobs' measurements."""
+def merged(outcomes) -> tuple:
+    """(Results, Constraints) of one cell's jobs at one corner."""
     results, constraints = arcs.Results(), latch.Constraints()
     for job, outcome in outcomes:
         if isinstance(outcome, latch.Constraints):
             constraints.searches += outcome.searches
         else:
             results.merge(outcome)
+    return results, constraints
+
+
+def energy_check(params, corner: Corner, outcomes, log=print):
+    """The cell's own supply charge per edge against C dV; a violation raises."""
+    rows = energy.check(merged(outcomes)[0], params, corner)
+    worst = max(measured / bound for what, measured, bound in rows
+                if bound > 0 and "at least" not in what)
+    log(f"  {params.name} {corner.name}: {len(rows)} supply-charge comparisons, the worst at "
+        f"{worst:.2f} of its bound")
+
+
+def view(params, cell: Cell, corner: Corner, outcomes) -> liberty.CellView:
+    """One cell's Liberty group from its jobs' measurements."""
+    results, constraints = merged(outcomes)
     kinds = dict(circuits.make(params).pins)
     levels = {}
     pins = []
