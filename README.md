@@ -182,7 +182,7 @@ run named under the table. A row whose work does not exist yet is marked so.
 | klayout-pex, one cell | 30 s | 5.6 s (gs_buf_1) |
 | block flows | 8 min on 2 cores | not built |
 | one bench, one corner | 75 core-seconds | 32 s (gs_buf_1, 12 ngspice runs), 55 to 59 s (gs_mux2_1 and gs_dlat_1, 13 runs), 34 to 42 s (gs_ef_1, 11 runs) |
-| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | CHARTIME (four cells, tt and ss, 76 ngspice runs) |
+| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | 303 s (four cells, tt and ss, 76 ngspice runs) |
 | spec benches | 20 min on 2 cores | 409 s (five cells at tt and ss, and gs_buf_1's and gs_bias's supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
 | signoff run, benches included | 30 min on 2 cores | 360 s |
@@ -194,7 +194,8 @@ on 2 cores (`taskset -c 2,3`) with an empty HOME, one command at a time: `make s
 `.ci/run` rows come from `.ci/run` on a clean clone of commit c61d5c9 on 2 cores
 (`taskset -c 0,1`, empty HOME); the spec bench row is the spec check's own time in that run.
 The `make`, every-cell extraction and signoff rows come from the same clone afterwards, on
-2 cores (`taskset -c 2,3`). The bench row is user time at tt: gs_buf_1's from
+2 cores (`taskset -c 2,3`). The characterisation row is `taskset -c 0,1 make lib` in the work
+tree at commit 30829e9. The bench row is user time at tt: gs_buf_1's from
 `benches/gs_buf_1.py` through `gesteer.bench.local_setup`, the others' from `signoff sim`
 of each bench on the schematics, before the layouts existed.
 

@@ -60,7 +60,8 @@ data inputs.
 gs_dlat_1 is transparent while CK_P is high. Its CK_P arc is a rising_edge arc, measured after
 the latch has stayed closed for 2 ns with D changed in between. Closed, the data pair carries no
 current and its emitter node drifts, so the opening delay grows with the time closed: at tt, CK
-to Q_P falling took 48 ps after 0.4 ns closed and 54 ps after 2 ns (40 ps, 2 fF). Setup and
+to Q_P falling took 48.3 ps after 0.4 ns closed and 54.0 ps after 2 ns in signoff's run (40 ps,
+2 fF). Setup and
 hold are taken against the closing (falling) edge of CK_P by bisection to 0.47 ps. Setup is
 met when the new value is stored. Hold is met when the old value is kept and neither output
 moves by half of the swing between its levels on the way.
@@ -88,12 +89,23 @@ specify block.
 
 ## Beside the kit's cells
 
-The delays below come from `$PYTHON_EXE scripts/liberty_vs_kit.py` at commit COMMIT, at an
+The delays below come from `$PYTHON_EXE scripts/liberty_vs_kit.py` at commit 750db25, at an
 input transition of 40 ps and 10 fF, the kit's cells from its typical 1.2 V, 25 C and slow
 1.08 V, 125 C libraries. The gesteer delays are single-ended at a 0.3 V swing, and the kit's
 are rail to rail.
 
-TABLE
+| corner | arc | gesteer rise / fall (ps) | kit arc | kit rise / fall (ps) |
+|---|---|---|---|---|
+| tt | gs_buf_1 A_P to Y_P | 24.7 / 25.3 | sg13g2_buf_1 A to X | 85.3 / 84.0 |
+| tt | gs_mux2_1 A_P to Y_P | 34.2 / 29.4 | sg13g2_mux2_1 A0 to X | 115.3 / 135.9 |
+| tt | gs_mux2_1 S_P to Y_P | 46.5 / 64.2 | sg13g2_mux2_1 S to X | 152.5 / 174.3 |
+| tt | gs_dlat_1 D_P to Q_P | 56.7 / 44.3 | sg13g2_dlhq_1 D to Q | 212.5 / 188.2 |
+| tt | gs_dlat_1 CK_P to Q_P | 59.6 / 72.8 | sg13g2_dlhq_1 GATE to Q | 186.5 / 192.7 |
+| ss | gs_buf_1 A_P to Y_P | 31.3 / 30.3 | sg13g2_buf_1 A to X | 126.8 / 125.2 |
+| ss | gs_mux2_1 A_P to Y_P | 41.4 / 34.3 | sg13g2_mux2_1 A0 to X | 175.3 / 207.3 |
+| ss | gs_mux2_1 S_P to Y_P | 59.2 / 80.6 | sg13g2_mux2_1 S to X | 234.4 / 268.0 |
+| ss | gs_dlat_1 D_P to Q_P | 68.2 / 55.0 | sg13g2_dlhq_1 D to Q | 325.7 / 289.2 |
+| ss | gs_dlat_1 CK_P to Q_P | 75.0 / 98.6 | sg13g2_dlhq_1 GATE to Q | 285.6 / 299.0 |
 
 ## Checks
 
@@ -107,4 +119,5 @@ delay, and one pin capacitance against the netlist. The characteriser's own ener
 compares the supply charge of every edge with C dV.
 
 The characterisation of the four cells at both corners is 76 ngspice runs, one thread each,
-and took TIME on 2 cores (`taskset -c 0,1`) at commit COMMIT.
+and took 303 s on 2 cores (`taskset -c 0,1 make lib` at commit 30829e9; the whole target with
+its build and extraction took 355 s).
