@@ -288,6 +288,15 @@ def buf_params():
     return bench.cell_params(CELL)
 
 
+def judged(found, params, passes, says):
+    """Run the energy check, which must pass or fail with SAYS in its message."""
+    if passes:
+        energy.check(found, params, TT)
+    else:
+        with pytest.raises(MeasureError, match=says):
+            energy.check(found, params, TT)
+
+
 def results_of(supply, senses=None) -> arcs.Results:
     found = arcs.Results()
     found.supply = supply
@@ -365,11 +374,7 @@ def test_en_edge_just_inside_and_past_the_band(rising, edge, passes):
     load, step, charge = items[2]
     items[2] = (load, step, charge / 1.2 * edge)
     found = results_of({("EN", rising): items})
-    if passes:
-        energy.check(found, params, TT)
-    else:
-        with pytest.raises(MeasureError, match="least"):
-            energy.check(found, params, TT)
+    judged(found, params, passes, "least")
 
 
 @pytest.mark.parametrize("rising", (True, False))
@@ -383,11 +388,7 @@ def test_en_edge_just_under_and_past_the_slow_ramp_bound(rising):
         slow = (largest(), 0.34, sign * factor * (hand_of(params, largest(), 0.34)
                                                   + current * ramp))
         found = results_of({("EN", rising): items + [slow]})
-        if passes:
-            energy.check(found, params, TT)
-        else:
-            with pytest.raises(MeasureError, match="Itail"):
-                energy.check(found, params, TT)
+        judged(found, params, passes, "Itail")
 
 
 @pytest.mark.parametrize("rising", (True, False))
