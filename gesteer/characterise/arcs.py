@@ -2,8 +2,6 @@
 import itertools
 from dataclasses import dataclass, field
 
-import numpy as np
-
 from ..measure import MeasureError, read_prints, read_wrdata
 from . import edges, grid
 from .deck import Drive, Point, dc_deck, deck

@@ -1,5 +1,4 @@
 """Characterise the cells of a library at its corners and write one Liberty a corner."""
-import os
 import re
 import statistics
 import time
