@@ -12,9 +12,11 @@ import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, config, design, layout, levels, measure, spice, tech
+from . import bench, config, design, layout, levels, liberty, measure, spice, tech
+from .characterise.library import TYPES as TIMED_TYPES
 from .circuits import make as make_circuit
 from .params import si
+from .verilog import SPECIFY_EN_SLEW, SPECIFY_LOAD, SPECIFY_SLEW
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "gesteer.datasheet"
@@ -22,6 +24,8 @@ CONFIG = "signoff/gesteer.toml"
 RUNS = "build/signoff/gesteer.sim.{cell}/spec/{cell}"
 TABLE = "reports/{cell}.csv"
 SHEET = "doc/datasheets/{cell}.md"
+LIBERTY = "lib/gesteer_{corner}.lib"
+LIBERTY_DOC = "../liberty.md#measurement"
 BUILD = "build/datasheets"
 CORNERS = ("tt", "ss")
 
@@ -661,6 +665,207 @@ def param_table(params) -> list:
     return [(name, shown.get(name, str(getattr(params, name)))) for name in names]
 
 
+# ---------------------------------------------------------------- timing from the Liberty
+
+# units of the Liberty tables that the sheet reads
+LIBERTY_UNITS = {"time_unit": "1ns", "capacitive_load_unit": ["1", "pf"],
+                 "leakage_power_unit": "1uW"}
+CONSTRAINTS = ("setup_falling", "hold_falling")
+DELAY_KINDS = ("combinational", "rising_edge", "falling_edge")
+
+
+@dataclass
+class Timing:
+    sources: dict              # corner -> Liberty path as shown
+    conditions: dict           # corner -> (voltage, temperature) of the Liberty
+    arcs: list                 # (arc, kind, rise and fall at each corner)
+    capacitance: list          # (pin, fF at each corner)
+    leakage: list              # (state, uW at each corner)
+    constraints: list          # (check, rise and fall at each corner)
+
+
+def liberty_paths() -> dict:
+    return {corner: ROOT / LIBERTY.format(corner=corner) for corner in CORNERS}
+
+
+def _shown(path: Path) -> str:
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def liberty_cell(path: Path, cell: str) -> tuple:
+    """(library group, cell group) of one cell in a Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{_shown(path)} is missing: the {cell} sheet takes its timing "
+                             f"from it (make lib)")
+    try:
+        top = liberty.parse(path.read_text())
+    except liberty.LibertyError as error:
+        raise DatasheetError(f"{_shown(path)}: {error}") from None
+    for name, unit_text in LIBERTY_UNITS.items():
+        if top.attrs.get(name) != unit_text:
+            raise DatasheetError(f"{_shown(path)}: {name} is {top.attrs.get(name)!r}, not "
+                                 f"{unit_text!r}")
+    cells = top.find("cell", cell)
+    if not cells:
+        raise DatasheetError(f"{_shown(path)} holds no cell {cell}, and the {cell} sheet takes "
+                             f"its timing from it (make lib)")
+    if len(cells) > 1:
+        raise DatasheetError(f"{_shown(path)} holds {len(cells)} cell groups {cell}")
+    return top, cells[0]
+
+
+def _attribute(path, group: liberty.Group, name: str) -> float:
+    value = group.attrs.get(name)
+    if not isinstance(value, str) or not measure.NUMBER.fullmatch(value):
+        raise DatasheetError(f"{_shown(path)}: {group.kind} {' '.join(group.args)}: {name} "
+                             f"is {value!r}, not a number")
+    return float(value)
+
+
+def _table_at(path, top, timing: liberty.Group, table: str, first: float, second: float,
+              what: str):
+    """A timing group's table at one point in ns, or None when the group has no such
+    table."""
+    found = timing.find(table)
+    if not found:
+        return None
+    if len(found) > 1:
+        raise DatasheetError(f"{_shown(path)}: {what} has {len(found)} {table} tables")
+    try:
+        return liberty.lookup(top, found[0], first, second)
+    except (liberty.LibertyError, measure.MeasureError, KeyError) as error:
+        raise DatasheetError(f"{_shown(path)}: {what} {table}: {error}") from None
+
+
+def _corner_timing(path: Path, cell: str) -> dict:
+    """Conditions, arcs, pin capacitances, leakage and constraints of one cell at one
+    corner, each keyed so that the two corners can be paired."""
+    top, group = liberty_cell(path, cell)
+    conditions = (_attribute(path, top, "nom_voltage"), _attribute(path, top, "nom_temperature"))
+    load = SPECIFY_LOAD / liberty.CAP
+    arcs, capacitance, constraints = {}, {}, {}
+    for pin in group.find("pin"):
+        name = pin.args[0]
+        if pin.attrs.get("direction") == "input":
+            capacitance[name] = _attribute(path, pin, "capacitance") * 1e3
+        for timing in pin.find("timing"):
+            related = timing.attrs.get("related_pin")
+            kind = timing.attrs.get("timing_type", "combinational")
+            what = f"{cell} {related} to {name}"
+
+            # setup and hold at the data and clock transition of the specify block
+            if kind in CONSTRAINTS:
+                slew = SPECIFY_SLEW / liberty.TIME
+                values = [_table_at(path, top, timing, table, slew, slew, what)
+                          for table in ("rise_constraint", "fall_constraint")]
+                if None in values:
+                    raise DatasheetError(f"{_shown(path)}: {what} {kind} needs a rise and a "
+                                         f"fall constraint")
+                constraints[(kind, name, related)] = values
+                continue
+
+            if kind not in DELAY_KINDS:
+                raise DatasheetError(f"{_shown(path)}: {what}: timing type {kind} has no "
+                                     f"place in the datasheet")
+
+            # delays at the input transition of the specify block, EN slower
+            slew = (SPECIFY_EN_SLEW if related == "EN" else SPECIFY_SLEW) / liberty.TIME
+            values = [_table_at(path, top, timing, table, slew, load, what)
+                      for table in ("cell_rise", "cell_fall")]
+            if values == [None, None]:
+                raise DatasheetError(f"{_shown(path)}: {what} has no delay table")
+            shown = timing.attrs.get("timing_sense") if kind == "combinational" else kind
+            key = (related, name, shown)
+            if key in arcs:
+                raise DatasheetError(f"{_shown(path)}: {what} ({shown}) is there twice")
+            arcs[key] = values
+
+    # leakage by state, else the cell's one value
+    leakage = {}
+    for state in group.find("leakage_power"):
+        when = state.attrs.get("when")
+        if not when:
+            raise DatasheetError(f"{_shown(path)}: {cell} has a leakage_power group without "
+                                 f"when")
+        if when in leakage:
+            raise DatasheetError(f"{_shown(path)}: {cell} has two leakage_power groups when "
+                                 f"{when}")
+        leakage[when] = _attribute(path, state, "value")
+    if not leakage:
+        leakage["cell_leakage_power"] = _attribute(path, group, "cell_leakage_power")
+
+    if not arcs:
+        raise DatasheetError(f"{_shown(path)}: {cell} has no delay arc")
+    latch = group.find("latch")
+    if latch:
+        data, clock = latch[0].attrs.get("data_in"), latch[0].attrs.get("enable")
+        lacking = [kind for kind in CONSTRAINTS if (kind, data, clock) not in constraints]
+        if lacking:
+            raise DatasheetError(f"{_shown(path)}: {cell} has no {' or '.join(lacking)} of "
+                                 f"{data} against {clock}")
+    return {"conditions": conditions, "arcs": arcs, "capacitance": capacitance,
+            "leakage": leakage, "constraints": constraints}
+
+
+def state_label(when: str) -> str:
+    if when == "cell_leakage_power":
+        return "whole cell (cell_leakage_power)"
+    match = re.fullmatch(r"(!?)(\w+)", when)
+    if match:
+        return f"{match[2]} {'low' if match[1] else 'high'}"
+    return when
+
+
+def _delay(value) -> str:
+    return "none" if value is None else f"{value * 1e3:.1f}"
+
+
+def read_timing(cell: str, table: Table, paths: dict = None) -> Timing:
+    """The Timing section of a cell with logic from the Liberty of each corner. The corners
+    must hold the same arcs, pins and states, at the supply and temperature of the measured
+    table."""
+    paths = paths or liberty_paths()
+    found = {corner: _corner_timing(paths[corner], cell) for corner in CORNERS}
+    for corner in CORNERS:
+        vcc, temp = table.conditions[corner]
+        voltage, temperature = found[corner]["conditions"]
+        if abs(voltage - vcc) > 1e-6 or abs(temperature - temp) > 1e-6:
+            raise DatasheetError(f"{_shown(paths[corner])} is at {voltage:g} V, "
+                                 f"{temperature:g} C, and the {corner} column of the measured "
+                                 f"table at {vcc:g} V, {temp:g} C")
+    first, second = (found[corner] for corner in CORNERS)
+    for part in ("arcs", "capacitance", "leakage", "constraints"):
+        if list(first[part]) != list(second[part]):
+            raise DatasheetError(f"{cell}: the {part} of {_shown(paths[CORNERS[0]])} and "
+                                 f"{_shown(paths[CORNERS[1]])} differ")
+
+    arcs = []
+    for key in first["arcs"]:
+        related, output, kind = key
+        delays = [_delay(value) for corner in CORNERS for value in found[corner]["arcs"][key]]
+        arcs.append((f"{related} to {output}", kind, *delays))
+    capacitance = [(pin, *(f"{found[corner]['capacitance'][pin]:.2f}" for corner in CORNERS))
+                   for pin in first["capacitance"]]
+    leakage = [(state_label(when), *(number(found[corner]["leakage"][when])
+                                     for corner in CORNERS))
+               for when in first["leakage"]]
+    constraints = []
+    for key in first["constraints"]:
+        kind, data, clock = key
+        values = [_delay(value) for corner in CORNERS
+                  for value in found[corner]["constraints"][key]]
+        check = "Setup" if kind == "setup_falling" else "Hold"
+        constraints.append((f"{check}, {data} against {clock} falling", *values))
+    return Timing({corner: _shown(paths[corner]) for corner in CORNERS},
+                  {corner: found[corner]["conditions"] for corner in CORNERS},
+                  arcs, capacitance, leakage, constraints)
+
+
 @dataclass
 class Sheet:
     cell: str
@@ -675,6 +880,7 @@ class Sheet:
     method: str                # how the bench measures the cell
     kit_cell: str = ""
     kit_area: Abstract = None
+    timing: Timing = None      # cells with logic only
 
     @property
     def has_kit(self) -> bool:
@@ -686,7 +892,7 @@ class Sheet:
         return any(row.figure == "fmax_ghz" for row in self.rows)
 
 
-def build_sheet(cell: str, table: Table, source: str) -> Sheet:
+def build_sheet(cell: str, table: Table, source: str, libraries: dict = None) -> Sheet:
     params = bench.cell_params(cell)
     subtitle, verilog = read_verilog(ROOT / "verilog" / f"{cell}.v")
     abstract = read_lef(ROOT / "lef" / f"{cell}.lef", cell)
@@ -703,11 +909,23 @@ def build_sheet(cell: str, table: Table, source: str) -> Sheet:
     kit_cell = KIT_CELLS.get(params.type, "") if any(row.kit for row in rows) else ""
     if any(row.kit for row in rows) and not kit_cell:
         raise DatasheetError(f"{cell}: kit rows but no kit cell beside type {params.type}")
+    pins = pin_table(params, verilog, abstract)
+
+    # Liberty pins against the cell's own
+    timing = read_timing(cell, table, libraries) if params.type in TIMED_TYPES else None
+    if timing:
+        directions = {pin: direction for pin, direction, _ in pins}
+        named = [(row[0], "input") for row in timing.capacitance] + \
+            [(row[0].split(" to ")[1], "output") for row in timing.arcs]
+        stray = sorted({pin for pin, direction in named if directions.get(pin) != direction})
+        if stray:
+            raise DatasheetError(f"{cell}: Liberty pin {', '.join(stray)} is no pin of the "
+                                 f"cell's Verilog and LEF in that direction")
     return Sheet(cell=cell, subtitle=subtitle, source=source, table=table,
-                 paragraphs=description(params), pins=pin_table(params, verilog, abstract),
+                 paragraphs=description(params), pins=pins,
                  params=param_table(params), rows=rows, area=abstract,
                  method=method(params, bench_module(cell)), kit_cell=kit_cell,
-                 kit_area=kit_abstract(kit_cell) if kit_cell else None)
+                 kit_area=kit_abstract(kit_cell) if kit_cell else None, timing=timing)
 
 
 def number(value: float, figure: str = "") -> str:
@@ -784,7 +1002,32 @@ def markdown(sheet: Sheet) -> str:
               f"Figures are rounded to four significant digits. {sheet.source} holds them as "
               f"the bench printed them"
               + (f", and at the supply points {', '.join(extra)} as well." if extra else ".")]
+    if sheet.timing:
+        lines += ["", *timing_markdown(sheet.timing)]
     return "\n".join(lines) + "\n"
+
+
+def timing_markdown(timing: Timing) -> list:
+    tt, ss = (f"{timing.sources[c]} ({timing.conditions[c][0]:g} V, "
+              f"{timing.conditions[c][1]:g} C)" for c in CORNERS)
+    lines = ["## Timing", "",
+             f"The figures below are read from {tt} and {ss} at an input transition of "
+             f"{SPECIFY_SLEW * 1e12:g} ps (EN {SPECIFY_EN_SLEW * 1e12:g} ps) and a load of "
+             f"{SPECIFY_LOAD * 1e15:g} fF on each output pin, the point at which the Verilog "
+             f"model takes its specify delays. Delays run from the input's 50 % point to the "
+             f"output's, single-ended, and the grids of input transition and load are given "
+             f"in [Liberty, section Measurement]({LIBERTY_DOC}).", ""]
+    delays = [f"{corner} {edge} (ps)" for corner in CORNERS for edge in ("rise", "fall")]
+    lines += markdown_table(["Arc", "Sense or type", *delays], timing.arcs)
+    lines += ["", *markdown_table(["Input pin", *(f"{c} capacitance (fF)" for c in CORNERS)],
+                                  timing.capacitance)]
+    lines += ["", *markdown_table(["State", *(f"{c} leakage (uW)" for c in CORNERS)],
+                                  timing.leakage)]
+    if timing.constraints:
+        lines += ["", f"Setup and hold are taken at {SPECIFY_SLEW * 1e12:g} ps on both pins. "
+                      f"A rise constraint is that of a rising data edge.", ""]
+        lines += markdown_table(["Check", *delays], timing.constraints)
+    return lines
 
 
 # ---------------------------------------------------------------- pictures

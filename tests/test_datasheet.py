@@ -220,7 +220,7 @@ def small_table(tmp_path, cell):
 
 def measured(text):
     """{label: cells} of the markdown's measured table."""
-    part = text.split("## Measured figures", 1)[1]
+    part = text.split("## Measured figures", 1)[1].split("## Timing", 1)[0]
     rows = {}
     for line in part.splitlines():
         if line.startswith("| ") and not line.startswith("| Figure"):
@@ -639,3 +639,179 @@ def test_waveforms_without_the_cell_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "bench_module", lambda cell: Module)
     with pytest.raises(DatasheetError, match="no wave of gs_mux2_1"):
         datasheet.waveforms(MUX2, 1e9, tmp_path)
+
+
+# ------------------------------------------------------------------ timing from the Liberty
+
+CASES = datasheet.ROOT / "tests" / "cases" / "liberty"
+
+
+def case_libraries(folder=CASES):
+    return {corner: folder / f"sheet_{corner}.lib" for corner in ("tt", "ss")}
+
+
+def timing_rows(text):
+    """{first cell: other cells} of the tables of the Timing section."""
+    part = text.split("## Timing", 1)[1]
+    rows = {}
+    for line in part.splitlines():
+        if line.startswith("| ") and not line.startswith("|---"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            rows[cells[0]] = cells[1:]
+    return rows
+
+
+def timed_sheet(tmp_path, cell, libraries):
+    table = datasheet.read_table(small_table(tmp_path, cell))
+    return datasheet.build_sheet(cell, table, f"reports/{cell}.csv", libraries)
+
+
+def copied_cases(tmp_path, change, corners=("ss",)):
+    """The case Liberty pair in tmp_path, the files of CORNERS passed through CHANGE."""
+    folder = tmp_path / "liberty"
+    folder.mkdir()
+    for corner, path in case_libraries().items():
+        text = path.read_text()
+        (folder / path.name).write_text(change(text) if corner in corners else text)
+    return case_libraries(folder)
+
+
+def test_timing_of_the_buffer_from_the_case_files(tmp_path):
+    sheet = timed_sheet(tmp_path, BUF, case_libraries())
+    text = datasheet.markdown(sheet)
+    rows = timing_rows(text)
+    print("timing rows:", rows, flush=True)
+    assert text.index("## Measured figures") < text.index("## Timing")
+
+    # cell_rise of A_P to Y_P at 40 ps and 10 fF: middle row, last column, 0.0271 ns
+    assert rows["A_P to Y_P"] == ["positive_unate", "27.1", "28.2", "34.3", "33.4"]
+    # EN at 100 ps: 0.0712 and 0.1836 ns at tt
+    assert rows["EN to Y_P"] == ["negative_unate", "71.2", "183.6", "92.5", "238.1"]
+    assert rows["A_P"] == ["6.11", "6.92"] and rows["EN"] == ["3.92", "3.80"]
+    assert rows["EN high"] == ["240.5", "198.6"] and rows["EN low"] == ["0.000125", "0.0027"]
+    assert "sheet_tt.lib (2.5 V, 25 C) and" in text and "sheet_ss.lib (2.375 V, 125 C)" in text
+    assert "40 ps (EN 100 ps) and a load of 10 fF on each output pin" in text
+    assert "[Liberty, section Measurement](../liberty.md#measurement)" in text
+    assert "| Check |" not in text
+
+
+def test_setup_and_hold_of_the_latch_from_the_case_files(tmp_path):
+    rows = timing_rows(datasheet.markdown(timed_sheet(tmp_path, DLAT, case_libraries())))
+    print("latch timing rows:", rows, flush=True)
+    # setup rise at 40 ps on both pins: 0.0311 ns at tt and 0.0342 ns at ss
+    assert rows["Setup, D_P against CK_P falling"] == ["31.1", "29.7", "34.2", "33.6"]
+    assert rows["Hold, D_P against CK_P falling"] == ["5.2", "7.1", "-2.7", "-0.8"]
+    assert rows["CK_P to Q_P"] == ["rising_edge", "61.3", "74.1", "77.9", "101.2"]
+    assert rows["whole cell (cell_leakage_power)"] == ["241.7", "197.3"]
+
+
+@pytest.mark.parametrize("corner", ("tt", "ss"))
+def test_timing_from_a_missing_liberty_fails(tmp_path, corner):
+    libraries = case_libraries()
+    libraries[corner] = tmp_path / f"nokit_{corner}.lib"
+    with pytest.raises(DatasheetError, match=f"nokit_{corner}.lib is missing"):
+        timed_sheet(tmp_path, BUF, libraries)
+
+
+@pytest.mark.parametrize("corner", ("tt", "ss"))
+def test_timing_of_a_cell_the_liberty_lacks_fails(tmp_path, corner):
+    libraries = copied_cases(tmp_path, lambda t: t.replace("cell (gs_buf_1)", "cell (other)"),
+                             (corner,))
+    with pytest.raises(DatasheetError, match=f"sheet_{corner}.lib holds no cell gs_buf_1"):
+        timed_sheet(tmp_path, BUF, libraries)
+
+
+def test_timing_of_a_cell_neither_liberty_holds_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="sheet_tt.lib holds no cell gs_mux2_1"):
+        timed_sheet(tmp_path, MUX2, case_libraries())
+
+
+def test_a_liberty_pin_the_cell_lacks_fails(tmp_path):
+    libraries = copied_cases(tmp_path, lambda t: t.replace("pin (A_N)", "pin (B_N)"),
+                             ("tt", "ss"))
+    with pytest.raises(DatasheetError, match="Liberty pin B_N is no pin of the cell"):
+        timed_sheet(tmp_path, BUF, libraries)
+
+
+def test_sheet_of_gs_bias_has_no_timing(tmp_path):
+    libraries = {corner: tmp_path / "nokit.lib" for corner in ("tt", "ss")}
+    sheet = timed_sheet(tmp_path, BIAS, libraries)
+    assert sheet.timing is None and "## Timing" not in datasheet.markdown(sheet)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.replace("nom_temperature : 125;", "nom_temperature : 25;"),
+     "at 2.375 V, 25 C, and the ss column of the measured table at 2.375 V, 125 C"),
+    (lambda t: t.replace("nom_voltage : 2.375;\n", ""), "nom_voltage is None"),
+    (lambda t: t.replace('related_pin : "EN";', 'related_pin : "A_N";'), "arcs of"),
+    (lambda t: t.replace("capacitance : 0.003802;", ""), "capacitance is None"),
+    (lambda t: t.replace('when : "!EN";', 'when : "EN";'), "leakage_power groups when EN"),
+    (lambda t: t.replace('time_unit : "1ns";', 'time_unit : "1ps";'), "time_unit is '1ps'"),
+    (lambda t: t.replace('index_1 ("0.02, 0.1, 0.4");', 'index_1 ("0.02, 0.05, 0.0999");'),
+     "outside the table's 0.02 to 0.0999"),
+    (lambda t: t.replace('index_2 ("0.002, 0.005, 0.01");', 'index_2 ("0.002, 0.005, 0.0099");',
+                         1), "outside the table's 0.002 to 0.0099"),
+    (lambda t: t[:t.index("  cell (gs_dlat_1)")], "group library sheet_ss is not closed"),
+])
+def test_a_garbled_liberty_fails_the_buffer_sheet(tmp_path, change, message):
+    libraries = copied_cases(tmp_path, change)
+    with pytest.raises(DatasheetError, match=re.escape(message)):
+        timed_sheet(tmp_path, BUF, libraries)
+
+
+def test_timing_between_grid_points(tmp_path):
+    libraries = copied_cases(tmp_path, lambda t: t.replace(
+        'index_2 ("0.002, 0.005, 0.01");', 'index_2 ("0.002, 0.005, 0.0101");', 1), ("tt",))
+    rows = timing_rows(datasheet.markdown(timed_sheet(tmp_path, BUF, libraries)))
+    print("A_P to Y_P:", rows["A_P to Y_P"], flush=True)
+    # 0.022 + (10 - 5) / (10.1 - 5) x (0.0271 - 0.022) ns = 27.0 ps
+    assert rows["A_P to Y_P"][1] == "27.0"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.replace('related_pin : "CK_P";\n        timing_type : hold_falling;',
+                         'related_pin : "EN";\n        timing_type : hold_falling;'),
+     "no hold_falling of D_P against CK_P"),
+    (lambda t: t.replace('related_pin : "CK_P";\n        timing_type : setup_falling;',
+                         'related_pin : "EN";\n        timing_type : setup_falling;'),
+     "no setup_falling of D_P against CK_P"),
+    (lambda t: t.replace("hold_falling", "recovery_falling"),
+     "timing type recovery_falling has no place"),
+    (lambda t: re.sub(r"cell_rise \(delay_cml\) \{[^}]*\}\s*cell_fall \(delay_cml\) \{[^}]*\}",
+                      "", t), "CK_P to Q_P has no delay table"),
+])
+def test_a_garbled_latch_liberty_fails(tmp_path, change, message):
+    with pytest.raises(DatasheetError, match=message):
+        timed_sheet(tmp_path, DLAT, copied_cases(tmp_path, change))
+
+
+def test_an_arc_with_one_edge_shows_none(tmp_path):
+    libraries = copied_cases(tmp_path, lambda t: re.sub(r"cell_fall \(delay_en\) \{[^}]*\}",
+                                                        "", t), ("tt", "ss"))
+    rows = timing_rows(datasheet.markdown(timed_sheet(tmp_path, BUF, libraries)))
+    print("EN arc:", rows["EN to Y_P"], flush=True)
+    assert rows["EN to Y_P"] == ["negative_unate", "71.2", "none", "92.5", "none"]
+
+
+@pytest.mark.parametrize("cell", (BUF, MUX2, DLAT, EF))
+def test_committed_sheet_holds_the_timing_of_the_committed_liberty(cell):
+    source = f"reports/{cell}.csv"
+    sheet = datasheet.build_sheet(cell, datasheet.read_table(datasheet.ROOT / source), source)
+    committed = (datasheet.ROOT / datasheet.SHEET.format(cell=cell)).read_text()
+    section = "\n".join(datasheet.timing_markdown(sheet.timing)) + "\n"
+    print(f"{cell}: {len(sheet.timing.arcs)} arcs, {len(sheet.timing.capacitance)} pins",
+          flush=True)
+    assert committed.endswith("\n" + section)
+    assert bool(sheet.timing.constraints) == (cell == DLAT)
+
+
+def test_sheet_command_without_the_liberty_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(datasheet, "LIBERTY", str(tmp_path / "nokit_{corner}.lib"))
+    md = tmp_path / "sheet.md"
+    rc = datasheet.main(["sheet", BUF, "--table", str(small_table(tmp_path, BUF)), "--md",
+                         str(md), "--pdf", str(tmp_path / "sheet.pdf"), "--work",
+                         str(tmp_path / "work")])
+    error = capsys.readouterr().err
+    print("refused:", error.strip(), flush=True)
+    assert rc == 1 and "nokit_tt.lib is missing: the gs_buf_1 sheet takes its timing" in error
+    assert not md.exists()

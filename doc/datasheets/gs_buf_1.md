@@ -63,3 +63,25 @@ The figures come from benches/gs_buf_1.py, which signoff ran on the cell's klayo
 | Area, 36 um x 15.12 um from the LEF | um2 | 544.3 | 544.3 | 7.258 | 7.258 |
 
 Figures are rounded to four significant digits. reports/gs_buf_1.csv holds them as the bench printed them, and at the supply points tt_temp_125_vdd_2.625, ss_temp_125_vdd_2.625, tt_temp_25_vdd_2.375, ss_temp_25_vdd_2.375, tt_temp_25_vdd_2.625, ss_temp_25_vdd_2.625 as well.
+
+## Timing
+
+The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer_ss.lib (2.375 V, 125 C) at an input transition of 40 ps (EN 100 ps) and a load of 10 fF on each output pin, the point at which the Verilog model takes its specify delays. Delays run from the input's 50 % point to the output's, single-ended, and the grids of input transition and load are given in [Liberty, section Measurement](../liberty.md#measurement).
+
+| Arc | Sense or type | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
+|---|---|---|---|---|---|
+| A_P to Y_P | positive_unate | 24.7 | 25.3 | 31.3 | 30.3 |
+| EN to Y_P | negative_unate | 65.7 | 169.4 | 84.9 | 217.4 |
+| A_P to Y_N | negative_unate | 24.2 | 25.3 | 30.8 | 30.2 |
+| EN to Y_N | negative_unate | 65.4 | 169.2 | 84.6 | 217.3 |
+
+| Input pin | tt capacitance (fF) | ss capacitance (fF) |
+|---|---|---|
+| A_P | 7.22 | 8.03 |
+| A_N | 7.50 | 8.32 |
+| EN | 4.26 | 4.14 |
+
+| State | tt leakage (uW) | ss leakage (uW) |
+|---|---|---|
+| EN high | 250.3 | 204.6 |
+| EN low | 0.0001091 | 0.0016 |

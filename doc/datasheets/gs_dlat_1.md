@@ -63,3 +63,33 @@ The figures come from benches/gs_dlat_1.py, which signoff ran on the cell's klay
 | Area, 49.44 um x 15.12 um from the LEF | um2 | 747.5 | 747.5 |
 
 Figures are rounded to four significant digits. reports/gs_dlat_1.csv holds them as the bench printed them.
+
+## Timing
+
+The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer_ss.lib (2.375 V, 125 C) at an input transition of 40 ps (EN 100 ps) and a load of 10 fF on each output pin, the point at which the Verilog model takes its specify delays. Delays run from the input's 50 % point to the output's, single-ended, and the grids of input transition and load are given in [Liberty, section Measurement](../liberty.md#measurement).
+
+| Arc | Sense or type | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
+|---|---|---|---|---|---|
+| CK_P to Q_P | rising_edge | 59.6 | 72.8 | 75.0 | 98.6 |
+| D_P to Q_P | positive_unate | 56.7 | 44.3 | 68.2 | 55.0 |
+| CK_P to Q_N | rising_edge | 57.8 | 70.8 | 72.8 | 96.4 |
+| D_P to Q_N | negative_unate | 54.7 | 42.0 | 66.0 | 52.2 |
+
+| Input pin | tt capacitance (fF) | ss capacitance (fF) |
+|---|---|---|
+| D_P | 7.26 | 8.06 |
+| D_N | 7.50 | 8.30 |
+| CK_P | 6.38 | 7.32 |
+| CK_N | 6.91 | 7.76 |
+| EN | 4.25 | 4.14 |
+
+| State | tt leakage (uW) | ss leakage (uW) |
+|---|---|---|
+| whole cell (cell_leakage_power) | 250.2 | 204.1 |
+
+Setup and hold are taken at 40 ps on both pins. A rise constraint is that of a rising data edge.
+
+| Check | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
+|---|---|---|---|---|
+| Setup, D_P against CK_P falling | 23.4 | 22.5 | 25.3 | 24.8 |
+| Hold, D_P against CK_P falling | 4.2 | 6.1 | -3.8 | -1.9 |

@@ -67,3 +67,22 @@ The figures come from benches/gs_ef_1.py, which signoff ran on the cell's klayou
 | Area, 68.16 um x 15.12 um from the LEF | um2 | 1031 | 1031 | 7.258 | 7.258 |
 
 Figures are rounded to four significant digits. reports/gs_ef_1.csv holds them as the bench printed them.
+
+## Timing
+
+The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer_ss.lib (2.375 V, 125 C) at an input transition of 40 ps (EN 100 ps) and a load of 10 fF on each output pin, the point at which the Verilog model takes its specify delays. Delays run from the input's 50 % point to the output's, single-ended, and the grids of input transition and load are given in [Liberty, section Measurement](../liberty.md#measurement).
+
+| Arc | Sense or type | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
+|---|---|---|---|---|---|
+| A_P to Y_P | positive_unate | 4.2 | 8.9 | 6.4 | 14.0 |
+| A_P to Y_N | negative_unate | 4.3 | 9.0 | 6.4 | 14.1 |
+
+| Input pin | tt capacitance (fF) | ss capacitance (fF) |
+|---|---|---|
+| A_P | 2.47 | 2.77 |
+| A_N | 2.76 | 3.06 |
+| EN | 8.11 | 7.87 |
+
+| State | tt leakage (uW) | ss leakage (uW) |
+|---|---|---|
+| whole cell (cell_leakage_power) | 502.9 | 410.6 |

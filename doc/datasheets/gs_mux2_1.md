@@ -65,3 +65,33 @@ The figures come from benches/gs_mux2_1.py, which signoff ran on the cell's klay
 | Area, 49.44 um x 15.12 um from the LEF | um2 | 747.5 | 747.5 | 18.14 | 18.14 |
 
 Figures are rounded to four significant digits. reports/gs_mux2_1.csv holds them as the bench printed them.
+
+## Timing
+
+The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer_ss.lib (2.375 V, 125 C) at an input transition of 40 ps (EN 100 ps) and a load of 10 fF on each output pin, the point at which the Verilog model takes its specify delays. Delays run from the input's 50 % point to the output's, single-ended, and the grids of input transition and load are given in [Liberty, section Measurement](../liberty.md#measurement).
+
+| Arc | Sense or type | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
+|---|---|---|---|---|---|
+| A_P to Y_P | positive_unate | 34.2 | 29.4 | 41.4 | 34.3 |
+| B_P to Y_P | positive_unate | 35.9 | 30.4 | 42.8 | 35.2 |
+| EN to Y_P | negative_unate | 82.6 | 196.3 | 108.3 | 254.5 |
+| S_P to Y_P | non_unate | 46.5 | 64.2 | 59.2 | 80.6 |
+| A_P to Y_N | negative_unate | 32.8 | 28.6 | 40.0 | 33.5 |
+| B_P to Y_N | negative_unate | 34.8 | 29.7 | 41.5 | 34.4 |
+| EN to Y_N | negative_unate | 80.7 | 194.7 | 106.2 | 252.6 |
+| S_P to Y_N | non_unate | 45.0 | 63.2 | 57.5 | 79.5 |
+
+| Input pin | tt capacitance (fF) | ss capacitance (fF) |
+|---|---|---|
+| A_P | 7.18 | 7.98 |
+| A_N | 7.43 | 8.24 |
+| B_P | 7.27 | 8.06 |
+| B_N | 7.50 | 8.30 |
+| S_P | 6.66 | 7.47 |
+| S_N | 6.69 | 7.60 |
+| EN | 4.25 | 4.14 |
+
+| State | tt leakage (uW) | ss leakage (uW) |
+|---|---|---|
+| EN high | 250 | 203.7 |
+| EN low | 0.0001265 | 0.002228 |
