@@ -136,7 +136,8 @@ rate.
     python -m gesteer.supply                      # the supply study, reports/supply.md
     python -m gesteer.crosscheck                  # second opinions on the figures, reports/checks.md
 
-The datasheets hold the measured tables at both corners beside the kit's cell. The PDF adds a
+The datasheets hold the measured tables at both corners beside the kit's cell and, for the
+cells with logic, a Timing section read from the Liberty. The PDF adds a
 picture of the layout and the supply current of both cells at the same rate.
 
 ## Liberty
@@ -175,27 +176,29 @@ run named under the table. A row whose work does not exist yet is marked so.
 | work | bound | measured |
 |---|---|---|
 | `make setup` (klayout-pex venv, pytest) | 1 min | 35 s |
-| pytest | 2 min | 283 s (922 tests), over: four whole benches run at tt to hold their run counts |
+| pytest | 2 min | 296 s (1077 tests), over: four whole benches run at tt to hold their run counts |
 | `make` (all views of the default library) | 2 min on 2 cores | 0.75 s (nine cells) |
 | one cell's GDS, CDL, LEF and Verilog | 10 s | 0.6 s (gs_buf_1) |
 | klayout-pex, every cell | 5 min on 2 cores | 35 s (five cells, `make pex` with its build) |
 | klayout-pex, one cell | 30 s | 5.6 s (gs_buf_1) |
 | block flows | 8 min on 2 cores | not built |
 | one bench, one corner | 75 core-seconds | 32 s (gs_buf_1, 12 ngspice runs), 55 to 59 s (gs_mux2_1 and gs_dlat_1, 13 runs), 34 to 42 s (gs_ef_1, 11 runs) |
-| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | 303 s (four cells, tt and ss, 76 ngspice runs) |
+| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | 315 s (four cells, tt and ss, 76 ngspice runs) |
 | spec benches | 20 min on 2 cores | 409 s (five cells at tt and ss, and gs_buf_1's and gs_bias's supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
-| signoff run, benches included | 30 min on 2 cores | 360 s |
-| `.ci/run`, whole | 60 min on 2 cores | 830 s |
+| signoff run, benches included | 30 min on 2 cores | 425 s |
+| `.ci/run`, whole | 60 min on 2 cores | 1169 s |
 
 The set-up, one-cell and one-cell extraction rows come from a clean clone of commit c5742b3
 on 2 cores (`taskset -c 2,3`) with an empty HOME, one command at a time: `make setup`,
-`python -m gesteer cell buf` and `python -m gesteer.pex gs_buf_1`. The pytest, spec bench and
-`.ci/run` rows come from `.ci/run` on a clean clone of commit c61d5c9 on 2 cores
-(`taskset -c 0,1`, empty HOME); the spec bench row is the spec check's own time in that run.
-The `make`, every-cell extraction and signoff rows come from the same clone afterwards, on
-2 cores (`taskset -c 2,3`). The characterisation row is `taskset -c 0,1 make lib` in the work
-tree at commit 30829e9. The bench row is user time at tt: gs_buf_1's from
+`python -m gesteer cell buf` and `python -m gesteer.pex gs_buf_1`. The spec bench row comes
+from `.ci/run` on a clean clone of commit c61d5c9 on 2 cores (`taskset -c 0,1`, empty HOME),
+the spec check's own time in that run, and the `make` and every-cell extraction rows from the
+same clone afterwards (`taskset -c 2,3`). The pytest, characterisation and `.ci/run` rows come
+from `.ci/run` on a clean clone of commit 1bdf048 on 2 cores (`taskset -c 0,1`, empty HOME),
+the characterisation row being the characteriser's own time in that run (303 s in
+`taskset -c 0,1 make lib` at commit 30829e9). The signoff row is `signoff run` on that clone
+afterwards (`taskset -c 2,3`). The bench row is user time at tt: gs_buf_1's from
 `benches/gs_buf_1.py` through `gesteer.bench.local_setup`, the others' from `signoff sim`
 of each bench on the schematics, before the layouts existed.
 
