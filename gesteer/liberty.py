@@ -340,9 +340,10 @@ def numbers(text: str) -> list:
         raise LibertyError(f"not a list of numbers: {text!r}") from None
 
 
-def lookup(top: Group, group: Group, first: float, second: float) -> float:
+def lookup(top: Group, group: Group, first: float, second: float, exact=False) -> float:
     """A table's value at (FIRST, SECOND) in the template's units (ns and pF), by bilinear
-    interpolation inside its index; a point past either end of an index is refused."""
+    interpolation inside its index; a point past either end of an index is refused, and with
+    EXACT so is a point between index values."""
     from .characterise.grid import inside
     template = (top.find("lu_table_template", group.args[0]) or
                 top.find("power_lut_template", group.args[0]))
@@ -355,6 +356,9 @@ def lookup(top: Group, group: Group, first: float, second: float) -> float:
         raise LibertyError(f"{group.kind}: the values do not fill the {group.args[0]} grid")
     inside(first, index_1, f"{group.kind} first index")
     inside(second, index_2, f"{group.kind} second index")
+    for value, index in ((first, index_1), (second, index_2)):
+        if exact and not any(abs(item - value) <= 1e-9 * max(1.0, abs(value)) for item in index):
+            raise LibertyError(f"{group.kind}: {value:g} is not a point of the index {index}")
 
     def between(index, value):
         upper = min(max(1, next(k for k, item in enumerate(index) if item >= value)),

@@ -199,13 +199,13 @@ def specify(name: str, path: Path) -> list:
             related = timing.attrs["related_pin"]
             if kind in ("setup_falling", "hold_falling"):
                 checks[(kind, output, related)] = max(
-                    _entry(top, timing, table, SPECIFY_SLEW, SPECIFY_SLEW)
+                    _entry(top, timing, table, SPECIFY_SLEW, SPECIFY_SLEW / liberty.TIME)
                     for table in ("rise_constraint", "fall_constraint"))
                 continue
             if kind not in ("combinational", "rising_edge"):
                 raise liberty.LibertyError(f"{name}: timing type {kind} has no specify form")
             slew = SPECIFY_EN_SLEW if related == "EN" else SPECIFY_SLEW
-            found = [_entry(top, timing, table, slew, SPECIFY_LOAD)
+            found = [_entry(top, timing, table, slew, SPECIFY_LOAD / liberty.CAP)
                      for table in ("cell_rise", "cell_fall") if timing.find(table)]
             if not found:
                 raise liberty.LibertyError(f"{name}: the arc from {related} to {output} has "
@@ -228,20 +228,6 @@ def specify(name: str, path: Path) -> list:
 
 
 def _entry(top, timing, table: str, first: float, second: float) -> float:
-    """One value of a timing group's table, in ns, at a grid point of its template."""
-    group = timing.one(table)
-    template = top.one("lu_table_template", group.args[0])
-    index_1 = liberty.numbers(template.attrs["index_1"][0])
-    index_2 = liberty.numbers(template.attrs["index_2"][0])
-    row = _position(index_1, first / liberty.TIME, table)
-    second_unit = liberty.CAP if template.attrs["variable_2"] == \
-        "total_output_net_capacitance" else liberty.TIME
-    column = _position(index_2, second / second_unit, table)
-    return liberty.numbers(group.attrs["values"][row])[column]
-
-
-def _position(index, value, what) -> int:
-    for number, item in enumerate(index):
-        if abs(item - value) <= 1e-9 * max(1.0, abs(value)):
-            return number
-    raise liberty.LibertyError(f"{what}: {value:g} is not a point of the index {index}")
+    """One value of a timing group's table, in ns, at a grid point of its template (FIRST in
+    s, SECOND in the template's unit)."""
+    return liberty.lookup(top, timing.one(table), first / liberty.TIME, second, exact=True)

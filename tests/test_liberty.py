@@ -238,3 +238,11 @@ def test_specify_unknown_timing_type_fails(tmp_path):
     path.write_text(SPECIFY.read_text().replace("hold_falling", "hold_rising"))
     with pytest.raises(LibertyError, match="has no specify form"):
         verilog.specify("gs_dlat_1", path)
+
+
+def test_lookup_between_points_only_when_not_exact():
+    top = liberty.parse(SPECIFY.read_text())
+    rise = top.one("cell", "gs_buf_1").one("pin", "Y_P").find("timing")[0].one("cell_rise")
+    assert liberty.lookup(top, rise, 0.01, 0.006) == pytest.approx(0.0115, rel=1e-9, abs=0)
+    with pytest.raises(LibertyError, match="is not a point of the index"):
+        liberty.lookup(top, rise, 0.01, 0.006, exact=True)
