@@ -17,7 +17,17 @@ def _num(v) -> str:
 
 
 def card(dev) -> str:
+    """The card of a device; a MOS drawn in fingers is one card a finger (MN1, MN2, ...),
+    because the kit's KLayout LVS extracts each finger as a device and does not combine
+    them."""
     nets = " ".join(dev.nets[t] for t in TERMINALS[dev.model])
+    fingers = int(dev.params.get("ng", 1)) if PREFIX[dev.model] == "M" else 1
+    if fingers > 1:
+        params = dict(dev.params, w=dev.params["w"] / fingers)
+        del params["ng"]
+        words = " ".join(f"{k}={_num(v)}" for k, v in params.items())
+        return "\n".join(f"{PREFIX[dev.model]}{dev.name}{k} {nets} {dev.model} {words}"
+                         for k in range(1, fingers + 1))
     params = " ".join(f"{k}={_num(v)}" for k, v in dev.params.items())
     return f"{PREFIX[dev.model]}{dev.name} {nets} {dev.model} {params}"
 

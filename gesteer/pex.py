@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KPEX_VERSION = "0.6.12"
-PYTHON312 = "/root/.pyenv/versions/3.12.1/bin/python"     # klayout-pex needs Python 3.12
+KPEX_PYTHON = (3, 12)          # the only Python that klayout-pex 0.6.12 installs on
 VENV = ROOT / "build" / "kpex-venv"
 PDK = "ihp-sg13g2"
 
@@ -377,19 +377,81 @@ def _kpex_runs() -> bool:
     return h.returncode == 0 and v.returncode == 0 and KPEX_VERSION in v.stdout + v.stderr
 
 
+def _python_version(cmd: str, env: dict):
+    """(major, minor) of the interpreter cmd under env, or None where it does not run."""
+    try:
+        r = subprocess.run([cmd, "-c", "import sys; print(*sys.version_info[:2])"],
+                           capture_output=True, text=True, timeout=60, env=env)
+    except (OSError, subprocess.TimeoutExpired):
+        return None
+    words = r.stdout.split()
+    if r.returncode != 0 or len(words) != 2 or not all(w.isdigit() for w in words):
+        return None
+    return int(words[0]), int(words[1])
+
+
+def find_python(environ=None) -> tuple:
+    """(interpreter, environment) of the Python that klayout-pex needs: KPEX_PYTHON where it
+    is set, else the first python3.12 on PATH that runs. A pyenv shim runs python3.12 only
+    while a pyenv version that holds it is selected, so such a shim is tried again with each
+    version that `pyenv whence` names. Raises PexError with what to install."""
+    environ = dict(os.environ if environ is None else environ)
+    wanted = ".".join(map(str, KPEX_PYTHON))
+    given = environ.get("KPEX_PYTHON")
+    if given:
+        found = _python_version(given, environ)
+        if found != KPEX_PYTHON:
+            what = "does not run" if found is None else f"is Python {found[0]}.{found[1]}"
+            raise PexError(f"KPEX_PYTHON={given} {what}; klayout-pex {KPEX_VERSION} needs "
+                           f"Python {wanted}")
+        return given, environ
+
+    # each python3.12 on PATH, then each pyenv version behind a shim
+    name = f"python{wanted}"
+    seen = []
+    for folder in environ.get("PATH", "").split(os.pathsep):
+        cmd = os.path.join(folder, name)
+        if not folder or cmd in seen or not os.access(cmd, os.X_OK):
+            continue
+        seen.append(cmd)
+        if _python_version(cmd, environ) == KPEX_PYTHON:
+            return cmd, environ
+    pyenv = shutil.which("pyenv", path=environ.get("PATH"))
+    for cmd in seen if pyenv else []:
+        # pyenv keeps its shims in PYENV_ROOT/shims; without PYENV_ROOT it looks in HOME
+        env = dict(environ)
+        if os.path.basename(os.path.dirname(cmd)) == "shims":
+            env.setdefault("PYENV_ROOT", os.path.dirname(os.path.dirname(cmd)))
+        try:
+            r = subprocess.run([pyenv, "whence", name], capture_output=True, text=True,
+                               timeout=60, env=env)
+            versions = r.stdout.split() if r.returncode == 0 else []
+        except (OSError, subprocess.TimeoutExpired):
+            versions = []
+        for version in versions:
+            env["PYENV_VERSION"] = version
+            if _python_version(cmd, env) == KPEX_PYTHON:
+                return cmd, env
+    where = f"{', '.join(seen)} does not run as Python {wanted}" if seen else \
+        f"no {name} on PATH"
+    raise PexError(f"klayout-pex {KPEX_VERSION} needs Python {wanted}: {where}; install "
+                   f"Python {wanted} with its venv module (for example `pyenv install "
+                   f"{wanted}`) and put {name} on PATH, or set KPEX_PYTHON to its interpreter")
+
+
 def setup() -> None:
     """The klayout-pex venv, unless one with kpex KPEX_VERSION that runs is there."""
     if _kpex_runs():
         print(f"gesteer.pex: {kpex_exe()} (klayout-pex {KPEX_VERSION}) is there and runs")
         return
-    if not Path(PYTHON312).exists():
-        raise PexError(f"klayout-pex needs Python 3.12: {PYTHON312} is missing")
-    for cmd in ([PYTHON312, "-m", "venv", "--clear", str(VENV)],
+    python, env = find_python()
+    print(f"gesteer.pex: Python {'.'.join(map(str, KPEX_PYTHON))} is {python}", flush=True)
+    for cmd in ([python, "-m", "venv", "--clear", str(VENV)],
                 [str(VENV / "bin" / "python"), "-m", "pip", "install", "--no-input", "--quiet",
                  f"klayout-pex=={KPEX_VERSION}"]):
         print("gesteer.pex:", " ".join(cmd), flush=True)
         try:
-            r = subprocess.run(cmd, timeout=SETUP_TIMEOUT_S)
+            r = subprocess.run(cmd, timeout=SETUP_TIMEOUT_S, env=env)
         except subprocess.TimeoutExpired:
             raise PexError(f"timed out after {SETUP_TIMEOUT_S} s: {' '.join(cmd)}") from None
         if r.returncode != 0:

@@ -186,11 +186,21 @@ def test_nx_reaches_every_npn():
 
 
 def test_switch_in_fingers():
-    # 164 uA: 3.28 um of switch as two fingers, the CDL's w the whole width
+    # 164 uA: 3.28 um of switch as two fingers, one card a finger as the kit's LVS extracts
     devs = _cards(itail="164u")
-    assert devs["MMN"][0] == "sg13_lv_nmos"
-    assert devs["MMN"][2] == {"w": "3.28u", "l": "130n", "ng": "2"}
+    assert "MMN" not in devs
+    for name in ("MMN1", "MMN2"):
+        assert devs[name][0] == "sg13_lv_nmos"
+        assert devs[name][1] == {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"}
+        assert devs[name][2] == {"w": "1.64u", "l": "130n"}
     assert _cards(itail="163u")["MMN"][2] == {"w": "3.26u", "l": "130n", "ng": "1"}
+
+
+def test_switch_of_a_1ma_buf_is_eight_cards_of_the_whole_width():
+    devs = _cards(itail="1000u")
+    fingers = sorted(name for name in devs if name.startswith("MMN"))
+    assert fingers == [f"MMN{k}" for k in range(1, 9)]
+    assert sum(si(devs[name][2]["w"]) for name in fingers) == pytest.approx(20e-6, rel=1e-9)
 
 
 def test_wide_degeneration():

@@ -1,4 +1,5 @@
 """Extraction with klayout-pex."""
+import os
 import re
 from pathlib import Path
 
@@ -317,6 +318,90 @@ def test_cli_library_with_a_type_not_built_exits_2(tmp_path, capsys):
     assert not (tmp_path / "pex").exists()
 
 
+# ------------------------------------------------------------------ klayout-pex's Python
+
+def script(path, body):
+    """An executable shell script at path."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def plain_env(tmp_path, *folders):
+    return {"PATH": os.pathsep.join([str(f) for f in folders] + ["/usr/bin", "/bin"]),
+            "HOME": str(tmp_path)}
+
+
+def test_kpex_python_is_taken_when_it_is_3_12(tmp_path):
+    given = script(tmp_path / "py", 'echo "3 12"')
+    env = dict(plain_env(tmp_path), KPEX_PYTHON=given)
+    assert pex.find_python(env)[0] == given
+
+
+@pytest.mark.parametrize("body, says", [('echo "3 11"', "is Python 3.11"),
+                                        ('echo "3 13"', "is Python 3.13"),
+                                        ("echo three twelve", "does not run"),
+                                        ('echo "3 12"; exit 1', "does not run")])
+def test_kpex_python_of_another_version_or_garbled_fails(tmp_path, body, says):
+    env = dict(plain_env(tmp_path), KPEX_PYTHON=script(tmp_path / "py", body))
+    with pytest.raises(PexError, match=says):
+        pex.find_python(env)
+
+
+def test_missing_kpex_python_fails(tmp_path):
+    env = dict(plain_env(tmp_path), KPEX_PYTHON=str(tmp_path / "nowhere"))
+    with pytest.raises(PexError, match="does not run"):
+        pex.find_python(env)
+
+
+def test_first_python312_on_path_that_runs(tmp_path):
+    broken = script(tmp_path / "a" / "python3.12", "exit 1")
+    good = script(tmp_path / "b" / "python3.12", 'echo "3 12"')
+    env = plain_env(tmp_path, broken.rsplit("/", 1)[0], good.rsplit("/", 1)[0])
+    assert pex.find_python(env)[0] == good
+
+
+def test_no_python312_on_path_says_what_to_install(tmp_path):
+    with pytest.raises(PexError, match="no python3.12 on PATH; install Python 3.12"):
+        pex.find_python(plain_env(tmp_path, tmp_path))
+
+
+def test_a_wrong_python312_on_path_fails(tmp_path):
+    wrong = script(tmp_path / "a" / "python3.12", 'echo "3 11"')
+    with pytest.raises(PexError, match="does not run as Python 3.12"):
+        pex.find_python(plain_env(tmp_path, wrong.rsplit("/", 1)[0]))
+
+
+def test_pyenv_shim_runs_with_the_version_that_holds_python312(tmp_path):
+    # a shim that runs only with a version selected, as pyenv's do
+    root = tmp_path / "pyenv"
+    shim = script(root / "shims" / "python3.12",
+                  '[ "$PYENV_VERSION" = 3.12.9 ] && [ "$PYENV_ROOT" = ' + str(root) +
+                  ' ] && echo "3 12" || exit 127')
+    script(root / "bin" / "pyenv", '[ "$1 $2" = "whence python3.12" ] && echo 3.12.9')
+    python, env = pex.find_python(plain_env(tmp_path, root / "shims", root / "bin"))
+    assert python == shim
+    assert env["PYENV_VERSION"] == "3.12.9" and env["PYENV_ROOT"] == str(root)
+
+
+def test_pyenv_without_a_version_of_python312_fails(tmp_path):
+    root = tmp_path / "pyenv"
+    script(root / "shims" / "python3.12", "exit 127")
+    script(root / "bin" / "pyenv", "exit 1")
+    with pytest.raises(PexError, match="does not run as Python 3.12"):
+        pex.find_python(plain_env(tmp_path, root / "shims", root / "bin"))
+
+
+def test_setup_without_python312_fails_with_the_install_hint(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(pex, "VENV", tmp_path / "venv")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.delenv("KPEX_PYTHON", raising=False)
+    assert pex.main(["--setup"]) == 1
+    assert "setup failed: klayout-pex 0.6.12 needs Python 3.12" in capsys.readouterr().err
+    assert not (tmp_path / "venv").exists()
+
+
 # ------------------------------------------------------------------ klayout-pex itself
 
 T_Q = ".subckt t_q C B E VEE\nXQ1 C B E VEE npn13G2 Nx=1 le=0.9u we=0.07u\n.ends\n"
@@ -430,3 +515,23 @@ def test_kpex_mim_mismatch_fails(t_c, line):
     with pytest.raises(PexError, match="does not match"):
         pex.extract("t_c", t_c / "gds", t_c / "cdl", t_c / "pex", ground="MINUS")
     assert not (t_c / "pex" / "t_c.spice").exists()
+
+
+@pytest.mark.parametrize("itail, fingers", [("164u", 2), ("1000u", 8)])
+def test_kpex_extracts_a_switch_in_fingers(tmp_path, itail, fingers):
+    # The kit's deck extracts each finger as a device, and so does the CDL.
+    from gesteer.build import build_cell
+    from gesteer.params import CellParams
+    if not pex.kpex_exe().exists():
+        pytest.fail(f"{pex.kpex_exe()} is missing: run `make setup` first")
+    params = CellParams("buf", itail=itail)
+    build_cell(params, tmp_path)
+    print(f"extracting {params.name}")
+    path = pex.extract(params.name, tmp_path / "build" / "gds", tmp_path / "build" / "cdl",
+                       tmp_path / "pex")
+    found = cards(path.read_text())
+    switch = sorted(name for name, words in found.items() if "sg13_lv_nmos" in words)
+    assert switch == [f"XMMN{k}" for k in range(1, fingers + 1)]
+    for name in switch:
+        drain, gate, source, bulk = found[name][:4]
+        assert {drain, source} == {"SW", "VEE"} and (gate, bulk) == ("EN", "VEE")
