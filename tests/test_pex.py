@@ -200,14 +200,32 @@ def test_rewrite_ptap1_joins_substrate_and_drops_tie():
     assert c["XR1"][:4] == ["RA", "RB", "VEE", "rppd"]
     assert c["XMN1"][:5] == ["S", "G", "D", "VEE", "sg13_lv_nmos"]
     assert "XXP1" not in c and "XP1" not in c              # the ptap1 tie is a wire
-    caps = [k for k in c if k.startswith("C")]
-    # 26 capacitors less Cext_25 and Cext_26 (VEE to sub!), now on one net
-    assert len(caps) == 24 and "Cext_25" not in c and "Cext_26" not in c
-    assert c["Cext_9"] == ["B", "VEE", "0.140731f"]
+    caps = [v for k, v in c.items() if k.startswith("C")]
+    # 26 capacitors less the two from VEE to sub!, now on one net, numbered in net order
+    assert len(caps) == 24 and ["B", "VEE", "0.140731f"] in caps
+    assert [k for k in c if k.startswith("C")] == [f"Cext_{k}" for k in range(1, 25)]
+    assert caps == sorted(caps, key=lambda v: (v[0], v[1], pex.spice_value(v[2])))
     assert "1.608 fF" in lines[1] and "1 tap ties and 2 capacitors" in lines[1]
     # what is written reads back with the schematic's port order
     again = pex.parse_kpex(out)
     assert again.ports == PORTS and len(again.caps) == 24
+
+
+def test_rewrite_is_the_same_whatever_the_order_klayout_pex_writes():
+    text = fixture("t_mix_ptap1.kpex.spice")
+    lines = pex.logical_lines(text)
+    elements = [line for _, line in lines if line[0] in "XC"]
+    head = [line for _, line in lines if line.upper().startswith(".SUBCKT")]
+    swapped = []
+    for line in reversed(elements):
+        words = line.split()
+        if words[0][0] == "C":
+            words[1], words[2] = words[2], words[1]
+        swapped.append(" ".join(words))
+    shuffled = "\n".join(head + swapped + [".ENDS t_mix"]) + "\n"
+    write = lambda t: pex.rewrite(pex.parse_kpex(t), "t_mix", PORTS, "VEE", NETS_PTAP1,
+                                  DEVS_PTAP1)
+    assert write(shuffled) == write(text)
 
 
 def test_rewrite_tie_equals_ptap1():
