@@ -23,6 +23,10 @@ and is not met yet.
 Python is `$PYTHON_EXE` (3.11 with the klayout module) when set, else `python3`;
 `make PYTHON=...` chooses another. The kit is `$PDK_ROOT/ihp-sg13g2`.
 
+klayout-pex 0.6.12 needs Python 3.12 with its venv module. `make setup` takes `$KPEX_PYTHON`
+when it is set, else the first `python3.12` on PATH that runs. A pyenv shim counts, run with a
+pyenv version that holds python3.12. Without one, setup stops and says what to install.
+
 ## One cell from parameters
 
     python -m gesteer cell buf --nx 1 --itail 100u --swing 0.3 --load rppd --levels 1 --switch on
@@ -56,7 +60,8 @@ where a wider resistor (every 300 uA, for its contacts' current) makes it longer
 | 500 mV | 579 .. 600 uA, 886 .. 900 uA, 1193 .. 1200 uA |
 
 gs_bias builds with rppd at every nx, and not with rsil, whose reference resistor would need
-81 segments. Above 163 uA the tree switch is drawn in fingers.
+81 segments. Above 163 uA the tree switch is drawn in fingers, and the CDL holds one device a
+finger (MN1, MN2, ...), because the kit's KLayout LVS extracts each finger as a device.
 
 The cell is named `gs_<type>_<drive>`, where the drive is itail / 100 uA written with the
 digits it needs and `p` for the point: gs_buf_1 (100 uA), gs_buf_0p5 (50 uA), gs_buf_1p01

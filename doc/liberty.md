@@ -111,11 +111,12 @@ are rail to rail.
 
 signoff's liberty and arcs checks read both files and simulate again at one grid point and at
 every sharp bend of each table, the latch's setup and hold, pin capacitance, leakage and
-energy. signoff's leakage sums every source of its deck, the fixture's gs_bias included, so it
-reads about 506 uW for gs_buf_1 with EN high (the cell alone draws 250 uW) and 256 uW with EN
-low. Those items stand as 'tool:' rows of signoff/pending. tests/test_liberty_figures.py holds
-the leakage against Itail x VCC instead, one delay against 0.69 RL CL and against the bench's
-delay, and one pin capacitance against the netlist. The characteriser's own energy check
+energy. signoff's leakage sums every source that it drives, so the configuration's fixture
+gives gs_bias a supply of its own (`vbiassup vccb VEE {vdd}`): the cell's leakage then leaves
+the bias cell out, as the Liberty does, and every leakage item passes at tt and ss. A block's
+power adds each gs_bias once. tests/test_liberty_figures.py also holds the leakage against
+Itail x VCC, one delay against 0.69 RL CL and against the bench's delay, and one pin
+capacitance against the netlist. The characteriser's own energy check
 compares the supply charge of every edge with C dV.
 
 The characterisation of the four cells at both corners is 76 ngspice runs, one thread each,
