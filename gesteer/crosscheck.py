@@ -283,14 +283,16 @@ def drawn_capacitance(part: Part, area: float, perimeter: float) -> float:
 
 
 def filter_parts(found: dict, inner: str = "VCCI", supply: str = "VCC") -> tuple:
-    """(Rf, Cf): the one resistor from SUPPLY to INNER and the one cap_cmim on INNER."""
+    """(Rf, [Cf]): the one resistor from SUPPLY to INNER and the cap_cmim on INNER, one or
+    several in parallel."""
     rf = [p for p in found.values() if p.model in bench.RES_MODELS
           and set(p.nodes[:2]) == {inner, supply}]
     cf = [p for p in found.values() if p.model == "cap_cmim" and inner in p.nodes[:2]]
-    if len(rf) != 1 or len(cf) != 1:
+    if len(rf) != 1 or not cf:
         raise CrossCheckError(f"the cell has {len(rf)} filter resistors from {supply} to "
-                              f"{inner} and {len(cf)} cap_cmim on {inner}, not one each")
-    return rf[0], cf[0]
+                              f"{inner} and {len(cf)} cap_cmim on {inner}, not one and at "
+                              f"least one")
+    return rf[0], cf
 
 
 def chain(found: dict, start: str, end: str, models=bench.RES_MODELS) -> list:
@@ -588,10 +590,10 @@ def frequency(t, v, after, swing) -> float:
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def schematic_cell(cdl_text: str, cell: str, rf_name: str, rf_ohm: float, cf_name: str,
-                   cf_farad: float) -> str:
-    """The cell's CDL for ngspice, its filter resistor and capacitor replaced by an ideal
-    resistor and capacitor of the given values."""
+def schematic_cell(cdl_text: str, cell: str, rf_name: str, rf_ohm: float,
+                   cf_farads: dict) -> str:
+    """The cell's CDL for ngspice, its filter resistor and capacitors (name -> F) replaced by
+    an ideal resistor and capacitors of the given values."""
     out, replaced, inside = [], set(), False
     for line in spice.as_subcircuit_calls(cdl_text).splitlines():
         words = line.split()
@@ -599,14 +601,14 @@ def schematic_cell(cdl_text: str, cell: str, rf_name: str, rf_ohm: float, cf_nam
             inside = words[1:2] == [cell]
         elif words and words[0].lower().startswith(".ends"):
             inside = False
-        elif inside and words and words[0] in (rf_name, cf_name):
+        elif inside and words and (words[0] == rf_name or words[0] in cf_farads):
             if len(words) < 3 or words[0] in replaced:
                 raise CrossCheckError(f"{cell}: unreadable or repeated {words[0]} in the CDL")
-            value = f"{rf_ohm:.6g}" if words[0] == rf_name else f"{cf_farad:.6g}"
+            value = f"{rf_ohm:.6g}" if words[0] == rf_name else f"{cf_farads[words[0]]:.6g}"
             line = f"{'R' if words[0] == rf_name else 'C'}{words[0]} {words[1]} {words[2]} {value}"
             replaced.add(words[0])
         out.append(line)
-    missing = {rf_name, cf_name} - replaced
+    missing = {rf_name, *cf_farads} - replaced
     if missing:
         raise CrossCheckError(f"the CDL of {cell} has no {', '.join(sorted(missing))}")
     return "\n".join(out) + "\n"
@@ -898,12 +900,12 @@ def run_checks(work: Path) -> dict:
 
     def ripple():
         period = 1 / (figure(figures, "fmax_ghz") * 1e9)
-        rf_part, cf_part = filter_parts(found)
+        rf_part, cf_parts = filter_parts(found)
         area, perimeter = kit_mim(CORNER)
         rf = drawn_resistance(rf_part, sheet, head)
-        cf = drawn_capacitance(cf_part, area, perimeter)
-        text = schematic_cell(cdl.write(circuits.make(params)), CELL, rf_part.name, rf,
-                              cf_part.name, cf)
+        farads = {p.name: drawn_capacitance(p, area, perimeter) for p in cf_parts}
+        cf = sum(farads.values())
+        text = schematic_cell(cdl.write(circuits.make(params)), CELL, rf_part.name, rf, farads)
         schematic = bench.Setup(setup.corner, setup.vdd, setup.temp, setup.header,
                                 {**setup.netlists, CELL: text}, folders["second"])
         record, _ = buf_bench.toggle(schematic, second, params, bench.read_subckt(text, CELL),
@@ -911,10 +913,13 @@ def run_checks(work: Path) -> dict:
         after = buf_bench.TOGGLE_PERIODS / 2 * period
         pct = measure.ripple_pct(record["time"], record["icc"], period, after)
         rf_w, rf_l = drawn_size(rf_part)
-        cf_w, cf_l = drawn_size(cf_part)
+        sizes = [drawn_size(p) for p in cf_parts]
+        cf_size = " + ".join(f"{w:g} x {l:g} um" for w, l in sizes)
+        cf_text = (f"{cf_parts[0].name} an ideal {cf * 1e12:.4g} pF" if len(cf_parts) == 1 else
+                   f"{', '.join(farads)} ideal capacitors of {cf * 1e12:.4g} pF in all")
         how = (f"second simulation: the CDL of {CELL} (gesteer.cdl of gesteer.circuits.make) "
                f"with {rf_part.name} an ideal {rf:.4g} ohm ({rf_l:g}/{rf_w:g} um of rppd) and "
-               f"{cf_part.name} an ideal {cf * 1e12:.4g} pF ({cf_w:g} x {cf_l:g} um of cap_cmim "
+               f"{cf_text} ({cf_size} of cap_cmim "
                f"at {area * 1e15:g} fF/um2 and {perimeter * 1e18:g} aF/um), all five stages of "
                f"the bench's chain at its fmax, {buf_bench.TOGGLE_PERIODS} periods, the last "
                f"half judged")

@@ -428,15 +428,22 @@ def needed(cell: str) -> list:
 def filter_text(params, circuit, hangs: str, draws: str) -> str:
     """The paragraph on the supply filter: what hangs from VCCI and what draws from Cf."""
     drop = f"{design.V_FILTER * 1e3:g} mV"
-    rf, cf = circuit.device("RF"), circuit.device("CF")
-    cf_w, cf_l = cf.params["w"] * 1e6, cf.params["l"] * 1e6
-    farad = design.CMIM_DENSITY * cf_w * cf_l * 1e-12
+    rf, caps = circuit.device("RF"), circuit.filter_caps()
+    if not caps:
+        raise KeyError("CF")
+    widths = [c.params["w"] * 1e6 for c in caps]
+    cf_l = caps[0].params["l"] * 1e6
+    farad = design.CMIM_DENSITY * sum(widths) * cf_l * 1e-12
+    if len(caps) == 1:
+        what = f"a cap_cmim of {farad * 1e12:.2f} pF, {widths[0]:g} um x {cf_l:g} um"
+    else:
+        what = (f"{len(caps)} cap_cmim in parallel, {farad * 1e12:.2f} pF in all, "
+                f"{' + '.join(f'{w:g}' for w in widths)} um x {cf_l:g} um side by side")
     return (f"{hangs} from an inner supply node VCCI, which Rf (an rppd of "
             f"{design.V_FILTER / params.cell_current:.0f} ohm, {rf.params['w'] * 1e6:g} um "
-            f"wide) feeds from VCC with a drop of {drop}, and which Cf (a cap_cmim of "
-            f"{farad * 1e12:.2f} pF, {cf_w:g} um x {cf_l:g} um, over the cell on Metal5 and "
-            f"TopMetal1) holds. The charge that {draws} draw at each crossing comes from Cf, so "
-            f"the current at the VCC pin stays nearly constant.")
+            f"wide) feeds from VCC with a drop of {drop}, and which Cf ({what}, over the cell "
+            f"on Metal5 and TopMetal1) holds. The charge that {draws} draw at each crossing "
+            f"comes from Cf, so the current at the VCC pin stays nearly constant.")
 
 
 def en_text(outputs, lost=False) -> str:

@@ -54,6 +54,8 @@ RC_FMAX_MIN = 0.8              # Rf Cf x fmax that keeps the ripple at 5 %
 RC_FMAX_AIM = 2.0              # Rf Cf x fmax aimed at
 CMIM_DENSITY = 1.5e-3          # F/m2 of cap_cmim
 CMIM_MIN_W = 1.14              # um, MIM.a
+CMIM_MIN_AREA = 1.3            # um2 of one cap_cmim, MIM.f
+CMIM_MAX_AREA = 5625.0         # um2 of one cap_cmim, MIM.g
 
 # Hand model of the top rate: a stage reaches 80 % of its swing in 3.3 of its delays,
 # and the delay is 0.69 RL CL. CL holds the output's wiring and junctions per emitter
@@ -280,6 +282,7 @@ class FilterSizes:
     cf: float                  # F
     cf_w: float                # um, MIM width
     cf_l: float                # um, MIM height
+    cf_widths: tuple           # um, cf_w as the cap_cmim side by side
 
 
 def fmax_estimate(p: CellParams) -> float:
@@ -300,4 +303,34 @@ def filter_sizes(p: CellParams, mim_l: float) -> FilterSizes:
     cf = RC_FMAX_AIM / (fmax * rf)
     cf_w = max(CMIM_MIN_W, up(cf / (CMIM_DENSITY * mim_l * 1e-12)))
     return FilterSizes(vf=V_FILTER, rf=rf, rf_w=w, rf_l=l, fmax=fmax,
-                       cf=CMIM_DENSITY * cf_w * mim_l * 1e-12, cf_w=cf_w, cf_l=mim_l)
+                       cf=CMIM_DENSITY * cf_w * mim_l * 1e-12, cf_w=cf_w, cf_l=mim_l,
+                       cf_widths=mim_widths(cf_w, mim_l))
+
+
+def mim_widths(width: float, height: float) -> tuple:
+    """A MIM width um wide and height um high as the fewest cap_cmim side by side that each
+    keep within MIM.g. The widths stay on the grid and add up to width exactly."""
+    for name, x in (("width", width), ("height", height)):
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise ValueError(f"MIM {name} {x!r} is not a number")
+        if x < CMIM_MIN_W - 1e-9:
+            raise ValueError(f"MIM {name} {x:g} um is under MIM.a's {CMIM_MIN_W} um")
+        if abs(x / tech.GRID - round(x / tech.GRID)) > 1e-6:
+            raise ValueError(f"MIM {name} {x:g} um is off the {tech.GRID} um grid")
+
+    # fewest devices, then the grid steps shared out as evenly as they go
+    widest = round(math.floor(round(CMIM_MAX_AREA / height / tech.GRID, 6)) * tech.GRID, 3)
+    if widest < CMIM_MIN_W - 1e-9:
+        raise ValueError(f"a MIM {height:g} um high is over MIM.g's {CMIM_MAX_AREA:g} um2 "
+                         f"at MIM.a's {CMIM_MIN_W} um width")
+    steps, widest_steps = round(width / tech.GRID), round(widest / tech.GRID)
+    count = math.ceil(steps / widest_steps)
+    base, extra = divmod(steps, count)
+    widths = tuple(round((base + (k < extra)) * tech.GRID, 3) for k in range(count))
+
+    # every device within MIM.a and MIM.f
+    for w in widths:
+        if w < CMIM_MIN_W - 1e-9 or w * height < CMIM_MIN_AREA - 1e-9:
+            raise ValueError(f"a cap_cmim {w:g} x {height:g} um (of a MIM {width:g} um wide) "
+                             f"is under MIM.a or MIM.f")
+    return widths

@@ -63,6 +63,7 @@ TM1_W = 1.64              # TM1.a
 TM1_SPACE = 1.64          # TM1.b
 M5_ENC_MIM = 0.60         # MIM.c
 TM1_MIM_SPACE = 0.60      # MIM.e
+MIM_ENC_TV1 = 0.36        # MIM.d
 
 # Current densities at 105 C (the kit's process specification, section 2.15). The metals
 # keep 20 % back for 125 C.

@@ -293,15 +293,21 @@ Cext_1 VCCI VEE 1f
 
 def test_filter_parts_and_their_values(tmp_path):
     found = cc.parts(write(tmp_path, FILTERED), "cell")
-    rf, cf = cc.filter_parts(found)
+    rf, (cf,) = cc.filter_parts(found)
     assert (rf.name, cf.name) == ("XRF", "XCF")
     assert cc.drawn_resistance(rf, 260.0, 35.0) == pytest.approx(260 * 1.38 + 140)
     assert cc.drawn_capacitance(cf, 1.5e-15, 40e-18) == pytest.approx(
         1.5e-15 * 32.075 * 13.32 + 40e-18 * 2 * (32.075 + 13.32))
+
+    # a Cf split into several cap_cmim is read whole
     two = FILTERED.replace("Cext_1", "XCF2 VCCI VEE cap_cmim w=1e-06 l=1e-06\nCext_1")
+    rf, caps = cc.filter_parts(cc.parts(write(tmp_path, two), "cell"))
+    assert [p.name for p in caps] == ["XCF", "XCF2"]
+
     without = FILTERED.replace("XRF VCCI VCC", "XRF VCCI VB")
-    for text in (two, without, NETLIST):
-        with pytest.raises(CrossCheckError, match="not one each"):
+    no_cap = FILTERED.replace("XCF VCCI VEE cap_cmim", "XCF VB VEE cap_cmim")
+    for text in (without, no_cap, NETLIST):
+        with pytest.raises(CrossCheckError, match="not one and at least one"):
             cc.filter_parts(cc.parts(write(tmp_path, text), "cell"))
 
 
@@ -313,7 +319,7 @@ def test_kit_mim_reads_the_kit():
 
 def test_schematic_cell_has_an_ideal_filter():
     text = cdl.write(circuits.make(CellParams.checked(type="buf")))
-    out = cc.schematic_cell(text, "gs_buf_1", "XRF", 498.8, "XCF", 6.4449e-13)
+    out = cc.schematic_cell(text, "gs_buf_1", "XRF", 498.8, {"XCF": 6.4449e-13})
     lines = out.splitlines()
     assert "RXRF VCCI VCC 498.8" in lines and "CXCF VCCI VEE 6.4449e-13" in lines
     assert not any(line.startswith(("XRF ", "XCF ", "MMN ")) for line in lines)
@@ -328,7 +334,7 @@ def test_schematic_cell_has_an_ideal_filter():
 def test_schematic_cell_refuses_a_missing_or_repeated_part(edit, says):
     text = edit(cdl.write(circuits.make(CellParams.checked(type="buf"))))
     with pytest.raises(CrossCheckError, match=says):
-        cc.schematic_cell(text, "gs_buf_1", "XRF", 498.8, "XCF", 6.4449e-13)
+        cc.schematic_cell(text, "gs_buf_1", "XRF", 498.8, {"XCF": 6.4449e-13})
 
 
 def test_probe_cell_moves_the_loads_behind_a_zero_volt_source(tmp_path):

@@ -279,12 +279,12 @@ def test_mim_that_does_not_fit_is_refused():
     cf = circuits.make(CellParams("buf")).device("CF")
     w = cf.params["w"] * 1e6
     with pytest.raises(ValueError, match="does not fit a cell"):
-        F.draw_cf(Drawer("t"), cf, F.width_for_mim(w) - T.SITE_W)
+        F.draw_cf(Drawer("t"), [cf], F.width_for_mim(w) - T.SITE_W)
     # a MIM of another height than the tile's
     import dataclasses
     short = dataclasses.replace(cf, params=dict(cf.params, l=(T.MIM_L - 0.005) * 1e-6))
     with pytest.raises(ValueError, match="not the tile's 13.32 um"):
-        F.draw_cf(Drawer("t"), short, F.width_for_mim(w))
+        F.draw_cf(Drawer("t"), [short], F.width_for_mim(w))
 
 
 def test_rf_just_under_the_kit_minimum_is_drawn_wider(tmp_path):

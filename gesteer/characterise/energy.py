@@ -79,11 +79,10 @@ def data_row(entries, what) -> tuple:
 
 def en_hand(params) -> tuple:
     """(Cf Vf, the output's own capacitance, the cell's current) from the cell's circuit."""
-    try:
-        filter_cap = circuits.make(params).device("CF")
-    except KeyError:
-        raise MeasureError(f"{params.name}: no filter capacitor CF in the circuit") from None
-    cf = design.CMIM_DENSITY * filter_cap.params["w"] * filter_cap.params["l"]
+    caps = circuits.make(params).filter_caps()
+    if not caps:
+        raise MeasureError(f"{params.name}: no filter capacitor CF in the circuit")
+    cf = sum(design.CMIM_DENSITY * c.params["w"] * c.params["l"] for c in caps)
     return cf * design.V_FILTER, design.CL_PER_EMITTER * params.nx, params.cell_current
 
 

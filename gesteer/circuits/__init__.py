@@ -40,6 +40,10 @@ class Circuit:
                 return d
         raise KeyError(name)
 
+    def filter_caps(self) -> list:
+        """Cf of the supply filter: the one cap_cmim CF, or CF1, CF2, ... in parallel."""
+        return [d for d in self.devices if d.model == "cap_cmim" and d.role == "filter"]
+
     def nets(self) -> list:
         seen = []
         for d in self.devices:

@@ -50,12 +50,16 @@ def npn_params(s):
 
 
 def filter_devices(p):
-    """The supply filter of a switching cell: Rf from VCC to VCCI, Cf from VCCI to VEE."""
+    """The supply filter of a switching cell: Rf from VCC to VCCI, Cf from VCCI to VEE. Cf
+    is one cap_cmim CF, or CF1, CF2, ... in parallel where one device would be over MIM.g."""
     f = filter_sizes(p, template.MIM_L)
-    return [Device("RF", "rppd", {"A": "VCCI", "B": "VCC", "BN": "VEE"},
-                   {"w": f.rf_w * 1e-6, "l": f.rf_l * 1e-6}, "filter"),
-            Device("CF", "cap_cmim", {"PLUS": "VCCI", "MINUS": "VEE"},
-                   {"w": f.cf_w * 1e-6, "l": f.cf_l * 1e-6}, "filter")]
+    count = len(f.cf_widths)
+    names = ["CF"] if count == 1 else [f"CF{k + 1}" for k in range(count)]
+    rf = Device("RF", "rppd", {"A": "VCCI", "B": "VCC", "BN": "VEE"},
+                {"w": f.rf_w * 1e-6, "l": f.rf_l * 1e-6}, "filter")
+    return [rf] + [Device(name, "cap_cmim", {"PLUS": "VCCI", "MINUS": "VEE"},
+                          {"w": w * 1e-6, "l": f.cf_l * 1e-6}, "filter")
+                   for name, w in zip(names, f.cf_widths)]
 
 
 def load_chain(name, out, load, s):

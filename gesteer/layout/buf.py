@@ -121,20 +121,18 @@ def close(d, c, devices_w, foot, vcci, rf):
     """Set the width, run the tail's foot to the ring, draw Cf over the cell, join VCCI and
     draw the tile."""
     # Widen the cell where Cf's MIM and its island need more than the devices.
-    cf = c.device("CF")
-    mim_w = supply_filter.width_for_mim(cf.params["w"] * 1e6)
+    caps = c.filter_caps()
+    mim_w = supply_filter.width_for_mim(sum(cap.params["w"] * 1e6 for cap in caps), len(caps))
     width = max(devices_w, mim_w)
     if mim_w > devices_w:
-        d.note = (f"drawn {width:.2f} um wide, the width that Cf's MIM "
-                  f"({cf.params['w'] * 1e6:g} x {cf.params['l'] * 1e6:g} um) sets; "
-                  f"its devices need {devices_w:.2f} um")
+        d.note = supply_filter.mim_note(caps, width, devices_w)
 
     # tail foot to the ring's right strip (VEE); several fingers reach the VEE rail themselves
     if foot is not None:
         d.rect("Metal1", foot.x0, foot.y0, width - T.TAP_W + 0.05, foot.y1)
 
     # Cf over the cell, VCCI on Metal2
-    supply_filter.draw_cf(d, cf, width)
+    supply_filter.draw_cf(d, caps, width)
     supply_filter.join_vcci(d, vcci, rf.t["A"].cy, width)
 
     # tile

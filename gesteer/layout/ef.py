@@ -125,24 +125,22 @@ def draw(circuit, params=None):
 
     # Move everything right by whole sites where Cf's MIM is wider than the devices, so
     # that the switch's source strap to the right strip stays short.
-    CF = c.device("CF")
-    mim_w = supply_filter.width_for_mim(CF.params["w"] * 1e6)
+    caps = c.filter_caps()
+    mim_w = supply_filter.width_for_mim(sum(cap.params["w"] * 1e6 for cap in caps), len(caps))
     width = max(devices_w, mim_w)
     shift = round(width - devices_w, 3)
     if shift:
         d.top.transform(db.Trans(db.Vector(nm(shift), 0)))
         vcci = [b.moved(shift, 0) for b in vcci]
         foot = foot.moved(shift, 0) if foot is not None else None
-        d.note = (f"drawn {width:.2f} um wide, the width that Cf's MIM "
-                  f"({CF.params['w'] * 1e6:g} x {CF.params['l'] * 1e6:g} um) sets; "
-                  f"its devices need {devices_w:.2f} um")
+        d.note = supply_filter.mim_note(caps, width, devices_w)
 
     # strap the switch's source, or REN's head, to the ring's right strip (VEE)
     if foot is not None:
         d.rect("Metal1", foot.x0, foot.y0, width - T.TAP_W + 0.05, foot.y1)
 
     # draw Cf over the cell and join VCCI on Metal2
-    supply_filter.draw_cf(d, CF, width)
+    supply_filter.draw_cf(d, caps, width)
     supply_filter.join_vcci(d, vcci, y_bus, width)
 
     # draw the tile

@@ -13,6 +13,11 @@ Y_ISLAND = round(T.VB_Y + 2 * T.ROW_PITCH, 3)          # 8.40
 # Land the bottom plate's vias in the plate's lower ring, over the VEE rail and under no MIM.
 Y_VEE_STACK = round((T.M5_EDGE + T.MIM_EDGE) / 2, 3)  # 0.60
 
+# Space the MIMs of a split Cf so that their top plates keep TM1.b apart. The kit's PCell
+# draws a top plate up to TV1.d - MIM.d = 0.06 um past its MIM. The bottom plates are then
+# 0.56 um apart.
+MIM_GAP = round(tech.TM1_SPACE + 2 * (tech.TM1_ENC_TV1 - tech.MIM_ENC_TV1), 3)   # 1.76
+
 
 def island_x(width: float) -> float:
     """Centre of the TopVia1 island, as far right as TopMetal1's edge keep-out allows."""
@@ -24,11 +29,24 @@ def mim_right(width: float) -> float:
     return round(island_x(width) - ISLAND_HALF - tech.MN_SPACE_WIDE - tech.M5_ENC_MIM, 3)
 
 
-def width_for_mim(cf_w: float) -> float:
-    """The cell width (whole sites) that a MIM cf_w um wide needs, with its island."""
-    span = (T.MIM_EDGE + cf_w + tech.M5_ENC_MIM + tech.MN_SPACE_WIDE + ISLAND_HALF
-            + TM1_HALF + T.TM1_EDGE)
+def width_for_mim(cf_w: float, count: int = 1) -> float:
+    """The cell width (whole sites) that a MIM cf_w um wide needs, drawn as count cap_cmim
+    side by side, with its island."""
+    span = (T.MIM_EDGE + cf_w + MIM_GAP * (count - 1) + tech.M5_ENC_MIM + tech.MN_SPACE_WIDE
+            + ISLAND_HALF + TM1_HALF + T.TM1_EDGE)
     return T.width_for(span)
+
+
+def mim_note(caps, width: float, devices_w: float) -> str:
+    """The build's line on a cell that Cf's MIM makes wider than its devices."""
+    l = caps[0].params["l"] * 1e6
+    if len(caps) == 1:
+        size = f"{caps[0].params['w'] * 1e6:g} x {l:g} um"
+    else:
+        size = (f"{len(caps)} cap_cmim of "
+                + " + ".join(f"{c.params['w'] * 1e6:g}" for c in caps) + f" x {l:g} um")
+    return (f"drawn {width:.2f} um wide, the width that Cf's MIM ({size}) sets; its devices "
+            f"need {devices_w:.2f} um")
 
 
 def draw_rf(d, dev, x, y0):
@@ -69,33 +87,42 @@ def join_vcci(d, heads, y_bus, width):
     return x_island
 
 
-def draw_cf(d, dev, width):
-    """Cf's cmim right-aligned to its island, the top plate on the island through TopMetal1
-    and TopVia1, the bottom plate down to the VEE rail. Returns the device."""
-    w = dev.params["w"] * 1e6
-    l = dev.params["l"] * 1e6
-    if abs(l - T.MIM_L) > 1e-6:
-        raise ValueError(f"{dev.name}: MIM {l:.3f} um high, not the tile's {T.MIM_L} um")
-    x1 = mim_right(width)
-    x0 = snap(x1 - w)
-    if x0 < T.MIM_EDGE - 1e-6:
-        raise ValueError(f"{dev.name}: MIM {w:.3f} um wide does not fit a cell {width:.2f} um "
-                         f"wide")
-    params = {"w": f"{w:g}u", "l": f"{l:g}u"}
-    c = d.device(dev.name, "cmim", params, x0, T.MIM_EDGE)
+def draw_cf(d, caps, width):
+    """Cf's cmim side by side, the last right-aligned to the island, their top plates on the
+    island through one TopMetal1 strip and TopVia1, each bottom plate down to the VEE rail.
+    Returns the devices."""
+    l = caps[0].params["l"] * 1e6
+    if any(abs(c.params["l"] * 1e6 - T.MIM_L) > 1e-6 for c in caps):
+        raise ValueError(f"{caps[0].name}: MIM {l:.3f} um high, not the tile's {T.MIM_L} um")
 
-    # top plate: TopMetal1 from the PCell's plate out to a pad over the island
+    # left edges from the island leftwards
+    x0s, x1 = [], mim_right(width)
+    for c in reversed(caps):
+        x0s.insert(0, snap(x1 - c.params["w"] * 1e6))
+        x1 = x0s[0] - MIM_GAP
+    if x0s[0] < T.MIM_EDGE - 1e-6:
+        span = x0s[-1] + caps[-1].params["w"] * 1e6 - x0s[0]
+        raise ValueError(f"{caps[0].name}: MIM {span:.3f} um wide does not fit a cell "
+                         f"{width:.2f} um wide")
+    placed = []
+    for c, x0 in zip(caps, x0s):
+        params = {"w": f"{c.params['w'] * 1e6:g}u", "l": f"{l:g}u"}
+        placed.append(d.device(c.name, "cmim", params, x0, T.MIM_EDGE))
+
+    # top plates: TopMetal1 from the first PCell's plate across the others to a pad over
+    # the island
     x_island = island_x(width)
-    plus = c.t["PLUS"]
+    plus = placed[0].t["PLUS"]
     d.rect("TopMetal1", plus.x1 - tech.TM1_W, Y_ISLAND - TM1_HALF,
            x_island + TM1_HALF, Y_ISLAND + TM1_HALF)
     d.via("TopVia1", x_island, Y_ISLAND, tech.TV1)
 
-    # bottom plate: a via stack at each end of the lower ring
-    minus = c.t["MINUS"]
-    for x in (snap(minus.x0 + 1.0), snap(minus.x1 - 1.0)):
-        d.via1(x, Y_VEE_STACK, m1=False, m2=False)
-        for cut, metal in (("Via2", "Metal2"), ("Via3", "Metal3"), ("Via4", "Metal4")):
-            d.pad(metal, x, Y_VEE_STACK)
-            d.via(cut, x, Y_VEE_STACK)
-    return c
+    # bottom plates: a via stack at each end of each lower ring
+    for c in placed:
+        minus = c.t["MINUS"]
+        for x in (snap(minus.x0 + 1.0), snap(minus.x1 - 1.0)):
+            d.via1(x, Y_VEE_STACK, m1=False, m2=False)
+            for cut, metal in (("Via2", "Metal2"), ("Via3", "Metal3"), ("Via4", "Metal4")):
+                d.pad(metal, x, Y_VEE_STACK)
+                d.via(cut, x, Y_VEE_STACK)
+    return placed

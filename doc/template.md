@@ -63,7 +63,7 @@ nothing above Metal3.
 | VCCI | Metal2 at the loads' lower heads (y = 8.14 um), from the RLN chain through the RLP chain and Rf to the island stack; a riser from a chain's upper head when the chain has an odd number of segments | the Metal2 pins end below y = 6.5 um; the VB stack's Metal2 ends at 7.71 um |
 | island stack | Via2, Metal3, Via3, Metal4, Via4 at (W - 1.64 um, 8.40 um), pads 0.40 um square | the Metal3 pad keeps 0.43 um from the VB track; Mn.d (0.144 um2) |
 | plate stacks | Via1 to Via4 at y = 0.60 um, 1.0 um in from each end of the plate, pads 0.40 um square, the Via1 on the VEE rail | the plate's lower ring (y = 0.30 to 0.90 um) is the only part over the rail and under no MIM; the flipped row's stacks are 0.80 um away |
-| Metal4 | the pads of the three stacks only | Metal4 stays free for a block's signals |
+| Metal4 | the pads of the stacks only | Metal4 stays free for a block's signals |
 
 A cell is as wide as its devices need, in whole sites. Where Cf's MIM with its island and
 edge keep-outs needs more (the MIM's width plus 3.69 um, rounded up to whole sites), the
@@ -78,6 +78,20 @@ At the default 0.3 V and nx 1 the devices set 35.52 um from 20 to 33 uA (five de
 segments), and from 34 uA every buf cell is as wide as its MIM sets. Cf grows with nx as well,
 because the hand model's load holds 9.8 fF for each emitter, so gs_buf_1_x10 is 313.44 um wide
 where its devices need 96.48 um.
+
+One cap_cmim may hold at most 5625 um2 of MIM (MIM.g), which is 422.295 um of width at the
+tile's height. A wider Cf is drawn as the fewest cap_cmim that keep within it, in parallel
+(CF1, CF2, ... in the CDL, where one device is CF). Their widths differ by at most one 5 nm
+grid step and add up to Cf's width, so the capacitance is unchanged. The MIMs stand side by
+side 1.76 um apart, so that their top plates keep TM1.b, because the kit's cmim draws its top
+plate up to 0.06 um past the MIM. The TopMetal1 strap runs from the first top plate across
+the others to the island, and each bottom plate has its own two stacks. Each device adds
+1.76 um to the width that the MIM sets, and the note gives every width:
+
+    gs_ef_0p26_x6_s443: drawn 552.48 um wide, the width that Cf's MIM (2 cap_cmim of 273.46 + 273.46 x 13.32 um) sets; its devices need 111.84 um
+
+Cf is largest in gs_ef_6p72_x10_s500 (nx 10, 672 uA, 500 mV, with either load and the switch
+on or off): 1055.32 um as three cap_cmim, in a cell 1062.72 um wide.
 
 ## Emitter followers
 
