@@ -43,7 +43,7 @@ lib: liberty
 	$(MAKE) views
 
 # Treat pytest's exit 5 (no test collected) as the failure it is.
-# Extract first, because the bench tests simulate build/pex.
+# Extract first, because the tests read build/pex and some simulate it.
 check: pex
 	rc=0; $(PYTHON) -m pytest -q || rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "check: pytest collected no tests" >&2; fi; \

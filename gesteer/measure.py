@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+# a line of plain numbers, each as NUMBER reads it
+_PLAIN = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+NUMBER_ROW = re.compile(rf"\s*{_PLAIN}(?:\s+{_PLAIN})*\s*")
 NOT_FINITE = {"nan", "+nan", "-nan", "inf", "+inf", "-inf", "infinity", "+infinity", "-infinity"}
 
 # wrdata prints times to nine digits, so a step may read up to this fraction over its bound
@@ -69,8 +72,13 @@ def read_wrdata(path, names) -> dict:
         if len(fields) != len(header):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, the header has "
                                f"{len(header)}")
-        rows.append([_number(field, f"{path}:{number}: {name}")
-                     for field, name in zip(fields, header)])
+        # Match the whole row first, because a field at a time is slow on long records, and
+        # read a row that fails field by field to name the bad one.
+        if NUMBER_ROW.fullmatch(line):
+            rows.append([float(field) for field in fields])
+        else:
+            rows.append([_number(field, f"{path}:{number}: {name}")
+                         for field, name in zip(fields, header)])
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} rows of data, at least 2 are needed")
     data = np.array(rows)

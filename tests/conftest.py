@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -54,3 +55,92 @@ def fake_build(monkeypatch):
     mod.build_cell = build_cell
     monkeypatch.setitem(sys.modules, "gesteer.build", mod)
     return calls
+
+
+@pytest.fixture
+def spice_stand_in(monkeypatch):
+    """Every spice.Runner made in the test is a spice_stand_in.Runner, which writes and counts
+    each deck and checks it against the level rule without starting ngspice. Returns the
+    runners in the order they were made."""
+    from gesteer import spice
+    from spice_stand_in import Runner
+    made = []
+
+    def make(folder, timeout=None):
+        made.append(Runner(folder))
+        return made[-1]
+    monkeypatch.setattr(spice, "Runner", make)
+    return made
+
+
+class Background:
+    """Runs handed to worker threads that start them two at a time, in the order queued,
+    each in a new Python apart from pytest, so that they use the cores that the tests leave
+    idle. The environment is the session's at its start, and no test's change to a module
+    reaches a run."""
+
+    def __init__(self, workers=2):
+        self.pool = ThreadPoolExecutor(max_workers=workers)
+        self.runs = {}
+        self.processes = []
+        self.stopped = False
+        self.env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+
+    def add(self, name, module, function, folder):
+        """Queue MODULE.FUNCTION(FOLDER), with its output in FOLDER/log.txt."""
+        code = ("import sys; sys.path[:0] = sys.argv[1:3]; import importlib; "
+                "getattr(importlib.import_module(sys.argv[3]), sys.argv[4])(sys.argv[5])")
+        command = [PYTHON, "-c", code, str(Path(__file__).parent), str(ROOT), module,
+                   function, str(folder)]
+        self.runs[name] = (folder, self.pool.submit(self._run, command, folder))
+
+    def _run(self, command, folder):
+        if self.stopped:
+            raise RuntimeError("the session stopped before the run started")
+        with open(folder / "log.txt", "w") as log:
+            process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT,
+                                       env=self.env)
+        self.processes.append(process)
+        return process.wait()
+
+    def stop(self):
+        self.stopped = True
+        self.pool.shutdown(wait=False, cancel_futures=True)
+        for process in self.processes:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+        self.pool.shutdown(wait=True)
+
+
+@pytest.fixture(scope="session", autouse=True)
+def background(request, tmp_path_factory):
+    """The slow runs of external tools that the selected tests need, queued at the first test
+    in the order the tests come. A test module names them in BACKGROUND = {fixture:
+    function}: when a selected test uses the fixture, the module's function(folder) is
+    queued with a folder of its own, and the fixture waits for it with
+    finished(background, fixture)."""
+    runs = Background()
+    for item in request.session.items:
+        for name, function in getattr(item.module, "BACKGROUND", {}).items():
+            if name in item.fixturenames and name not in runs.runs:
+                runs.add(name, item.module.__name__, function, tmp_path_factory.mktemp(name))
+    yield runs
+    runs.stop()
+
+
+def finished(background, name, timeout):
+    """The folder of background run NAME once it has ended well; fails the test with the
+    run's log otherwise."""
+    folder, future = background.runs[name]
+    print(f"{name}: waiting for the run queued with the session", flush=True)
+    try:
+        code = future.result(timeout=timeout)
+    except TimeoutError:
+        background.stop()
+        pytest.fail(f"{name}: the run did not end in {timeout:g} s (log: {folder / 'log.txt'})")
+    log = (folder / "log.txt").read_text(errors="replace")
+    print(log, flush=True)
+    if code != 0:
+        pytest.fail(f"{name}: the run exited {code}:\n{log}")
+    return folder

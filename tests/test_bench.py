@@ -3,6 +3,7 @@ import importlib.util
 
 import pytest
 
+import spice_stand_in as stand_in
 from conftest import ROOT
 from gesteer import bench
 from gesteer.bench import BenchError, Instance
@@ -136,29 +137,48 @@ def extracted_or_fail(*cells):
             pytest.fail(f"{bench.extracted(cell)} is missing: run `make pex` first")
 
 
-def test_bias_bench_at_tt(tmp_path):
+# The bench tests below run each bench's whole flow on build/pex with the spice_stand_in
+# module in place of ngspice, so they count the bench's runs and check its decks against the
+# level rule in a few seconds. signoff judges the simulated figures at every corner.
+
+PROBES = [f"probe_{k}" for k in range(1, bench.FMAX_STEPS + 1)]
+
+
+def assert_stand_in_figures(figures, cell, fmax):
+    """The bench reads back the stand-in's own swing, the stage delay of CELL within one
+    time step of the slow runs, and the top rate FMAX within 3 %."""
+    step = 1 / bench.SLOW_HZ / bench.STEPS_A_PERIOD
+    assert figures["swing_err_pct"] == pytest.approx(0, abs=1e-6)
+    assert abs(figures["delay_ps"] * 1e-12 - stand_in.delay(cell)) <= step
+    assert figures["fmax_ghz"] * 1e9 == pytest.approx(fmax, rel=0.03)
+
+
+def test_bias_bench_at_tt(tmp_path, spice_stand_in):
     extracted_or_fail("gs_bias", "gs_buf_1")
+    print("gs_bias bench at tt, ngspice stood in for")
     figures = load_bench("gs_bias").figures(bench.local_setup("gs_bias", "tt", tmp_path,
                                                               others=("gs_buf_1",)))
     print(figures)
     assert "VAP a_p 0 2.45\n" in (tmp_path / "dc.sp").read_text()
     assert figures["runs"] == 1
-    assert -10 < figures["itail_err_pct"] < 10
-    assert 0.3 < figures["soa_ratio"] < figures["soa_hi_ratio"] < 1
+    assert [runner.names for runner in spice_stand_in] == [["dc"]]
+    # signoff's rows gs_bias_itail, gs_bias_soa and gs_bias_soa_hi judge the simulated figures
+    assert figures["itail_err_pct"] == pytest.approx(
+        100 * (stand_in.CURRENT - bench.design.IREF) / bench.design.IREF)
 
 
-def test_buf_bench_at_tt_counts_its_runs(tmp_path):
+def test_buf_bench_at_tt_counts_its_runs(tmp_path, spice_stand_in):
     extracted_or_fail("gs_bias", "gs_buf_1")
+    print("gs_buf_1 bench at tt, ngspice stood in for")
     buf = load_bench("gs_buf_1")
     figures = buf.figures(bench.local_setup("gs_buf_1", "tt", tmp_path))
     print(figures)
     assert "VAP a_p 0 2.45\n" in (tmp_path / "dc.sp").read_text()
     assert figures["runs"] == 6 + bench.FMAX_STEPS == 12
-    assert -10 < figures["swing_err_pct"] < 10
-    assert 10 < figures["delay_ps"] < 60
-    assert bench.BRACKET[0] < figures["fmax_ghz"] * 1e9 * figures["delay_ps"] * 1e-12 * 6.6 \
-        < bench.BRACKET[1]
-    assert figures["soa_ratio"] < figures["soa_hi_ratio"] < 1
+    assert [runner.names for runner in spice_stand_in] == [
+        ["dc", "slow", "kit_slow", *PROBES, "toggle", "kit_toggle", "toggle_hi"]]
+    # signoff's rows gs_buf_1_swing, _delay, _fmax, _soa and _soa_hi judge the simulated figures
+    assert_stand_in_figures(figures, "gs_buf_1", stand_in.top_rate("gs_buf_1"))
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -1,8 +1,9 @@
 """The bench of gs_ef_1."""
 import pytest
 
+import spice_stand_in as stand_in
 from conftest import ROOT
-from test_bench import extracted_or_fail, load_bench
+from test_bench import PROBES, assert_stand_in_figures, extracted_or_fail, load_bench
 from gesteer import bench, cdl, circuits, spice
 from gesteer.bench import BenchError
 from gesteer.levels import LevelError
@@ -218,15 +219,17 @@ def test_sources_with_missing_or_dead_input_fail(on, off, meters, says):
 
 # ------------------------------------------------------------------ the bench itself
 
-def test_bench_at_tt_on_the_schematic_counts_its_runs(tmp_path):
+def test_bench_at_tt_on_the_schematic_counts_its_runs(tmp_path, spice_stand_in):
     extracted_or_fail("gs_bias", "gs_buf_1")
     setup = schematic_setup(tmp_path, extracted=True)
-    print("gs_ef_1 bench at tt on its schematic, loaded by gs_mux2_1's schematic")
+    print("gs_ef_1 bench at tt on its schematic, loaded by gs_mux2_1's schematic, ngspice "
+          "stood in for")
     figures = ef.figures(setup)
     print(figures)
     assert figures["runs"] == ef.RUNS == 11
-    assert -10 < figures["swing_err_pct"] < 10
-    assert 0.5 < figures["high_v"] < figures["low_v"] < 1.5
-    assert figures["low_v"] - figures["high_v"] == pytest.approx(0.3, abs=0.03)
-    assert 0 < figures["delay_ps"] < 20
-    assert figures["soa_ratio"] < figures["soa_hi_ratio"] < 1
+    assert [runner.names for runner in spice_stand_in] == [
+        ["dc", "slow", "kit_slow", *PROBES, "toggle", "toggle_hi"]]
+    # signoff's rows gs_ef_1_swing, _delay, _soa, _soa_hi and Y levels judge the simulated figures
+    assert_stand_in_figures(figures, ef.CELL, stand_in.top_rate(ef.DRIVER))
+    assert figures["low_v"] - figures["high_v"] == pytest.approx(
+        bench.cell_params(ef.DRIVER).swing)

@@ -1,12 +1,13 @@
 """Liberty figures against hand values and second simulations."""
 import csv
 import math
-from concurrent.futures import ThreadPoolExecutor
+import pickle
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, finished
 from gesteer import bench, crosscheck as cc, design, liberty, measure, spice
 from gesteer.characterise import arcs, energy, grid, setup
 from gesteer.characterise import library as characterise
@@ -457,16 +458,32 @@ def test_a_pin_with_arcs_and_no_charge_fails():
         energy.check(found, buf_params(), TT)
 
 
-def test_energy_check_on_the_cells_own_runs(buf_netlist, tmp_path):
-    print(f"characteriser's arcs jobs of {CELL} at tt in {tmp_path}")
+def energy_runs(folder):
+    """Run the characteriser's arcs jobs of CELL at tt in FOLDER, one after the other, and
+    pickle their merged results to FOLDER/results.pickle."""
     doc = setup.read()
-    params = buf_params()
-    jobs = [job for job in characterise.jobs(doc, ["tt"], [params]) if job.kind == "arcs"]
     found = arcs.Results()
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        for outcome, _ in pool.map(lambda job: characterise.execute(job, tmp_path), jobs):
-            found.merge(outcome)
-    rows = energy.check(found, params, setup.corners(doc)["tt"])
+    for job in characterise.jobs(doc, ["tt"], [buf_params()]):
+        if job.kind == "arcs":
+            print(f"characteriser's job {job.name} of {CELL} at tt", flush=True)
+            found.merge(characterise.execute(job, Path(folder))[0])
+    (Path(folder) / "results.pickle").write_bytes(pickle.dumps(found))
+
+
+# Queue the characteriser's runs with the session, because they take a core for about a
+# quarter of a minute.
+BACKGROUND = {"energy_results": "energy_runs"}
+
+
+@pytest.fixture(scope="module")
+def energy_results(buf_netlist, background):
+    folder = finished(background, "energy_results", 4 * spice.TIMEOUT_S)
+    return pickle.loads((folder / "results.pickle").read_bytes())
+
+
+def test_energy_check_on_the_cells_own_runs(energy_results):
+    print(f"energy check on the characteriser's arcs runs of {CELL} at tt")
+    rows = energy.check(energy_results, buf_params(), setup.corners(setup.read())["tt"])
     for what, measured, bound in rows:
         print(f"{what}: {measured * 1e15:.3f} fC, bound {bound * 1e15:.3f} fC")
     assert {what.split(":")[0] for what, _, _ in rows} == {

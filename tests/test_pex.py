@@ -1,9 +1,11 @@
 """Extraction with klayout-pex."""
+import json
 import re
 from pathlib import Path
 
 import pytest
 
+from conftest import finished
 from gesteer import pex
 from gesteer.pex import PexError
 
@@ -320,31 +322,34 @@ def test_cli_library_with_a_type_not_built_exits_2(tmp_path, capsys):
 # ------------------------------------------------------------------ klayout-pex itself
 
 T_Q = ".subckt t_q C B E VEE\nXQ1 C B E VEE npn13G2 Nx=1 le=0.9u we=0.07u\n.ends\n"
+T_C_LINE = "XC1 PLUS MINUS cap_cmim w=7u l=5u"
+MIM_MISMATCHES = ["XC1 MINUS PLUS cap_cmim w=7u l=5u", "XC1 PLUS MINUS cap_cmim w=6u l=5u"]
+
+# every klayout-pex run of the tests below: (cell, schematic, ground)
+RUNS = {"t_q": ("t_q", T_Q, "VEE"),
+        "t_q swapped": ("t_q", T_Q.replace("XQ1 C B E", "XQ1 E B C"), "VEE"),
+        "t_c": ("t_c", T_C, "MINUS"),
+        **{f"t_c {line}": ("t_c", T_C.replace(T_C_LINE, line), "MINUS")
+           for line in MIM_MISMATCHES}}
+STALE = "* a netlist of an earlier run\n"
 
 
-def kit_cell(tmp_path_factory, name):
-    """A run folder (gds, cdl, pex) and an empty top cell NAME in a layout that has the kit's
-    PCells; fails when klayout-pex is not set up."""
-    if not pex.kpex_exe().exists():
-        pytest.fail(f"{pex.kpex_exe()} is missing: run `make setup` first")
+def kit_layout(name):
+    """A layout that has the kit's PCells, and an empty top cell NAME in it."""
     import klayout.db as db
     from gesteer.layout.draw import load_kit_pcells
     load_kit_pcells()
-    root = tmp_path_factory.mktemp(name)
-    for d in ("gds", "cdl", "pex"):
-        (root / d).mkdir()
     ly = db.Layout()
     ly.dbu = 0.001
     ly.technology_name = "sg13g2"
-    return root, ly, ly.create_cell(name)
+    return ly, ly.create_cell(name)
 
 
-@pytest.fixture(scope="module")
-def t_q(tmp_path_factory):
+def draw_t_q(path):
     """A cell of one npn13G2 and a p+ tie (a ptap1 PCell without its marker text), drawn
     with the kit's PCells, labelled C, B, E and VEE on Metal1."""
     import klayout.db as db
-    root, ly, top = kit_cell(tmp_path_factory, "t_q")
+    ly, top = kit_layout("t_q")
     um = lambda x: int(round(x * 1000))
     for name, params, x, y in (("npn13G2", {"Nx": 1}, 0, 0),
                                ("ptap1", {"w": "0.78u", "l": "0.78u"}, 5, -3)):
@@ -358,41 +363,90 @@ def t_q(tmp_path_factory):
     lab = ly.layer(8, 25)
     for name, x, y in (("C", 0, 1.13), ("B", 0, -1.14), ("E", 0, 0), ("VEE", 5.39, -2.61)):
         top.shapes(lab).insert(db.Text(name, db.Trans(db.Point(um(x), um(y)))))
-    ly.write(str(root / "gds" / "t_q.gds"))
-    return root
+    ly.write(str(path))
 
 
-def test_kpex_extracts_a_cell(t_q):
-    (t_q / "cdl" / "t_q.cdl").write_text(T_Q)
-    path = pex.extract("t_q", t_q / "gds", t_q / "cdl", t_q / "pex")
+def draw_t_c(path):
+    """A cell of one cmim PCell, 7 x 5 um, labelled PLUS on TopMetal1 and MINUS on Metal5."""
+    import klayout.db as db
+    ly, top = kit_layout("t_c")
+    mim = ly.create_cell("cmim", "SG13_dev", {"w": "7u", "l": "5u"})
+    top.insert(db.CellInstArray(mim.cell_index(), db.Trans()))
+    top.flatten(-1, True)
+    top.shapes(ly.layer(126, 25)).insert(db.Text("PLUS", db.Trans(db.Point(3500, 2500))))
+    top.shapes(ly.layer(67, 25)).insert(db.Text("MINUS", db.Trans(db.Point(-300, -300))))
+    ly.write(str(path))
+
+
+def run_folder(root, name):
+    return Path(root) / f"run{list(RUNS).index(name)}"
+
+
+def extract_runs(root):
+    """Draw and extract every run in RUNS, one after the other, each in a folder of its own
+    under ROOT that starts with a stale netlist; write {run: [outcome, text]} to
+    ROOT/results.json. The outcome is "netlist" with its path, or the name of the exception
+    with its message."""
+    found = {}
+    for name, (cell, schematic, ground) in RUNS.items():
+        folder = run_folder(root, name)
+        for sub in ("gds", "cdl", "pex"):
+            (folder / sub).mkdir(parents=True)
+        {"t_q": draw_t_q, "t_c": draw_t_c}[cell](folder / "gds" / f"{cell}.gds")
+        (folder / "cdl" / f"{cell}.cdl").write_text(schematic)
+        (folder / "pex" / f"{cell}.spice").write_text(STALE)
+        print(f"kpex: {name}", flush=True)
+        try:
+            path = pex.extract(cell, folder / "gds", folder / "cdl", folder / "pex",
+                               ground=ground)
+            found[name] = ["netlist", str(path)]
+        except Exception as error:
+            found[name] = [type(error).__name__, str(error)]
+    (Path(root) / "results.json").write_text(json.dumps(found, indent=1))
+
+
+# Queue the klayout-pex runs with the session, because they hold a core for about half a
+# minute.
+BACKGROUND = {"extracted": "extract_runs"}
+
+
+@pytest.fixture(scope="module")
+def extracted(background):
+    """{run: (folder, the extracted netlist's path or the PexError)} of every run in RUNS."""
+    if not pex.kpex_exe().exists():
+        pytest.fail(f"{pex.kpex_exe()} is missing: run `make setup` first")
+    root = finished(background, "extracted", 2 * len(RUNS) * pex.TIMEOUT_S)
+    found = {}
+    for name, (kind, text) in json.loads((root / "results.json").read_text()).items():
+        result = Path(text) if kind == "netlist" else \
+            PexError(text) if kind == "PexError" else RuntimeError(f"{kind}: {text}")
+        found[name] = (run_folder(root, name), result)
+    return found
+
+
+def outcome(extracted, name):
+    """(folder, netlist path) of a run; a failed run raises its exception."""
+    folder, result = extracted[name]
+    if isinstance(result, Exception):
+        raise result
+    return folder, result
+
+
+def test_kpex_extracts_a_cell(extracted):
+    _, path = outcome(extracted, "t_q")
     out = path.read_text()
     assert ".subckt t_q C B E VEE" in out.splitlines()
     assert cards(out)["XQ1"][:5] == ["C", "B", "E", "VEE", "npn13G2"]
     assert any(k.startswith("C") for k in cards(out))
 
 
-def test_kpex_lvs_mismatch_fails(t_q):
-    (t_q / "cdl" / "t_q.cdl").write_text(T_Q.replace("XQ1 C B E", "XQ1 E B C"))
+def test_kpex_lvs_mismatch_fails(extracted):
     with pytest.raises(PexError, match="does not match"):
-        pex.extract("t_q", t_q / "gds", t_q / "cdl", t_q / "pex")
-    assert not (t_q / "pex" / "t_q.spice").exists()
+        outcome(extracted, "t_q swapped")
+    assert not (extracted["t_q swapped"][0] / "pex" / "t_q.spice").exists()
 
 
-@pytest.fixture(scope="module")
-def t_c(tmp_path_factory):
-    """A cell of one cmim PCell, 7 x 5 um, labelled PLUS on TopMetal1 and MINUS on Metal5."""
-    import klayout.db as db
-    root, ly, top = kit_cell(tmp_path_factory, "t_c")
-    mim = ly.create_cell("cmim", "SG13_dev", {"w": "7u", "l": "5u"})
-    top.insert(db.CellInstArray(mim.cell_index(), db.Trans()))
-    top.flatten(-1, True)
-    top.shapes(ly.layer(126, 25)).insert(db.Text("PLUS", db.Trans(db.Point(3500, 2500))))
-    top.shapes(ly.layer(67, 25)).insert(db.Text("MINUS", db.Trans(db.Point(-300, -300))))
-    ly.write(str(root / "gds" / "t_c.gds"))
-    return root
-
-
-def test_kpex_keeps_the_mim_a_device(t_c):
+def test_kpex_keeps_the_mim_a_device(extracted):
     """The extracted t_c holds the cap_cmim, and ngspice gives it 7 x 5 um at 1.5 fF/um2 (tt)
     and 10 % more (ss) from the kit's model."""
     import shutil
@@ -400,8 +454,8 @@ def test_kpex_keeps_the_mim_a_device(t_c):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     print("kpex: t_c with the MIM black-boxed", flush=True)
-    (t_c / "cdl" / "t_c.cdl").write_text(T_C)
-    out = pex.extract("t_c", t_c / "gds", t_c / "cdl", t_c / "pex", ground="MINUS").read_text()
+    folder, path = outcome(extracted, "t_c")
+    out = path.read_text()
     c = cards(out)
     assert ".subckt t_c PLUS MINUS" in out.splitlines()
     assert [k for k in c if k[0] == "X"] == ["XC1"]
@@ -411,7 +465,7 @@ def test_kpex_keeps_the_mim_a_device(t_c):
     assert between < MIM_PLATE / 20
 
     # simulate it at both corners
-    runner = spice.Runner(t_c / "ac")
+    runner = spice.Runner(folder / "ac")
     farads = {}
     for corner in ("tt", "ss"):
         deck = (f"* t_c at {corner}\n{spice.models(corner)}\n{out}\nV1 p 0 dc 0 ac 1\n"
@@ -423,10 +477,8 @@ def test_kpex_keeps_the_mim_a_device(t_c):
     assert farads["ss"] / farads["tt"] == pytest.approx(1.1, abs=0.01)
 
 
-@pytest.mark.parametrize("line", ["XC1 MINUS PLUS cap_cmim w=7u l=5u",
-                                  "XC1 PLUS MINUS cap_cmim w=6u l=5u"])
-def test_kpex_mim_mismatch_fails(t_c, line):
-    (t_c / "cdl" / "t_c.cdl").write_text(T_C.replace("XC1 PLUS MINUS cap_cmim w=7u l=5u", line))
+@pytest.mark.parametrize("line", MIM_MISMATCHES)
+def test_kpex_mim_mismatch_fails(extracted, line):
     with pytest.raises(PexError, match="does not match"):
-        pex.extract("t_c", t_c / "gds", t_c / "cdl", t_c / "pex", ground="MINUS")
-    assert not (t_c / "pex" / "t_c.spice").exists()
+        outcome(extracted, f"t_c {line}")
+    assert not (extracted[f"t_c {line}"][0] / "pex" / "t_c.spice").exists()

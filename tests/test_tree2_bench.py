@@ -3,10 +3,11 @@ from types import SimpleNamespace
 
 import pytest
 
+import spice_stand_in as stand_in
 from conftest import ROOT
 from gesteer import bench, measure
 from gesteer.levels import LevelError
-from test_bench import load_bench
+from test_bench import PROBES, assert_stand_in_figures, load_bench
 
 CELLS = ("gs_mux2_1", "gs_dlat_1")
 LOW, HIGH = 2.15, 2.45
@@ -156,22 +157,27 @@ def test_device_by_base_needs_exactly_one():
         bench.device_by_base(sub, "NOWHERE")
 
 
+RUNS = {"gs_mux2_1": ["dc", "off", "delay", "kit_delay", *PROBES, "toggle", "kit_toggle",
+                      "toggle_hi"],
+        "gs_dlat_1": ["dc", "hold", "hi_hold", "off", "delay", *PROBES, "toggle", "toggle_hi"]}
+# The latch's Q toggles once a clock period, so its clock runs at twice a stage's top rate.
+TOP_RATE = {"gs_mux2_1": 1, "gs_dlat_1": 2}
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_bench_at_tt_counts_its_runs(cell, tmp_path):
-    """The whole bench on build/pex at tt: about 60 core-seconds each."""
+def test_bench_at_tt_counts_its_runs(cell, tmp_path, spice_stand_in):
+    """The whole bench on build/pex at tt, ngspice stood in for."""
     module = load_bench(cell)
     for name in module.CELLS:
         if not bench.extracted(name).is_file():
             pytest.fail(f"{bench.extracted(name)} is missing: run `make pex` first")
-    print(f"{cell}: running the bench at tt")
+    print(f"{cell}: running the bench at tt on the stand-in")
     figures = module.figures(bench.local_setup(cell, "tt", tmp_path, others=module.CELLS[1:]))
     print(figures)
     assert figures["runs"] == 7 + bench.FMAX_STEPS == 13
-    assert -10 < figures["swing_err_pct"] < 10
-    assert 0 <= figures["off_pct"] < 1
-    assert 20 < figures["delay_ps"] < 100
-    assert figures["soa_ratio"] < figures["soa_hi_ratio"] < 1
-    assert figures["mos_ratio"] < 1
+    assert [runner.names for runner in spice_stand_in] == [RUNS[cell]]
+    # signoff's rows {cell}_swing, _off, _delay, _soa, _soa_hi and _mos judge the simulated figures
+    assert_stand_in_figures(figures, cell, TOP_RATE[cell] * stand_in.top_rate(cell))
 
 
 def test_latch_full_swing_and_delays_on_a_square_latch():
