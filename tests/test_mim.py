@@ -1,4 +1,5 @@
 """Cf split into several cap_cmim within MIM.g."""
+import json
 import math
 import subprocess
 import time
@@ -8,7 +9,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
-from conftest import PYTHON, read_gds, um
+from conftest import PYTHON, finished, read_gds, um
 
 from gesteer import cdl, circuits, datasheet, design, params
 from gesteer import template as T
@@ -153,32 +154,54 @@ def _run_drc(gds: Path, top: str, run_dir: Path) -> list:
     return markers
 
 
-@pytest.fixture(scope="module")
-def checked(tmp_path_factory):
-    """The SPLIT cells built, stacked in one layout and run once through the kit's DRC:
-    {label: (layout, cell, its place, its markers)}."""
-    root = tmp_path_factory.mktemp("mim")
+def draw_and_check(folder):
+    """Build the SPLIT cells, stack them in FOLDER/mim_drc.gds and run the kit's DRC once;
+    write the markers to FOLDER/markers.json as [rule, cell, [left, bottom, right, top]]."""
+    folder = Path(folder)
     ly = db.Layout()
-    places = {}
     for k, (label, (p, _)) in enumerate(SPLIT.items()):
         print(f"mim: building {p.name} ({label})", flush=True)
-        ly.read(str(build_cell(p, root)["gds"]))
-        places[label] = (p.name, k * (T.H + STACK_GAP))
+        ly.read(str(build_cell(p, folder)["gds"]))
     top = ly.create_cell("mim_drc")
-    for name, y in places.values():
+    for name, y in places().values():
         top.insert(db.CellInstArray(ly.cell(name).cell_index(),
                                     db.Trans(db.Vector(0, round(y * 1000)))))
-    gds = root / "mim_drc.gds"
+    gds = folder / "mim_drc.gds"
     ly.write(str(gds))
 
     print("mim: kit DRC of the three cells in one run", flush=True)
     start = time.monotonic()
-    markers = _run_drc(gds, "mim_drc", root / "drc")
+    markers = _run_drc(gds, "mim_drc", folder / "drc")
     print(f"mim: kit DRC took {time.monotonic() - start:.1f} s, {len(markers)} markers",
           flush=True)
+    boxes = [[rule, cell, None if box is None else [box.left, box.bottom, box.right, box.top]]
+             for rule, cell, box in markers]
+    (folder / "markers.json").write_text(json.dumps(boxes))
+
+
+def places():
+    """{label: (cell name, its y in the stack)}."""
+    return {label: (p.name, k * (T.H + STACK_GAP)) for k, (label, (p, _)) in
+            enumerate(SPLIT.items())}
+
+
+# Queue the build and the kit DRC with the session, because they hold a core for about half
+# a minute.
+BACKGROUND = {"checked": "draw_and_check"}
+
+
+@pytest.fixture(scope="module")
+def checked(background):
+    """{label: (layout, cell, its markers)} of the SPLIT cells, stacked in one layout and run
+    once through the kit's DRC."""
+    folder = finished(background, "checked", 900)
+    ly = db.Layout()
+    ly.read(str(folder / "mim_drc.gds"))
+    markers = [(rule, cell, None if box is None else db.DBox(*box))
+               for rule, cell, box in json.loads((folder / "markers.json").read_text())]
     # a marker in a cell is that cell's, one in the stack is the cell's that it falls on
     out = {}
-    for label, (name, y) in places.items():
+    for label, (name, y) in places().items():
         band = db.DBox(-1.0, y - 1.0, 1e4, y + T.H + 1.0)
         mine = [marker for marker in markers if marker[1] == name or marker[1] == "mim_drc"
                 and (marker[2] is None or marker[2].overlaps(band))]
