@@ -5,7 +5,9 @@ This table holds every finding of the reviews of the plan: the first review (DR 
 review of the next release, the naming rule and the budgets (NR rows), the second review's
 four cases (SR rows), the supply-current case that the first benches found (RP-1) and the
 review of the supply filter (SF rows), what the benches of the first two-level cells and the
-follower found (CC rows) and what the Liberty characterisation found (LB rows). Each row gives
+follower found (CC rows), what the Liberty characterisation found (LB rows) and what a random
+draw of 20 accepted parameter sets (seed 20261220) and the repairs after it found (RD rows).
+Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that
 covers the fix as far as it is built. Where the part is not built, the row says "open" and
 names the row of ``signoff/pending`` that holds it.
@@ -269,10 +271,11 @@ worst model sections), not from extracted netlists.
        own VCC source gives 250.3 uW and 109 pW.
      - low
      - The Liberty keeps the cell's own supply (a zero-volt source in series with its VCC),
-       because a block has one gs_bias per many tails. The four cells' leakage items stand as
-       'tool:' rows.
-     - Open: ``gesteer:arcs:gs_buf_1/*/leakage/*`` and the rows of gs_mux2_1, gs_dlat_1 and
-       gs_ef_1; ``tests/test_liberty_figures.py`` compares each with Itail x VCC.
+       because a block has one gs_bias per many tails. The reading of signoff was wrong: it
+       counts the sources that it drives, and the fixture hung gs_bias on the cell's VCC.
+       The fixture now gives gs_bias a supply of its own (RD-3).
+     - signoff arcs (leakage items of the four cells) at tt and ss;
+       ``tests/test_liberty_figures.py`` compares each with Itail x VCC.
    * - LB-2
      - gs_dlat_1's opening delay (CK_P rising to Q) grows with the time the latch stayed
        closed, because the data pair carries no current and its emitter node drifts. With
@@ -297,3 +300,68 @@ worst model sections), not from extracted netlists.
      - low
      - EN edges are 2.5 ns apart in the characterisation.
      - signoff arcs of gs_buf_1 and gs_mux2_1 (EN items) at tt and ss.
+   * - RD-1
+     - A tree switch above 163 uA is drawn in fingers, and the CDL held one ``ng=8`` device.
+       The kit's KLayout LVS in klayout-pex extracts each finger as a device and does not
+       combine them, so gs_buf_1p64, gs_buf_10 and 4 more of the 20 drawn sets could not be
+       extracted, benched or characterised.
+     - high
+     - The CDL writes one device a finger (MN1, MN2, ...) of the finger's width. signoff's
+       lvs of gs_buf_1p64 and gs_buf_10 passed on a scratch configuration (11 and 17
+       devices); it is not in CI, because neither cell is in the default library.
+     - ``tests/test_cdl.py::test_switch_in_fingers`` and
+       ``::test_switch_of_a_1ma_buf_is_eight_cards_of_the_whole_width``;
+       ``tests/test_pex.py::test_kpex_extracts_a_switch_in_fingers`` (gs_buf_1p64 and
+       gs_buf_10 built and extracted).
+   * - RD-2
+     - gs_ef_0p26_x6_s443 fails MIM.g: its Cf is one cap_cmim of 546.92 x 13.32 um, over the
+       5625 um2 that one MIM device may have, and ``params`` accepted it.
+     - high
+     - A Cf over MIM.g is drawn as the fewest cap_cmim side by side (CF1, CF2, ...), each
+       within MIM.g, 1.76 um apart for TM1.b, their top plates joined on TopMetal1 and each
+       bottom plate with its own stacks to VEE. The largest Cf of the ranges
+       (gs_ef_6p72_x10_s500, 21.09 pF) takes three devices in a cell 1062.72 um wide. A cell
+       with one device is drawn byte for byte as before.
+     - ``tests/test_mim.py``: ``test_just_past_the_limit_is_two_devices``,
+       ``test_largest_cf_of_the_ranges`` and ``test_split_cf_is_drawn_and_clean_in_the_kit_drc``
+       (the kit's DRC on the cell just past the limit, the largest and gs_ef_0p26_x6_s443).
+   * - RD-3
+     - The four leakage rows of signoff/pending blamed signoff, wrongly (LB-1).
+     - medium
+     - The configuration's fixture feeds gs_bias from a source of its own at the corner's
+       supply. The Liberty made with it differs from the earlier one by at most 0.005 % of a
+       timing or capacitance value and 0.11 % of the largest entry of an internal-power
+       table, and not at all in leakage.
+     - signoff arcs (every leakage item of gs_buf_1, gs_mux2_1, gs_dlat_1 and gs_ef_1 at tt
+       and ss); the four rows are gone from signoff/pending.
+   * - RD-4
+     - gesteer/pex.py named the Python 3.12 of one machine for the klayout-pex venv.
+     - medium
+     - ``make setup`` takes ``KPEX_PYTHON``, else the first ``python3.12`` on PATH that runs
+       as Python 3.12, a pyenv shim with the version that holds it included. Without one it
+       stops and says what to install.
+     - ``tests/test_pex.py`` (``test_kpex_python_*``, ``test_first_python312_on_path_that_runs``,
+       ``test_pyenv_shim_runs_with_the_version_that_holds_python312``,
+       ``test_no_python312_on_path_says_what_to_install`` and the tests beside them).
+   * - RD-5
+     - pytest took 296 s on 2 cores against its 2-minute budget, because four whole benches
+       ran inside it only to hold their run counts.
+     - medium
+     - The bench tests run each bench's own code on a stand-in for ngspice that writes,
+       counts and level-checks every deck and answers from a one-pole model. The simulated
+       figures are judged by signoff's spec rows in ``make test``. The klayout-pex runs and
+       the kit DRC of the split cells start with the session and run beside the other tests.
+     - ``tests/test_spice_stand_in.py``; the bench tests in ``tests/test_bench.py``,
+       ``tests/test_tree2_bench.py`` and ``tests/test_ef_bench.py``; the README's pytest row.
+   * - RD-6
+     - klayout-pex writes the devices and coupling capacitors of a cell in an order that
+       changes from run to run. In one order gs_ef_1's DC deck at ss found no operating point
+       with the follower's sources off, so its bench failed at ss.
+     - high
+     - The extracted netlist is written with its devices sorted and its capacitors numbered
+       in order of their nets, so an extraction gives the same file every run. The follower's
+       DC deck adds a 1e16 ohm shunt on every node, which moves no printed figure by more
+       than 2e-6.
+     - ``tests/test_pex.py::test_rewrite_is_the_same_whatever_the_order_klayout_pex_writes``;
+       ``tests/test_ef_bench.py::test_bench_at_tt_on_the_schematic_counts_its_runs`` (the
+       shunt in the DC deck); signoff spec rows of gs_ef_1 at ss.

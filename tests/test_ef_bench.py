@@ -229,6 +229,9 @@ def test_bench_at_tt_on_the_schematic_counts_its_runs(tmp_path, spice_stand_in):
     assert figures["runs"] == ef.RUNS == 11
     assert [runner.names for runner in spice_stand_in] == [
         ["dc", "slow", "kit_slow", *PROBES, "toggle", "toggle_hi"]]
+    # the off state's operating point needs a DC path on the sources' emitter nodes
+    dc_deck = (spice_stand_in[0].folder / "dc.sp").read_text()
+    assert ".option rshunt=1e16" in dc_deck.splitlines()
     # signoff's rows gs_ef_1_swing, _delay, _soa, _soa_hi and Y levels judge the simulated figures
     assert_stand_in_figures(figures, ef.CELL, stand_in.top_rate(ef.DRIVER))
     assert figures["low_v"] - figures["high_v"] == pytest.approx(
