@@ -87,7 +87,10 @@ fed from VCC through Rf (an rppd that drops 50 mV at the cell's current) and hel
 cap_cmim over the cell, sized from the cell's estimated top rate). L1 levels are therefore
 VCC - 50 mV high and VCC - 50 mV - swing low. Where the MIM needs more room than the devices,
 the cell is drawn wider and the build prints a line that says so (gs_buf_1: 36.00 um, where
-its devices need 30.24 um). doc/template.md shows where Cf sits and where a block's power
+its devices need 30.24 um). One MIM device may cover at most 5625 um2 (MIM.g), 422.295 um of
+width at the tile's 13.32 um, so a larger Cf is drawn as the fewest cap_cmim devices side by
+side (CF1, CF2, ...). The largest Cf of the ranges, gs_ef_6p72_x10_s500 at 21.09 pF, takes
+three in a cell 1062.72 um wide. doc/template.md shows where Cf sits and where a block's power
 straps can still land.
 
 ## Signal levels
@@ -141,6 +144,10 @@ rate.
     python -m gesteer.supply                      # the supply study, reports/supply.md
     python -m gesteer.crosscheck                  # second opinions on the figures, reports/checks.md
 
+pytest runs each bench's own code on a stand-in for ngspice (tests/spice_stand_in.py), which
+writes, counts and level-checks every deck and answers from a one-pole model of the cells.
+Only signoff simulates the benches, in `make test`.
+
 The datasheets hold the measured tables at both corners beside the kit's cell and, for the
 cells with logic, a Timing section read from the Liberty. The PDF adds a
 picture of the layout and the supply current of both cells at the same rate.
@@ -175,37 +182,42 @@ only.
 
 ## Budgets
 
-CI must end within 60 minutes on 2 cores. Each row below is measured on this machine with the
-run named under the table. A row whose work does not exist yet is marked so.
+CI must end within 60 minutes on 2 cores. Each row below is measured with the run named
+under the table. A row whose work does not exist yet is marked so.
 
 | work | bound | measured |
 |---|---|---|
-| `make setup` (klayout-pex venv, pytest) | 1 min | 35 s |
-| pytest | 2 min | 296 s (1077 tests), over: four whole benches run at tt to hold their run counts |
-| `make` (all views of the default library) | 2 min on 2 cores | 0.75 s (nine cells) |
-| one cell's GDS, CDL, LEF and Verilog | 10 s | 0.6 s (gs_buf_1) |
-| klayout-pex, every cell | 5 min on 2 cores | 35 s (five cells, `make pex` with its build) |
-| klayout-pex, one cell | 30 s | 5.6 s (gs_buf_1) |
+| `make setup` (klayout-pex venv, pytest) | 1 min | 44 s |
+| pytest | 2 min | 99 s (1155 tests) |
+| `make` (all views of the default library) | 2 min on 2 cores | 2.0 s (nine cells) |
+| one cell's GDS, CDL, LEF and Verilog | 10 s | 1.2 s (gs_buf_1) |
+| klayout-pex, every cell | 5 min on 2 cores | 67 s (five cells, `make pex` with its build) |
+| klayout-pex, one cell | 30 s | 13.4 s (gs_buf_1) |
 | block flows | 8 min on 2 cores | not built |
-| one bench, one corner | 75 core-seconds | 32 s (gs_buf_1, 12 ngspice runs), 55 to 59 s (gs_mux2_1 and gs_dlat_1, 13 runs), 34 to 42 s (gs_ef_1, 11 runs) |
-| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | 315 s (four cells, tt and ss, 76 ngspice runs) |
-| spec benches | 20 min on 2 cores | 409 s (five cells at tt and ss, and gs_buf_1's and gs_bias's supply points) |
+| one bench, one corner | 75 core-seconds | over: 174 core-seconds (gs_mux2_1, 13 ngspice runs), 109 (gs_dlat_1, 13 runs), 68 (gs_buf_1, 12 runs), 52 (gs_ef_1, 11 runs) |
+| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | 466 s (four cells, tt and ss, 76 ngspice runs), over the 6 minutes |
+| spec benches | 20 min on 2 cores | 754 s (five cells at tt and ss, and gs_buf_1's and gs_bias's supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
-| signoff run, benches included | 30 min on 2 cores | 425 s |
-| `.ci/run`, whole | 60 min on 2 cores | 1169 s |
+| signoff run, benches included | 30 min on 2 cores | 828 s |
+| `.ci/run`, whole | 60 min on 2 cores | 1500 s |
 
-The set-up, one-cell and one-cell extraction rows come from a clean clone of commit c5742b3
-on 2 cores (`taskset -c 2,3`) with an empty HOME, one command at a time: `make setup`,
-`python -m gesteer cell buf` and `python -m gesteer.pex gs_buf_1`. The spec bench row comes
-from `.ci/run` on a clean clone of commit c61d5c9 on 2 cores (`taskset -c 0,1`, empty HOME),
-the spec check's own time in that run, and the `make` and every-cell extraction rows from the
-same clone afterwards (`taskset -c 2,3`). The pytest, characterisation and `.ci/run` rows come
-from `.ci/run` on a clean clone of commit 1bdf048 on 2 cores (`taskset -c 0,1`, empty HOME),
-the characterisation row being the characteriser's own time in that run (303 s in
-`taskset -c 0,1 make lib` at commit 30829e9). The signoff row is `signoff run` on that clone
-afterwards (`taskset -c 2,3`). The bench row is user time at tt: gs_buf_1's from
-`benches/gs_buf_1.py` through `gesteer.bench.local_setup`, the others' from `signoff sim`
-of each bench on the schematics, before the layouts existed.
+The pytest, characterisation, spec bench and `.ci/run` rows come from `.ci/run` on a clean
+clone of commit 59951fd on 2 cores (`taskset -c 0,1`, empty HOME, CI=true), the
+characterisation and spec bench rows being the characteriser's and the spec check's own times
+in that run. The set-up, `make`, one-cell and extraction rows come from a second clean clone
+of 59951fd on 2 cores (`taskset -c 2,3`, empty HOME), one command at a time, while that
+`.ci/run` went on: `make setup`, `make`, `python -m gesteer cell buf`,
+`python -m gesteer.pex gs_buf_1` and `make pex`. The signoff row is `signoff run` on the
+first clone afterwards (`taskset -c 0,1`), while two characterisations ran on other cores.
+
+This machine runs the same work more slowly than the one of the earlier rows: the
+characterisation took 303 to 332 s there. Run side by side here (`taskset -c 2,3` and
+`taskset -c 4,5`, with the signoff run on cores 0 and 1), the characterisation of commit
+b2ccd0e, before this release, took 558 s and that of 59951fd 548 s. The bench row is the user
+time of `signoff sim signoff/gesteer.toml CELL` at 59951fd (`taskset -c 2,3`, nothing else
+running) over the corners and points it ran: two for each cell, and eight for gs_buf_1, whose
+own rows add six supply and temperature points (543 core-seconds in all). Earlier rows of
+this table had taken the benches on the schematics, before the layouts existed.
 
 ## Repository
 
@@ -247,5 +259,6 @@ of each bench on the schematics, before the layouts existed.
                         design_review.rst (the review table),
                         datasheets/ (generated)
     tests/              pytest; tests/cases/ holds inputs written for the tests,
-                        tests/fixtures/ files taken from tools, tests/faults/ the planted faults
+                        tests/fixtures/ files taken from tools, tests/faults/ the planted faults;
+                        spice_stand_in.py answers the bench tests in place of ngspice
     Makefile, README.md, pyproject.toml, .ci/run
