@@ -428,16 +428,16 @@ T_Q = ".subckt t_q C B E VEE\nXQ1 C B E VEE npn13G2 Nx=1 le=0.9u we=0.07u\n.ends
 T_C_LINE = "XC1 PLUS MINUS cap_cmim w=7u l=5u"
 MIM_MISMATCHES = ["XC1 MINUS PLUS cap_cmim w=7u l=5u", "XC1 PLUS MINUS cap_cmim w=6u l=5u"]
 
-# every klayout-pex run of the tests below: (cell, schematic, ground)
-# every klayout-pex run of the tests below: (cell, schematic, ground); a cell of gesteer's
-# own, a buf at the itail in FINGERS, takes the CDL that the generator writes
+# every klayout-pex run of the tests below: (cell, schematic, ground), in two groups that
+# run side by side; a cell of gesteer's own, a buf at the itail in FINGERS, takes the CDL
+# that the generator writes
 FINGERS = {"gs_buf_1p64": "164u", "gs_buf_10": "1000u"}
 RUNS = {"t_q": ("t_q", T_Q, "VEE"),
         "t_q swapped": ("t_q", T_Q.replace("XQ1 C B E", "XQ1 E B C"), "VEE"),
         "t_c": ("t_c", T_C, "MINUS"),
         **{f"t_c {line}": ("t_c", T_C.replace(T_C_LINE, line), "MINUS")
-           for line in MIM_MISMATCHES},
-        **{cell: (cell, None, "VEE") for cell in FINGERS}}
+           for line in MIM_MISMATCHES}}
+CELL_RUNS = {cell: (cell, None, "VEE") for cell in FINGERS}
 STALE = "* a netlist of an earlier run\n"
 
 
@@ -497,16 +497,25 @@ def draw_buf(cell, folder):
 
 
 def run_folder(root, name):
-    return Path(root) / f"run{list(RUNS).index(name)}"
+    runs = list(RUNS) + list(CELL_RUNS)
+    return Path(root) / f"run{runs.index(name)}"
 
 
 def extract_runs(root):
-    """Draw and extract every run in RUNS, one after the other, each in a folder of its own
+    extract(root, RUNS)
+
+
+def extract_cells(root):
+    extract(root, CELL_RUNS)
+
+
+def extract(root, runs):
+    """Draw and extract every run of RUNS, one after the other, each in a folder of its own
     under ROOT that starts with a stale netlist; write {run: [outcome, text]} to
     ROOT/results.json. The outcome is "netlist" with its path, or the name of the exception
     with its message."""
     found = {}
-    for name, (cell, schematic, ground) in RUNS.items():
+    for name, (cell, schematic, ground) in runs.items():
         folder = run_folder(root, name)
         for sub in ("gds", "cdl", "pex"):
             (folder / sub).mkdir(parents=True)
@@ -526,23 +535,32 @@ def extract_runs(root):
     (Path(root) / "results.json").write_text(json.dumps(found, indent=1))
 
 
-# Queue the klayout-pex runs with the session, because they hold a core for about half a
+# Queue the klayout-pex runs with the session, because they hold a core for about a
 # minute.
-BACKGROUND = {"extracted": "extract_runs"}
+BACKGROUND = {"extracted": "extract_runs", "extracted_cells": "extract_cells"}
+
+
+def results(background, name, runs):
+    """{run: (folder, the extracted netlist's path or the PexError)} of background run NAME."""
+    if not pex.kpex_exe().exists():
+        pytest.fail(f"{pex.kpex_exe()} is missing: run `make setup` first")
+    root = finished(background, name, 2 * len(runs) * pex.TIMEOUT_S)
+    found = {}
+    for run, (kind, text) in json.loads((root / "results.json").read_text()).items():
+        result = Path(text) if kind == "netlist" else \
+            PexError(text) if kind == "PexError" else RuntimeError(f"{kind}: {text}")
+        found[run] = (run_folder(root, run), result)
+    return found
 
 
 @pytest.fixture(scope="module")
 def extracted(background):
-    """{run: (folder, the extracted netlist's path or the PexError)} of every run in RUNS."""
-    if not pex.kpex_exe().exists():
-        pytest.fail(f"{pex.kpex_exe()} is missing: run `make setup` first")
-    root = finished(background, "extracted", 2 * len(RUNS) * pex.TIMEOUT_S)
-    found = {}
-    for name, (kind, text) in json.loads((root / "results.json").read_text()).items():
-        result = Path(text) if kind == "netlist" else \
-            PexError(text) if kind == "PexError" else RuntimeError(f"{kind}: {text}")
-        found[name] = (run_folder(root, name), result)
-    return found
+    return results(background, "extracted", RUNS)
+
+
+@pytest.fixture(scope="module")
+def extracted_cells(background):
+    return results(background, "extracted_cells", CELL_RUNS)
 
 
 def outcome(extracted, name):
@@ -606,9 +624,9 @@ def test_kpex_mim_mismatch_fails(extracted, line):
 
 
 @pytest.mark.parametrize("cell, fingers", [("gs_buf_1p64", 2), ("gs_buf_10", 8)])
-def test_kpex_extracts_a_switch_in_fingers(extracted, cell, fingers):
+def test_kpex_extracts_a_switch_in_fingers(extracted_cells, cell, fingers):
     # The kit's deck extracts each finger as a device, and so does the CDL.
-    _, path = outcome(extracted, cell)
+    _, path = outcome(extracted_cells, cell)
     found = cards(path.read_text())
     switch = sorted(name for name, words in found.items() if "sg13_lv_nmos" in words)
     assert switch == [f"XMMN{k}" for k in range(1, fingers + 1)]
