@@ -204,11 +204,11 @@ under the table. A row whose work does not exist yet is marked so.
 The pytest, characterisation, spec bench and `.ci/run` rows come from `.ci/run` on a clean
 clone of commit f680bbe on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing else
 running), the characterisation and spec bench rows being the characteriser's and the spec
-check's own times in that run. The same run at commit 59951fd gave 99 s for pytest, 466 s for
-the characterisation and 1500 s in all: the same work varies by 10 to 20 % from run to run here. The
-set-up, `make`, one-cell and extraction rows come from a clean clone of 59951fd on 2 cores
-(`taskset -c 2,3`, empty HOME), one command at a time, while that earlier `.ci/run` went
-on: `make setup`, `make`, `python -m gesteer cell buf`,
+check's own times in that run. The same run at commit 59951fd gave 99 s for pytest, 466 s
+for the characterisation and 1500 s in all: the same work varies by 10 to 20 % from run to
+run here. The set-up, `make`, one-cell and extraction rows come from a clean clone of 59951fd
+on 2 cores (`taskset -c 2,3`, empty HOME), one command at a time, while that earlier
+`.ci/run` went on: `make setup`, `make`, `python -m gesteer cell buf`,
 `python -m gesteer.pex gs_buf_1` and `make pex`. The signoff row is `signoff run` on the
 59951fd clone afterwards (`taskset -c 0,1`), while two characterisations ran on other cores.
 
