@@ -159,7 +159,7 @@ def draw_and_check(folder):
     write the markers to FOLDER/markers.json as [rule, cell, [left, bottom, right, top]]."""
     folder = Path(folder)
     ly = db.Layout()
-    for k, (label, (p, _)) in enumerate(SPLIT.items()):
+    for label, (p, _) in SPLIT.items():
         print(f"mim: building {p.name} ({label})", flush=True)
         ly.read(str(build_cell(p, folder)["gds"]))
     top = ly.create_cell("mim_drc")
