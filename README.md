@@ -87,11 +87,9 @@ fed from VCC through Rf (an rppd that drops 50 mV at the cell's current) and hel
 cap_cmim over the cell, sized from the cell's estimated top rate). L1 levels are therefore
 VCC - 50 mV high and VCC - 50 mV - swing low. Where the MIM needs more room than the devices,
 the cell is drawn wider and the build prints a line that says so (gs_buf_1: 36.00 um, where
-its devices need 30.24 um). One MIM device may cover at most 5625 um2 (MIM.g), 422.295 um of
-width at the tile's 13.32 um, so a larger Cf is drawn as the fewest cap_cmim devices side by
-side (CF1, CF2, ...). The largest Cf of the ranges, gs_ef_6p72_x10_s500 at 21.09 pF, takes
-three in a cell 1062.72 um wide. doc/template.md shows where Cf sits and where a block's power
-straps can still land.
+its devices need 30.24 um). A Cf larger than one MIM device may be (MIM.g) is drawn as
+several cap_cmim side by side (CF1, CF2, ...). doc/template.md shows where Cf sits, how it is
+split and where a block's power straps can still land.
 
 ## Signal levels
 
