@@ -67,8 +67,9 @@ reports:
 	  $(PYTHON) -m gesteer.datasheet table $$cell; \
 	done
 
-# datasheets from the committed tables, with PDFs under build/datasheets
-datasheets:
+# datasheets from the committed tables, with PDFs under build/datasheets. The PDF's layout
+# picture reads build/gds and its supply-current plot simulates build/pex, so extract first.
+datasheets: pex
 	for cell in $(CELLS); do $(PYTHON) -m gesteer.datasheet sheet $$cell; done
 
 clean:

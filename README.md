@@ -148,7 +148,10 @@ Only signoff simulates the benches, in `make test`.
 
 The datasheets hold the measured tables at both corners beside the kit's cell and, for the
 cells with logic, a Timing section read from the Liberty. The PDF adds a
-picture of the layout and the supply current of both cells at the same rate.
+picture of the layout and the supply current of both cells at the same rate. The tables come
+from the committed reports/CELL.csv and lib/, while the picture reads build/gds and the
+supply current is a short local ngspice run on build/pex, so `make datasheets` builds and
+extracts the library first (it needs `make setup` once, as `make pex` does).
 
 ## Liberty
 
