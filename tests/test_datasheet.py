@@ -1,5 +1,6 @@
 """Measured tables and datasheets."""
 import re
+import subprocess
 
 import pytest
 
@@ -815,3 +816,15 @@ def test_sheet_command_without_the_liberty_fails(tmp_path, capsys, monkeypatch):
     print("refused:", error.strip(), flush=True)
     assert rc == 1 and "nokit_tt.lib is missing: the gs_buf_1 sheet takes its timing" in error
     assert not md.exists()
+
+
+def test_make_datasheets_extracts_before_it_draws():
+    print("make -n datasheets")
+    found = subprocess.run(["make", "-n", "datasheets"], cwd=datasheet.ROOT, text=True,
+                           capture_output=True, timeout=60)
+    assert found.returncode == 0, found.stderr
+    lines = found.stdout.splitlines()
+    extract = [k for k, line in enumerate(lines) if "-m gesteer.pex --library" in line]
+    sheets = [k for k, line in enumerate(lines) if "-m gesteer.datasheet sheet" in line]
+    assert extract and sheets, found.stdout
+    assert max(extract) < min(sheets)
