@@ -1,5 +1,5 @@
 """Circuit of gs_bias."""
-from . import Circuit, Device
+from .netlist import Circuit, Device
 from ..design import bias_sizes
 
 

@@ -1,5 +1,5 @@
 """Circuit of gs_buf."""
-from . import Circuit, Device
+from .netlist import Circuit, Device
 from .. import template
 from ..design import SWITCH_L, filter_sizes, tail_sizes
 

@@ -1,5 +1,5 @@
 """Circuit of gs_ef."""
-from . import Circuit, Device
+from .netlist import Circuit, Device
 from .buf import chain, filter_devices, switch_device, npn_params
 from ..design import ef_sizes
 

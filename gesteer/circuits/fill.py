@@ -1,5 +1,5 @@
 """Circuit of gs_fill_N, which has no devices."""
-from . import Circuit
+from .netlist import Circuit
 
 
 def circuit(p):

@@ -1,5 +1,5 @@
 """Circuits of the two-level trees: gs_mux2 and gs_dlat."""
-from . import Circuit, Device
+from .netlist import Circuit, Device
 from .buf import chain, filter_devices, switch_device, load_chain, npn_params
 from ..design import tail_sizes
 
