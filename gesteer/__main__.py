@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import params
+from . import fit
 from .params import CellParams, ParamError, TYPES
 
 EXIT_BAD_INPUT = 2
@@ -42,9 +42,9 @@ def _cell_args(command):
 
 
 def _params(args) -> CellParams:
-    return params.check({"type": args.type, "nx": args.nx, "itail": args.itail,
-                         "swing": args.swing, "load": args.load, "levels": args.levels,
-                         "switch": args.switch, "sites": args.sites})
+    return fit.check({"type": args.type, "nx": args.nx, "itail": args.itail,
+                      "swing": args.swing, "load": args.load, "levels": args.levels,
+                      "switch": args.switch, "sites": args.sites})
 
 
 def _build(cells, out: Path) -> int:
@@ -74,7 +74,7 @@ def cmd_cell(args) -> int:
 def cmd_library(args) -> int:
     from .library import LibraryError, load
     try:
-        cells = load(args.library, check=params.check)
+        cells = load(args.library, check=fit.check)
     except LibraryError as e:
         raise BadInput(str(e)) from None
     return _build(cells, Path(args.out))

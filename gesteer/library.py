@@ -14,7 +14,7 @@ class LibraryError(ValueError):
 def load(path=DEFAULT, check=CellParams.from_dict) -> list:
     """The checked CellParams of every [[cell]] table of a library file, whose keys are
     those of CellParams (type = "buf", itail = "100u", swing = 0.3, ...). `check` turns a
-    table into CellParams or raises ParamError; params.check also draws each cell in memory."""
+    table into CellParams or raises ParamError; fit.check also draws each cell in memory."""
     path = Path(path)
 
     # read and parse

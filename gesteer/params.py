@@ -38,15 +38,11 @@ LEVELS = {"bias": (1,), "buf": (1,), "ef": (1,), "fill": (1,),
 # it would name a second set with the name of the first.
 TAKES = {"bias": ("nx", "load"), "fill": ("sites",)}
 
-BIAS_MAX_SEGMENTS = 8          # gs_bias: series segments of Rref (rppd at Iref 100 uA takes 3)
 SWITCH_WORDS = {"on": True, "off": False}
 
 # Relative slack in comparisons, so that a value exactly at a bound (1.2 mA x nx,
 # 0.672 mA x 2 trees) is not refused by floating-point rounding.
-_EPS = 1e-9
-
-# itail values tried across its range when a cell does not build
-HINT_POINTS = 25
+EPS = 1e-9
 
 _SI = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"),
        "u": Decimal("1e-6"), "\u00b5": Decimal("1e-6"), "m": Decimal("1e-3"),
@@ -55,15 +51,6 @@ _SI = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"),
 
 class ParamError(ValueError):
     """A parameter outside its allowed range; the message names the parameter and range."""
-
-
-class FitError(ParamError):
-    """A set within every range whose gs_bias reference does not fit the cell. It keeps the
-    set's checked values, so that the refusal can say what would fit."""
-
-    def __init__(self, message: str, values: dict):
-        super().__init__(message)
-        self.values = values
 
 
 def rail_capacity() -> float:
@@ -128,11 +115,11 @@ def si(x: float, unit: str) -> str:
 
 
 def _le(x: float, bound: float) -> bool:
-    return x <= bound * (1 + _EPS)
+    return x <= bound * (1 + EPS)
 
 
 def _ge(x: float, bound: float) -> bool:
-    return x >= bound * (1 - _EPS)
+    return x >= bound * (1 - EPS)
 
 
 def drive_text(itail_ua: int) -> str:
@@ -157,7 +144,7 @@ def cell_name(values: dict) -> str:
     if values["nx"] > 1:
         name += f"_x{values['nx']}"
     swing_mv = round(values["swing"] / SWING_STEP)
-    if swing_mv != round(_DEFAULT["swing"] / SWING_STEP):
+    if swing_mv != round(DEFAULTS["swing"] / SWING_STEP):
         name += f"_s{swing_mv}"
     if values["load"] == "rsil":
         name += "_rsil"
@@ -219,7 +206,7 @@ class CellParams:
         return cell_name(self.as_dict())
 
 
-_DEFAULT = {f.name: f.default for f in fields(CellParams) if f.name != "type"}
+DEFAULTS = {f.name: f.default for f in fields(CellParams) if f.name != "type"}
 
 
 def _normalise(p: CellParams) -> dict:
@@ -286,13 +273,9 @@ def _normalise(p: CellParams) -> dict:
     # parameters that bias and fill do not take stay at their defaults
     if t in TAKES:
         for k in ("nx", "itail", "swing", "load", "switch"):
-            if k not in TAKES[t] and values[k] != _DEFAULT[k]:
+            if k not in TAKES[t] and values[k] != DEFAULTS[k]:
                 raise ParamError(f"{k} {_shown(k, values[k])}: type {t} takes no {k} (it "
                                  f"takes {' and '.join(TAKES[t])} only)")
-
-    # Rref within gs_bias; the sizing of a tree's resistors checks their own fit
-    if t == "bias":
-        _check_rref_fits(values)
     return values
 
 
@@ -304,131 +287,3 @@ def _shown(key: str, value) -> str:
     if key == "switch":
         return "on" if value else "off"
     return str(value)
-
-
-def _check_rref_fits(values: dict) -> None:
-    """The reference resistor of gs_bias, which swing and itail do not size, must fit in at
-    most BIAS_MAX_SEGMENTS series segments."""
-    from types import SimpleNamespace
-    from . import design
-    load = values["load"]
-    b = design.bias_sizes(SimpleNamespace(type="bias", load=load, nx=values["nx"]))
-    if b.rref_segments > BIAS_MAX_SEGMENTS:
-        length = design.res_length(b.rref, load)
-        raise FitError(f"load {load}: the reference resistor of gs_bias, {b.rref:.0f} ohm, "
-                       f"would be {length:.3f} um long, {b.rref_segments} segments of "
-                       f"{b.rref_seg_l:g} um, over the {BIAS_MAX_SEGMENTS} that fit the cell",
-                       values)
-
-
-# --- the generator's own check: the circuit and the layout in memory ---------------------
-
-def check(given: dict) -> CellParams:
-    """The CellParams of `given` (keys and values as CellParams.checked takes them) once the
-    generator has made its circuit and drawn its layout in memory. Nothing is written. A set
-    that does not build raises ParamError with the cell's name, the part that does not fit
-    and what would fit."""
-    try:
-        p = CellParams.checked(**given)
-    except FitError as e:
-        problem, values, hint = str(e), e.values, True
-    else:
-        values = p.as_dict()
-        problem, hint = _problem(p)
-        if problem is None:
-            return p
-    name = cell_name(values)
-    text = problem if problem.startswith(f"{name}: ") else f"{name}: {problem}"
-    if hint:
-        text += "".join(f"; {h}" for h in _hints(values))
-    raise ParamError(text)
-
-
-def _problem(p: CellParams):
-    """What stops the generator drawing p and whether another value could help, or
-    (None, False) when it draws."""
-    from . import circuits, layout, verilog
-    try:
-        layout.generate(circuits.make(p), p)
-        verilog.write(p)
-    except NotImplementedError as e:
-        return str(e), False
-    except (ValueError, RuntimeError) as e:
-        return str(e), True
-    return None, False
-
-
-def _builds(values: dict) -> bool:
-    try:
-        p = CellParams(**values)
-    except ParamError:
-        return False
-    return _problem(p)[0] is None
-
-
-def _hints(values: dict) -> list:
-    """What would fit: the nearest itail that builds with the other values, and the single
-    changes that make the asked set build."""
-    out = []
-    if values["type"] not in TAKES:
-        out.append(_itail_hint(values))
-
-    # one value changed
-    changes = []
-    if values["nx"] != 1:
-        changes.append(("nx 1", {"nx": 1}))
-    if values["swing"] != _DEFAULT["swing"]:
-        changes.append(("swing 300 mV", {"swing": _DEFAULT["swing"]}))
-    other = "rppd" if values["load"] == "rsil" else "rsil"
-    changes.append((f"load {other}", {"load": other}))
-    if values["switch"]:
-        changes.append(("the switch off", {"switch": False}))
-    takes = TAKES.get(values["type"], tuple(_DEFAULT))
-    fits = [text for text, change in changes
-            if all(k in takes for k in change) and _builds(dict(values, **change))]
-    if fits:
-        at = "" if values["type"] in TAKES else f"at {si(values['itail'], 'A')} "
-        out.append(f"{at}it builds with {' or with '.join(fits)}")
-    return out
-
-
-def _itail_hint(values: dict) -> str:
-    """The itail next to the asked one where the cell starts or stops building, found on a
-    grid across the range and then in whole uA between the asked value and the nearest
-    grid point that builds."""
-    lo = round(ITAIL_MIN / ITAIL_STEP)
-    top = min(ITAIL_MAX_PER_EMITTER * values["nx"], rail_capacity() / TREES[values["type"]])
-    hi = math.floor(top / ITAIL_STEP * (1 + _EPS))
-    asked = round(values["itail"] / ITAIL_STEP)
-    others = _others(values)
-
-    def builds(ua):
-        return _builds(dict(values, itail=ua / 1e6))
-
-    # grid across the range
-    grid = sorted({round(lo * (hi / lo) ** (k / (HINT_POINTS - 1))) for k in range(HINT_POINTS)}
-                  - {asked})
-    good = [ua for ua in grid if builds(ua)]
-    if not good:
-        return (f"none of {len(grid)} values of itail from {si(lo * ITAIL_STEP, 'A')} to "
-                f"{si(hi * ITAIL_STEP, 'A')} builds {others}")
-    near = min(good, key=lambda ua: abs(math.log(ua / asked)))
-
-    # whole uA between the asked value and the nearest that builds
-    fails, works = asked, near
-    while abs(works - fails) > 1:
-        mid = (works + fails) // 2
-        if builds(mid):
-            works = mid
-        else:
-            fails = mid
-    return (f"itail {si(works * ITAIL_STEP, 'A')} builds {others}, "
-            f"{si(fails * ITAIL_STEP, 'A')} does not")
-
-
-def _others(values: dict) -> str:
-    parts = [f"nx {values['nx']}", f"swing {round(values['swing'] / SWING_STEP)} mV",
-             f"load {values['load']}"]
-    if len(LEVELS[values["type"]]) > 1:
-        parts.append(f"levels {values['levels']}")
-    return f"with {', '.join(parts)} and the switch {'on' if values['switch'] else 'off'}"

@@ -1,7 +1,7 @@
 """The gesteer PCell library for KLayout."""
 import klayout.db as db
 
-from . import circuits, layout
+from . import circuits, fit, layout
 from .params import CellParams, ParamError
 
 LIBRARY = "gesteer"
@@ -26,8 +26,12 @@ def _declaration(cell_type):
                 return f"gs_{cell_type}: {e}"
 
         def _params(self):
-            return CellParams.checked(type=cell_type, nx=self.nx, itail=self.itail,
-                                      swing=self.swing, load=self.load, switch=self.switch)
+            p = CellParams.checked(type=cell_type, nx=self.nx, itail=self.itail,
+                                   swing=self.swing, load=self.load, switch=self.switch)
+            problem = fit.reference_problem(p)
+            if problem:
+                raise ParamError(problem)
+            return p
 
         def produce_impl(self):
             # copy the generator's own layout, so that the PCell is the cell that

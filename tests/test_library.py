@@ -109,23 +109,24 @@ def test_currents_a_drive_apart_get_their_own_names(tmp_path):
 
 
 def test_load_alone_draws_nothing(monkeypatch):
-    from gesteer import params
+    from gesteer import fit
 
     def drawn(p):
         raise AssertionError(f"{p.name} drawn")
-    monkeypatch.setattr(params, "_problem", drawn)
+    monkeypatch.setattr(fit, "_problem", drawn)
     assert len(load(ROOT / "library.toml")) == 9
 
 
 def test_load_with_the_generator_check(monkeypatch, tmp_path):
-    from gesteer import params
-    monkeypatch.setattr(params, "_problem", lambda p: ("MN: the switch does not fit", True)
+    from gesteer import fit
+    from gesteer.params import ParamError
+    monkeypatch.setattr(fit, "_problem", lambda p: ("MN: the switch does not fit", True)
                         if p.itail > 163e-6 else (None, False))
     p = write(tmp_path, BUF + BUF.replace('"100u"', '"200u"'))
     with pytest.raises(LibraryError) as e:
-        load(p, check=params.check)
-    with pytest.raises(params.ParamError) as alone:
-        params.check({"type": "buf", "itail": "200u"})
+        load(p, check=fit.check)
+    with pytest.raises(ParamError) as alone:
+        fit.check({"type": "buf", "itail": "200u"})
     assert str(e.value) == f"{p}: cell 2 (buf): {alone.value}"
     assert str(alone.value).startswith("gs_buf_2: MN: the switch does not fit; itail 163 uA")
 
@@ -157,9 +158,9 @@ def test_cli_library_checks_all_before_building(fake_build, tmp_path):
 
 def test_cli_library_checks_every_cell_with_the_generator(monkeypatch, fake_build, tmp_path,
                                                          capsys):
-    from gesteer import params
+    from gesteer import fit
     from gesteer.__main__ import main
-    monkeypatch.setattr(params, "_problem", lambda p: ("MN: the switch does not fit", True)
+    monkeypatch.setattr(fit, "_problem", lambda p: ("MN: the switch does not fit", True)
                         if p.itail > 163e-6 else (None, False))
     p = write(tmp_path, BUF + BUF.replace('"100u"', '"200u"') + BUF.replace('"100u"', '"50u"'))
     assert main(["library", str(p), "--out", str(tmp_path)]) == 2

@@ -11,7 +11,7 @@ import pytest
 
 from conftest import PYTHON, finished, read_gds, um
 
-from gesteer import cdl, circuits, datasheet, design, params
+from gesteer import cdl, circuits, datasheet, design, fit
 from gesteer import template as T
 from gesteer import tech
 from gesteer.build import build_cell
@@ -117,7 +117,7 @@ def test_readers_take_every_device():
 
 def test_check_accepts_the_split_sets():
     for p, _ in SPLIT.values():
-        assert params.check(p.as_dict()).name == p.name
+        assert fit.check(p.as_dict()).name == p.name
 
 
 # ------------------------------------------------------------------ drawn and the kit DRC

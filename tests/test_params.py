@@ -2,9 +2,9 @@
 import pytest
 
 from conftest import files_under
-from gesteer import params as P
-from gesteer.params import (CellParams, FitError, ParamError, LEVELS, TREES, TYPES, cell_name,
-                            drive_text, rail_capacity)
+from gesteer import fit
+from gesteer.params import (CellParams, ParamError, LEVELS, TREES, TYPES, cell_name, drive_text,
+                            rail_capacity)
 
 
 def ok(**kw):
@@ -192,9 +192,10 @@ def test_switch_refused(sw):
 # gs_bias reference resistor
 
 def test_bias_reference_resistor_must_fit():
-    assert ok(type="bias", load="rppd").load == "rppd"
-    msg = refused("load", type="bias", load="rsil")
-    assert "um long" in msg
+    assert fit.reference_problem(ok(type="bias", load="rppd")) is None
+    msg = fit.reference_problem(ok(type="bias", load="rsil"))
+    assert msg.startswith("load rsil: the reference resistor of gs_bias") and "um long" in msg
+    assert fit.reference_problem(ok(type="buf", load="rsil")) is None
 
 
 # keys
@@ -329,10 +330,7 @@ def test_swing_finer_than_a_mv(swing):
 
 def name_of(**kw):
     """The name of a set that passes every range, whether or not its cell builds."""
-    try:
-        return CellParams.checked(**kw).name
-    except FitError as e:
-        return cell_name(e.values)
+    return cell_name(CellParams.checked(**kw).as_dict())
 
 
 @pytest.mark.parametrize("ua,text", [(100, "1"), (50, "0p5"), (101, "1p01"), (150, "1p5"),
@@ -421,8 +419,6 @@ def test_no_two_sets_share_a_name():
         kw = dict(zip(GRID, combo))
         try:
             values = CellParams.checked(**kw).as_dict()
-        except FitError as e:
-            values = e.values
         except ParamError:
             continue
         accepted += 1
@@ -445,7 +441,7 @@ def test_examples_never_share_a_name():
 # the generator's check: circuit and layout in memory
 
 class FakeGenerator:
-    """Stands in for params._problem: refuses the sets that `refuse(p)` names."""
+    """Stands in for fit._problem: refuses the sets that `refuse(p)` names."""
 
     def __init__(self, refuse):
         self.refuse, self.calls = refuse, 0
@@ -461,19 +457,19 @@ def ua(p):
 
 def fake(monkeypatch, refuse):
     generator = FakeGenerator(refuse)
-    monkeypatch.setattr(P, "_problem", generator)
+    monkeypatch.setattr(fit, "_problem", generator)
     return generator
 
 
 def test_check_passes_what_builds(monkeypatch):
     fake(monkeypatch, lambda p: False)
-    assert P.check({"type": "buf", "itail": "150u"}) == CellParams("buf", itail=150e-6)
+    assert fit.check({"type": "buf", "itail": "150u"}) == CellParams("buf", itail=150e-6)
 
 
 def test_check_says_the_largest_that_builds(monkeypatch):
     fake(monkeypatch, lambda p: p.switch and ua(p) > 163)
     with pytest.raises(ParamError) as e:
-        P.check({"type": "buf", "itail": "200u"})
+        fit.check({"type": "buf", "itail": "200u"})
     assert str(e.value) == (
         "gs_buf_2: MN: the switch does not fit; itail 163 uA builds with nx 1, swing 300 mV, "
         "load rppd and the switch on, 164 uA does not; at 200 uA it builds with the switch off")
@@ -482,7 +478,7 @@ def test_check_says_the_largest_that_builds(monkeypatch):
 def test_check_says_the_smallest_that_builds(monkeypatch):
     fake(monkeypatch, lambda p: ua(p) < 44)
     with pytest.raises(ParamError) as e:
-        P.check({"type": "buf", "itail": "20u", "swing": "500m"})
+        fit.check({"type": "buf", "itail": "20u", "swing": "500m"})
     assert "itail 44 uA builds with nx 1, swing 500 mV, load rppd and the switch on, " \
            "43 uA does not" in str(e.value)
     assert "it builds with" not in str(e.value).split("does not")[1]
@@ -498,14 +494,14 @@ def test_check_says_the_smallest_that_builds(monkeypatch):
 def test_check_takes_the_nearest_that_builds(monkeypatch, islands, found):
     fake(monkeypatch, lambda p: not any(lo <= ua(p) <= hi for lo, hi in islands))
     with pytest.raises(ParamError) as e:
-        P.check({"type": "buf", "itail": "100u"})
+        fit.check({"type": "buf", "itail": "100u"})
     assert found in str(e.value)
 
 
 def test_check_when_no_itail_builds(monkeypatch):
     generator = fake(monkeypatch, lambda p: p.nx > 1)
     with pytest.raises(ParamError) as e:
-        P.check({"type": "buf", "nx": 2})
+        fit.check({"type": "buf", "nx": 2})
     assert str(e.value) == (
         "gs_buf_1_x2: MN: the switch does not fit; none of 25 values of itail from 20 uA to "
         "1.344 mA builds with nx 2, swing 300 mV, load rppd and the switch on; at 100 uA it "
@@ -516,21 +512,21 @@ def test_check_when_no_itail_builds(monkeypatch):
 def test_check_lists_every_single_change_that_builds(monkeypatch):
     fake(monkeypatch, lambda p: p.nx > 1 and p.switch and p.swing != 0.3)
     with pytest.raises(ParamError) as e:
-        P.check({"type": "buf", "nx": 3, "swing": "400m", "itail": "1m"})
+        fit.check({"type": "buf", "nx": 3, "swing": "400m", "itail": "1m"})
     assert str(e.value).endswith("at 1 mA it builds with nx 1 or with swing 300 mV or with the "
                                  "switch off")
 
 
 def test_check_without_a_circuit_gives_no_hint():
     with pytest.raises(ParamError) as e:
-        P.check({"type": "xor2"})
+        fit.check({"type": "xor2"})
     assert str(e.value) == "gs_xor2_1: cell type 'xor2' has no circuit yet"
 
 
 def test_check_of_a_bias_that_does_not_fit(monkeypatch):
     generator = fake(monkeypatch, lambda p: False)
     with pytest.raises(ParamError) as e:
-        P.check({"type": "bias", "load": "rsil"})
+        fit.check({"type": "bias", "load": "rsil"})
     msg = str(e.value)
     assert msg.startswith("gs_bias_rsil: load rsil: the reference resistor of gs_bias")
     assert msg.endswith("; it builds with load rppd") and "itail" not in msg
@@ -540,15 +536,15 @@ def test_check_of_a_bias_that_does_not_fit(monkeypatch):
 def test_check_range_errors_come_first(monkeypatch):
     generator = fake(monkeypatch, lambda p: True)
     with pytest.raises(ParamError, match="^swing 0.15 V is outside"):
-        P.check({"type": "buf", "swing": 0.15})
+        fit.check({"type": "buf", "swing": 0.15})
     assert generator.calls == 0
 
 
 def test_check_draws_with_the_real_generator():
     # the default cell and its library draw; nothing is written
-    assert P.check({"type": "buf"}).name == "gs_buf_1"
-    assert P.check({"type": "bias"}).name == "gs_bias"
-    assert P.check({"type": "fill", "sites": 64}).name == "gs_fill_64"
+    assert fit.check({"type": "buf"}).name == "gs_buf_1"
+    assert fit.check({"type": "bias"}).name == "gs_bias"
+    assert fit.check({"type": "fill", "sites": 64}).name == "gs_fill_64"
 
 
 def test_hint_reads_the_real_generator():
@@ -559,7 +555,7 @@ def test_hint_reads_the_real_generator():
                {"itail": "20u", "swing": "500m"}, {"load": "rsil"}):
         given = dict(type="buf", **kw)
         try:
-            P.check(given)
+            fit.check(given)
             print(kw, "builds")
             continue
         except ParamError as e:
@@ -571,8 +567,8 @@ def test_hint_reads_the_real_generator():
             works = round(float(found[1]) * scale[found[2]])
             fails = round(float(found[3]) * scale[found[4]])
             assert abs(works - fails) == 1
-            assert P._builds(CellParams.checked(**dict(given, itail=f"{works}u")).as_dict())
-            assert not P._builds(CellParams.checked(**dict(given, itail=f"{fails}u")).as_dict())
+            assert fit._builds(CellParams.checked(**dict(given, itail=f"{works}u")).as_dict())
+            assert not fit._builds(CellParams.checked(**dict(given, itail=f"{fails}u")).as_dict())
 
 
 # agreement of params, cell and library

@@ -45,6 +45,14 @@ def test_pcell_with_bad_parameters_says_so():
     assert "swing" in decl.display_text_impl()
 
 
+def test_pcell_bias_on_rsil_says_its_reference_does_not_fit():
+    pcells.register()
+    decl = pcells._declaration("bias")()
+    decl.nx, decl.itail, decl.swing, decl.load, decl.switch = 1, 100e-6, 0.3, "rsil", True
+    assert decl.display_text_impl().startswith(
+        "gs_bias: load rsil: the reference resistor of gs_bias")
+
+
 @pytest.mark.parametrize("cell_type", ["mux2", "dlat", "ef"])
 def test_two_level_and_follower_pcells_draw_the_generator_cell(cell_type):
     print(f"gs_{cell_type} PCell against the generator's drawing")
