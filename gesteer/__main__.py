@@ -19,8 +19,17 @@ examples:
 
 Every cell is checked before a file is written: its parameters, then its circuit and its
 layout drawn in memory. params, cell and library run the same check, so they refuse the same
-sets with the same message. A refusal prints the message on stderr and exits 2 without
-writing a file.
+sets with the same message. A library's parameters are checked for every cell before the
+first is drawn. A refusal prints the message on stderr and exits 2 without writing a file.
+"""
+
+RULES = """\
+Keywords (type, load and switch) are lower case, as in the cell names. Numbers are written
+in ASCII digits with an optional SI prefix (f, p, n, u, m or k, case-sensitive) and unit,
+so micro is u: 100u, 1.2m, 300mV. Spaces may stand around a number and before its prefix
+(100 u). In a library file nx, levels and sites are TOML integers (nx = 2), type, load and
+switch are strings (switch = "on"), and itail and swing are numbers or strings with a prefix
+(itail = "100u").
 """
 
 
@@ -83,14 +92,15 @@ def cmd_library(args) -> int:
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="python -m gesteer",
                                   description="SiGe HBT CML cells for IHP SG13G2",
-                                  epilog=EXAMPLES,
+                                  epilog=EXAMPLES + "\n" + RULES,
                                   formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = top.add_subparsers(dest="command", required=True)
 
     # cell
     command = sub.add_parser("cell", help="build one cell from parameters",
                              description="Builds one cell from parameters: GDS, CDL, LEF "
-                             "and Verilog under OUT/build/.")
+                             "and Verilog under OUT/build/.", epilog=RULES,
+                             formatter_class=argparse.RawDescriptionHelpFormatter)
     _cell_args(command)
     command.add_argument("--out", default=".", help="root folder of the build: views go "
                          "under OUT/build/ (default: the current folder)")
@@ -99,7 +109,8 @@ def parser() -> argparse.ArgumentParser:
     # library
     command = sub.add_parser("library", help="build every cell of a library file",
                              description="Builds every cell of a library file. Every cell "
-                             "is checked before the first is built.")
+                             "is checked before the first is built.", epilog=RULES,
+                             formatter_class=argparse.RawDescriptionHelpFormatter)
     command.add_argument("library", nargs="?", default="library.toml",
                          help="library file (default library.toml)")
     command.add_argument("--out", default=".", help="root folder (default: the current folder)")
@@ -109,7 +120,8 @@ def parser() -> argparse.ArgumentParser:
     command = sub.add_parser("params", help="check a cell and print its name",
                              description="Checks the parameters, makes the circuit and draws "
                              "the layout in memory, as cell does, and prints the cell's name. "
-                             "Nothing is written.")
+                             "Nothing is written.", epilog=RULES,
+                             formatter_class=argparse.RawDescriptionHelpFormatter)
     _cell_args(command)
     command.set_defaults(func=cmd_params)
     return top

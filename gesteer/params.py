@@ -1,7 +1,8 @@
 """Cell parameters and their ranges."""
 import math
+import re
 from dataclasses import dataclass, fields
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 
 TYPES = ("bias", "buf", "mux2", "dlat", "ef", "and2", "xor2", "mux4", "dlatc", "msff", "div2",
          "fill")
@@ -45,8 +46,12 @@ SWITCH_WORDS = {"on": True, "off": False}
 EPS = 1e-9
 
 _SI = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"),
-       "u": Decimal("1e-6"), "\u00b5": Decimal("1e-6"), "m": Decimal("1e-3"),
-       "k": Decimal("1e3"), "": Decimal(1)}
+       "u": Decimal("1e-6"), "m": Decimal("1e-3"), "k": Decimal("1e3"), "": Decimal(1)}
+
+# numbers in ASCII: sign, digits, point and exponent
+_MANTISSA = r"[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?"
+_WHOLE = re.compile(r" *[+-]?[0-9]+ *")
+_MICRO = ("\u00b5", "\u03bc")   # micro sign, Greek mu
 
 
 class ParamError(ValueError):
@@ -60,28 +65,41 @@ def rail_capacity() -> float:
 
 
 def parse_number(name: str, value, unit: str = "") -> float:
-    """A number from a float, an int or a string with an optional SI suffix and unit
+    """A number from a float, an int or a string with an optional SI prefix and unit
     ("100u", "100uA", "1.2m", "0.3", "300mV"). Raises ParamError naming `name`."""
-    if isinstance(value, bool):
+    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
         raise ParamError(f"{name} {value!r} is not a number")
-    if isinstance(value, (int, float)):
-        x = float(value)
-    elif isinstance(value, str):
-        s = value.strip().replace(" ", "")
-        if unit and s.endswith(unit):
-            s = s[: -len(unit)]
-        suffix = s[-1:] if s[-1:] in _SI and s[-1:] else ""
-        mant = s[: -1] if suffix else s
-        try:
-            x = float(Decimal(mant) * _SI[suffix])
-        except (InvalidOperation, ValueError):
-            raise ParamError(f"{name} {value!r} is not a number "
-                             f"(write it as 100u, 1.2m or 0.0001)") from None
-    else:
-        raise ParamError(f"{name} {value!r} is not a number")
+    number = _from_text(name, value, unit) if isinstance(value, str) else value
+    try:
+        x = float(number)
+    except OverflowError:
+        x = math.inf
     if not math.isfinite(x):
         raise ParamError(f"{name} {value!r} is not a finite number")
     return x
+
+
+def _from_text(name: str, value: str, unit: str) -> Decimal:
+    # refuse characters past ASCII, and write the value again where micro was the one
+    if not value.isascii():
+        fixed = value
+        for sign in _MICRO:
+            fixed = fixed.replace(sign, "u")
+        if fixed != value and fixed.isascii():
+            raise ParamError(f"{name} {value!r} is not a number (write u for micro: "
+                             f"{fixed.strip()})")
+        raise ParamError(f"{name} {value!r} is not a number (write it in ASCII, as 100u, "
+                         f"1.2m or 0.0001)")
+
+    # split the number, its prefix and its unit
+    found = re.fullmatch(f" *({_MANTISSA}) *([{''.join(_SI)}]?)(?:{unit})? *", value)
+    if not found:
+        raise ParamError(f"{name} {value!r} is not a number "
+                         f"(write it as 100u, 1.2m or 0.0001)")
+    try:
+        return Decimal(found[1]) * _SI[found[2]]
+    except ArithmeticError:
+        return Decimal("Infinity")
 
 
 def _int(name: str, value) -> int:
@@ -89,9 +107,30 @@ def _int(name: str, value) -> int:
         raise ParamError(f"{name} {value!r} is not a whole number")
     if isinstance(value, int):
         return value
-    if isinstance(value, str) and value.strip().lstrip("+-").isdigit():
-        return int(value.strip())
+    if isinstance(value, str) and not value.isascii():
+        raise ParamError(f"{name} {value!r} is not a whole number (write it in ASCII "
+                         f"digits, 0 to 9)")
+    if isinstance(value, str) and _WHOLE.fullmatch(value):
+        try:
+            return int(value)
+        except ValueError:
+            raise ParamError(f"{name} has {len(value.strip())} digits, too many for a "
+                             f"whole number") from None
     raise ParamError(f"{name} {value!r} is not a whole number")
+
+
+def _keyword(name: str, value, words) -> str:
+    """value if it is one of words, else ParamError, which adds the case rule where the
+    value differs from a word in case only."""
+    if isinstance(value, str) and value in words:
+        return value
+    text = f"{name} {value!r} is not one of {', '.join(words)}"
+    raise ParamError(text + _case_note(value, words))
+
+
+def _case_note(value, words) -> str:
+    return " (keywords are lower case)" if isinstance(value, str) and \
+        value.lower() in words else ""
 
 
 def _steps(name: str, x: float, step: float, unit: str, prefix: str) -> int:
@@ -172,8 +211,14 @@ class CellParams:
 
     @classmethod
     def checked(cls, **kw) -> "CellParams":
-        """A CellParams from keyword values (numbers, strings with SI suffixes, "on"/"off"),
-        or ParamError for a missing type, an unknown key or a value out of range."""
+        """A CellParams from keyword values, or ParamError for a missing type, an unknown
+        key or a value out of range.
+
+        Keywords (type, load and switch) are lower case, as in the cell names: "buf",
+        "rsil", "on", "off". A number is an int, a float or a string in ASCII with an
+        optional SI prefix (f, p, n, u, m or k, case-sensitive) and unit, such as "100u",
+        "100uA", "1.2m" or "300mV". Spaces may stand around it and before its prefix. Micro
+        is written u. nx, levels and sites are whole numbers."""
         known = [f.name for f in fields(cls)]
         for k in kw:
             if k not in known:
@@ -211,9 +256,7 @@ DEFAULTS = {f.name: f.default for f in fields(CellParams) if f.name != "type"}
 
 def _normalise(p: CellParams) -> dict:
     """Checked and converted values of p's fields."""
-    t = p.type
-    if not isinstance(t, str) or t not in TYPES:
-        raise ParamError(f"type {t!r} is not one of {', '.join(TYPES)}")
+    t = _keyword("type", p.type, TYPES)
 
     nx = _int("nx", p.nx)
     if not NX_MIN <= nx <= NX_MAX:
@@ -239,9 +282,7 @@ def _normalise(p: CellParams) -> dict:
         raise ParamError(f"swing {swing:.6g} V is outside {SWING_MIN} .. {SWING_MAX} V")
     swing = _steps("swing", swing, SWING_STEP, "V", "m") / 1e3
 
-    load = p.load
-    if not isinstance(load, str) or load not in LOADS:
-        raise ParamError(f"load {load!r} is not one of {', '.join(LOADS)}")
+    load = _keyword("load", p.load, LOADS)
 
     allowed = LEVELS[t]
     if p.levels is None:
@@ -255,10 +296,10 @@ def _normalise(p: CellParams) -> dict:
                              f"(allowed: {' or '.join(str(a) for a in allowed)})")
 
     sw = p.switch
-    if isinstance(sw, str) and sw.strip().lower() in SWITCH_WORDS:
-        sw = SWITCH_WORDS[sw.strip().lower()]
+    if isinstance(sw, str) and sw in SWITCH_WORDS:
+        sw = SWITCH_WORDS[sw]
     if not isinstance(sw, bool):
-        raise ParamError(f"switch {sw!r} is not on or off")
+        raise ParamError(f"switch {sw!r} is not on or off" + _case_note(sw, SWITCH_WORDS))
 
     sites = _int("sites", p.sites)
     if t == "fill":

@@ -179,14 +179,105 @@ def test_mux4_either_level(levels):
 
 
 @pytest.mark.parametrize("sw,value", [("on", True), ("off", False), (True, True),
-                                      (False, False), ("OFF", False)])
+                                      (False, False)])
 def test_switch(sw, value):
     assert ok(type="buf", switch=sw).switch is value
 
 
-@pytest.mark.parametrize("sw", ["maybe", 1, 0, "", "yes"])
+@pytest.mark.parametrize("sw", ["maybe", 1, 0, "", "yes", " on", "on "])
 def test_switch_refused(sw):
-    refused("switch", type="buf", switch=sw)
+    assert refused("switch", type="buf", switch=sw) == f"switch {sw!r} is not on or off"
+
+
+# keywords are lower case
+
+@pytest.mark.parametrize("key,word", [("type", "BUF"), ("type", "Buf"), ("load", "RPPD"),
+                                      ("load", "rSil"), ("switch", "ON"), ("switch", "Off")])
+def test_keywords_in_another_case_are_refused(key, word):
+    kw = {"type": "buf", key: word}
+    msg = refused(key, **kw)
+    assert msg.endswith(" (keywords are lower case)")
+    assert f"{key} {word!r} is not " in msg
+
+
+def test_case_rule_message_in_full():
+    assert refused("switch", type="buf", switch="ON") == \
+        "switch 'ON' is not on or off (keywords are lower case)"
+    assert refused("load", type="buf", load="RPPD") == \
+        "load 'RPPD' is not one of rppd, rsil (keywords are lower case)"
+
+
+@pytest.mark.parametrize("key,word", [("type", "nokit"), ("type", " buf"), ("load", "poly"),
+                                      ("load", "rppd ")])
+def test_other_words_get_no_case_note(key, word):
+    assert "lower case" not in refused(key, **{"type": "buf", key: word})
+
+
+# numbers are ASCII
+
+@pytest.mark.parametrize("text", [
+    "\u0661\u0660\u0660u",     # Arabic-Indic digits
+    "\uff11\uff10\uff10u",     # full-width digits
+    "100\u00a0u",               # no-break space
+    "1\u00b900u",               # superscript one
+    "100u\u0080",               # the first character past ASCII
+])
+def test_itail_not_in_ascii(text):
+    msg = refused("itail", type="buf", itail=text)
+    assert msg == f"itail {text!r} is not a number (write it in ASCII, as 100u, 1.2m or 0.0001)"
+
+
+def test_last_ascii_character_is_no_number():
+    msg = refused("itail", type="buf", itail="100u\x7f")
+    assert msg == "itail '100u\\x7f' is not a number (write it as 100u, 1.2m or 0.0001)"
+
+
+@pytest.mark.parametrize("sign", ["\u00b5", "\u03bc"])    # micro sign, Greek mu
+def test_micro_is_written_u(sign):
+    assert refused("itail", type="buf", itail=f"100{sign}") == \
+        f"itail '100{sign}' is not a number (write u for micro: 100u)"
+    assert "write u for micro: 150uA" in refused("itail", type="buf", itail=f"150{sign}A")
+
+
+@pytest.mark.parametrize("text", ["\u0663", "\uff13", "\u00b3", "3\u00a0"])
+def test_nx_not_in_ascii(text):
+    assert refused("nx", type="buf", nx=text) == \
+        f"nx {text!r} is not a whole number (write it in ASCII digits, 0 to 9)"
+
+
+@pytest.mark.parametrize("text", ["+-3", "-+3", "3-", "0x3", "3_0", "1e1", "\t3", "3\n"])
+def test_nx_garbled(text):
+    assert refused("nx", type="buf", nx=text) == f"nx {text!r} is not a whole number"
+
+
+def test_nx_with_too_many_digits():
+    assert refused("nx", type="buf", nx="9" * 5000) == \
+        "nx has 5000 digits, too many for a whole number"
+    assert "outside 1 .. 10" in refused("nx", type="buf", nx="9" * 4000)
+
+
+@pytest.mark.parametrize("text,value", [(" 100u ", 100e-6), ("100 u", 100e-6),
+                                        ("100 uA", 100e-6), ("  150uA", 150e-6),
+                                        ("+100u", 100e-6), (".15m", 150e-6), ("100.u", 100e-6)])
+def test_itail_spaces_around_and_before_the_prefix(text, value):
+    assert ok(type="buf", itail=text).itail == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1 00u", "100u A", "100\tu", "100u\n", "1_00u", "100U",
+                                  "100uu", "Infinity", "1e"])
+def test_itail_refused_forms(text):
+    assert refused("itail", type="buf", itail=text) == \
+        f"itail {text!r} is not a number (write it as 100u, 1.2m or 0.0001)"
+
+
+@pytest.mark.parametrize("text", ["1e9999999999u", "1e400"])
+def test_itail_too_large_for_a_float(text):
+    assert refused("itail", type="buf", itail=text) == f"itail {text!r} is not a finite number"
+
+
+@pytest.mark.parametrize("nx", [" 3", "3 ", "+3", "03"])
+def test_nx_spaces_and_sign(nx):
+    assert ok(type="buf", nx=nx).nx == 3
 
 
 # gs_bias reference resistor
@@ -231,6 +322,9 @@ def test_cli_params_prints_name(gesteer_cli, tmp_path):
     (["--swing", "0.199"], "swing"), (["--load", "poly"], "load"), (["--levels", "3"], "levels"),
     (["--switch", "maybe"], "switch"), (["--itail", "x"], "itail"),
     (["--itail", "100.5u"], "itail"), (["--swing", "300.5m"], "swing"),
+    (["--switch", "ON"], "switch 'ON' is not on or off (keywords are lower case)"),
+    (["--nx", "\u0663"], "nx '\u0663' is not a whole number"),
+    (["--itail", "100\u00b5"], "write u for micro: 100u"),
 ])
 @pytest.mark.parametrize("command", ["cell", "params"])
 def test_cli_bad_input_exits_2_and_writes_nothing(gesteer_cli, tmp_path, command, args, name):
@@ -245,6 +339,13 @@ def test_cli_bad_input_exits_2_and_writes_nothing(gesteer_cli, tmp_path, command
 def test_cli_bad_type_exits_2(gesteer_cli, tmp_path):
     r = gesteer_cli(["cell", "nokit", "--out", str(tmp_path / "out")], tmp_path)
     assert r.returncode == 2 and "type" in r.stderr
+    assert files_under(tmp_path) == []
+
+
+def test_cli_type_in_upper_case_exits_2(tmp_path, capsys):
+    from gesteer.__main__ import main
+    assert main(["cell", "BUF", "--out", str(tmp_path)]) == 2
+    assert capsys.readouterr().err.endswith("div2, fill (keywords are lower case)\n")
     assert files_under(tmp_path) == []
 
 
