@@ -6,7 +6,9 @@ from pathlib import Path
 from . import fit
 from .params import CellParams, ParamError, TYPES
 
+EXIT_NOT_BUILT = 1
 EXIT_BAD_INPUT = 2
+EXIT_FILE_ERROR = 3
 
 EXAMPLES = """\
 examples:
@@ -30,6 +32,15 @@ so micro is u: 100u, 1.2m, 300mV. Spaces may stand around a number and before it
 (100 u). In a library file nx, levels and sites are TOML integers (nx = 2), type, load and
 switch are strings (switch = "on"), and itail and swing are numbers or strings with a prefix
 (itail = "100u").
+
+The views are written to a temporary folder in OUT and moved to OUT/build/ once every view
+of every cell is written, so a failure leaves OUT as it was.
+
+exit status:
+  0  done
+  1  a checked cell that the generator still could not build
+  2  bad input: a refused parameter, library file or cell
+  3  a file or folder that cannot be written or read; the message names it
 """
 
 
@@ -57,15 +68,18 @@ def _params(args) -> CellParams:
 
 
 def _build(cells, out: Path) -> int:
-    from .build import build_cell
+    from .build import build_cells
 
-    for p in cells:
-        try:
-            views = build_cell(p, out)
-        except (ValueError, NotImplementedError) as e:
-            # checked, yet not drawn when writing
-            print(f"gesteer: {p.name} not built: {e}", file=sys.stderr)
-            return 1
+    try:
+        built = build_cells(cells, out)
+    except (ValueError, NotImplementedError) as e:
+        # checked, yet not drawn when writing
+        print(f"gesteer: {e}", file=sys.stderr)
+        return EXIT_NOT_BUILT
+    except OSError as e:
+        print(f"gesteer: cannot write {e.filename}: {e.strerror}", file=sys.stderr)
+        return EXIT_FILE_ERROR
+    for p, views in built:
         shown = ", ".join(f"{k} {v}" for k, v in (views or {}).items())
         print(f"{p.name}: {shown}" if shown else p.name)
     return 0
@@ -134,6 +148,10 @@ def main(argv=None) -> int:
     except (ParamError, BadInput) as e:
         print(f"gesteer: {e}", file=sys.stderr)
         return EXIT_BAD_INPUT
+    except OSError as e:
+        # a file that the check reads, such as the Liberty of the Verilog delays
+        print(f"gesteer: cannot read {e.filename}: {e.strerror}", file=sys.stderr)
+        return EXIT_FILE_ERROR
 
 
 if __name__ == "__main__":

@@ -52,7 +52,11 @@ def fake_build(monkeypatch):
     def build_cell(params, root):
         calls.append((params, root))
         return {"cdl": f"build/cdl/{params.name}.cdl"}
+
+    def build_cells(cells, root):
+        return [(params, build_cell(params, root)) for params in cells]
     mod.build_cell = build_cell
+    mod.build_cells = build_cells
     monkeypatch.setitem(sys.modules, "gesteer.build", mod)
     return calls
 

@@ -370,15 +370,16 @@ def test_cli_bad_input_never_reaches_build(fake_build, tmp_path):
     assert fake_build == []
 
 
-def test_cli_build_failure_exits_1(monkeypatch, fake_build, tmp_path, capsys):
-    import sys
+def test_cli_build_failure_exits_1(monkeypatch, tmp_path, capsys):
+    from gesteer import build
     from gesteer.__main__ import main
 
     def refuse(params, root):
         raise ValueError(f"{params.name}: load RLN does not fit")
-    monkeypatch.setattr(sys.modules["gesteer.build"], "build_cell", refuse)
+    monkeypatch.setattr(build, "build_cell", refuse)
     assert main(["cell", "buf", "--out", str(tmp_path)]) == 1
     assert "gs_buf_1 not built: gs_buf_1: load RLN does not fit" in capsys.readouterr().err
+    assert files_under(tmp_path) == []
 
 
 # fill: a width in sites, and only for fill

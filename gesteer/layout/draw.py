@@ -1,6 +1,7 @@
 """Drawing on klayout.db with the kit's PCells."""
 import sys
 import tempfile
+from pathlib import Path
 
 import klayout.db as db
 
@@ -162,10 +163,13 @@ class Drawer:
                 self.ly.delete_cell(ci)
 
     def write(self, path):
+        # KLayout reports a file it cannot write as a RuntimeError, so the GDS is made in
+        # memory and written by Python, which raises an OSError with the file's name.
         opt = db.SaveLayoutOptions()
+        opt.format = "GDS2"
         opt.write_context_info = False
         opt.gds2_write_timestamps = False
-        self.ly.write(str(path), opt)
+        Path(path).write_bytes(self.ly.write_bytes(opt))
 
 
 def _boxes(ly, cell, layer):
