@@ -365,3 +365,92 @@ worst model sections), not from extracted netlists.
      - ``tests/test_pex.py::test_rewrite_is_the_same_whatever_the_order_klayout_pex_writes``;
        ``tests/test_ef_bench.py::test_bench_at_tt_on_the_schematic_counts_its_runs`` (the
        shunt in the DC deck); signoff spec rows of gs_ef_1 at ss.
+   * - IN-1
+     - A new user's trial of the command line: an existing file given as ``--out``, a folder
+       under a file, a name over NAME_MAX or a folder that cannot be written ended in a
+       Python traceback and exit 1.
+     - medium
+     - Every OSError of ``cell`` and ``library`` ends in one line on stderr,
+       ``gesteer: cannot write PATH: reason``, and exit 3. Exit 2 stays bad input, and exit 1
+       a checked cell that the generator still could not build. A file that the check cannot
+       read gives ``cannot read`` and exit 3 too.
+     - ``tests/test_cli.py::test_existing_file_as_out``,
+       ``::test_out_under_an_existing_file``, ``::test_folder_name_at_and_past_name_max``,
+       ``::test_existing_file_as_out_as_a_command`` and
+       ``::test_file_that_the_check_cannot_read``.
+   * - IN-2
+     - A library whose one view could not be written left the views of the cells before it
+       (12 files in that trial), and a cell left the views written before the error.
+     - medium
+     - The views go to a temporary folder in OUT and are moved into the kind folders of
+       OUT/build/ once every view of every cell is written, file by file, so the views of
+       other cells stay. A move that fails puts back every file it moved. The default
+       library is built byte for byte as before (``diff -r`` of two builds).
+     - ``tests/test_cli.py::test_view_that_cannot_be_written_in_a_library``,
+       ``::test_view_that_cannot_be_written_keeps_earlier_views``,
+       ``::test_view_that_cannot_be_moved_into_place``,
+       ``::test_cell_that_does_not_build_leaves_nothing``,
+       ``::test_interrupt_leaves_nothing`` and ``::test_library_merges_with_earlier_views``.
+   * - IN-3
+     - A library file took values of any TOML type: ``nx = "1"`` was read as 1, and
+       ``switch = true`` was taken although the README gives on and off.
+     - low
+     - nx, levels and sites must be TOML integers, type, load and switch strings, and itail
+       and swing numbers or strings with an SI prefix. The message names the file, the cell
+       and the key, and says what to write (``nx "1" is a string; write nx = 1``).
+     - ``tests/test_library.py::test_value_of_the_wrong_toml_type``,
+       ``::test_type_of_the_wrong_toml_type``, ``::test_sites_of_the_wrong_toml_type`` and
+       ``::test_every_documented_form_is_taken``.
+   * - IN-4
+     - Numbers took characters other than ASCII: ``--nx ٣`` built gs_buf_1_x3, and µ was read
+       as micro. ``--nx ³``, ``--nx +-3``, ``--itail 1e9999999999u`` and an nx of 5000
+       digits ended in a traceback.
+     - medium
+     - A number is ASCII digits with an optional sign, point and exponent, then an optional
+       SI prefix and unit. Spaces may stand around it and before the prefix, and any other
+       white space is refused. µ (and Greek mu) is refused with the same value written with
+       u. A value too large for a float is refused as not finite.
+     - ``tests/test_params.py::test_itail_not_in_ascii``,
+       ``::test_last_ascii_character_is_no_number``, ``::test_micro_is_written_u``,
+       ``::test_nx_not_in_ascii``, ``::test_nx_garbled``, ``::test_nx_with_too_many_digits``,
+       ``::test_itail_too_large_for_a_float``,
+       ``::test_itail_spaces_around_and_before_the_prefix`` and ``::test_itail_refused_forms``.
+   * - IN-5
+     - Keywords followed no one rule on case: ``--switch ON`` was taken, while ``--type BUF``
+       and ``--load RPPD`` were refused.
+     - low
+     - type, load and switch are lower case, as in the cell names, on the command line and in
+       a library file alike. A word that differs from a keyword in case only is refused with
+       ``(keywords are lower case)`` at the end of the message.
+     - ``tests/test_params.py::test_keywords_in_another_case_are_refused``,
+       ``::test_case_rule_message_in_full``, ``::test_other_words_get_no_case_note``,
+       ``::test_switch_refused`` and ``::test_cli_type_in_upper_case_exits_2``;
+       ``tests/test_library.py::test_toml_strings_follow_the_command_line_rules`` and
+       ``::test_type_in_upper_case_in_a_library``.
+   * - IN-6
+     - A library of 200 cells whose last cell was out of range was refused only after every
+       cell before it had been drawn in memory (11 s in that trial, 7.2 s here).
+     - low
+     - The library checks the parameters, TOML types and names of every cell first, and
+       draws each cell in memory only then. The same file is now refused in 0.12 s. The fit
+       of gs_bias's reference resistor is part of the second pass (IN-7).
+     - ``tests/test_library.py::test_bad_last_cell_is_refused_before_any_drawing`` (no
+       circuit made and no layout drawn), ``::test_refusal_before_drawing_comes_first`` and
+       ``::test_drawing_check_runs_after_every_cell_passed``.
+   * - IN-7
+     - 12 modules imported one another: gesteer/params.py imported the layout, the circuits,
+       the Verilog writer and the sizing for its check in memory, gesteer/design.py imported
+       params, and the modules of gesteer/circuits/ imported the package that imports them.
+     - medium
+     - The check in memory and the fit of gs_bias's reference resistor are in
+       gesteer/fit.py, above params, which imports none of the modules that draw. Device,
+       Circuit and TERMINALS are in gesteer/circuits/netlist.py. Messages are the same as
+       before.
+     - ``tests/test_imports.py::test_package_has_no_import_circle``, which failed at commit
+       6353280 naming the 12 modules, and the finder's own tests beside it.
+   * - IN-8
+     - The generated header of the site LEF cited a section of the plan.
+     - low
+     - The header names only the generator. lef/gesteer_site.lef is built again, and no other
+       committed view changed.
+     - ``tests/test_lef.py::test_site_lef_header_cites_no_document``.

@@ -47,6 +47,15 @@ pyenv version that holds python3.12. Without one, setup stops and says what to i
 gs_bias takes nx and load only, and a filler takes sites only. Their other parameters must be
 left at the defaults.
 
+Keywords (type, load and switch) are lower case, as in the cell names, and any other case is
+refused. Numbers are written in ASCII with an optional SI prefix (f, p, n, u, m or k,
+case-sensitive) and unit, as 100u, 1.2m or 300mV. Micro is written u, and µ or digits of
+other scripts are refused. Spaces may stand around a number and before its prefix (100 u).
+In a library file nx, levels and sites are TOML integers (nx = 2), type, load and switch are
+strings (switch = "on"), and itail and swing are numbers or strings with a prefix
+(itail = "100u", swing = 0.3). A value of another TOML type is refused with a message that
+names the file, the cell and the key.
+
 Within these ranges every buf with rppd loads builds: every nx, both switch settings and every
 swing from 200 to 500 mV, at every itail from 20 uA up to 1.2 mA x nx or the rails' 1.344 mA.
 An rsil load is 7 ohm/sq, so it builds only where swing / itail is small enough, and in bands
@@ -78,9 +87,23 @@ with the same message, exit 2 and no file. The message names the cell and the pa
 not fit, then what would fit: the itail next to yours that builds with your other values, and
 each single change (nx 1, swing 300 mV, the other load, the switch off) that makes your set
 build. For example, `params buf --itail 320u --load rsil` says that 347 uA builds and 346 uA
-does not, and that 320 uA builds with rppd. The library command checks every cell before it
-builds the first. Cell types other than bias, buf, mux2, dlat, ef and fill are refused until
+does not, and that 320 uA builds with rppd. The library command checks the parameters and
+the name of every cell before it draws the first, and draws every cell in memory before it
+writes a file. Cell types other than bias, buf, mux2, dlat, ef and fill are refused until
 their circuits exist.
+
+`cell` and `library` write the views to a temporary folder in OUT (`.build-` and a random
+suffix) and move them into the kind folders of OUT/build/ once every view of every cell is
+written. The move goes file by file, so the views of other cells from earlier runs stay. A
+failure of any kind leaves OUT as it was, and the command ends with one line on stderr and
+one of these exit codes:
+
+| exit | meaning |
+|---|---|
+| 0 | done |
+| 1 | a checked cell that the generator still could not build |
+| 2 | bad input: a refused parameter, library file or cell |
+| 3 | a file or folder that cannot be written or read, named in the message (`gesteer: cannot write OUT/build/gds/gs_buf_1.gds: Is a directory`) |
 
 Every switching cell carries its own supply filter. Its loads hang from an inner node VCCI,
 fed from VCC through Rf (an rppd that drops 50 mV at the cell's current) and held by Cf (a
@@ -223,6 +246,7 @@ this table had taken the benches on the schematics, before the layouts existed.
 
     gesteer/            the Python package
       params.py         parameters, ranges, errors
+      fit.py            the generator's check: each cell drawn in memory, and what would fit
       library.py        reads a library file (library.toml)
       design.py         sizing: load and reference resistors, degeneration, switch
       circuits/         one module per cell type: devices, sizes and nets from parameters
@@ -232,7 +256,7 @@ this table had taken the benches on the schematics, before the layouts existed.
       layout/           placement and routing of a circuit on the tile; kit device PCells
       pcells.py         the gesteer PCell library, usable in the KLayout GUI
       lef.py verilog.py LEF (from the GDS) and behavioural Verilog (from the cell type)
-      build.py          the views of one cell under build/
+      build.py          the views under build/, moved into place once all are written
       __main__.py       the command line
       pex.py            klayout-pex extraction: build/pex/CELL.spice, the netlist signoff simulates
       spice.py          ngspice runs with the kit's models, one thread a run
