@@ -100,6 +100,8 @@ def _reachable(edges: dict, start: str) -> set:
 def test_package_has_no_import_circle():
     edges = graph()
     print(f"{len(edges)} modules, {sum(map(len, edges.values()))} imports")
+    assert {"gesteer", "gesteer.params", "gesteer.fit", "gesteer.circuits"} <= set(edges)
+    assert edges["gesteer.fit"] >= {"gesteer.params", "gesteer.layout", "gesteer.circuits"}
     found = [f"{len(group)} modules ({', '.join(group)}), as "
              f"{' -> '.join(circle(edges, group))}" for group in groups(edges)]
     assert not found, "modules that import one another: " + "; ".join(found)
