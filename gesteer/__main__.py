@@ -3,10 +3,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import params
+from . import fit
 from .params import CellParams, ParamError, TYPES
 
+EXIT_NOT_BUILT = 1
 EXIT_BAD_INPUT = 2
+EXIT_FILE_ERROR = 3
 
 EXAMPLES = """\
 examples:
@@ -19,8 +21,26 @@ examples:
 
 Every cell is checked before a file is written: its parameters, then its circuit and its
 layout drawn in memory. params, cell and library run the same check, so they refuse the same
-sets with the same message. A refusal prints the message on stderr and exits 2 without
-writing a file.
+sets with the same message. A library's parameters are checked for every cell before the
+first is drawn. A refusal prints the message on stderr and exits 2 without writing a file.
+"""
+
+RULES = """\
+Keywords (type, load and switch) are lower case, as in the cell names. Numbers are written
+in ASCII digits with an optional SI prefix (f, p, n, u, m or k, case-sensitive) and unit,
+so micro is u: 100u, 1.2m, 300mV. Spaces may stand around a number and before its prefix
+(100 u). In a library file nx, levels and sites are TOML integers (nx = 2), type, load and
+switch are strings (switch = "on"), and itail and swing are numbers or strings with a prefix
+(itail = "100u").
+
+The views are written to a temporary folder in OUT and moved to OUT/build/ once every view
+of every cell is written, so a failure leaves OUT as it was.
+
+exit status:
+  0  done
+  1  a checked cell that the generator still could not build
+  2  bad input: a refused parameter, library file or cell
+  3  a file or folder that cannot be written or read; the message names it
 """
 
 
@@ -42,21 +62,24 @@ def _cell_args(command):
 
 
 def _params(args) -> CellParams:
-    return params.check({"type": args.type, "nx": args.nx, "itail": args.itail,
-                         "swing": args.swing, "load": args.load, "levels": args.levels,
-                         "switch": args.switch, "sites": args.sites})
+    return fit.check({"type": args.type, "nx": args.nx, "itail": args.itail,
+                      "swing": args.swing, "load": args.load, "levels": args.levels,
+                      "switch": args.switch, "sites": args.sites})
 
 
 def _build(cells, out: Path) -> int:
-    from .build import build_cell
+    from .build import build_cells
 
-    for p in cells:
-        try:
-            views = build_cell(p, out)
-        except (ValueError, NotImplementedError) as e:
-            # checked, yet not drawn when writing
-            print(f"gesteer: {p.name} not built: {e}", file=sys.stderr)
-            return 1
+    try:
+        built = build_cells(cells, out)
+    except (ValueError, NotImplementedError) as e:
+        # checked, yet not drawn when writing
+        print(f"gesteer: {e}", file=sys.stderr)
+        return EXIT_NOT_BUILT
+    except OSError as e:
+        print(f"gesteer: cannot write {e.filename}: {e.strerror}", file=sys.stderr)
+        return EXIT_FILE_ERROR
+    for p, views in built:
         shown = ", ".join(f"{k} {v}" for k, v in (views or {}).items())
         print(f"{p.name}: {shown}" if shown else p.name)
     return 0
@@ -74,7 +97,7 @@ def cmd_cell(args) -> int:
 def cmd_library(args) -> int:
     from .library import LibraryError, load
     try:
-        cells = load(args.library, check=params.check)
+        cells = load(args.library, check=fit.check)
     except LibraryError as e:
         raise BadInput(str(e)) from None
     return _build(cells, Path(args.out))
@@ -83,14 +106,15 @@ def cmd_library(args) -> int:
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="python -m gesteer",
                                   description="SiGe HBT CML cells for IHP SG13G2",
-                                  epilog=EXAMPLES,
+                                  epilog=EXAMPLES + "\n" + RULES,
                                   formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = top.add_subparsers(dest="command", required=True)
 
     # cell
     command = sub.add_parser("cell", help="build one cell from parameters",
                              description="Builds one cell from parameters: GDS, CDL, LEF "
-                             "and Verilog under OUT/build/.")
+                             "and Verilog under OUT/build/.", epilog=RULES,
+                             formatter_class=argparse.RawDescriptionHelpFormatter)
     _cell_args(command)
     command.add_argument("--out", default=".", help="root folder of the build: views go "
                          "under OUT/build/ (default: the current folder)")
@@ -99,7 +123,8 @@ def parser() -> argparse.ArgumentParser:
     # library
     command = sub.add_parser("library", help="build every cell of a library file",
                              description="Builds every cell of a library file. Every cell "
-                             "is checked before the first is built.")
+                             "is checked before the first is built.", epilog=RULES,
+                             formatter_class=argparse.RawDescriptionHelpFormatter)
     command.add_argument("library", nargs="?", default="library.toml",
                          help="library file (default library.toml)")
     command.add_argument("--out", default=".", help="root folder (default: the current folder)")
@@ -109,7 +134,8 @@ def parser() -> argparse.ArgumentParser:
     command = sub.add_parser("params", help="check a cell and print its name",
                              description="Checks the parameters, makes the circuit and draws "
                              "the layout in memory, as cell does, and prints the cell's name. "
-                             "Nothing is written.")
+                             "Nothing is written.", epilog=RULES,
+                             formatter_class=argparse.RawDescriptionHelpFormatter)
     _cell_args(command)
     command.set_defaults(func=cmd_params)
     return top
@@ -122,6 +148,10 @@ def main(argv=None) -> int:
     except (ParamError, BadInput) as e:
         print(f"gesteer: {e}", file=sys.stderr)
         return EXIT_BAD_INPUT
+    except OSError as e:
+        # a file that the check reads, such as the Liberty of the Verilog delays
+        print(f"gesteer: cannot read {e.filename}: {e.strerror}", file=sys.stderr)
+        return EXIT_FILE_ERROR
 
 
 if __name__ == "__main__":

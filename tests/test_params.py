@@ -2,9 +2,9 @@
 import pytest
 
 from conftest import files_under
-from gesteer import params as P
-from gesteer.params import (CellParams, FitError, ParamError, LEVELS, TREES, TYPES, cell_name,
-                            drive_text, rail_capacity)
+from gesteer import fit
+from gesteer.params import (CellParams, ParamError, LEVELS, TREES, TYPES, cell_name, drive_text,
+                            rail_capacity)
 
 
 def ok(**kw):
@@ -179,22 +179,114 @@ def test_mux4_either_level(levels):
 
 
 @pytest.mark.parametrize("sw,value", [("on", True), ("off", False), (True, True),
-                                      (False, False), ("OFF", False)])
+                                      (False, False)])
 def test_switch(sw, value):
     assert ok(type="buf", switch=sw).switch is value
 
 
-@pytest.mark.parametrize("sw", ["maybe", 1, 0, "", "yes"])
+@pytest.mark.parametrize("sw", ["maybe", 1, 0, "", "yes", " on", "on "])
 def test_switch_refused(sw):
-    refused("switch", type="buf", switch=sw)
+    assert refused("switch", type="buf", switch=sw) == f"switch {sw!r} is not on or off"
+
+
+# keywords are lower case
+
+@pytest.mark.parametrize("key,word", [("type", "BUF"), ("type", "Buf"), ("load", "RPPD"),
+                                      ("load", "rSil"), ("switch", "ON"), ("switch", "Off")])
+def test_keywords_in_another_case_are_refused(key, word):
+    kw = {"type": "buf", key: word}
+    msg = refused(key, **kw)
+    assert msg.endswith(" (keywords are lower case)")
+    assert f"{key} {word!r} is not " in msg
+
+
+def test_case_rule_message_in_full():
+    assert refused("switch", type="buf", switch="ON") == \
+        "switch 'ON' is not on or off (keywords are lower case)"
+    assert refused("load", type="buf", load="RPPD") == \
+        "load 'RPPD' is not one of rppd, rsil (keywords are lower case)"
+
+
+@pytest.mark.parametrize("key,word", [("type", "nokit"), ("type", " buf"), ("load", "poly"),
+                                      ("load", "rppd ")])
+def test_other_words_get_no_case_note(key, word):
+    assert "lower case" not in refused(key, **{"type": "buf", key: word})
+
+
+# numbers are ASCII
+
+@pytest.mark.parametrize("text", [
+    "\u0661\u0660\u0660u",     # Arabic-Indic digits
+    "\uff11\uff10\uff10u",     # full-width digits
+    "100\u00a0u",               # no-break space
+    "1\u00b900u",               # superscript one
+    "100u\u0080",               # the first character past ASCII
+])
+def test_itail_not_in_ascii(text):
+    msg = refused("itail", type="buf", itail=text)
+    assert msg == f"itail {text!r} is not a number (write it in ASCII, as 100u, 1.2m or 0.0001)"
+
+
+def test_last_ascii_character_is_no_number():
+    msg = refused("itail", type="buf", itail="100u\x7f")
+    assert msg == "itail '100u\\x7f' is not a number (write it as 100u, 1.2m or 0.0001)"
+
+
+@pytest.mark.parametrize("sign", ["\u00b5", "\u03bc"])    # micro sign, Greek mu
+def test_micro_is_written_u(sign):
+    assert refused("itail", type="buf", itail=f"100{sign}") == \
+        f"itail '100{sign}' is not a number (write u for micro: 100u)"
+    assert "write u for micro: 150uA" in refused("itail", type="buf", itail=f"150{sign}A")
+
+
+@pytest.mark.parametrize("text", ["\u0663", "\uff13", "\u00b3", "3\u00a0"])
+def test_nx_not_in_ascii(text):
+    assert refused("nx", type="buf", nx=text) == \
+        f"nx {text!r} is not a whole number (write it in ASCII digits, 0 to 9)"
+
+
+@pytest.mark.parametrize("text", ["+-3", "-+3", "3-", "0x3", "3_0", "1e1", "\t3", "3\n"])
+def test_nx_garbled(text):
+    assert refused("nx", type="buf", nx=text) == f"nx {text!r} is not a whole number"
+
+
+def test_nx_with_too_many_digits():
+    assert refused("nx", type="buf", nx="9" * 5000) == \
+        "nx has 5000 digits, too many for a whole number"
+    assert "outside 1 .. 10" in refused("nx", type="buf", nx="9" * 4000)
+
+
+@pytest.mark.parametrize("text,value", [(" 100u ", 100e-6), ("100 u", 100e-6),
+                                        ("100 uA", 100e-6), ("  150uA", 150e-6),
+                                        ("+100u", 100e-6), (".15m", 150e-6), ("100.u", 100e-6)])
+def test_itail_spaces_around_and_before_the_prefix(text, value):
+    assert ok(type="buf", itail=text).itail == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1 00u", "100u A", "100\tu", "100u\n", "1_00u", "100U",
+                                  "100uu", "Infinity", "1e"])
+def test_itail_refused_forms(text):
+    assert refused("itail", type="buf", itail=text) == \
+        f"itail {text!r} is not a number (write it as 100u, 1.2m or 0.0001)"
+
+
+@pytest.mark.parametrize("text", ["1e9999999999u", "1e400"])
+def test_itail_too_large_for_a_float(text):
+    assert refused("itail", type="buf", itail=text) == f"itail {text!r} is not a finite number"
+
+
+@pytest.mark.parametrize("nx", [" 3", "3 ", "+3", "03"])
+def test_nx_spaces_and_sign(nx):
+    assert ok(type="buf", nx=nx).nx == 3
 
 
 # gs_bias reference resistor
 
 def test_bias_reference_resistor_must_fit():
-    assert ok(type="bias", load="rppd").load == "rppd"
-    msg = refused("load", type="bias", load="rsil")
-    assert "um long" in msg
+    assert fit.reference_problem(ok(type="bias", load="rppd")) is None
+    msg = fit.reference_problem(ok(type="bias", load="rsil"))
+    assert msg.startswith("load rsil: the reference resistor of gs_bias") and "um long" in msg
+    assert fit.reference_problem(ok(type="buf", load="rsil")) is None
 
 
 # keys
@@ -230,6 +322,9 @@ def test_cli_params_prints_name(gesteer_cli, tmp_path):
     (["--swing", "0.199"], "swing"), (["--load", "poly"], "load"), (["--levels", "3"], "levels"),
     (["--switch", "maybe"], "switch"), (["--itail", "x"], "itail"),
     (["--itail", "100.5u"], "itail"), (["--swing", "300.5m"], "swing"),
+    (["--switch", "ON"], "switch 'ON' is not on or off (keywords are lower case)"),
+    (["--nx", "\u0663"], "nx '\u0663' is not a whole number"),
+    (["--itail", "100\u00b5"], "write u for micro: 100u"),
 ])
 @pytest.mark.parametrize("command", ["cell", "params"])
 def test_cli_bad_input_exits_2_and_writes_nothing(gesteer_cli, tmp_path, command, args, name):
@@ -244,6 +339,13 @@ def test_cli_bad_input_exits_2_and_writes_nothing(gesteer_cli, tmp_path, command
 def test_cli_bad_type_exits_2(gesteer_cli, tmp_path):
     r = gesteer_cli(["cell", "nokit", "--out", str(tmp_path / "out")], tmp_path)
     assert r.returncode == 2 and "type" in r.stderr
+    assert files_under(tmp_path) == []
+
+
+def test_cli_type_in_upper_case_exits_2(tmp_path, capsys):
+    from gesteer.__main__ import main
+    assert main(["cell", "BUF", "--out", str(tmp_path)]) == 2
+    assert capsys.readouterr().err.endswith("div2, fill (keywords are lower case)\n")
     assert files_under(tmp_path) == []
 
 
@@ -268,15 +370,16 @@ def test_cli_bad_input_never_reaches_build(fake_build, tmp_path):
     assert fake_build == []
 
 
-def test_cli_build_failure_exits_1(monkeypatch, fake_build, tmp_path, capsys):
-    import sys
+def test_cli_build_failure_exits_1(monkeypatch, tmp_path, capsys):
+    from gesteer import build
     from gesteer.__main__ import main
 
     def refuse(params, root):
         raise ValueError(f"{params.name}: load RLN does not fit")
-    monkeypatch.setattr(sys.modules["gesteer.build"], "build_cell", refuse)
+    monkeypatch.setattr(build, "build_cell", refuse)
     assert main(["cell", "buf", "--out", str(tmp_path)]) == 1
     assert "gs_buf_1 not built: gs_buf_1: load RLN does not fit" in capsys.readouterr().err
+    assert files_under(tmp_path) == []
 
 
 # fill: a width in sites, and only for fill
@@ -329,10 +432,7 @@ def test_swing_finer_than_a_mv(swing):
 
 def name_of(**kw):
     """The name of a set that passes every range, whether or not its cell builds."""
-    try:
-        return CellParams.checked(**kw).name
-    except FitError as e:
-        return cell_name(e.values)
+    return cell_name(CellParams.checked(**kw).as_dict())
 
 
 @pytest.mark.parametrize("ua,text", [(100, "1"), (50, "0p5"), (101, "1p01"), (150, "1p5"),
@@ -421,8 +521,6 @@ def test_no_two_sets_share_a_name():
         kw = dict(zip(GRID, combo))
         try:
             values = CellParams.checked(**kw).as_dict()
-        except FitError as e:
-            values = e.values
         except ParamError:
             continue
         accepted += 1
@@ -445,7 +543,7 @@ def test_examples_never_share_a_name():
 # the generator's check: circuit and layout in memory
 
 class FakeGenerator:
-    """Stands in for params._problem: refuses the sets that `refuse(p)` names."""
+    """Stands in for fit._problem: refuses the sets that `refuse(p)` names."""
 
     def __init__(self, refuse):
         self.refuse, self.calls = refuse, 0
@@ -461,19 +559,19 @@ def ua(p):
 
 def fake(monkeypatch, refuse):
     generator = FakeGenerator(refuse)
-    monkeypatch.setattr(P, "_problem", generator)
+    monkeypatch.setattr(fit, "_problem", generator)
     return generator
 
 
 def test_check_passes_what_builds(monkeypatch):
     fake(monkeypatch, lambda p: False)
-    assert P.check({"type": "buf", "itail": "150u"}) == CellParams("buf", itail=150e-6)
+    assert fit.check({"type": "buf", "itail": "150u"}) == CellParams("buf", itail=150e-6)
 
 
 def test_check_says_the_largest_that_builds(monkeypatch):
     fake(monkeypatch, lambda p: p.switch and ua(p) > 163)
     with pytest.raises(ParamError) as e:
-        P.check({"type": "buf", "itail": "200u"})
+        fit.check({"type": "buf", "itail": "200u"})
     assert str(e.value) == (
         "gs_buf_2: MN: the switch does not fit; itail 163 uA builds with nx 1, swing 300 mV, "
         "load rppd and the switch on, 164 uA does not; at 200 uA it builds with the switch off")
@@ -482,7 +580,7 @@ def test_check_says_the_largest_that_builds(monkeypatch):
 def test_check_says_the_smallest_that_builds(monkeypatch):
     fake(monkeypatch, lambda p: ua(p) < 44)
     with pytest.raises(ParamError) as e:
-        P.check({"type": "buf", "itail": "20u", "swing": "500m"})
+        fit.check({"type": "buf", "itail": "20u", "swing": "500m"})
     assert "itail 44 uA builds with nx 1, swing 500 mV, load rppd and the switch on, " \
            "43 uA does not" in str(e.value)
     assert "it builds with" not in str(e.value).split("does not")[1]
@@ -498,14 +596,14 @@ def test_check_says_the_smallest_that_builds(monkeypatch):
 def test_check_takes_the_nearest_that_builds(monkeypatch, islands, found):
     fake(monkeypatch, lambda p: not any(lo <= ua(p) <= hi for lo, hi in islands))
     with pytest.raises(ParamError) as e:
-        P.check({"type": "buf", "itail": "100u"})
+        fit.check({"type": "buf", "itail": "100u"})
     assert found in str(e.value)
 
 
 def test_check_when_no_itail_builds(monkeypatch):
     generator = fake(monkeypatch, lambda p: p.nx > 1)
     with pytest.raises(ParamError) as e:
-        P.check({"type": "buf", "nx": 2})
+        fit.check({"type": "buf", "nx": 2})
     assert str(e.value) == (
         "gs_buf_1_x2: MN: the switch does not fit; none of 25 values of itail from 20 uA to "
         "1.344 mA builds with nx 2, swing 300 mV, load rppd and the switch on; at 100 uA it "
@@ -516,21 +614,21 @@ def test_check_when_no_itail_builds(monkeypatch):
 def test_check_lists_every_single_change_that_builds(monkeypatch):
     fake(monkeypatch, lambda p: p.nx > 1 and p.switch and p.swing != 0.3)
     with pytest.raises(ParamError) as e:
-        P.check({"type": "buf", "nx": 3, "swing": "400m", "itail": "1m"})
+        fit.check({"type": "buf", "nx": 3, "swing": "400m", "itail": "1m"})
     assert str(e.value).endswith("at 1 mA it builds with nx 1 or with swing 300 mV or with the "
                                  "switch off")
 
 
 def test_check_without_a_circuit_gives_no_hint():
     with pytest.raises(ParamError) as e:
-        P.check({"type": "xor2"})
+        fit.check({"type": "xor2"})
     assert str(e.value) == "gs_xor2_1: cell type 'xor2' has no circuit yet"
 
 
 def test_check_of_a_bias_that_does_not_fit(monkeypatch):
     generator = fake(monkeypatch, lambda p: False)
     with pytest.raises(ParamError) as e:
-        P.check({"type": "bias", "load": "rsil"})
+        fit.check({"type": "bias", "load": "rsil"})
     msg = str(e.value)
     assert msg.startswith("gs_bias_rsil: load rsil: the reference resistor of gs_bias")
     assert msg.endswith("; it builds with load rppd") and "itail" not in msg
@@ -540,15 +638,15 @@ def test_check_of_a_bias_that_does_not_fit(monkeypatch):
 def test_check_range_errors_come_first(monkeypatch):
     generator = fake(monkeypatch, lambda p: True)
     with pytest.raises(ParamError, match="^swing 0.15 V is outside"):
-        P.check({"type": "buf", "swing": 0.15})
+        fit.check({"type": "buf", "swing": 0.15})
     assert generator.calls == 0
 
 
 def test_check_draws_with_the_real_generator():
     # the default cell and its library draw; nothing is written
-    assert P.check({"type": "buf"}).name == "gs_buf_1"
-    assert P.check({"type": "bias"}).name == "gs_bias"
-    assert P.check({"type": "fill", "sites": 64}).name == "gs_fill_64"
+    assert fit.check({"type": "buf"}).name == "gs_buf_1"
+    assert fit.check({"type": "bias"}).name == "gs_bias"
+    assert fit.check({"type": "fill", "sites": 64}).name == "gs_fill_64"
 
 
 def test_hint_reads_the_real_generator():
@@ -559,7 +657,7 @@ def test_hint_reads_the_real_generator():
                {"itail": "20u", "swing": "500m"}, {"load": "rsil"}):
         given = dict(type="buf", **kw)
         try:
-            P.check(given)
+            fit.check(given)
             print(kw, "builds")
             continue
         except ParamError as e:
@@ -571,8 +669,8 @@ def test_hint_reads_the_real_generator():
             works = round(float(found[1]) * scale[found[2]])
             fails = round(float(found[3]) * scale[found[4]])
             assert abs(works - fails) == 1
-            assert P._builds(CellParams.checked(**dict(given, itail=f"{works}u")).as_dict())
-            assert not P._builds(CellParams.checked(**dict(given, itail=f"{fails}u")).as_dict())
+            assert fit._builds(CellParams.checked(**dict(given, itail=f"{works}u")).as_dict())
+            assert not fit._builds(CellParams.checked(**dict(given, itail=f"{fails}u")).as_dict())
 
 
 # agreement of params, cell and library
