@@ -126,10 +126,12 @@ def test_measure_one_point():
     assert results.senses == {("A", "Y_P"): {1}, ("A", "Y_N"): {-1}}
     assert results.charges[("A_P", True)] == pytest.approx([2e-15 / 0.3])
     assert results.charges[("A_N", False)] == pytest.approx([2e-15 / 0.3])
-    # 5 fJ from VCC shared by the two outputs, less C VDD^2 on the rising one
-    assert results.energies[("A", "Y_N", False)][(20 * PS, 2e-15)] == pytest.approx([2.5e-15])
+    # 5 fJ from VCC shared by the two outputs, less half C VDD^2 on each, rising or falling
+    half = 2e-15 * 2.5 ** 2 / 2
+    assert results.energies[("A", "Y_N", False)][(20 * PS, 2e-15)] == \
+        pytest.approx([2.5e-15 - half], rel=1e-9, abs=0)
     assert results.energies[("A", "Y_P", True)][(20 * PS, 2e-15)] == \
-        pytest.approx([2.5e-15 - 2e-15 * 2.5 ** 2])
+        pytest.approx([2.5e-15 - half], rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------------ worst side state

@@ -225,15 +225,17 @@ def measure(plan_: Plan, outputs, cell: Cell, corner: Corner, data: dict, result
                 step_in = (drive.high - drive.low) * (1 if rising else -1)
                 results.charges.setdefault((source, rising), []).append(
                     -edges.charge(t, current, when, end) / step_in)
-            # Liberty's internal energy leaves out the load's C V^2 of a rising output,
-            # which a power tool adds back as switching power.
+
+            # A power tool adds half C V^2 of switching energy for every output edge, which a
+            # CML edge does not draw from VCC, so each moved output takes its share of the
+            # supply's energy less that half C V^2.
             energy = corner.vdd * edges.charge(t, supply, when, end)
             if moved:
                 step = max(found.step for found in moved.values())
                 results.supply.setdefault((pin, rising_in), []).append(
                     (load, step, edges.charge(t, supply, when, end)))
             for out, found in moved.items():
-                internal = energy / len(moved) - (load * corner.vdd ** 2 if found.rising else 0)
+                internal = energy / len(moved) - load * corner.vdd ** 2 / 2
                 results.energies.setdefault((pin, out, found.rising), {}).setdefault(
                     (slew, load), []).append(internal)
 
