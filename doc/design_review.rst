@@ -365,3 +365,30 @@ worst model sections), not from extracted netlists.
      - ``tests/test_pex.py::test_rewrite_is_the_same_whatever_the_order_klayout_pex_writes``;
        ``tests/test_ef_bench.py::test_bench_at_tt_on_the_schematic_counts_its_runs`` (the
        shunt in the DC deck); signoff spec rows of gs_ef_1 at ss.
+   * - PW-1
+     - report_power of two gs_buf_1 in a chain gave -127 uW of internal power against
+       +109 uW of switching power, so its total fell under the static power (issue 18).
+     - medium
+     - A CML edge draws no charge from VCC, so the internal power must cancel the
+       1/2 C V^2 a transition that the tool books as switching power. The data tables did:
+       in the chain at 1 GHz their internal power is within 0.1 uW of their switching power.
+       The excess comes from the EN arcs, to which OpenSTA 3.1.0 gives its default 0.1
+       transitions a ns even under ``set_case_analysis``, and whose on and off cycle reads
+       about 15 fJ under a cell that toggles EN, because the 2.5 ns window leaves out the
+       slow settling of the off state (-2.3 uW in the chain). Each entry now takes
+       1/2 C V^2 off every output edge instead of C V^2 off the rising one, which leaves
+       the tool's sums as they were. The EN window stays, because signoff measures EN
+       cycles the same way.
+     - ``tests/test_power.py::test_report_power_total_within_ten_percent_of_ngspice``
+       (-0.4 % with EN held high); ``tests/test_characterise.py::test_measure_one_point``;
+       signoff arcs (energy items of the four cells at tt and ss).
+   * - PW-2
+     - No check compared report_power with a simulation, so neither the sign of the internal
+       power nor the halved leakage with EN unconstrained was caught.
+     - medium
+     - ``python -m gesteer.powercheck`` compares the tool's total for the chain with the
+       two stages' VCC power in ngspice within 10 %, with EN unconstrained and with
+       ``set_case_analysis 1`` on EN. The case with EN unconstrained fails until the
+       Liberty's leakage groups report the on-state leakage (issue 18).
+     - ``tests/test_power.py`` (the parser, the 10 % band, a missing ``sta`` and the chain
+       end to end, EN unconstrained listed as an expected failure).

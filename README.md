@@ -159,6 +159,7 @@ thresholds and conventions). The Verilog models take their specify delays from t
     make liberty                                  # build/lib/gesteer_tt.lib and gesteer_ss.lib
     make lib                                      # the same, copied to lib/, then make again
     $PYTHON_EXE scripts/liberty_vs_kit.py         # delays beside the kit's cells at one load
+    python -m gesteer.powercheck                  # report_power of a gs_buf_1 chain against ngspice
 
 `make test` characterises again, and signoff's rebuilt check compares build/lib with lib/.
 
@@ -241,6 +242,7 @@ this table had taken the benches on the schematics, before the layouts existed.
       levels.py         the level rule: which output may drive which input
       supply.py         the supply study
       crosscheck.py     second opinions on the bench figures
+      powercheck.py     OpenSTA's report_power against ngspice
       datasheet.py      measured tables and datasheets
       characterise/     Liberty from ngspice runs on build/pex: arcs, latch constraints, power
       liberty.py        Liberty writer, reader and table lookup
@@ -255,6 +257,7 @@ this table had taken the benches on the schematics, before the layouts existed.
                         second_review_dc.py: DC points of the review table's SR-1 and SR-3
                         bias_load.py: tail current against the tails on one gs_bias (CC-3)
                         liberty_vs_kit.py: Liberty delays beside the kit's cells
+                        en_cycle.py: energy of an EN cycle, Liberty against ngspice
     doc/                template.md (the tile), liberty.md (the timing views),
                         design_review.rst (the review table),
                         datasheets/ (generated)

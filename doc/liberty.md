@@ -72,12 +72,20 @@ operating point of each state (a zero-volt source in series with the cell's VCC,
 fixture's gs_bias is not counted). For cells with EN it is given for EN high and EN low, and
 cell_leakage_power is the EN-high value.
 
-Internal energy follows the Liberty convention. It is the supply's energy over an edge, less the
-static power, shared between the outputs that switched, less C x VCC^2 for each output that
-rises, because a power tool adds that back as switching power on the output net. A CML edge
-draws almost no net charge from VCC, so the rise tables are close to -C x VCC^2 and the fall
-tables close to zero. The sum that a power tool forms is then the cell's static power, which is
-the CML cell's real power.
+Internal energy is the supply's energy over an edge beyond the leakage, shared between the
+outputs that switched, less 1/2 C x VCC^2 for each of them, where C is the load on the pin. A
+power tool adds 1/2 C V^2 of switching energy for every output transition, rising or falling,
+as if the supply charged the load. A CML output draws no such charge, because its tail
+current is constant and only moves from one load resistor to the other. The data tables are
+therefore close to -1/2 C x VCC^2 on both edges, and the negative internal power that a tool
+reports cancels its switching power, which leaves the static power as the cell's real power.
+EN is raised from the settled off state and dropped 2.5 ns later, and each edge is measured
+over 2.5 ns. A cell that is off goes on drawing a small, falling current from VCC as its
+nodes settle (433 nA 2.5 ns after EN falls, 3 nA after 200 ns), which that window leaves out.
+An on and off cycle of EN in the tables therefore reads about 15 fJ under what a cell that
+toggles EN draws. At tt, 100 ps and 10 fF the tables give -23.1 fJ with the tool's C V^2, and
+the second of two cycles in ngspice gives -7.9 to -8.4 fJ with EN off for 2.5 to 200 ns
+between them (`$PYTHON_EXE scripts/en_cycle.py` at commit 4f3c241).
 
 ## Verilog
 
@@ -118,6 +126,29 @@ power adds each gs_bias once. tests/test_liberty_figures.py also holds the leaka
 Itail x VCC, one delay against 0.69 RL CL and against the bench's delay, and one pin
 capacitance against the netlist. The characteriser's own energy check
 compares the supply charge of every edge with C dV.
+
+`python -m gesteer.powercheck` compares OpenSTA's report_power with ngspice on two gs_buf_1
+in a chain at tt. The data pair toggles at 1 GHz (2 transitions a ns, 20 ps edges) and EN is
+held high. The second stage drives a third gs_buf_1 in ngspice and the Liberty's capacitance of
+that cell's inputs in OpenSTA, as the first stage drives the second on both sides. gs_bias
+and the load have supplies of their own, so neither side counts them. The tool's total must
+lie within 10 % of the two stages' mean VCC power over the last 6 of 12 periods, with EN
+unconstrained and with `set_case_analysis 1` on EN. OpenSTA 3.1.0 gives EN its default
+activity of 0.1 transitions a ns at duty 0.5 in both cases, because case analysis does not
+reach the activities. With EN unconstrained it also weights the leakage of EN high and EN low
+at that duty. The figures below come from the command at commit 4f3c241 (one ngspice run,
+3 s).
+
+| EN | internal (uW) | switching (uW) | leakage (uW) | total (uW) | ngspice (uW) | error |
+|---|---|---|---|---|---|---|
+| unconstrained | -77.37 | 74.97 | 250.29 | 247.88 | 500.16 | -50.4 % |
+| `set_case_analysis 1` | -77.37 | 74.97 | 500.57 | 498.16 | 500.16 | -0.4 % |
+
+OpenSTA's own breakdown of the same script (`sta::set_debug power 2`) shows the data arcs'
+internal power (-70.4 uW) cancelling their share of the switching power within 0.1 uW. The
+other -2.3 uW comes from the EN arcs at the tool's default activity. With EN
+unconstrained the tool reports half the leakage, and tests/test_power.py lists that case as
+an expected failure until the leakage groups give the on-state value.
 
 The characterisation of the four cells at both corners is 76 ngspice runs, one thread each,
 and took 303 s on 2 cores (`taskset -c 0,1 make lib` at commit 30829e9; the whole target with
