@@ -365,3 +365,47 @@ worst model sections), not from extracted netlists.
      - ``tests/test_pex.py::test_rewrite_is_the_same_whatever_the_order_klayout_pex_writes``;
        ``tests/test_ef_bench.py::test_bench_at_tt_on_the_schematic_counts_its_runs`` (the
        shunt in the DC deck); signoff spec rows of gs_ef_1 at ss.
+   * - LT-1
+     - The Liberty did not declare VB, so OpenROAD warned about the LEF pin VB of every cell:
+       ORD-2001 with the Liberty read first, ORD-2002 with the LEF read first.
+     - medium
+     - VB is a pg_pin of pg_type pwell, the Liberty's kind of bias rail, with a voltage_map
+       entry of its own (the mean VB of the characteriser's operating points). It is no
+       signal pin, so the Verilog modules keep their ports. gs_bias and the fillers have no
+       Liberty cell, and OpenROAD does not warn about them.
+     - ``tests/test_tool_reading.py::test_openroad_reads_lef_and_liberty`` (both files, both
+       orders); signoff liberty.
+   * - LT-2
+     - The cells had no pg_pin groups, so a tool could not tell VCC and VEE from the signals
+       or find the supply of a pin.
+     - medium
+     - Each cell has the pg_pin groups VCC (primary_power) and VEE (primary_ground),
+       voltage_map gives each corner's supply, and every signal pin names them as its
+       related_power_pin and related_ground_pin.
+     - ``tests/test_characterise.py::test_view_writes_a_liberty_the_reader_takes``;
+       ``tests/test_tool_reading.py::test_opensta_reads_liberty`` and
+       ``test_yosys_reads_liberty``; signoff liberty (pins, and voltage_map against the
+       fixture's supplies).
+   * - LT-3
+     - The _N pins had no arcs, so a path through A_N, B_N, S_N, D_N or CK_N was not timed.
+     - high
+     - Each _N input has the arcs of its _P partner with the sense and the clock edge turned
+       over and the same tables, and copies of its internal_power groups. D_N has the setup
+       and hold of D_P against the falling edge of CK_P with the rise and fall tables
+       swapped. The Verilog specify blocks hold the _N paths.
+     - ``tests/test_tool_reading.py::test_both_pins_of_each_pair_have_arcs``,
+       ``test_path_through_a_n_is_timed``, ``test_path_from_ck_n_is_timed`` and
+       ``test_d_n_is_checked_against_ck_p``; ``tests/test_characterise.py`` (``test_paired_*``);
+       signoff liberty and arcs.
+   * - LT-4
+     - With EN not set, OpenSTA's report_power gave half the static power of two gs_buf_1
+       (2.50e-4 W against 5.01e-4 W with EN at 1), because it weighs the groups
+       ``when : "EN"`` and ``when : "!EN"`` by 0.5 each.
+     - high
+     - No leakage_power group for EN low. A cell with EN has ``when : "EN"`` and a
+       cell_leakage_power of the EN-high value, and its EN-low value is the attribute
+       en_low_leakage_power. OpenSTA then reports the EN-high value with EN not set, at 1 and
+       at 0.
+     - ``tests/test_tool_reading.py::test_report_power_gives_the_on_state_leakage``;
+       ``tests/test_liberty_figures.py::test_switching_cells_report_both_en_states``; signoff
+       arcs (leakage items).

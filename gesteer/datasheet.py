@@ -803,6 +803,11 @@ def _corner_timing(path: Path, cell: str) -> dict:
             raise DatasheetError(f"{_shown(path)}: {cell} has two leakage_power groups when "
                                  f"{when}")
         leakage[when] = _attribute(path, state, "value")
+    if liberty.EN_LOW_LEAKAGE in group.attrs:
+        if "!EN" in leakage:
+            raise DatasheetError(f"{_shown(path)}: {cell} gives EN low both as a group and as "
+                                 f"{liberty.EN_LOW_LEAKAGE}")
+        leakage["!EN"] = _attribute(path, group, liberty.EN_LOW_LEAKAGE)
     if not leakage:
         leakage["cell_leakage_power"] = _attribute(path, group, "cell_leakage_power")
 

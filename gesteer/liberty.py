@@ -8,6 +8,8 @@ TIME = 1e-9                    # ns
 CAP = 1e-12                    # pF
 POWER = 1e-6                   # uW
 ENERGY = 1e-12                 # pJ: pF x V^2
+# user-defined cell attribute: the leakage with EN low, which no leakage_power group holds
+EN_LOW_LEAKAGE = "en_low_leakage_power"
 SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.M)
 
 
@@ -54,6 +56,13 @@ class Constraint:
 
 
 @dataclass
+class PgPin:
+    """A supply or bias pin, whose voltage_map entry has its own name."""
+    name: str
+    kind: str                  # pg_type: primary_power, primary_ground, pwell
+
+
+@dataclass
 class Pin:
     name: str
     direction: str
@@ -75,6 +84,8 @@ class CellView:
     leakage_when: dict
     pins: list
     latch: dict = None         # {enable, data_in}
+    pg_pins: list = field(default_factory=list)
+    leakage_en_low: float = None
 
 
 @dataclass
@@ -85,6 +96,7 @@ class Library:
     levels: list
     templates: dict            # name -> (variable_1, index_1, variable_2, index_2)
     cells: list
+    rails: dict = field(default_factory=dict)   # voltage_map: name -> V
 
 
 def area_from_lef(path: Path) -> float:
@@ -142,6 +154,9 @@ def text(library: Library) -> str:
            f"    voltage : {_number(library.vdd)};",
            "  }",
            f"  default_operating_conditions : {library.name};"]
+    out += [f"  voltage_map ({name}, {_number(volts)});" for name, volts in library.rails.items()]
+    if any(cell.leakage_en_low is not None for cell in library.cells):
+        out.append(f"  define ({EN_LOW_LEAKAGE}, cell, float);")
 
     # voltage groups
     for level in library.levels:
@@ -172,20 +187,31 @@ def text(library: Library) -> str:
 def _cell(cell: CellView) -> list:
     out = [f"  cell ({cell.name}) {{", f"    area : {cell.area:.4f};",
            f"    cell_leakage_power : {_number(cell.leakage / POWER)};"]
+    if cell.leakage_en_low is not None:
+        out.append(f"    {EN_LOW_LEAKAGE} : {_number(cell.leakage_en_low / POWER)};")
     for when, value in cell.leakage_when.items():
         out += ["    leakage_power () {", f"      when : \"{when}\";",
                 f"      value : {_number(value / POWER)};", "    }"]
+    for pg in cell.pg_pins:
+        out += [f"    pg_pin ({pg.name}) {{", f"      voltage_name : {pg.name};",
+                f"      pg_type : {pg.kind};", "    }"]
     if cell.latch:
         out += ["    latch (IQ, IQN) {", f"      enable : \"{cell.latch['enable']}\";",
                 f"      data_in : \"{cell.latch['data_in']}\";", "    }"]
+    supplies = [next((pg.name for pg in cell.pg_pins if pg.kind == f"primary_{kind}"), None)
+                for kind in ("power", "ground")]
     for pin in cell.pins:
-        out += _pin(pin)
+        out += _pin(pin, *supplies)
     return out + ["  }"]
 
 
-def _pin(pin: Pin) -> list:
+def _pin(pin: Pin, power: str = None, ground: str = None) -> list:
     pad = "      "
     out = [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
+    if power:
+        out.append(f"      related_power_pin : {power};")
+    if ground:
+        out.append(f"      related_ground_pin : {ground};")
     if pin.direction == "input":
         rise, fall = pin.capacitance
         out += [f"      capacitance : {_number((rise + fall) / 2 / CAP)};",

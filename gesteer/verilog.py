@@ -202,7 +202,7 @@ def specify(name: str, path: Path) -> list:
                     _entry(top, timing, table, SPECIFY_SLEW, SPECIFY_SLEW / liberty.TIME)
                     for table in ("rise_constraint", "fall_constraint"))
                 continue
-            if kind not in ("combinational", "rising_edge"):
+            if kind not in ("combinational", "rising_edge", "falling_edge"):
                 raise liberty.LibertyError(f"{name}: timing type {kind} has no specify form")
             slew = SPECIFY_EN_SLEW if related == "EN" else SPECIFY_SLEW
             found = [_entry(top, timing, table, slew, SPECIFY_LOAD / liberty.CAP)
@@ -211,9 +211,10 @@ def specify(name: str, path: Path) -> list:
                 raise liberty.LibertyError(f"{name}: the arc from {related} to {output} has "
                                            "no delay table")
             delays = ", ".join(f"{value:.4f}" for value in found)
-            if kind == "rising_edge":
+            if kind in ("rising_edge", "falling_edge"):
                 data = cells[0].one("latch").attrs["data_in"]
-                lines.append(f"\t\t(posedge {related} => ({output} : {data})) = ({delays});")
+                edge = "posedge" if kind == "rising_edge" else "negedge"
+                lines.append(f"\t\t({edge} {related} => ({output} : {data})) = ({delays});")
             else:
                 lines.append(f"\t\t({related} => {output}) = ({delays});")
     for data, clock in sorted({(key[1], key[2]) for key in checks}):

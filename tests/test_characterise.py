@@ -452,20 +452,124 @@ def buf_setup():
     return params, setup.cell(doc, "gs_buf_1"), doc
 
 
+# the EN-high state whichever is greater, and no positive !EN group
 @pytest.mark.parametrize("on, off", [(300e-6, 2e-6), (2e-6, 300e-6)])
-def test_view_leakage_is_the_greater_en_state(buf_setup, on, off):
+def test_view_leakage_is_the_en_high_state(buf_setup, on, off):
     params, cell, _ = buf_setup
     view, levels = library.view(params, cell, TT, [(None, buf_results(on, off))])
-    assert view.leakage_when == {"EN": on, "!EN": off}
-    assert view.leakage == max(on, off)
+    assert view.leakage_when == {"EN": on}
+    assert view.leakage == on
+    assert view.leakage_en_low == off
     assert sorted(levels) == ["cml_l1", "cml_l1_out", "cmos"]
 
 
 def test_view_writes_a_liberty_the_reader_takes(buf_setup):
     params, cell, doc = buf_setup
     view = library.view(params, cell, TT, [(None, buf_results(300e-6, 2e-6))])
-    top = liberty.parse(liberty.text(library.library_view(TT, [view], doc)))
-    pin = top.one("cell", "gs_buf_1").one("pin", "Y_N")
+    text = liberty.text(library.library_view(TT, [view], doc, 1.0234))
+    top = liberty.parse(text)
+    group = top.one("cell", "gs_buf_1")
+    pin = group.one("pin", "Y_N")
     assert pin.attrs["function"] == "(!A_P | !EN)"
-    assert [timing.attrs["timing_sense"] for timing in pin.find("timing")] == \
-        ["negative_unate", "negative_unate"]
+    assert [(timing.attrs["related_pin"], timing.attrs["timing_sense"])
+            for timing in pin.find("timing")] == \
+        [("A_P", "negative_unate"), ("A_N", "positive_unate"), ("EN", "negative_unate")]
+    assert [power.attrs["related_pin"] for power in pin.find("internal_power")] == \
+        ["A_P", "A_N", "EN"]
+    assert {pg.args[0]: pg.attrs["pg_type"] for pg in group.find("pg_pin")} == \
+        {"VCC": "primary_power", "VEE": "primary_ground", "VB": "pwell"}
+    assert [line.strip() for line in text.splitlines() if "voltage_map" in line] == \
+        ["voltage_map (VCC, 2.5);", "voltage_map (VEE, 0);", "voltage_map (VB, 1.023);"]
+    assert float(group.attrs[liberty.EN_LOW_LEAKAGE]) == pytest.approx(2)
+
+
+def test_view_without_vb_voltage_fails(buf_setup):
+    params, cell, doc = buf_setup
+    view = library.view(params, cell, TT, [(None, buf_results(300e-6, 2e-6))])
+    with pytest.raises(SetupError, match="no VB voltage"):
+        library.library_view(TT, [view], doc)
+
+
+# ------------------------------------------------------------------ the _N pins
+
+def latch_pins() -> list:
+    def pin(name):
+        return liberty.Pin(name, "input", "cml_l1", (5e-15, 5e-15), 160 * PS)
+    pins = [pin(name) for name in ("D_P", "D_N", "CK_P", "CK_N", "EN")]
+    pins[0].constraints = [liberty.Constraint("CK_P", "setup_falling", [[1.0]], [[2.0]])]
+    out = liberty.Pin("Q_P", "output", "cml_l1_out", function="IQ", max_capacitance=40e-15)
+    out.arcs = [liberty.Arc("CK_P", "non_unate", "rising_edge", rise=[[3.0]], fall=[[4.0]]),
+                liberty.Arc("D_P", "positive_unate", rise=[[5.0]], fall=[[6.0]]),
+                liberty.Arc("EN", "negative_unate", rise=[[7.0]])]
+    out.powers = [liberty.Power("D_P", "energy_cml", [[8.0]], [[9.0]])]
+    return pins + [out]
+
+
+def test_paired_gives_each_n_pin_its_partners_arcs():
+    pins = latch_pins()
+    found = {pin.name: pin for pin in library.paired(pins)}
+    arcs_ = [(arc.related, arc.sense, arc.kind, arc.rise, arc.fall) for arc in found["Q_P"].arcs]
+    assert arcs_ == [("CK_P", "non_unate", "rising_edge", [[3.0]], [[4.0]]),
+                     ("CK_N", "non_unate", "falling_edge", [[3.0]], [[4.0]]),
+                     ("D_P", "positive_unate", "combinational", [[5.0]], [[6.0]]),
+                     ("D_N", "negative_unate", "combinational", [[5.0]], [[6.0]]),
+                     ("EN", "negative_unate", "combinational", [[7.0]], None)]
+    assert [(power.related, power.rise, power.fall) for power in found["Q_P"].powers] == \
+        [("D_P", [[8.0]], [[9.0]]), ("D_N", [[8.0]], [[9.0]])]
+    assert len(pins[-1].arcs) == 3
+
+
+# a rise of D_N is a fall of D_P, so the unequal tables change places
+def test_paired_swaps_the_constraint_tables():
+    found = {pin.name: pin for pin in library.paired(latch_pins())}
+    assert [(item.related, item.kind, item.rise, item.fall)
+            for item in found["D_N"].constraints] == [("CK_P", "setup_falling", [[2.0]], [[1.0]])]
+    assert found["D_P"].constraints[0].rise == [[1.0]]
+    assert found["CK_N"].constraints == [] and found["EN"].constraints == []
+
+
+def test_paired_leaves_a_pin_without_partner():
+    pins = [pin for pin in latch_pins() if pin.name != "D_N"]
+    found = {pin.name: pin for pin in library.paired(pins)}
+    assert [arc.related for arc in found["Q_P"].arcs] == ["CK_P", "CK_N", "D_P", "EN"]
+
+
+@pytest.mark.parametrize("name, other", [("A_P", "A_N"), ("CK_N", "CK_P"), ("EN", None),
+                                         ("P", None)])
+def test_partner(name, other):
+    assert library.partner(name) == other
+
+
+# ------------------------------------------------------------------ the fixture's VB
+
+def static_text(vb):
+    lines = ["supply_s0 = 1.0e-04", "y_p_s0 = 2.42", "y_n_s0 = 2.18"]
+    return "\n".join(lines + ([f"vb_s0 = {vb}"] if vb is not None else [])) + "\n"
+
+
+class PrintRunner:
+    def __init__(self, text):
+        self.text, self.decks = text, []
+
+    def run(self, name, deck):
+        self.decks.append(deck)
+        return self.text
+
+
+def static_point():
+    return Point("s0", {}, {"A": 0}, [], 2e-15, {"EN": arcs.EN_HIGH})
+
+
+def test_static_reads_the_fixtures_vb():
+    results, runner = arcs.Results(), PrintRunner(static_text(1.023))
+    arcs.static(buf_cell(), TT, [static_point()], ("Y_P", "Y_N"), runner, [], "st", results)
+    assert "let vb_s0 = v(xs0.vb)" in runner.decks[0]
+    assert results.rails == {"VB": [1.023]}
+    assert results.static == {"A=0": [2.5e-4]}
+
+
+@pytest.mark.parametrize("vb", [None, "1.O23"], ids=["missing", "garbled"])
+def test_static_without_a_vb_reading_fails(vb):
+    with pytest.raises(MeasureError):
+        arcs.static(buf_cell(), TT, [static_point()], ("Y_P", "Y_N"), PrintRunner(static_text(vb)),
+                    [], "st", arcs.Results())

@@ -815,3 +815,24 @@ def test_sheet_command_without_the_liberty_fails(tmp_path, capsys, monkeypatch):
     print("refused:", error.strip(), flush=True)
     assert rc == 1 and "nokit_tt.lib is missing: the gs_buf_1 sheet takes its timing" in error
     assert not md.exists()
+
+
+# the form that make lib writes: EN low as an attribute of the cell, not a leakage_power group
+def test_en_low_leakage_from_the_attribute(tmp_path):
+    def change(text):
+        group = 'leakage_power () {\n      when : "!EN";\n      value : '
+        assert group in text
+        return text.replace(group, "en_low_leakage_power : ", 1).replace(
+            "en_low_leakage_power : 0.000125;\n    }", "en_low_leakage_power : 0.000125;", 1)
+    rows = timing_rows(datasheet.markdown(timed_sheet(tmp_path, BUF,
+                                                      copied_cases(tmp_path, change, ("tt",)))))
+    print("EN low:", rows["EN low"], flush=True)
+    assert rows["EN low"] == ["0.000125", "0.0027"]
+
+
+def test_en_low_leakage_given_twice_fails(tmp_path):
+    libraries = copied_cases(tmp_path, lambda t: t.replace(
+        "    leakage_power () {", "    en_low_leakage_power : 0.0001;\n    leakage_power () {", 1),
+        ("tt",))
+    with pytest.raises(DatasheetError, match="EN low both as a group and as en_low_leakage"):
+        timed_sheet(tmp_path, BUF, libraries)

@@ -246,3 +246,14 @@ def test_lookup_between_points_only_when_not_exact():
     assert liberty.lookup(top, rise, 0.01, 0.006) == pytest.approx(0.0115, rel=1e-9, abs=0)
     with pytest.raises(LibertyError, match="is not a point of the index"):
         liberty.lookup(top, rise, 0.01, 0.006, exact=True)
+
+
+def test_specify_falling_edge_arc(tmp_path):
+    path = tmp_path / "specify.lib"
+    text = SPECIFY.read_text()
+    old = 'related_pin : "CK_P";\n        timing_sense : non_unate;\n        timing_type : rising_edge;'
+    assert old in text
+    path.write_text(text.replace(old, old.replace("CK_P", "CK_N").replace("rising", "falling")))
+    lines = verilog.specify("gs_dlat_1", path)
+    assert "\t\t(negedge CK_N => (Q_P : D_P)) = (0.0620, 0.0640);" in lines
+    assert not any("posedge" in line for line in lines)

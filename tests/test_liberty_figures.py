@@ -217,11 +217,13 @@ def test_input_capacitance_against_the_netlist(libraries, buf_netlist, tmp_path)
 # ------------------------------------------------------------------ leakage
 
 def leakage_of(top, cell) -> dict:
-    """{"": cell_leakage_power, when: value} in watts."""
+    """{"": cell_leakage_power, when: value, "!EN": en_low_leakage_power} in watts."""
     group = top.one("cell", cell)
     found = {"": float(group.attrs["cell_leakage_power"]) * UW}
     for entry in group.find("leakage_power"):
         found[entry.attrs["when"]] = float(entry.attrs["value"]) * UW
+    if liberty.EN_LOW_LEAKAGE in group.attrs:
+        found["!EN"] = float(group.attrs[liberty.EN_LOW_LEAKAGE]) * UW
     return found
 
 
@@ -238,16 +240,21 @@ def test_leakage_against_the_tail_current(libraries, corner, params):
           f"{params.cell_current / 1e-6:g} uA x {vdd:g} V = {hand / UW:.1f} uW, "
           f"{100 * (on / hand - 1):+.1f} %")
     assert on == near(hand, BAND_LEAKAGE[corner])
-    assert found[""] == near(max(found.values()))
+    assert found[""] == near(on)
     if "!EN" in found:
         print(f"{params.name} {corner}: EN low {found['!EN'] / UW:.4g} uW")
         assert found["!EN"] < LEAKAGE_OFF
 
 
+# EN low is an attribute of its own, never a leakage_power group (Liberty, section
+# Leakage and EN)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_switching_cells_report_both_en_states(libraries, corner):
     for name in ("gs_buf_1", "gs_mux2_1"):
         assert {"EN", "!EN"} <= set(leakage_of(libraries[corner], name)), name
+        whens = [group.attrs["when"]
+                 for group in libraries[corner].one("cell", name).find("leakage_power")]
+        assert whens == ["EN"], name
 
 
 # ------------------------------------------------------------------ senses and constraints

@@ -25,8 +25,10 @@ module gs_buf_1 (Y_P, Y_N, A_P, A_N, EN);
 	specify
 		// gesteer_tt.lib at an input transition of 40 ps (EN 100 ps) and 10 fF
 		(A_P => Y_P) = (0.0247, 0.0253);
+		(A_N => Y_P) = (0.0247, 0.0253);
 		(EN => Y_P) = (0.0657, 0.1694);
 		(A_P => Y_N) = (0.0242, 0.0253);
+		(A_N => Y_N) = (0.0242, 0.0253);
 		(EN => Y_N) = (0.0654, 0.1692);
 	endspecify
 

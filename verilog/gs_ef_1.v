@@ -21,7 +21,9 @@ module gs_ef_1 (Y_P, Y_N, A_P, A_N, EN);
 	specify
 		// gesteer_tt.lib at an input transition of 40 ps (EN 100 ps) and 10 fF
 		(A_P => Y_P) = (0.0042, 0.0089);
+		(A_N => Y_P) = (0.0042, 0.0089);
 		(A_P => Y_N) = (0.0043, 0.0090);
+		(A_N => Y_N) = (0.0043, 0.0090);
 	endspecify
 
 endmodule

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from ..measure import MeasureError, read_prints, read_wrdata
 from . import edges, grid
-from .deck import Drive, Point, dc_deck, deck
+from .deck import Drive, Point, dc_deck, deck, fixture_rails
 from .setup import Cell, Corner
 
 FIRST_EDGE = 0.3e-9
@@ -61,6 +61,7 @@ class Results:
     static: dict = field(default_factory=dict)        # state -> [power]
     supply: dict = field(default_factory=dict)        # (pin, rising) -> [(load, step, Q)]
     senses: dict = field(default_factory=dict)        # (pin, out) -> {+1, -1}
+    rails: dict = field(default_factory=dict)         # fixture rail -> [V]
 
     def merge(self, other: "Results"):
         """Add another run's measurements of the same cell and corner."""
@@ -80,6 +81,8 @@ class Results:
             self.supply.setdefault(key, []).extend(items)
         for key, items in other.senses.items():
             self.senses.setdefault(key, set()).update(items)
+        for key, items in other.rails.items():
+            self.rails.setdefault(key, []).extend(items)
 
 
 def side_states(logic: Logic, pin: str) -> list:
@@ -272,6 +275,8 @@ def static(cell: Cell, corner: Corner, points: list, outputs, runner, netlists: 
             raise MeasureError(f"{cell.name} {corner.name}: state {state_name(point.initial)} "
                                f"draws {power:g} W from VCC")
         results.static.setdefault(state_name(point.initial), []).append(power)
+        for port in fixture_rails(cell):
+            results.rails.setdefault(port, []).append(values[f"{port.lower()}_{point.name}"])
 
 
 def simulate(cell: Cell, corner: Corner, plan_: Plan, outputs, runner, netlists: list,

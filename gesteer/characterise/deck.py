@@ -122,9 +122,14 @@ def deck(cell: Cell, corner: Corner, points: list, outputs: list, stop: float,
     return "\n".join(body), names
 
 
+def fixture_rails(cell: Cell) -> list:
+    """The ports that the configuration leaves to the fixture (VB, set by gs_bias)."""
+    return [port for port, value in cell.bias.items() if value == "open"]
+
+
 def dc_deck(cell: Cell, corner: Corner, points: list, outputs: list, netlists: list) -> tuple:
     """(deck text, printed names) of one operating point over every point: the supply
-    current of each point's cell and its outputs."""
+    current of each point's cell, its outputs and the rails that the fixture sets."""
     if not points:
         raise SetupError(f"{cell.name}: a run with no point")
     body = [f"* {cell.name} static states at {corner.name}", spice.models(corner.name),
@@ -137,7 +142,7 @@ def dc_deck(cell: Cell, corner: Corner, points: list, outputs: list, netlists: l
         name = f"supply_{point.name}"
         control += [f"let {name} = i(v.x{point.name}.vvccd)", f"print {name}"]
         printed.append(name)
-        for pin in outputs:
+        for pin in list(outputs) + fixture_rails(cell):
             name = f"{pin.lower()}_{point.name}"
             control += [f"let {name} = v(x{point.name}.{pin.lower()})", f"print {name}"]
             printed.append(name)

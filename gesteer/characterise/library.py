@@ -3,7 +3,7 @@ import re
 import statistics
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import circuits, liberty, spice
@@ -18,6 +18,11 @@ EN_HELD = re.compile(r"(^|&)\s*EN\s*($|&)")
 LEVEL_NAMES = {"L1": "cml_l1", "L2": "cml_l2", "cmos": "cmos", "out": "cml_l1_out",
                "out2": "cml_l2_out"}
 READ_BAND = 0.1                # share of the swing at each end that an input still reads
+# VB is the tail bias that the row's gs_bias sets: no supply and no signal, so a bias pg_pin
+PG_TYPES = {"VCC": "primary_power", "VEE": "primary_ground", "VB": "pwell"}
+OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate",
+            "non_unate": "non_unate", "combinational": "combinational",
+            "rising_edge": "falling_edge", "falling_edge": "rising_edge"}
 
 
 @dataclass
@@ -139,7 +144,10 @@ def characterise(corner_names, params_list, folder: Path, workers: int, log=prin
             energy_check(params, corner, results[(corner_name, params.name)], log)
         views = [view(params, config_cell(doc, params.name), corner,
                       results[(corner_name, params.name)]) for params in params_list]
-        texts[corner_name] = liberty.text(library_view(corner, views, doc))
+        bias = [volts for params in params_list
+                for volts in merged(results[(corner_name, params.name)])[0].rails.get("VB", [])]
+        texts[corner_name] = liberty.text(library_view(corner, views, doc,
+                                                       _mean(bias, "VB")))
     return texts
 
 
@@ -254,19 +262,62 @@ def view(params, cell: Cell, corner: Corner, outcomes) -> liberty.CellView:
             entry.powers.append(_power(results, pin, out, related))
         pins.append(entry)
 
-    # leakage by EN state, else one value
+    pins = paired(pins)
+
+    # leakage of the working cell, EN high
     static = {key: _mean(items, key) for key, items in results.static.items()}
-    when = {}
+    when, off = {}, None
     if en:
-        on = [v for k, v in static.items() if "EN=1" in k.split()]
-        off = [v for k, v in static.items() if "EN=0" in k.split()]
-        when = {"EN": _mean(on, "EN high"), "!EN": _mean(off, "EN low")}
-        leakage = max(when.values())
+        on = _mean([v for k, v in static.items() if "EN=1" in k.split()], "EN high")
+        off = _mean([v for k, v in static.items() if "EN=0" in k.split()], "EN low")
+        when, leakage = {"EN": on}, on
     else:
         leakage = _mean(list(static.values()), f"{cell.name} static power")
     area = liberty.area_from_lef(ROOT / "lef" / f"{cell.name}.lef")
     latch_group = {"enable": "CK_P", "data_in": "D_P"} if sequential else None
-    return liberty.CellView(cell.name, area, leakage, when, pins, latch_group), levels
+    pg_pins = [liberty.PgPin(port, kind) for port, kind in PG_TYPES.items() if port in cell.ports]
+    return liberty.CellView(cell.name, area, leakage, when, pins, latch_group, pg_pins,
+                            off), levels
+
+
+def partner(name: str) -> str:
+    """The other pin of a pair: A_P for A_N and A_N for A_P; None for a single pin."""
+    for mine, other in (("_P", "_N"), ("_N", "_P")):
+        if name.endswith(mine):
+            return name[:-len(mine)] + other
+    return None
+
+
+def paired(pins: list) -> list:
+    """The pins with each _N input given the arcs, internal power and constraints of its _P
+    partner. The pair always moves together, so an edge of X_N is the opposite edge of X_P.
+    The delay tables and the output's rise and fall energies therefore stay as they are, the
+    sense and the clock edge turn over, and a constraint's rise and fall tables swap."""
+    names = {pin.name for pin in pins if pin.direction == "input"}
+
+    def with_partners(items, turned):
+        found = []
+        for item in items:
+            found.append(item)
+            if item.related.endswith("_P") and partner(item.related) in names:
+                found.append(turned(item, partner(item.related)))
+        return found
+
+    found = [replace(pin,
+                     arcs=with_partners(pin.arcs, lambda arc, other: replace(
+                         arc, related=other, sense=OPPOSITE[arc.sense],
+                         kind=OPPOSITE[arc.kind])),
+                     powers=with_partners(pin.powers,
+                                          lambda power, other: replace(power, related=other)))
+             for pin in pins]
+
+    # constraints of the data pair
+    for pin in found:
+        source = next((item for item in found if item.name == partner(pin.name)), None)
+        if pin.name.endswith("_N") and pin.name in names and source is not None:
+            pin.constraints = pin.constraints or [
+                replace(item, rise=item.fall, fall=item.rise) for item in source.constraints]
+    return found
 
 
 def _arc(results, pin, out, related, senses, sequential) -> liberty.Arc:
@@ -317,13 +368,19 @@ def _constraints(constraints) -> list:
     return found
 
 
-def library_view(corner: Corner, views, doc) -> liberty.Library:
+def library_view(corner: Corner, views, doc, bias: float = None) -> liberty.Library:
+    """The library of the cell views; BIAS is the VB that the fixture's gs_bias set (V)."""
     levels = {}
     for _, found in views:
         for name, level in found.items():
             if name in levels and levels[name] != level:
                 raise SetupError(f"voltage group {name} differs between cells")
             levels[name] = level
+    rails = {"VCC": corner.vdd, "VEE": 0.0}
+    if any(pg.name == "VB" for cell, _ in views for pg in cell.pg_pins):
+        if bias is None:
+            raise SetupError("the cells have a VB pin, and no VB voltage was measured")
+        rails["VB"] = round(bias, 3)
     return liberty.Library(f"gesteer_{corner.name}", corner.vdd, corner.temp,
                            [levels[name] for name in sorted(levels)], TEMPLATES,
-                           [cell for cell, _ in views])
+                           [cell for cell, _ in views], rails)

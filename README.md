@@ -155,6 +155,9 @@ picture of the layout and the supply current of both cells at the same rate.
 lib/gesteer_tt.lib and lib/gesteer_ss.lib come from the project's own characteriser, which
 simulates the same klayout-pex netlists and fixtures as signoff (doc/liberty.md gives the grids,
 thresholds and conventions). The Verilog models take their specify delays from the tt file.
+Both pins of every pair are timed, VCC, VEE and VB are pg_pin groups, and a tool reports the
+EN-high leakage unless told otherwise. OpenROAD (with the LEF), OpenSTA and Yosys read the files
+with no warning (tests/test_tool_reading.py).
 
     make liberty                                  # build/lib/gesteer_tt.lib and gesteer_ss.lib
     make lib                                      # the same, copied to lib/, then make again

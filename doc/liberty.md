@@ -11,14 +11,14 @@ and 125 C with mos_ss and the worst-case resistor, capacitor and HBT sections.
     make lib          # the same, copied to lib/, and the Verilog made again from them
 
 The library holds every default cell with logic: gs_buf_1, gs_mux2_1, gs_dlat_1 and gs_ef_1.
-gs_bias and the fillers have no output and no Liberty group.
+gs_bias and the fillers have no output and no Liberty group. OpenROAD reads their LEF macros
+without a Liberty cell and does not warn.
 
 ## Pins and levels
 
 Each pin of a differential pair is a pin of its own. The function is written on the _P pins
-(gs_mux2_1: `Y_P = (A_P & !S_P) | (B_P & S_P)`), and every arc starts at a _P pin. The _N
-pins carry their capacitance only. In a netlist you must drive X_N with the complement of X_P,
-as the cells' Verilog assumes.
+(gs_mux2_1: `Y_P = (A_P & !S_P) | (B_P & S_P)`). In a netlist you must drive X_N with the
+complement of X_P, as the cells' Verilog assumes.
 
 | group | pins | read as 0 below | read as 1 above | range (tt) |
 |---|---|---|---|---|
@@ -30,6 +30,36 @@ as the cells' Verilog assumes.
 
 The input levels are the drive levels of signoff's configuration, and an input reads within a
 tenth of its swing of each. The output levels are the configuration's highest 0 and lowest 1.
+
+Because the pair always moves together, an edge of X_N is the opposite edge of X_P. Each _N
+input therefore has the arcs of its _P partner with the opposite sense (positive_unate and
+negative_unate swap, non_unate stays), and the same delay and transition tables. For example,
+the negative_unate arc from A_N to Y_P of gs_buf_1 holds the cell_rise table of the arc from A_P,
+since Y_P rises when A_P rises and A_N falls. The internal_power groups of the _N pins are
+copies of their partners' groups. A path through either pin of a pair is timed, so a tool that
+follows the _N net of a pair (a chain wired Y_N to A_N) sees the same delays as on the _P net.
+
+## Supply and bias pins
+
+Every cell has three pg_pin groups, and each signal pin names VCC as its related_power_pin and
+VEE as its related_ground_pin. The voltages are given once, by voltage_map at the top of each
+file.
+
+| pin | pg_type | tt | ss | what it is |
+|---|---|---|---|---|
+| VCC | primary_power | 2.5 V | 2.375 V | the CML supply |
+| VEE | primary_ground | 0 V | 0 V | ground and substrate |
+| VB | pwell | 1.023 V | 0.921 V | the tail bias that the row's gs_bias sets |
+
+VB is no supply and no signal. It carries only the base current of the tail transistors, and
+its voltage is the mean that the characteriser's operating points read on the fixture's VB.
+VB must be declared in the Liberty, because OpenROAD warns about a LEF pin that is neither a
+Liberty pin nor a pg_pin (ORD-2001 when the Liberty is read first, ORD-2002 the other way).
+As a signal pin it would need a direction and would differ from the Verilog modules, which
+have no VB port. The pg_type pwell is the Liberty's kind of bias pin, a rail that sets the
+devices' operating point and draws no supply current. OpenSTA reads it as a bias port, and
+pwell also says that the rail is referred to the ground side, as VB is to VEE. OpenROAD,
+OpenSTA and Yosys read the files with these groups and give no warning.
 
 ## Measurement
 
@@ -66,11 +96,23 @@ hold are taken against the closing (falling) edge of CK_P by bisection to 0.47 p
 met when the new value is stored. Hold is met when the old value is kept and neither output
 moves by half of the swing between its levels on the way.
 
+CK_N has falling_edge arcs, the partners of the rising_edge arcs of CK_P. D_N has the setup and
+hold of D_P against the same falling edge of CK_P, with the rise and fall tables swapped,
+because a rise of D_N is a fall of D_P. No constraint is stated against CK_N, since it would
+repeat each check at the same instant. A clock that reaches CK_P therefore times both data
+pins. Every gesteer cell that drives a pair passes a clock from either of its inputs to both of
+its outputs, so a clock created ahead of the cell that drives CK_P and CK_N reaches both. If
+you create the clock on a port, use the port of CK_P. A clock created only on a port that drives
+CK_N directly leaves D_P and D_N unchecked, and OpenSTA then times D through the latch as a
+plain combinational path. OpenSTA names a path that starts at CK_N a "falling edge-triggered
+flip-flop" startpoint, because the latch group names CK_P as its enable. The delay of that path
+is the opening delay of the latch, the same as from CK_P.
+
 Pin capacitance is the charge that each input source gives over an edge, less its settled
 current, divided by the swing. Leakage is the power of the cell's own VCC current at an
 operating point of each state (a zero-volt source in series with the cell's VCC, so the
-fixture's gs_bias is not counted). For cells with EN it is given for EN high and EN low, and
-cell_leakage_power is the EN-high value.
+fixture's gs_bias is not counted). With EN, the states are those of EN high and EN low,
+and the section below says which of them the Liberty gives.
 
 Internal energy follows the Liberty convention. It is the supply's energy over an edge, less the
 static power, shared between the outputs that switched, less C x VCC^2 for each output that
@@ -79,13 +121,47 @@ draws almost no net charge from VCC, so the rise tables are close to -C x VCC^2 
 tables close to zero. The sum that a power tool forms is then the cell's static power, which is
 the CML cell's real power.
 
+## Leakage and EN
+
+A cell works with EN high, so the leakage that a tool takes by default is the EN-high value.
+gs_buf_1 and gs_mux2_1 have a leakage_power group `when : "EN"` and a cell_leakage_power of the
+same value. gs_dlat_1 and gs_ef_1 hold EN high in their logic and have one value, the mean over
+their input states.
+
+The Liberty has no leakage_power group for EN low. OpenSTA weighs each `when` group by the
+probability that its condition holds, takes 0.5 for an input that nothing sets, and gives
+cell_leakage_power the probability that is left after the groups with a positive value. With a
+positive group for `!EN`, a cell whose EN is not set is reported at the mean of its on and off
+values, which is half of its power. Without that group, OpenSTA reports the EN-high value
+whatever EN is. These are the leakage figures of one gs_buf_1 from OpenSTA's report_power.
+
+| EN in the design | report_power leakage, tt | report_power leakage, ss |
+|---|---|---|
+| not set | 250.3 uW | 204.6 uW |
+| `set_case_analysis 1` | 250.3 uW | 204.6 uW |
+| `set_case_analysis 0` | 250.3 uW (the EN-high value) | 204.6 uW (the EN-high value) |
+
+The EN-low leakage is written in each cell with EN as the attribute en_low_leakage_power, in
+the file's leakage unit (uW). The file declares it with `define`, and the tools do not use it.
+
+| cell | EN low, tt (nW) | EN low, ss (nW) |
+|---|---|---|
+| gs_buf_1 | 0.109 | 1.60 |
+| gs_mux2_1 | 0.127 | 2.23 |
+
+In operation you must tie EN high. For timing and power, set EN to 1 (`set_case_analysis 1` on
+the EN pins or on the net that drives them), so that the EN arcs do not enter the data paths. A
+cell that you hold off with EN low is still reported at its EN-high leakage. To count it as
+off, take the EN-low figure above in its place.
+
 ## Verilog
 
 The Verilog models carry a specify block taken from lib/gesteer_tt.lib at an input transition of
 40 ps (EN 100 ps) and 10 fF, the edge that a gs_buf_1 output gives into one input and a short
-wire. gs_dlat_1 adds `$setuphold` against the falling edge of CK_P at 40 ps on both pins. A
-cell that the Liberty does not hold (any cell of a library other than the default) has no
-specify block.
+wire. The _N pins have their paths too (`(A_N => Y_P)`, and `(negedge CK_N => (Q_P : D_P))`
+for gs_dlat_1), with the delays of their partners. gs_dlat_1 adds `$setuphold` against the
+falling edge of CK_P at 40 ps for D_P and D_N. A cell that the Liberty does not hold (any cell
+of a library other than the default) has no specify block.
 
 ## Beside the kit's cells
 
@@ -118,6 +194,15 @@ power adds each gs_bias once. tests/test_liberty_figures.py also holds the leaka
 Itail x VCC, one delay against 0.69 RL CL and against the bench's delay, and one pin
 capacitance against the netlist. The characteriser's own energy check
 compares the supply charge of every edge with C dV.
+
+signoff's leakage items of gs_buf_1 and gs_mux2_1 compare the `when : "EN"` group with the
+EN-high states and cell_leakage_power with that group. The EN-low figure is not simulated by
+signoff, and tests/test_liberty_figures.py only holds it under 1 uW. tests/test_tool_reading.py
+reads both files with OpenROAD (with the kit's tech LEF, the site LEF and every cell LEF, in
+both orders), OpenSTA and Yosys, and fails on any warning or error line. It also times paths
+through A_N and from CK_N in OpenSTA, checks that D_N has a setup check against CK_P, and holds
+report_power's leakage of one gs_buf_1 within 1 % of the EN-high value with EN not set, at 1
+and at 0.
 
 The characterisation of the four cells at both corners is 76 ngspice runs, one thread each,
 and took 303 s on 2 cores (`taskset -c 0,1 make lib` at commit 30829e9; the whole target with

@@ -71,8 +71,10 @@ The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer
 | Arc | Sense or type | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
 | A_P to Y_P | positive_unate | 24.7 | 25.3 | 31.3 | 30.3 |
+| A_N to Y_P | negative_unate | 24.7 | 25.3 | 31.3 | 30.3 |
 | EN to Y_P | negative_unate | 65.7 | 169.4 | 84.9 | 217.4 |
 | A_P to Y_N | negative_unate | 24.2 | 25.3 | 30.8 | 30.2 |
+| A_N to Y_N | positive_unate | 24.2 | 25.3 | 30.8 | 30.2 |
 | EN to Y_N | negative_unate | 65.4 | 169.2 | 84.5 | 217.3 |
 
 | Input pin | tt capacitance (fF) | ss capacitance (fF) |

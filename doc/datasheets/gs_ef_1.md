@@ -75,7 +75,9 @@ The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer
 | Arc | Sense or type | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
 | A_P to Y_P | positive_unate | 4.2 | 8.9 | 6.4 | 14.0 |
+| A_N to Y_P | negative_unate | 4.2 | 8.9 | 6.4 | 14.0 |
 | A_P to Y_N | negative_unate | 4.3 | 9.0 | 6.4 | 14.1 |
+| A_N to Y_N | positive_unate | 4.3 | 9.0 | 6.4 | 14.1 |
 
 | Input pin | tt capacitance (fF) | ss capacitance (fF) |
 |---|---|---|

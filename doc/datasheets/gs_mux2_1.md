@@ -73,13 +73,19 @@ The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer
 | Arc | Sense or type | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
 | A_P to Y_P | positive_unate | 34.2 | 29.4 | 41.4 | 34.3 |
+| A_N to Y_P | negative_unate | 34.2 | 29.4 | 41.4 | 34.3 |
 | B_P to Y_P | positive_unate | 35.9 | 30.4 | 42.8 | 35.2 |
+| B_N to Y_P | negative_unate | 35.9 | 30.4 | 42.8 | 35.2 |
 | EN to Y_P | negative_unate | 82.6 | 196.3 | 108.3 | 254.5 |
 | S_P to Y_P | non_unate | 46.5 | 64.2 | 59.2 | 80.6 |
+| S_N to Y_P | non_unate | 46.5 | 64.2 | 59.2 | 80.6 |
 | A_P to Y_N | negative_unate | 32.8 | 28.6 | 40.0 | 33.5 |
+| A_N to Y_N | positive_unate | 32.8 | 28.6 | 40.0 | 33.5 |
 | B_P to Y_N | negative_unate | 34.8 | 29.7 | 41.5 | 34.4 |
+| B_N to Y_N | positive_unate | 34.8 | 29.7 | 41.5 | 34.4 |
 | EN to Y_N | negative_unate | 80.7 | 194.7 | 106.2 | 252.6 |
 | S_P to Y_N | non_unate | 45.0 | 63.2 | 57.5 | 79.5 |
+| S_N to Y_N | non_unate | 45.0 | 63.2 | 57.5 | 79.5 |
 
 | Input pin | tt capacitance (fF) | ss capacitance (fF) |
 |---|---|---|
