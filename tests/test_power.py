@@ -191,13 +191,7 @@ def compared(tmp_path_factory):
     return {found.name: found for found in result["cases"]}
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param("free", marks=pytest.mark.xfail(
-        strict=True, reason="lib/ still holds the EN and !EN leakage groups, which OpenSTA "
-                            "weights at EN's default duty of 0.5, so it reports half the "
-                            "on-state leakage; the leakage change of issue 18 is not in this "
-                            "branch")),
-    "high"])
+@pytest.mark.parametrize("name", ["free", "high"])
 def test_report_power_total_within_ten_percent_of_ngspice(compared, name):
     found = compared[name]
     print(f"{pc.CASES[name]}: OpenSTA {found.figures['total'] * 1e6:.2f} uW, ngspice "
