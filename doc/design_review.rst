@@ -7,7 +7,9 @@ four cases (SR rows), the supply-current case that the first benches found (RP-1
 review of the supply filter (SF rows), what the benches of the first two-level cells and the
 follower found (CC rows), what the Liberty characterisation found (LB rows) and what a random
 draw of 20 accepted parameter sets (seed 20261220) and the repairs after it found (RD rows).
-Each row gives
+The IN, PW and LT rows hold what a trial of the generator with about 35 bad inputs found, and
+what OpenSTA, Yosys and OpenROAD made of the views: the command line and its inputs (IN), the
+power that report_power gives (PW) and the Liberty as the tools read it (LT). Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that
 covers the fix as far as it is built. Where the part is not built, the row says "open" and
 names the row of ``signoff/pending`` that holds it.
@@ -456,7 +458,7 @@ worst model sections), not from extracted netlists.
      - ``tests/test_lef.py::test_site_lef_header_cites_no_document``.
    * - PW-1
      - report_power of two gs_buf_1 in a chain gave -127 uW of internal power against
-       +109 uW of switching power, so its total fell under the static power (issue 18).
+       +109 uW of switching power, so its total fell under the static power.
      - medium
      - A CML edge draws no charge from VCC, so the internal power must cancel the
        1/2 C V^2 a transition that the tool books as switching power. The data tables did:
@@ -477,10 +479,10 @@ worst model sections), not from extracted netlists.
      - medium
      - ``python -m gesteer.powercheck`` compares the tool's total for the chain with the
        two stages' VCC power in ngspice within 10 %, with EN unconstrained and with
-       ``set_case_analysis 1`` on EN. The case with EN unconstrained fails until the
-       Liberty's leakage groups report the on-state leakage (issue 18).
+       ``set_case_analysis 1`` on EN. Both cases give -0.18 % at commit aeda9ba, once the
+       leakage groups report the on-state leakage (LT-4).
      - ``tests/test_power.py`` (the parser, the 10 % band, a missing ``sta`` and the chain
-       end to end, EN unconstrained listed as an expected failure).
+       end to end in both cases).
    * - LT-1
      - The Liberty did not declare VB, so OpenROAD warned about the LEF pin VB of every cell:
        ORD-2001 with the Liberty read first, ORD-2002 with the LEF read first.
@@ -525,3 +527,13 @@ worst model sections), not from extracted netlists.
      - ``tests/test_tool_reading.py::test_report_power_gives_the_on_state_leakage``;
        ``tests/test_liberty_figures.py::test_switching_cells_report_both_en_states``; signoff
        arcs (leakage items).
+   * - IN-9
+     - ``make datasheets`` straight after ``make`` stopped at "build/pex/gs_buf_1.spice is
+       missing", although the README said that it works from the committed tables.
+     - low
+     - The tables come from reports/ and lib/, but the PDF's layout picture reads build/gds
+       and its supply-current plot simulates build/pex, so the target extracts first
+       (``datasheets: pex``) and the README says so. In a clean clone, ``make`` and then
+       ``make datasheets`` wrote every sheet in 2 min 22 s on 2 cores, and the Markdown
+       sheets came out byte-identical to the committed ones (commit eb5a60a).
+     - ``tests/test_datasheet.py::test_make_datasheets_extracts_before_it_draws``.

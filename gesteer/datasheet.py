@@ -450,12 +450,19 @@ def en_text(outputs, lost=False) -> str:
     text = (f"EN is a CMOS input (0 or {bench.EN_HIGH:g} V) on the NMOS switch at the foot of "
             f"the current tree. EN low turns the tree off, and both outputs then go to VCC "
             f"({outputs[0]} = {outputs[1]} = 1)")
-    if not lost:
-        return text + "."
-    return (text + ", so the latch loses its state. When EN rises again with CK low, the "
-            "hold pair starts balanced and Q is unknown until CK goes high. The latch's logic "
-            "is therefore judged with EN held high, and only the bench's off run turns EN "
-            "low.")
+    if lost:
+        text += (", so the latch loses its state. When EN rises again with CK low, the "
+                 "hold pair starts balanced and Q is unknown until CK goes high. The latch's "
+                 "logic is therefore judged with EN held high, and only the bench's off run "
+                 "turns EN low")
+    return text + ". " + EN_SETTING
+
+
+# how to set EN, the same on every sheet
+EN_SETTING = ("Tie EN high while the cell works. In timing and power analysis, set EN to 1 "
+              "(set_case_analysis 1 on EN), so that the EN arcs stay out of the data paths. "
+              "A power tool reports the EN-high leakage whatever EN is, so for a cell held "
+              "off use the EN-low figures of this sheet instead.")
 
 
 def description(params) -> list:
@@ -542,7 +549,8 @@ def description(params) -> list:
         lines.append(
             f"EN is a CMOS input (0 or {bench.EN_HIGH:g} V) on the NMOS switch under both "
             f"current sources. EN low turns both sources off. A follower can then still "
-            f"source current but not sink it, so the outputs have no defined level.")
+            f"source current but not sink it, so the outputs have no defined level. "
+            f"{EN_SETTING}")
     elif params.switch:
         lines.append(en_text(outputs, lost))
     return lines

@@ -849,3 +849,11 @@ def test_en_low_leakage_given_twice_fails(tmp_path):
         ("tt",))
     with pytest.raises(DatasheetError, match="EN low both as a group and as en_low_leakage"):
         timed_sheet(tmp_path, BUF, libraries)
+
+
+@pytest.mark.parametrize("cell", [BUF, MUX2, "gs_dlat_1", "gs_ef_1"])
+def test_every_sheet_says_how_to_set_en(tmp_path, cell):
+    text = sheet_text(tmp_path, cell)[2]
+    print(cell, "sets EN:", datasheet.EN_SETTING in text, flush=True)
+    assert text.count(datasheet.EN_SETTING) == 1
+    assert "set_case_analysis 1 on EN" in text

@@ -211,20 +211,19 @@ and the load have supplies of their own, so neither side counts them. The tool's
 lie within 10 % of the two stages' mean VCC power over the last 6 of 12 periods, with EN
 unconstrained and with `set_case_analysis 1` on EN. OpenSTA 3.1.0 gives EN its default
 activity of 0.1 transitions a ns at duty 0.5 in both cases, because case analysis does not
-reach the activities. With EN unconstrained it also weights the leakage of EN high and EN low
-at that duty. The figures below come from the command at commit 4f3c241 (one ngspice run,
-3 s).
+reach the activities. The figures below come from the command at commit aeda9ba (one ngspice
+run, 3 s). The two stages' static power by hand is 2 x 100 uA x 2.5 V = 500 uW.
 
 | EN | internal (uW) | switching (uW) | leakage (uW) | total (uW) | ngspice (uW) | error |
 |---|---|---|---|---|---|---|
-| unconstrained | -77.37 | 74.97 | 250.29 | 247.88 | 500.16 | -50.4 % |
-| `set_case_analysis 1` | -77.37 | 74.97 | 500.57 | 498.16 | 500.16 | -0.4 % |
+| unconstrained | -76.27 | 74.97 | 500.57 | 499.27 | 500.16 | -0.18 % |
+| `set_case_analysis 1` | -76.27 | 74.97 | 500.57 | 499.27 | 500.16 | -0.18 % |
 
-OpenSTA's own breakdown of the same script (`sta::set_debug power 2`) shows the data arcs'
-internal power (-70.4 uW) cancelling their share of the switching power within 0.1 uW. The
-other -2.3 uW comes from the EN arcs at the tool's default activity. With EN
-unconstrained the tool reports half the leakage, and tests/test_power.py lists that case as
-an expected failure until the leakage groups give the on-state value.
+OpenSTA's own breakdown of the script (`sta::set_debug power 2`, at commit 4f3c241) showed the
+data arcs' internal power cancelling their share of the switching power within 0.1 uW. The
+other -2.3 uW came from the EN arcs at the tool's default activity. Before the leakage groups
+were changed (see Leakage and EN), the case with EN unconstrained gave 247.88 uW, half of the
+ngspice figure.
 
 signoff's leakage items of gs_buf_1 and gs_mux2_1 compare the `when : "EN"` group with the
 EN-high states and cell_leakage_power with that group. The EN-low figure is not simulated by

@@ -9,7 +9,7 @@ The loads hang from an inner supply node VCCI, which Rf (an rppd of 500 ohm, 0.5
 
 The cell is drawn 36.00 um wide, the width that Cf's MIM (32.075 x 13.32 um) sets; its devices need 30.24 um.
 
-EN is a CMOS input (0 or 1.2 V) on the NMOS switch at the foot of the current tree. EN low turns the tree off, and both outputs then go to VCC (Y_P = Y_N = 1).
+EN is a CMOS input (0 or 1.2 V) on the NMOS switch at the foot of the current tree. EN low turns the tree off, and both outputs then go to VCC (Y_P = Y_N = 1). Tie EN high while the cell works. In timing and power analysis, set EN to 1 (set_case_analysis 1 on EN), so that the EN arcs stay out of the data paths. A power tool reports the EN-high leakage whatever EN is, so for a cell held off use the EN-low figures of this sheet instead.
 
 The layout picture and the supply-current waveform are in build/datasheets/gs_buf_1.pdf, which `make datasheets` builds. It is not committed.
 

@@ -11,7 +11,7 @@ The follower collectors hang from an inner supply node VCCI, which Rf (an rppd o
 
 The cell is drawn 68.16 um wide, the width that Cf's MIM (64.15 x 13.32 um) sets; its devices need 46.08 um.
 
-EN is a CMOS input (0 or 1.2 V) on the NMOS switch under both current sources. EN low turns both sources off. A follower can then still source current but not sink it, so the outputs have no defined level.
+EN is a CMOS input (0 or 1.2 V) on the NMOS switch under both current sources. EN low turns both sources off. A follower can then still source current but not sink it, so the outputs have no defined level. Tie EN high while the cell works. In timing and power analysis, set EN to 1 (set_case_analysis 1 on EN), so that the EN arcs stay out of the data paths. A power tool reports the EN-high leakage whatever EN is, so for a cell held off use the EN-low figures of this sheet instead.
 
 The layout picture and the supply-current waveform are in build/datasheets/gs_ef_1.pdf, which `make datasheets` builds. It is not committed.
 

@@ -9,7 +9,7 @@ A, B and Y are at level L1, high at VCC - 50 mV and low at VCC - 50 mV - 0.3 V, 
 
 The loads hang from an inner supply node VCCI, which Rf (an rppd of 500 ohm, 0.5 um wide) feeds from VCC with a drop of 50 mV, and which Cf (a cap_cmim of 0.64 pF, 32.075 um x 13.32 um, over the cell on Metal5 and TopMetal1) holds. The charge that the three pairs and their tail draw at each crossing comes from Cf, so the current at the VCC pin stays nearly constant.
 
-EN is a CMOS input (0 or 1.2 V) on the NMOS switch at the foot of the current tree. EN low turns the tree off, and both outputs then go to VCC (Y_P = Y_N = 1).
+EN is a CMOS input (0 or 1.2 V) on the NMOS switch at the foot of the current tree. EN low turns the tree off, and both outputs then go to VCC (Y_P = Y_N = 1). Tie EN high while the cell works. In timing and power analysis, set EN to 1 (set_case_analysis 1 on EN), so that the EN arcs stay out of the data paths. A power tool reports the EN-high leakage whatever EN is, so for a cell held off use the EN-low figures of this sheet instead.
 
 The layout picture and the supply-current waveform are in build/datasheets/gs_mux2_1.pdf, which `make datasheets` builds. It is not committed.
 
