@@ -216,21 +216,21 @@ under the table. A row whose work does not exist yet is marked so.
 | work | bound | measured |
 |---|---|---|
 | `make setup` (klayout-pex venv, pytest) | 1 min | 44 s |
-| pytest | 2 min | 116 s (1155 tests) |
+| pytest | 2 min | 106 s (1368 tests) |
 | `make` (all views of the default library) | 2 min on 2 cores | 2.0 s (nine cells) |
 | one cell's GDS, CDL, LEF and Verilog | 10 s | 1.2 s (gs_buf_1) |
 | klayout-pex, every cell | 5 min on 2 cores | 67 s (five cells, `make pex` with its build) |
 | klayout-pex, one cell | 30 s | 13.4 s (gs_buf_1) |
 | block flows | 8 min on 2 cores | not built |
 | one bench, one corner | 75 core-seconds | over: 174 core-seconds (gs_mux2_1, 13 ngspice runs), 109 (gs_dlat_1, 13 runs), 68 (gs_buf_1, 12 runs), 52 (gs_ef_1, 11 runs) |
-| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | 511 s (four cells, tt and ss, 76 ngspice runs), over the 6 minutes |
-| spec benches | 20 min on 2 cores | 703 s (five cells at tt and ss, and gs_buf_1's and gs_bias's supply points) |
+| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | 510 s (four cells, tt and ss, 76 ngspice runs), over the 6 minutes |
+| spec benches | 20 min on 2 cores | 787 s (five cells at tt and ss, and gs_buf_1's and gs_bias's supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
 | signoff run, benches included | 30 min on 2 cores | 828 s |
-| `.ci/run`, whole | 60 min on 2 cores | 1540 s |
+| `.ci/run`, whole | 60 min on 2 cores | 1579 s |
 
 The pytest, characterisation, spec bench and `.ci/run` rows come from `.ci/run` on a clean
-clone of commit f680bbe on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing else
+clone of commit daeebe2 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing else
 running), the characterisation and spec bench rows being the characteriser's and the spec
 check's own times in that run. The same run at commit 59951fd gave 99 s for pytest, 466 s
 for the characterisation and 1500 s in all: the same work varies by 10 to 20 % from run to
