@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from gesteer import liberty, tech
+from gesteer import liberty, powercheck, tech
+from gesteer.crosscheck import compare, within
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CORNERS = ("tt", "ss")
@@ -320,25 +321,14 @@ report_power -digits 6
 
 
 def leakage_from_report(report: str) -> float:
-    """The leakage column of report_power's Total line (W); a report without exactly one
-    such line of numbers raises."""
-    found = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", report, re.M)
-    if len(found) != 1:
-        raise ToolError(f"{len(found)} Total lines in the power report:\n{report}")
-    try:
-        return float(found[0][2])
-    except ValueError:
-        raise ToolError(f"the leakage {found[0][2]!r} is no number") from None
-
-
-def within(reported: float, expected: float, band: float = LEAKAGE_BAND) -> bool:
-    return abs(reported - expected) <= band * abs(expected)
+    """The leakage column of report_power's Total line (W)."""
+    return powercheck.parse_report(report)["leakage"]
 
 
 @pytest.mark.parametrize("reported, passes", [(1.0099, True), (1.0101, False),
                                               (0.9901, True), (0.9899, False)])
 def test_within_the_band_either_side(reported, passes):
-    assert within(reported, 1.0) is passes
+    assert compare(reported, 1.0, within(LEAKAGE_BAND))[1] is passes
 
 
 @pytest.mark.parametrize("report", [
@@ -347,7 +337,7 @@ def test_within_the_band_either_side(reported, passes):
     "Total  1.0e-06  2.0e-06  3.0e-04  3.0e-04 100.0%\n" * 2,
 ], ids=["empty", "no number", "two totals"])
 def test_garbled_power_report_fails(report):
-    with pytest.raises(ToolError):
+    with pytest.raises(powercheck.PowerCheckError):
         leakage_from_report(report)
 
 
@@ -373,4 +363,4 @@ def test_report_power_gives_the_on_state_leakage(tmp_path, corner, case):
     print(f"{corner} {case or 'EN unconstrained'}: report_power leakage {reported:.6g} W, "
           f"EN-high leakage {expected:.6g} W")
     assert complaints(log) == [], log
-    assert within(reported, expected)
+    assert compare(reported, expected, within(LEAKAGE_BAND))[1]
