@@ -40,6 +40,15 @@ HEAD_CONT_EDGE = 2 * tech.GAT_ENC_CONT - tech.CONT_SPACE
 SWITCH_W = 2.0e-6              # per drive unit
 SWITCH_L = 0.13e-6
 
+# Keeper of a switched tail: a diode-connected sg13_lv_nmos from SW to VEE. With EN low it
+# holds the tree at a trickle of about 0.4 % of the tail current, so that the tail's
+# collector does not float up towards the pair's inputs and overshoot vce_max when EN rises.
+# It is 0.15 um x 2 um at one drive unit, wider above it and longer below it. Its current
+# grows only as about (W/L)^0.6, because its Vgs is VB less the tail's Vbe at the trickle.
+KEEPER_W = 0.15                # um
+KEEPER_L = 2.0                 # um
+KEEPER_L_POWER = 1.25          # below one drive unit, L grows as drive^-1.25 (15 um at 20 uA)
+
 # The switch stands below the upper head of the last degeneration segment, whose lower edge
 # lies SWITCH_HEAD_Y um above the cell's bottom plus the segment's length (layout/buf.py).
 # One finger needs 2.24 um under its Activ for the gate contact and the EN pin. Several
@@ -132,6 +141,8 @@ class Sizes:
     nx: int
     rl_w: float = 0.5          # um
     re_w: float = 0.5          # um
+    keeper_w: float = KEEPER_W  # um
+    keeper_l: float = KEEPER_L  # um
 
 
 def segments(r_ohm: float, load: str, max_l: float, odd: bool = False, chain_l: float = None,
@@ -192,7 +203,8 @@ def tail_sizes(p: CellParams) -> Sizes:
     src = source_sizes(p, p.itail)
     return Sizes(rl=rl, rl_segments=n, rl_l=l, re=src.re, re_segments=src.re_segments,
                  re_l=src.re_l, switch=src.switch, switch_w=src.switch_w,
-                 switch_ng=src.switch_ng, nx=p.nx, rl_w=w, re_w=src.re_w)
+                 switch_ng=src.switch_ng, nx=p.nx, rl_w=w, re_w=src.re_w,
+                 keeper_w=src.keeper_w, keeper_l=src.keeper_l)
 
 
 @dataclass(frozen=True)
@@ -205,6 +217,16 @@ class SourceSizes:
     switch_w: float            # m, all fingers
     switch_ng: int
     nx: int
+    keeper_w: float            # um
+    keeper_l: float            # um
+
+
+def keeper_size(switched: float) -> tuple:
+    """(width, length) in um of the keeper of a switch that carries `switched` (A)."""
+    drive = switched / DRIVE_UNIT
+    if drive >= 1:
+        return up(KEEPER_W * drive), KEEPER_L
+    return KEEPER_W, up(KEEPER_L * drive ** -KEEPER_L_POWER)
 
 
 def source_sizes(p, switched: float) -> SourceSizes:
@@ -218,8 +240,10 @@ def source_sizes(p, switched: float) -> SourceSizes:
     ng, finger = switch_fingers(round(switch_w * 1e6, 3), re_l)
     if ng > 1:
         switch_w = round(ng * finger, 3) * 1e-6
+    keeper_w, keeper_l = keeper_size(switched)
     return SourceSizes(re=re, re_segments=n_re, re_l=re_l, re_w=re_w, switch=switch,
-                       switch_w=switch_w, switch_ng=ng, nx=p.nx)
+                       switch_w=switch_w, switch_ng=ng, nx=p.nx, keeper_w=keeper_w,
+                       keeper_l=keeper_l)
 
 
 def ef_sizes(p: CellParams) -> SourceSizes:

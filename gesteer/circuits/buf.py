@@ -10,9 +10,10 @@ def circuit(p):
 
         VCCI -RLN- Y_N -QL(A_P)-+              QL on (A_P high) pulls Y_N low: Y = A
         VCCI -RLP- Y_P -QR(A_N)-+- CE -QD(diode)- TC -QT(VB)- RE -RE- SW -MN(EN)- VEE
+                                                                    SW -MK(diode)- VEE
         VCC -RF- VCCI -CF- VEE
 
-    With the switch off there is no MN and no EN, and RE goes to VEE.
+    With the switch off there is no MN, MK or EN, and RE goes to VEE.
     """
     s = tail_sizes(p)
     ports = ["A_P", "A_N", "Y_P", "Y_N"] + (["EN"] if s.switch else []) + ["VB", "VCC", "VEE"]
@@ -33,16 +34,19 @@ def circuit(p):
         Device("QT", "npn13G2", {"C": "TC", "B": "VB", "E": "RE", "BN": "VEE"}, dict(npn), "tail"),
     ] + chain("RE", "RE", tail_foot, "rppd", s.re_segments, s.re_l, s.re_w, "degeneration")
     if s.switch:
-        c.devices.append(switch_device(s))
+        c.devices += switch_devices(s)
 
     c.devices += filter_devices(p)
     return c
 
 
-def switch_device(s):
-    """The tree switch at the foot of the tail: SW to VEE, gate EN."""
-    return Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"},
-                  {"w": s.switch_w, "l": SWITCH_L, "ng": s.switch_ng}, "switch")
+def switch_devices(s):
+    """The tree switch at the foot of the tail (SW to VEE, gate EN) and its keeper beside it
+    (SW to VEE, gate on SW)."""
+    return [Device("MN", "sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"},
+                   {"w": s.switch_w, "l": SWITCH_L, "ng": s.switch_ng}, "switch"),
+            Device("MK", "sg13_lv_nmos", {"D": "SW", "G": "SW", "S": "VEE", "BN": "VEE"},
+                   {"w": s.keeper_w * 1e-6, "l": s.keeper_l * 1e-6, "ng": 1}, "keeper")]
 
 
 def npn_params(s):

@@ -1,6 +1,6 @@
 """Circuit of gs_ef."""
 from .netlist import Circuit, Device
-from .buf import chain, filter_devices, switch_device, npn_params
+from .buf import chain, filter_devices, switch_devices, npn_params
 from ..design import ef_sizes
 
 
@@ -10,10 +10,11 @@ def circuit(p):
 
         VCCI -QFP(A_P)- Y_P -QDP(diode)- TP -QTP(VB)- REP -REP- SW
         VCCI -QFN(A_N)- Y_N -QDN(diode)- TN -QTN(VB)- REN -REN- SW -MN(EN)- VEE
+                                                               SW -MK(diode)- VEE
         VCC -RF- VCCI -CF- VEE
 
     Both sources sit at the row's one V(Re). The diode takes the spare Vbe, so that a
-    source's Vce stays near a two-level tail's. With the switch off there is no MN and no EN,
+    source's Vce stays near a two-level tail's. With the switch off there is no MN, MK or EN,
     and each degeneration chain goes to VEE.
     """
     s = ef_sizes(p)
@@ -41,6 +42,6 @@ def circuit(p):
 
     # one switch for both sources
     if s.switch:
-        devices.append(switch_device(s))
+        devices += switch_devices(s)
     c.devices = devices + filter_devices(p)
     return c

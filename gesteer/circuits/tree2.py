@@ -1,6 +1,6 @@
 """Circuits of the two-level trees: gs_mux2 and gs_dlat."""
 from .netlist import Circuit, Device
-from .buf import chain, filter_devices, switch_device, load_chain, npn_params
+from .buf import chain, filter_devices, switch_devices, load_chain, npn_params
 from ..design import tail_sizes
 
 # Upper pairs (left, right) and the lower pair: (device, base, collector) of each side.
@@ -33,7 +33,7 @@ def circuit(p):
         VCCI -RLN- Y_N -+- upper left devices (pair 1, pair 2)
         VCCI -RLP- Y_P -+- upper right devices
         pair 1 emitters C1 -QSL or QSR-+- CS -QT(VB)- RE -RE- SW -MN(EN)- VEE
-        pair 2 emitters C2 -QSR or QSL-+
+        pair 2 emitters C2 -QSR or QSL-+                     SW -MK(diode)- VEE
         VCC -RF- VCCI -CF- VEE
 
     There is no series diode: the lower pair takes the tail's spare Vbe.
@@ -68,6 +68,6 @@ def circuit(p):
                "tail"),
     ] + chain("RE", "RE", tail_foot, "rppd", s.re_segments, s.re_l, s.re_w, "degeneration")
     if s.switch:
-        devices.append(switch_device(s))
+        devices += switch_devices(s)
     c.devices = devices + filter_devices(p)
     return c
