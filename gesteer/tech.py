@@ -14,6 +14,7 @@ LAYERS = {
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
     "pSD": (14, 0),
+    "SalBlock": (28, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
@@ -41,7 +42,13 @@ CONT_SPACE = 0.18         # Cnt.b
 ACT_ENC_CONT = 0.07       # Cnt.c
 GAT_ENC_CONT = 0.07       # Cnt.d
 CONT_GAT_TO_ACT = 0.14    # Cnt.e
+GAT_SPACE = 0.18          # Gat.b
+GAT_END = 0.18            # Gat.c
+GAT_SPACE_ACT = 0.07      # Gat.d
 PSD_ENC_ACT = 0.03        # pSD.c1 (ptap)
+PSD_SPACE_NACT = 0.18     # pSD.d
+PSD_SPACE_NGATE = 0.30    # pSD.j
+SAL_SPACE = 0.20          # Sal.d
 M1_W = 0.16               # M1.a
 M1_SPACE = 0.18           # M1.b
 M1_ENC_CONT_END = 0.05    # M1.c1

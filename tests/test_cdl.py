@@ -15,6 +15,7 @@ ORDER = {"npn13G2": ("C", "B", "E", "BN"), "rppd": ("A", "B", "BN"), "rsil": ("A
 # gs_buf_1 as the comment of gesteer/circuits/buf.py draws it:
 #   VCCI -RLN- Y_N -QL(A_P)-+
 #   VCCI -RLP- Y_P -QR(A_N)-+- CE -QD(diode)- TC -QT(VB)- RE -RE- SW -MN(EN)- VEE
+#                                                                 SW -MK(diode)- VEE
 #   VCC -RF- VCCI -CF- VEE
 # Each 3 kohm load is two segments, because a load's last head stays below the VCC rail.
 BUF_DEVICES = {
@@ -30,6 +31,7 @@ BUF_DEVICES = {
     "XQT": ("npn13G2", {"C": "TC", "B": "VB", "E": "RE", "BN": "VEE"}),
     "XRE": ("rppd", {"A": "RE", "B": "SW", "BN": "VEE"}),
     "MMN": ("sg13_lv_nmos", {"D": "SW", "G": "EN", "S": "VEE", "BN": "VEE"}),
+    "MMK": ("sg13_lv_nmos", {"D": "SW", "G": "SW", "S": "VEE", "BN": "VEE"}),
 }
 BUF_NETS = {"VCC", "VCCI", "VEE", "Y_P", "Y_N", "Y_P_1", "Y_N_1", "A_P", "A_N", "CE", "TC", "VB",
             "RE", "SW", "EN"}
@@ -90,9 +92,9 @@ def test_buf_ports(buf_cdl):
 def test_buf_device_count(buf_cdl):
     _, _, devs = parse(buf_cdl)
     models = [m for m, _, _ in devs.values()]
-    assert len(devs) == 12
+    assert len(devs) == 13
     assert (models.count("npn13G2"), models.count("rppd"), models.count("sg13_lv_nmos"),
-            models.count("cap_cmim")) == (4, 6, 1, 1)
+            models.count("cap_cmim")) == (4, 6, 2, 1)
 
 
 def test_buf_nets(buf_cdl):

@@ -389,11 +389,12 @@ def test_switch_with_fingers(range_built):
     from gesteer import circuits
     mn = circuits.make(RANGE_CELLS["fingers"]).device("MN")
     assert (mn.params["ng"], mn.params["w"]) == (2, pytest.approx(3.28e-6))
-    # two channels (GatPoly over Activ), their gates one poly net
+    # two channels (GatPoly over Activ) of the switch's length beside the keeper's, their
+    # gates one poly net
     ly, top = read_gds(range_built["fingers"]["gds"])
     act = db.Region(top.begin_shapes_rec(ly.find_layer(1, 0)))
     poly = db.Region(top.begin_shapes_rec(ly.find_layer(5, 0))).merged()
-    channels = (act & poly).merged()
+    channels = db.Region([p for p in (act & poly).merged().each() if p.bbox().width() == 130])
     assert channels.count() == 2
     assert poly.interacting(channels).count() == 1
     # 163 uA still fits one finger of 3.26 um
@@ -572,3 +573,111 @@ def test_every_metal1_piece_keeps_the_minimum_area(itail, tmp_path):
     smallest = min(p.area() for p in metal1.each()) * ly.dbu ** 2
     print(f"{itail * 1e6:.0f} uA: smallest Metal1 piece {smallest:.4f} um2")
     assert smallest >= 0.09 - 1e-9
+
+
+# --- the keeper MK beside the tree switch --------------------------------------------------
+
+# cell, parameters and its width (None: not pinned here)
+KEEPER_CELLS = {
+    "gs_buf_1": (CellParams("buf"), 36.00),
+    "gs_mux2_1": (CellParams("mux2"), 49.44),
+    "gs_dlat_1": (CellParams("dlat"), 49.44),
+    "gs_ef_1": (CellParams("ef"), 68.16),
+    "switch in fingers": (CellParams("buf", itail=164e-6), None),
+    "under the load band": (CellParams("buf", itail=348e-6, load="rsil"), 41.28),
+    "longest, 20 uA": (CellParams("buf", itail=20e-6), 36.96),
+    "longest in a tree": (CellParams("mux2", itail=20e-6, swing=0.5), None),
+    "widest, 1.344 mA": (CellParams("ef", nx=2, itail=672e-6), None),
+    "widest in a tree": (CellParams("mux2", nx=2, itail=1.344e-3, swing=0.5), None),
+    "0.155 um wide": (CellParams("buf", itail=101e-6), None),
+}
+
+
+@pytest.fixture(scope="module")
+def keeper_drawn():
+    from gesteer import circuits, layout
+    out = {}
+    for label, (p, _) in KEEPER_CELLS.items():
+        print("drawing", label, p.name)
+        c = circuits.make(p)
+        out[label] = (c, layout.generate(c, p))
+    return out
+
+
+def _keeper_nets(d):
+    """MK's channel, Activ and the Metal1 pieces on its drain, gate and source, with the
+    pieces on the switch's drains and on the VEE rail."""
+    def region(ln):
+        return db.Region(d.top.begin_shapes_rec(d.ly.find_layer(ln, 0))).merged()
+    act, poly, cont, m1 = region(1), region(5), region(6), region(8)
+    channels = (act & poly).merged()
+    # MN's channels are 0.13 um long, the keeper's much longer
+    (channel,) = [p for p in channels.each() if p.bbox().width() > 130]
+    mk_act = act.interacting(db.Region(channel))
+    mn_act = act.interacting(db.Region([p for p in channels.each() if p.bbox().width() == 130]))
+    # a column of contacts at each end of its Activ, one contact on its gate
+    sd = sorted((cont & mk_act).each(), key=lambda p: p.bbox().left)
+    gate = [p for p in (cont - act).interacting(poly.interacting(db.Region(channel))).each()]
+    assert {p.bbox().left for p in sd} == {sd[0].bbox().left, sd[-1].bbox().left}
+    assert sd[0].bbox().left < sd[-1].bbox().left and len(gate) == 1, (sd, gate)
+
+    def piece(p):
+        return m1.interacting(db.Region(p))
+    vee = m1.interacting(db.Region(db.Box(0, -10, round(_width(d.ly, d.top) * 1000), 10)))
+    return {"channel": channel.bbox(), "act": mk_act.bbox(), "drain": piece(sd[0]),
+            "source": piece(sd[-1]), "gate": piece(gate[0]), "vee": vee,
+            "switch": m1.interacting(cont & mn_act)}
+
+
+@pytest.mark.parametrize("label", list(KEEPER_CELLS))
+def test_keeper_is_drawn_at_its_size(keeper_drawn, label):
+    c, d = keeper_drawn[label]
+    mk = c.device("MK")
+    nets = _keeper_nets(d)
+    print(label, "MK", mk.params, "channel", nets["channel"])
+    assert um(nets["channel"].width()) == pytest.approx(mk.params["l"] * 1e6)
+    assert um(nets["channel"].height()) == pytest.approx(mk.params["w"] * 1e6)
+
+
+@pytest.mark.parametrize("label", list(KEEPER_CELLS))
+def test_keeper_gate_and_drain_on_sw_source_on_vee(keeper_drawn, label):
+    _, d = keeper_drawn[label]
+    nets = _keeper_nets(d)
+    assert (nets["drain"] ^ nets["gate"]).is_empty()
+    assert (nets["source"] ^ nets["vee"]).is_empty()
+    # SW shares Metal1 with some of the switch's strips and never with VEE
+    assert not (nets["drain"] & nets["switch"]).is_empty()
+    assert (nets["drain"] & nets["vee"]).is_empty()
+
+
+@pytest.mark.parametrize("label", list(KEEPER_CELLS))
+def test_keeper_stands_inside_the_ring_and_rails(keeper_drawn, label):
+    from gesteer import tech
+    _, width = KEEPER_CELLS[label]
+    _, d = keeper_drawn[label]
+    drawn_w = _width(d.ly, d.top)
+    if width is not None:
+        assert drawn_w == pytest.approx(width)
+    act = _keeper_nets(d)["act"]
+    edge = T.TAP_W + tech.ACT_SPACE
+    assert um(act.left) >= edge - 1e-9 and um(act.right) <= drawn_w - edge + 1e-9
+    assert um(act.bottom) >= T.RAIL_IN and um(act.top) <= T.H - T.RAIL_IN
+
+
+def test_keeper_pads_of_an_odd_width_are_contacted(keeper_drawn):
+    # The kit's PCell draws no contacts at 0.155 um, so the layout adds them in its pads.
+    c, d = keeper_drawn["0.155 um wide"]
+    assert c.device("MK").params["w"] == pytest.approx(0.155e-6)
+    nets = _keeper_nets(d)
+    assert not nets["drain"].is_empty() and not nets["source"].is_empty()
+
+
+def test_keeper_without_room_is_refused():
+    from gesteer import circuits
+    from gesteer.layout import keeper
+    from gesteer.layout.draw import Box, Drawer
+    c = circuits.make(CellParams("ef"))
+    d = Drawer("t")
+    d.rect("Metal1", 0, 9.6, 40, 14)
+    with pytest.raises(ValueError, match=r"^MK: no room for the keeper of [\d.]+ x [\d.]+ um"):
+        keeper.over_wire(d, c, Box(1.0, 8.5, 20.0, 9.0), Box(10.0, 7.0, 10.46, 9.0), 7.49, 30.0)

@@ -625,11 +625,15 @@ def test_kpex_mim_mismatch_fails(extracted, line):
 
 @pytest.mark.parametrize("cell, fingers", [("gs_buf_1p64", 2), ("gs_buf_10", 8)])
 def test_kpex_extracts_a_switch_in_fingers(extracted_cells, cell, fingers):
-    # The kit's deck extracts each finger as a device, and so does the CDL.
+    # The kit's deck extracts each finger as a device, and so does the CDL. The keeper
+    # beside the fingers stays one device.
     _, path = outcome(extracted_cells, cell)
     found = cards(path.read_text())
-    switch = sorted(name for name, words in found.items() if "sg13_lv_nmos" in words)
-    assert switch == [f"XMMN{k}" for k in range(1, fingers + 1)]
+    nmos = {name for name, words in found.items() if "sg13_lv_nmos" in words}
+    switch = [f"XMMN{k}" for k in range(1, fingers + 1)]
+    assert nmos == set(switch) | {"XMMK"}
     for name in switch:
         drain, gate, source, bulk = found[name][:4]
         assert {drain, source} == {"SW", "VEE"} and (gate, bulk) == ("EN", "VEE")
+    drain, gate, source, bulk = found["XMMK"][:4]
+    assert {drain, source} == {"SW", "VEE"} and (gate, bulk) == ("SW", "VEE")

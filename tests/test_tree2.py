@@ -137,7 +137,7 @@ def test_every_device_is_drawn_once(name, monkeypatch):
     models = Counter(dv.model for dv in c.devices)
     assert kinds["npn13G2"] == models["npn13G2"] == 7
     assert kinds["rppd"] == models["rppd"]
-    assert kinds["nmos"] == models["sg13_lv_nmos"] == (1 if p.switch else 0)
+    assert kinds["nmos"] == models["sg13_lv_nmos"] == (2 if p.switch else 0)    # MN and MK
 
 
 def test_hold_pair_has_no_pins_of_its_own(built):

@@ -2,7 +2,7 @@
 from .. import design
 from .. import template as T
 from .. import tech
-from . import supply_filter, tile
+from . import keeper, supply_filter, tile
 from .common import (pair_inputs, W1, EXT_GAP, NPN_RING_IN, ACT_GAP, place_npn_row, track_between,
                      m2_pin, via_stack_to_m3, res_params, nmos_params, snap, up, column_right_of,
                      column_pitch, join_chain)
@@ -57,7 +57,8 @@ def draw(circuit, params=None):
 
     rs, devices_w, foot = tail_column(d, c, QT)
     vcci, rf, devices_w = load_band(d, c, QL, QR, rs, params, devices_w)
-    close(d, c, devices_w, foot, vcci, rf)
+    devices_w, source = keeper.over_tail(d, c, QT, rs, rf, devices_w)
+    close(d, c, devices_w, [foot, source], vcci, rf)
     return d
 
 
@@ -117,19 +118,21 @@ def load_band(d, c, QL, QR, rs, params, devices_w):
     return vcci, rf, devices_w
 
 
-def close(d, c, devices_w, foot, vcci, rf):
-    """Set the width, run the tail's foot to the ring, draw Cf over the cell, join VCCI and
-    draw the tile."""
+def close(d, c, devices_w, straps, vcci, rf):
+    """Set the width, run the straps (tail foot, keeper source) to the ring, draw Cf over the
+    cell, join VCCI and draw the tile."""
     # Widen the cell where Cf's MIM and its island need more than the devices.
     caps = c.filter_caps()
-    mim_w = supply_filter.width_for_mim(sum(cap.params["w"] * 1e6 for cap in caps), len(caps))
+    mim_w = supply_filter.width_for_caps(caps)
     width = max(devices_w, mim_w)
     if mim_w > devices_w:
         d.note = supply_filter.mim_note(caps, width, devices_w)
 
-    # tail foot to the ring's right strip (VEE); several fingers reach the VEE rail themselves
-    if foot is not None:
-        d.rect("Metal1", foot.x0, foot.y0, width - T.TAP_W + 0.05, foot.y1)
+    # run the foot and the keeper's source to the ring's right strip (VEE). Several fingers
+    # reach the VEE rail themselves.
+    for strap in straps:
+        if strap is not None:
+            d.rect("Metal1", strap.x0, strap.y0, width - T.TAP_W + 0.05, strap.y1)
 
     # Cf over the cell, VCCI on Metal2
     supply_filter.draw_cf(d, caps, width)

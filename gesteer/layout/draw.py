@@ -149,6 +149,13 @@ class Drawer:
         d.bbox = Box(bb.left / 1000 + x, bb.bottom / 1000 + y, bb.right / 1000 + x, bb.top / 1000 + y)
         return d
 
+    def terminals(self, pcell, params):
+        """Terminal shapes of a kit device at the origin, read without placing it."""
+        c = self.ly.create_cell(pcell, "SG13_dev", params)
+        if c is None:
+            raise RuntimeError(f"the kit PCell {pcell} did not build with {params}")
+        return _terminals(self.ly, c, pcell, params)
+
     def finish(self, width: float, height: float):
         self.rect("prBoundary", 0, 0, width, height)
 

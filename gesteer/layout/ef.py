@@ -3,7 +3,7 @@ import klayout.db as db
 
 from .. import template as T
 from .. import tech
-from . import supply_filter, tile
+from . import keeper, supply_filter, tile
 from .buf import _last_emitter_x, _switch, _switch_fingers
 from .common import (pair_inputs, W1, EXT_GAP, NPN_RING_IN, RES_EXT, place_npn_row, track_between,
                      m2_pin, via_stack_to_m3, res_params, snap, up, column_right_of, column_pitch,
@@ -123,21 +123,29 @@ def draw(circuit, params=None):
         d.rect("Metal1", h.x0, h.y0, h.x1, y_sw + SW_W)
     d.rect("Metal1", head_p.x0, y_sw, head_n.x1, y_sw + SW_W)
 
+    # draw the keeper above the SW wire
+    wire = Box(head_p.x0, y_sw, head_n.x1, y_sw + SW_W)
+    devices_w, source = keeper.over_wire(d, c, wire, head_n, QTN.act.y1 + NPN_RING_IN,
+                                         devices_w)
+
     # Move everything right by whole sites where Cf's MIM is wider than the devices, so
     # that the switch's source strap to the right strip stays short.
     caps = c.filter_caps()
-    mim_w = supply_filter.width_for_mim(sum(cap.params["w"] * 1e6 for cap in caps), len(caps))
+    mim_w = supply_filter.width_for_caps(caps)
     width = max(devices_w, mim_w)
     shift = round(width - devices_w, 3)
     if shift:
         d.top.transform(db.Trans(db.Vector(nm(shift), 0)))
         vcci = [b.moved(shift, 0) for b in vcci]
         foot = foot.moved(shift, 0) if foot is not None else None
+        source = source.moved(shift, 0) if source is not None else None
         d.note = supply_filter.mim_note(caps, width, devices_w)
 
-    # strap the switch's source, or REN's head, to the ring's right strip (VEE)
-    if foot is not None:
-        d.rect("Metal1", foot.x0, foot.y0, width - T.TAP_W + 0.05, foot.y1)
+    # strap the switch's source, or REN's head, and the keeper's source to the ring's right
+    # strip (VEE)
+    for strap in (foot, source):
+        if strap is not None:
+            d.rect("Metal1", strap.x0, strap.y0, width - T.TAP_W + 0.05, strap.y1)
 
     # draw Cf over the cell and join VCCI on Metal2
     supply_filter.draw_cf(d, caps, width)

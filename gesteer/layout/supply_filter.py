@@ -37,6 +37,11 @@ def width_for_mim(cf_w: float, count: int = 1) -> float:
     return T.width_for(span)
 
 
+def width_for_caps(caps) -> float:
+    """The cell width (whole sites) that Cf's cap_cmim devices need with their island."""
+    return width_for_mim(sum(cap.params["w"] * 1e6 for cap in caps), len(caps))
+
+
 def mim_note(caps, width: float, devices_w: float) -> str:
     """The build's line on a cell that Cf's MIM makes wider than its devices."""
     l = caps[0].params["l"] * 1e6

@@ -2,7 +2,7 @@
 from .. import tech
 from .. import template as T
 from ..circuits.tree2 import KINDS
-from . import buf
+from . import buf, keeper
 from .common import W1, ACT_GAP, pair_inputs, place_npn_row, track_between, m2_pin, snap
 from .draw import Drawer
 
@@ -85,10 +85,11 @@ def draw(circuit, params):
     m2_pin(d, out_p, x_op, y_p - 0.35, y_p + 0.6)
     m2_pin(d, out_n, x_on, y_n - 0.75, y_n + T.PIN_W / 2)
 
-    # tail, loads over the far pair, filter and tile
+    # tail, loads over the far pair, keeper, filter and tile
     rs, devices_w, foot = buf.tail_column(d, c, QT)
     vcci, rf, devices_w = buf.load_band(d, c, FL, FR, rs, params, devices_w)
-    buf.close(d, c, devices_w, foot, vcci, rf)
+    devices_w, source = keeper.over_tail(d, c, QT, rs, rf, devices_w)
+    buf.close(d, c, devices_w, [foot, source], vcci, rf)
     return d
 
 

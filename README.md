@@ -70,7 +70,10 @@ where a wider resistor (every 300 uA, for its contacts' current) makes it longer
 
 gs_bias builds with rppd at every nx, and not with rsil, whose reference resistor would need
 81 segments. Above 163 uA the tree switch is drawn in fingers, and the CDL holds one device a
-finger (MN1, MN2, ...), because the kit's KLayout LVS extracts each finger as a device.
+finger (MN1, MN2, ...), because the kit's KLayout LVS extracts each finger as a device. Beside
+the switch every switched cell holds a keeper MK, a diode-connected sg13_lv_nmos from SW to VEE
+(doc/template.md shows where it stands). Its length grows as the current falls, and at 20 and
+21 uA near 300 mV it makes gs_buf wider than its other devices need.
 
 The cell is named `gs_<type>_<drive>`, where the drive is itail / 100 uA written with the
 digits it needs and `p` for the point: gs_buf_1 (100 uA), gs_buf_0p5 (50 uA), gs_buf_1p01

@@ -27,6 +27,7 @@ with the reason for each. Layer names are the kit's.
 | loads past the pair | where RLN needs more columns than fit between QL and QR, RLP starts one column right of RLN's last, and Y_P runs from QR's collector on a 0.24 um Metal1 wire 0.19 um under the lowest lower head | the wire keeps M1.b to the heads above it; the degeneration must end 0.18 um under the wire, or the cell is refused |
 | load segments | at most 12 series segments in each load | the cell grows by a column for each |
 | switch | one sg13_lv_nmos finger where its width fits 2.24 um under the degeneration's free head; else the fewest fingers that fit 1.68 um under it, with their drains joined by a Metal1 bar at the head, their sources taken down to the VEE rail and their gates joined by a GatPoly bar under the Activ, contacted right of it; 2 um of width per 100 uA of itail, split on the 5 nm grid where it can be | one finger needs room under its Activ for the gate contact and EN's via; the finger's Activ keeps 0.20 um under the drain bar |
+| keeper | MK, the kit's nmos lying along the row, its gate contacted on a poly stub over the channel's drain end and tied to the drain, its drain on a Metal1 bar to SW and its source strapped on Metal1 to the right strip (see Keeper below) | its channel keeps 0.30 um (pSD.j) from the pSD of the npn row and the resistors, and its Activ 0.21 um (Act.b) from the right strip's |
 | bias columns | gs_bias's Rref in full-height columns, body from y = 1.50 um, at most 12 um a segment | M1.e: a head 0.22 um from the wide VEE rail |
 
 ## Two-level trees
@@ -44,6 +45,38 @@ and Y_P and Y_N (Q_P and Q_N) are on two tracks between the upper pairs.
 In gs_dlat the hold pair is the far pair. Its left base runs up on Metal2 to the right
 device's collector (Q_P), and its right base runs up to the left collectors' Metal2 wire
 (Q_N), so the latch has no hold pins.
+
+## Keeper
+
+Every switched cell holds a keeper MK beside its switch, a diode-connected sg13_lv_nmos from
+SW to VEE, sized by `design.keeper_size`. It is drawn with the kit's nmos PCell lying along
+the row, so its length, which grows as the current falls, runs along the row as well.
+
+In gs_buf, gs_mux2 and gs_dlat a Metal1 riser leaves the degeneration's free head for a bar
+that runs to the keeper's drain. The bar lies one Metal1 space over the switch's source strips
+where the keeper stands right of the head, and one space over the npn row's Activ where it
+stands left of it. The keeper stands one Metal1 space over the bar, its channel at least
+0.30 um from the pSD below. It takes the first of these places that keeps the kit's spaces
+(M1.b, Act.b, pSD.d, pSD.j, Gat.b, Gat.d and Sal.d) to everything already drawn:
+
+1. its drain over the head, within the width that the devices need,
+2. its Activ against the right edge of that width,
+3. the same two within the width that Cf's MIM sets,
+4. its drain over the head or its Activ just right of Rf, whichever widens the cell less.
+
+A keeper that reaches into the load band therefore stands right of Rf. At high currents the
+head is low, and a keeper there can stand under the band. In gs_ef the keeper stands one
+Metal1 space over the SW wire that joins the two chains' heads, its drain over REN's head where
+the devices' width allows, else against the right edge, and it moves right with the devices.
+
+Only the longest keepers widen a cell, and only where the devices set its width. With nx 1
+the keeper of 20 uA does not fit right of Rf from 285 to 312 mV of swing, so gs_buf_0p2 is
+36.96 um wide where it was 35.52 um, and at 21 uA from 299 to 307 mV gs_buf_0p21 is 36.00 um.
+A keeper that finds no place is refused with a message that gives its size.
+
+The kit's nmos PCell draws no contacts in a finger under 0.3 um wide that is no whole number of
+10 nm, such as the keeper's 0.155 um at 101 uA. The layout then draws both contacts itself,
+centred in the PCell's 0.3 um pads.
 
 ## Supply filter
 
@@ -74,10 +107,10 @@ cell is drawn that wide and the build prints a note beside its views:
 The devices' width falls where the degeneration needs fewer segments, and Cf grows slowly
 with the current. At 0.26 V of swing the devices set 32.64 um up to 99 uA, and from 100 uA
 the MIM sets 31.68 um over the devices' 30.24 um (`tests/test_layout.py` holds both cases).
-At the default 0.3 V and nx 1 the devices set 35.52 um from 20 to 33 uA (five degeneration
-segments), and from 34 uA every buf cell is as wide as its MIM sets. Cf grows with nx as well,
-because the hand model's load holds 9.8 fF for each emitter, so gs_buf_1_x10 is 313.44 um wide
-where its devices need 96.48 um.
+At the default 0.3 V and nx 1 the devices set 35.52 um from 22 to 33 uA (five degeneration
+segments), and a little more at 20 and 21 uA for the keeper (see Keeper). From 34 uA every buf
+cell is as wide as its MIM sets. Cf grows with nx as well, because the hand model's load holds
+9.8 fF for each emitter, so gs_buf_1_x10 is 313.44 um wide where its devices need 96.48 um.
 
 One cap_cmim may hold at most 5625 um2 of MIM (MIM.g), which is 422.295 um of width at the
 tile's height. A wider Cf is drawn as the fewest cap_cmim that keep within it, in parallel
@@ -98,10 +131,10 @@ on or off): 1055.32 um as three cap_cmim, in a cell 1062.72 um wide.
 gs_ef_1 places its six npn13G2 in one row. The P half (QTP, QDP, QFP) mirrors the N half
 (QFN, QDN, QTN) about the pin tracks, so A_P, A_N, Y_P and Y_N lie on four adjacent tracks
 between the followers, and each diode and source is wired as in gs_buf. REP's segments stand
-left of QTP and REN's right of QTN, with the switch and EN right of REN. Rf stands in the first
-column, above the npn row and left of REP. The follower collectors rise on Metal1 to the VCCI
-bus, and a Metal1 wire 0.5 um wide above the bus joins the free heads of the two chains (SW,
-or VEE when the switch is off).
+left of QTP and REN's right of QTN, with the switch and EN right of REN and the keeper over
+them. Rf stands in the first column, above the npn row and left of REP. The follower
+collectors rise on Metal1 to the VCCI bus, and a Metal1 wire 0.5 um wide above the bus joins
+the free heads of the two chains (SW, or VEE when the switch is off).
 
 Across the parameter ranges (nx 1 to 10, itail 20 to 672 uA, the switch on or off) every
 gs_ef cell is as wide as its MIM sets. The devices are then moved right by whole sites, so
