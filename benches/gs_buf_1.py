@@ -5,8 +5,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gesteer import bench, measure, spice  # noqa: E402
-from gesteer.bench import (EDGE_S, EN_HIGH, HI_SUPPLY, PROBE_PERIODS, SLOW_HZ,  # noqa: E402
-                           SLOW_PERIODS, TOGGLE_PERIODS, Instance, kit_chain, kit_run, tran)
+from gesteer.bench import (EDGE_S, EN_EDGES, EN_HIGH, HI_SUPPLY, PROBE_PERIODS,  # noqa: E402
+                           SLOW_HZ, SLOW_PERIODS, TOGGLE_PERIODS, Instance, kit_chain, kit_run,
+                           tran)
 
 CELL = "gs_buf_1"
 STAGES = 5                     # the cell under test is stage 3 of a chain of five
@@ -99,6 +100,23 @@ def dc(setup, runner, params, sub):
     return bench.states(output, {n: probes for n in names}), dut
 
 
+def en_raise(setup, runner, params, sub, vdd, edge):
+    """EN raised once on a driver, the cell and its load, all settled off, with A held at 1;
+    the cell's placed view and the record of its nodes."""
+    low, high = bench.l1_levels(params, vdd)
+    body = [f"VCC vcc 0 {vdd}", "VCCD vccd vcc 0", "XBIAS vb vcc 0 gs_bias",
+            *bench.en_raise_lines(edge), f"VAP a_p 0 {high}", f"VAN a_n 0 {low}",
+            f"XDRV a_p a_n d_p d_n en vb vcc 0 {CELL}",
+            f"XDUT d_p d_n y_p y_n en_dut vb vccd 0 {CELL}",
+            f"XLOAD y_p y_n l_p l_n en vb vcc 0 {CELL}"]
+    dut = Instance("XDUT", sub, ["d_p", "d_n", "y_p", "y_n", "en_dut", "vb", "vccd", "0"])
+    name = f"en_{edge}" + ("" if vdd == setup.vdd else "_hi")
+    control = "\n".join([bench.en_raise_analysis(),
+                         f"wrdata {name}.txt {' '.join(dut.vectors())}"])
+    runner.run(name, setup.deck(f"{CELL} EN raised {name}", "\n".join(body), control))
+    return dut, measure.read_wrdata(runner.folder / f"{name}.txt", dut.vectors())
+
+
 def figures(setup):
     params = bench.cell_params(CELL)
     sub = bench.read_subckt(setup.netlists[CELL], CELL)
@@ -158,8 +176,14 @@ def figures(setup):
     hot, _ = toggle(setup, runner, params, sub, setup.vdd * HI_SUPPLY, period, TOGGLE_PERIODS,
                     "toggle_hi")
 
-    # soa and mos, worst over states and toggling runs
-    result.update(bench.limit_figures(dut, dc_values, dut_fast, fast, hot, limits))
+    # EN raised on the settled-off chain, at VCC and VCC + 5 %
+    raised = [en_raise(setup, runner, params, sub, setup.vdd, edge) for edge in EN_EDGES]
+    raised_hi = [en_raise(setup, runner, params, sub, setup.vdd * HI_SUPPLY, edge)
+                 for edge in EN_EDGES]
+
+    # soa and mos, worst over states, toggling runs and EN raises
+    result.update(bench.limit_figures(dut, dc_values, dut_fast, fast, hot, limits, raised,
+                                      raised_hi))
     result["runs"] = runner.runs
     return result
 

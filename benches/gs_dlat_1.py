@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gesteer import bench, measure, spice  # noqa: E402
-from gesteer.bench import (EN_HIGH, HI_SUPPLY, PROBE_PERIODS, SLOW_HZ,  # noqa: E402
+from gesteer.bench import (EN_EDGES, EN_HIGH, HI_SUPPLY, PROBE_PERIODS, SLOW_HZ,  # noqa: E402
                            STEPS_A_PERIOD, TOGGLE_PERIODS, Fixture)
 
 CELL = "gs_dlat_1"
@@ -91,11 +91,12 @@ class Bench:
                        for c in COPIES}
         self.runner = spice.Runner(setup.folder) if runner is None else runner
 
-    def body(self, which, vdd, waves, dut_en=EN_HIGH):
-        """The deck body of fixture WHICH with source pairs WAVES {source: (P, N)}."""
+    def body(self, which, vdd, waves, dut_en=EN_HIGH, en_edge=None):
+        """The deck body of fixture WHICH with source pairs WAVES {source: (P, N)}; with
+        EN_EDGE every cell's EN rises once from low."""
         fix = self.fixtures[which]
         fix.check(self.kinds)
-        lines = bench.supply_lines(vdd, dut_en)
+        lines = bench.supply_lines(vdd, dut_en, en_edge)
         if which == "two":
             lines += [f"VEED{c} veed{c} 0 0" for c in COPIES]
         for source, (wave_p, wave_n) in waves.items():
@@ -196,6 +197,17 @@ class Bench:
         output = self.runner.run("off", self.setup.deck(f"{CELL} switched off",
                                                         "\n".join(body), "\n".join(steps)))
         return bench.states(output, {"off": probes, "hi_off": probes})
+
+    def en_raise(self, vdd, edge):
+        """EN raised once on the single copy's whole fixture, settled off while transparent,
+        so that the follower on CK comes up with the cell; the record of the cell's nodes."""
+        name = f"en_{edge}" + ("" if vdd == self.setup.vdd else "_hi")
+        body = self.body("one", vdd, self.dc_waves("", OFF_STATE, vdd), en_edge=edge)
+        control = "\n".join([bench.en_raise_analysis(),
+                             f"wrdata {name}.txt {' '.join(self.dut.vectors())}"])
+        self.runner.run(name, self.setup.deck(f"{CELL} EN raised {name}", "\n".join(body),
+                                              control))
+        return measure.read_wrdata(self.runner.folder / f"{name}.txt", self.dut.vectors())
 
     # -------------------------------------------------------------- transients
 
@@ -311,7 +323,7 @@ def figures(setup, fixtures=None, runner=None):
     result.update(bench.supply_figures(fast, 2 * period, settle, setup.vdd))
     hot = run.toggle("toggle_hi", period, TOGGLE_PERIODS, setup.vdd * HI_SUPPLY)
 
-    # soa and mos, worst over both copies' states and the toggling runs
+    # soa and mos, worst over both copies' states, the toggling runs and the EN raises
     soa, soa_hi, mos = [], [], []
     for dut in run.copies.values():
         soa += [bench.soa(dut, dc[s], limits) for s in STATES]
@@ -320,6 +332,13 @@ def figures(setup, fixtures=None, runner=None):
     soa += [bench.soa(run.dut, off["off"], limits), bench.soa(run.dut, fast, limits)]
     soa_hi += [bench.soa(run.dut, off["hi_off"], limits), bench.soa(run.dut, hot, limits)]
     mos += [bench.mos(run.dut, off["off"]), bench.mos(run.dut, fast)]
+
+    # EN raised on the settled-off fixture, at VCC and VCC + 5 %
+    raised = [run.en_raise(setup.vdd, edge) for edge in EN_EDGES]
+    raised_hi = [run.en_raise(setup.vdd * HI_SUPPLY, edge) for edge in EN_EDGES]
+    soa += [bench.soa(run.dut, record, limits) for record in raised]
+    soa_hi += [bench.soa(run.dut, record, limits) for record in raised_hi]
+    mos += [bench.mos(run.dut, record) for record in raised + raised_hi]
     result["soa_ratio"] = bench.worst_of(soa)
     result["soa_hi_ratio"] = bench.worst_of(soa_hi)
     result["mos_ratio"] = bench.worst_of(mos)

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gesteer import bench, design, levels, measure, spice  # noqa: E402
-from gesteer.bench import (EDGE_S, EN_HIGH, FMAX_STEPS, HI_SUPPLY,  # noqa: E402
+from gesteer.bench import (EDGE_S, EN_EDGES, EN_HIGH, FMAX_STEPS, HI_SUPPLY,  # noqa: E402
                            PROBE_PERIODS, SLOW_HZ, SLOW_PERIODS, TOGGLE_PERIODS, Instance,
                            device_params, kit_chain, kit_run, l1_levels, load_path, load_top,
                            tran)
@@ -18,7 +18,8 @@ LOAD = "gs_mux2_1"
 LOAD_PAIR = "S"                # the follower drives the lower (select) pair of the mux
 OTHERS = ("gs_bias", DRIVER, LOAD)
 
-RUNS = 5 + FMAX_STEPS          # dc, slow, kit, toggle, toggle at VCC + 5 %, and the probes
+# dc, slow, kit, toggle, toggle at VCC + 5 %, the probes and the EN raises at VCC and VCC + 5 %
+RUNS = 5 + FMAX_STEPS + 2 * len(EN_EDGES)
 
 
 # ------------------------------------------------------------------ parts a bench can share
@@ -182,10 +183,13 @@ def chain_deck(kinds, load=(LOAD, LOAD_PAIR)):
     return Deck(placed, sources)
 
 
-def source_lines(deck, params, vdd, pulsed=(), period=None):
-    """One V source for each source net; `pulsed` nets toggle at `period`, N against P."""
+def source_lines(deck, params, vdd, pulsed=(), period=None, skip=()):
+    """One V source for each source net but those in `skip`; `pulsed` nets toggle at
+    `period`, N against P."""
     lines = []
     for net, (_, what) in deck.sources.items():
+        if net in skip:
+            continue
         if net in pulsed:
             low, high = l1_levels(params, vdd)
             edge = min(EDGE_S, period / 10)
@@ -215,6 +219,21 @@ def toggle(setup, runner, kinds, params, vdd, period, periods, name, load=(LOAD,
         f"wrdata {name}.txt {' '.join(vectors)}"])
     runner.run(name, setup.deck(f"{CELL} chain {name}", "\n".join(body), control))
     return measure.read_wrdata(runner.folder / f"{name}.txt", vectors), dut
+
+
+def en_raise(setup, runner, kinds, params, vdd, edge, load=(LOAD, LOAD_PAIR)):
+    """EN raised once on the whole chain, settled off with its input at 1; the cell's placed
+    view and the record of its nodes. The shunt is the DC deck's, for the same reason."""
+    deck = chain_deck(kinds, load)
+    body = [".option rshunt=1e16", f"VCC vcc 0 {vdd}", "VCCD vccd vcc 0",
+            *source_lines(deck, params, vdd, skip=("en",)),
+            *bench.en_raise_lines(edge, nets=("en",)), *deck.lines(setup, kinds)]
+    dut = deck.instance(setup, "XDUT")
+    name = f"en_{edge}" + ("" if vdd == setup.vdd else "_hi")
+    control = "\n".join([bench.en_raise_analysis(),
+                         f"wrdata {name}.txt {' '.join(dut.vectors())}"])
+    runner.run(name, setup.deck(f"{CELL} EN raised {name}", "\n".join(body), control))
+    return dut, measure.read_wrdata(runner.folder / f"{name}.txt", dut.vectors())
 
 
 def sources_of(sub):
@@ -354,8 +373,9 @@ def figures(setup):
     fmax_ghz is the highest toggle rate at which every output half cycle reaches 80 % of the
     least DC swing with the right logic, from 6 bisection steps. ripple_pct and power_uw come
     from the cell's own VCC current toggling at fmax over the last 8 of 16 periods, 400 steps
-    a period. soa_ratio covers every HBT in the DC states and at fmax, soa_hi_ratio the same
-    at VCC + 5 %, and mos_ratio the switch with EN high and low and at fmax."""
+    a period. soa_ratio covers every HBT in the DC states, at fmax and while EN rises on the
+    settled-off chain, soa_hi_ratio the same at VCC + 5 %, and mos_ratio the switch with EN
+    high and low, at fmax and while EN rises."""
     kinds = bench.kinds_of(("gs_bias", DRIVER, CELL, LOAD))
     driver_params = bench.cell_params(DRIVER)
     own = bench.cell_params(CELL)
@@ -418,8 +438,15 @@ def figures(setup):
     hot, _ = toggle(setup, runner, kinds, driver_params, setup.vdd * HI_SUPPLY, period,
                     TOGGLE_PERIODS, "toggle_hi")
 
-    # soa and mos, worst over states and toggling runs
-    result.update(bench.limit_figures(dut, values, dut_fast, fast, hot, limits))
+    # EN raised on the settled-off chain, at VCC and VCC + 5 %
+    raised = [en_raise(setup, runner, kinds, driver_params, setup.vdd, edge)
+              for edge in EN_EDGES]
+    raised_hi = [en_raise(setup, runner, kinds, driver_params, setup.vdd * HI_SUPPLY, edge)
+                 for edge in EN_EDGES]
+
+    # soa and mos, worst over states, toggling runs and EN raises
+    result.update(bench.limit_figures(dut, values, dut_fast, fast, hot, limits, raised,
+                                      raised_hi))
     result["runs"] = runner.runs
     return result
 

@@ -5,8 +5,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gesteer import bench, measure, spice  # noqa: E402
-from gesteer.bench import (EN_HIGH, HI_SUPPLY, KIT_VDD, PROBE_PERIODS, SLOW_HZ,  # noqa: E402
-                           STEPS_A_PERIOD, TOGGLE_PERIODS, Fixture)
+from gesteer.bench import (EN_EDGES, EN_HIGH, HI_SUPPLY, KIT_VDD, PROBE_PERIODS,  # noqa: E402
+                           SLOW_HZ, STEPS_A_PERIOD, TOGGLE_PERIODS, Fixture)
 
 CELL = "gs_mux2_1"
 CELLS = (CELL, "gs_buf_1", "gs_ef_1", "gs_bias")
@@ -75,10 +75,11 @@ class Bench:
         self.dut = bench.placed(self.fixture, "XDUT", self.sub)
         self.runner = spice.Runner(setup.folder) if runner is None else runner
 
-    def body(self, vdd, waves, dut_en=EN_HIGH):
-        """The deck body with source pairs WAVES {input: (wave P, wave N)}."""
+    def body(self, vdd, waves, dut_en=EN_HIGH, en_edge=None):
+        """The deck body with source pairs WAVES {input: (wave P, wave N)}; with EN_EDGE every
+        cell's EN rises once from low."""
         self.fixture.check(self.kinds)
-        lines = bench.supply_lines(vdd, dut_en)
+        lines = bench.supply_lines(vdd, dut_en, en_edge)
         for name, (wave_p, wave_n) in waves.items():
             low = SOURCES[name]
             lines += bench.pair_sources(low, (f"{low}0_p", f"{low}0_n"), wave_p, wave_n)
@@ -134,6 +135,17 @@ class Bench:
         output = self.runner.run("off", self.setup.deck(f"{CELL} switched off",
                                                         "\n".join(body), "\n".join(steps)))
         return bench.states(output, {"off": probes, "hi_off": probes})
+
+    def en_raise(self, vdd, edge):
+        """EN raised once on the whole fixture, settled off at one state, so that the
+        follower on S comes up with the cell; the record of the cell's nodes."""
+        name = f"en_{edge}" + ("" if vdd == self.setup.vdd else "_hi")
+        body = self.body(vdd, self.dc_waves(STATES[OFF_STATE], vdd), en_edge=edge)
+        control = "\n".join([bench.en_raise_analysis(),
+                             f"wrdata {name}.txt {' '.join(self.dut.vectors())}"])
+        self.runner.run(name, self.setup.deck(f"{CELL} EN raised {name}", "\n".join(body),
+                                              control))
+        return measure.read_wrdata(self.runner.folder / f"{name}.txt", self.dut.vectors())
 
     # -------------------------------------------------------------- transients
 
@@ -315,13 +327,20 @@ def figures(setup, fix=None, runner=None):
     result["kit_power_uw"] = kit["power"] * 1e6
     hot = run.toggle("toggle_hi", slowest, period, TOGGLE_PERIODS, setup.vdd * HI_SUPPLY)
 
-    # soa and mos, worst over states and toggling runs
+    # EN raised on the settled-off fixture, at VCC and VCC + 5 %
+    raised = [run.en_raise(setup.vdd, edge) for edge in EN_EDGES]
+    raised_hi = [run.en_raise(setup.vdd * HI_SUPPLY, edge) for edge in EN_EDGES]
+
+    # soa and mos, worst over states, toggling runs and EN raises
     soa = [bench.soa(run.dut, dc[s], limits) for s in STATES]
     soa += [bench.soa(run.dut, off["off"], limits), bench.soa(run.dut, fast, limits)]
+    soa += [bench.soa(run.dut, record, limits) for record in raised]
     soa_hi = [bench.soa(run.dut, dc["hi_" + s], limits) for s in STATES]
     soa_hi += [bench.soa(run.dut, off["hi_off"], limits), bench.soa(run.dut, hot, limits)]
+    soa_hi += [bench.soa(run.dut, record, limits) for record in raised_hi]
     mos = [bench.mos(run.dut, dc[s]) for s in STATES]
     mos += [bench.mos(run.dut, off["off"]), bench.mos(run.dut, fast)]
+    mos += [bench.mos(run.dut, record) for record in raised + raised_hi]
     result["soa_ratio"] = bench.worst_of(soa)
     result["soa_hi_ratio"] = bench.worst_of(soa_hi)
     result["mos_ratio"] = bench.worst_of(mos)

@@ -25,6 +25,16 @@ FMAX_STEPS = 6
 BRACKET = (0.6, 1.6)           # fmax bracket around the hand estimate
 EDGE_S = 20e-12                # source edges, shaped by the driving stages
 
+# EN raised once on a row that has settled off: the deck starts from its DC point with EN low
+# and runs on well past the tails' turn-on. Halving the step moves the peak Vce by under
+# 0.1 mV.
+EN_RAISE_AT = 0.1e-9
+EN_RAISE_RUN = 1.0e-9
+EN_RAISE_STEP = 1e-12
+EN_RAMP_S = 20e-12             # 20-80 % of the ideal edge
+EN_KIT_LOAD = 10e-15           # on each kit buffer's output, beside the EN pins it drives
+EN_EDGES = ("ideal", "kit")
+
 HBT_MODELS = ("npn13G2",)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RES_MODELS = ("rppd", "rsil")
@@ -220,15 +230,20 @@ def mos(instance: Instance, values: dict, limit=1.65):
     return measure.worst(ratios)
 
 
-def limit_figures(dut, states: dict, dut_fast, fast, hot, limits) -> dict:
+def limit_figures(dut, states: dict, dut_fast, fast, hot, limits, raised=(),
+                  raised_hi=()) -> dict:
     """soa_ratio, soa_hi_ratio and mos_ratio of a single-pair bench: the worst over the DC
-    states one, zero and off (hi_ at VCC + 5 %) and the toggling runs at VCC and VCC + 5 %."""
+    states one, zero and off (hi_ at VCC + 5 %), the toggling runs at VCC and VCC + 5 % and
+    the EN raises, RAISED at VCC and RAISED_HI at VCC + 5 %, each (instance, record)."""
     nominal = [soa(dut, states[s], limits) for s in ("one", "zero", "off")]
     nominal.append(soa(dut_fast, fast, limits))
+    nominal += [soa(instance, record, limits) for instance, record in raised]
     high = [soa(dut, states[s], limits) for s in ("hi_one", "hi_zero", "hi_off")]
     high.append(soa(dut_fast, hot, limits))
+    high += [soa(instance, record, limits) for instance, record in raised_hi]
     switch = [mos(dut, states[s]) for s in ("one", "off")]
     switch.append(mos(dut_fast, fast))
+    switch += [mos(instance, record) for instance, record in [*raised, *raised_hi]]
     return {"soa_ratio": max(r for _, r, _ in nominal),
             "soa_hi_ratio": max(r for _, r, _ in high),
             "mos_ratio": max(r for _, r, _ in switch)}
@@ -512,11 +527,36 @@ def placed(fixture, instance, sub) -> Instance:
     raise BenchError(f"no instance {instance} in the fixture")
 
 
-def supply_lines(vdd, dut_en=EN_HIGH):
+def supply_lines(vdd, dut_en=EN_HIGH, en_edge=None):
     """The rails of a bench deck: the cell under test takes VCC through VCCD, VEE through
-    VEED and EN from en_dut; every other cell takes en."""
-    return [f"VCC vcc 0 {vdd}", f"VEN en 0 {EN_HIGH}", f"VEND en_dut 0 {dut_en}",
-            "VCCD vccd vcc 0", "VEED veed 0 0", "XBIAS vb vcc 0 gs_bias"]
+    VEED and EN from en_dut; every other cell takes en. With EN_EDGE, en and en_dut both
+    rise once from low (en_raise_lines)."""
+    enable = (en_raise_lines(en_edge) if en_edge is not None
+              else [f"VEN en 0 {EN_HIGH}", f"VEND en_dut 0 {dut_en}"])
+    return [f"VCC vcc 0 {vdd}", *enable, "VCCD vccd vcc 0", "VEED veed 0 0",
+            "XBIAS vb vcc 0 gs_bias"]
+
+
+def en_raise_lines(edge, nets=("en", "en_dut")):
+    """Sources that hold every net of NETS low and raise them together at EN_RAISE_AT: an
+    ideal ramp of EN_RAMP_S (20-80 %), or for edge "kit" one sg13g2_buf_1 a net at the kit's
+    1.2 V, driven by that ramp and loaded by EN_KIT_LOAD besides the EN pins."""
+    ramp = EN_RAMP_S / 0.6
+    wave = f"pwl(0 0 {EN_RAISE_AT:.6g} 0 {EN_RAISE_AT + ramp:.6g} {EN_HIGH})"
+    if edge == "ideal":
+        return [f"V{net.upper()} {net} 0 {wave}" for net in nets]
+    if edge != "kit":
+        raise BenchError(f"no EN edge {edge!r}: {' or '.join(EN_EDGES)}")
+    lines = [f"VDDK vddk 0 {KIT_VDD}", f"VENK enk 0 {wave}"]
+    for net in nets:
+        lines += [f"XK{net.upper()} {net} enk vddk 0 sg13g2_buf_1",
+                  f"CK{net.upper()} {net} 0 {EN_KIT_LOAD:g}"]
+    return lines
+
+
+def en_raise_analysis():
+    stop = EN_RAISE_AT + EN_RAISE_RUN
+    return f"tran {EN_RAISE_STEP:.4g} {stop:.4g} 0 {EN_RAISE_STEP:.4g}"
 
 
 def pulse_pair(low, high, period, delay=0.0, edge=EDGE_S):

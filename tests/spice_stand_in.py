@@ -242,7 +242,7 @@ class Deck:
             elif head[0] == "v" and len(words) >= 4:
                 self.sources[head] = Source(words[0], words[1].lower(), words[2].lower(),
                                             " ".join(words[3:]))
-            elif head[0] == "i":
+            elif head[0] in "ic":
                 continue
             elif head[0] == "x":
                 plain = [w for w in words if "=" not in w]
@@ -287,6 +287,11 @@ class Deck:
             else:
                 raise DeckError(f"{source.name} on {source.plus} takes {sorted(values)}, "
                                 f"neither the L1 levels {sorted(l1)} nor CMOS")
+
+        # a kit cell's output is a CMOS source
+        for instance, cell, nets in self.cells:
+            if cell in CELLS and not cell.startswith("gs_"):
+                sources[self.pins(cell, nets, instance)["X"]] = "cmos"
         return levels.check(placed, kinds, sources)
 
     # -------------------------------------------------------------- answers

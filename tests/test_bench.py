@@ -142,6 +142,28 @@ def extracted_or_fail(*cells):
 # level rule in a few seconds. signoff judges the simulated figures at every corner.
 
 PROBES = [f"probe_{k}" for k in range(1, bench.FMAX_STEPS + 1)]
+RAISES = ["en_ideal", "en_kit", "en_ideal_hi", "en_kit_hi"]
+
+
+def assert_en_raised(folder, instances):
+    """Each EN-raise deck holds EN low at its DC point and raises it once, on every named
+    instance, from a ramp or through the kit's buffer."""
+    for name in RAISES:
+        deck = (folder / f"{name}.sp").read_text()
+        lines = deck.splitlines()
+        assert any(line.startswith("tran ") and " 0 " in line for line in lines), name
+        # EN is the fifth net from the end of every switched cell's ports (EN VB VCC VEE)
+        en_nets = {line.split()[-5] for line in lines
+                   if line.split() and line.split()[0] in instances}
+        ramp = f"pwl(0 0 {bench.EN_RAISE_AT:.6g} 0"
+        if name.startswith("en_ideal"):
+            driven = {line.split()[1] for line in lines
+                      if line.startswith("VEN") and ramp in line}
+        else:
+            assert f"VENK enk 0 {ramp}" in deck, name
+            driven = {line.split()[1] for line in lines
+                      if line.startswith("XK") and line.endswith(" enk vddk 0 sg13g2_buf_1")}
+        assert en_nets and en_nets <= driven, (name, en_nets, driven)
 
 
 def assert_stand_in_figures(figures, cell, fmax):
@@ -174,11 +196,45 @@ def test_buf_bench_at_tt_counts_its_runs(tmp_path, spice_stand_in):
     figures = buf.figures(bench.local_setup("gs_buf_1", "tt", tmp_path))
     print(figures)
     assert "VAP a_p 0 2.45\n" in (tmp_path / "dc.sp").read_text()
-    assert figures["runs"] == 6 + bench.FMAX_STEPS == 12
+    assert figures["runs"] == 10 + bench.FMAX_STEPS == 16
     assert [runner.names for runner in spice_stand_in] == [
-        ["dc", "slow", "kit_slow", *PROBES, "toggle", "kit_toggle", "toggle_hi"]]
+        ["dc", "slow", "kit_slow", *PROBES, "toggle", "kit_toggle", "toggle_hi", *RAISES]]
+    assert_en_raised(tmp_path, ("XDRV", "XDUT", "XLOAD"))
     # signoff's rows gs_buf_1_swing, _delay, _fmax, _soa and _soa_hi judge the simulated figures
     assert_stand_in_figures(figures, "gs_buf_1", stand_in.top_rate("gs_buf_1"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limit_figures_take_an_en_raise_in_either_order(monkeypatch, order):
+    print(f"an EN raise worse than every state, order {order}")
+    from gesteer import bench as shared
+    ratios = dict(zip(["one", "zero", "off", "fast"], [0.5, 0.7, 0.6, 0.65]))
+    ratios.update(hi_one=0.8, hi_zero=0.75, hi_off=0.7, hot=0.85)
+    ratios.update(dict(zip(["raise_a", "raise_b"], [1.01, 0.9][::order])))
+    ratios.update(dict(zip(["raise_a_hi", "raise_b_hi"], [1.11, 0.95][::order])))
+    monkeypatch.setattr(shared, "soa", lambda dut, values, limits: ("Q", ratios[values], "vce"))
+    monkeypatch.setattr(shared, "mos", lambda dut, values: ("M", ratios[values], "v"))
+    states = {k: k for k in ("one", "zero", "off", "hi_one", "hi_zero", "hi_off")}
+    got = shared.limit_figures(None, states, None, "fast", "hot", {},
+                               [(None, "raise_a"), (None, "raise_b")],
+                               [(None, "raise_a_hi"), (None, "raise_b_hi")])
+    assert got["soa_ratio"] == 1.01
+    assert got["soa_hi_ratio"] == 1.11
+    assert got["mos_ratio"] == 1.11
+
+
+def test_en_raise_lines():
+    print("EN raise sources, ideal and through the kit's buffer")
+    ideal = bench.en_raise_lines("ideal")
+    assert [line.split()[:2] for line in ideal] == [["VEN", "en"], ["VEN_DUT", "en_dut"]]
+    ramp = bench.EN_RAMP_S / 0.6
+    assert ideal[0].endswith(f"pwl(0 0 {bench.EN_RAISE_AT:.6g} 0 "
+                             f"{bench.EN_RAISE_AT + ramp:.6g} {bench.EN_HIGH})")
+    kit = bench.en_raise_lines("kit", nets=("en",))
+    assert "XKEN en enk vddk 0 sg13g2_buf_1" in kit
+    assert f"CKEN en 0 {bench.EN_KIT_LOAD:g}" in kit
+    with pytest.raises(BenchError, match="no EN edge"):
+        bench.en_raise_lines("fast")
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -3,7 +3,8 @@ import pytest
 
 import spice_stand_in as stand_in
 from conftest import ROOT
-from test_bench import PROBES, assert_stand_in_figures, extracted_or_fail, load_bench
+from test_bench import (PROBES, RAISES, assert_en_raised, assert_stand_in_figures,
+                        extracted_or_fail, load_bench)
 from gesteer import bench, cdl, circuits, spice
 from gesteer.bench import BenchError
 from gesteer.levels import LevelError
@@ -226,9 +227,10 @@ def test_bench_at_tt_on_the_schematic_counts_its_runs(tmp_path, spice_stand_in):
           "stood in for")
     figures = ef.figures(setup)
     print(figures)
-    assert figures["runs"] == ef.RUNS == 11
+    assert figures["runs"] == ef.RUNS == 15
     assert [runner.names for runner in spice_stand_in] == [
-        ["dc", "slow", "kit_slow", *PROBES, "toggle", "toggle_hi"]]
+        ["dc", "slow", "kit_slow", *PROBES, "toggle", "toggle_hi", *RAISES]]
+    assert_en_raised(spice_stand_in[0].folder, ("X1", "X2", "XDUT"))
     # the off state's operating point needs a DC path on the sources' emitter nodes
     dc_deck = (spice_stand_in[0].folder / "dc.sp").read_text()
     assert ".option rshunt=1e16" in dc_deck.splitlines()

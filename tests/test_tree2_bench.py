@@ -7,7 +7,8 @@ import spice_stand_in as stand_in
 from conftest import ROOT
 from gesteer import bench, measure
 from gesteer.levels import LevelError
-from test_bench import PROBES, assert_stand_in_figures, load_bench
+from test_bench import (PROBES, RAISES, assert_en_raised, assert_stand_in_figures,
+                        load_bench)
 
 CELLS = ("gs_mux2_1", "gs_dlat_1")
 LOW, HIGH = 2.15, 2.45
@@ -158,8 +159,11 @@ def test_device_by_base_needs_exactly_one():
 
 
 RUNS = {"gs_mux2_1": ["dc", "off", "delay", "kit_delay", *PROBES, "toggle", "kit_toggle",
-                      "toggle_hi"],
-        "gs_dlat_1": ["dc", "hold", "hi_hold", "off", "delay", *PROBES, "toggle", "toggle_hi"]}
+                      "toggle_hi", *RAISES],
+        "gs_dlat_1": ["dc", "hold", "hi_hold", "off", "delay", *PROBES, "toggle", "toggle_hi",
+                      *RAISES]}
+# every cell of the fixture rises with the cell, the follower on the lower pair among them
+FIXTURE = {"gs_mux2_1": ("XDUT", "XLOAD", "XS3"), "gs_dlat_1": ("XDUT", "XLOAD", "XCK3")}
 # The latch's Q toggles once a clock period, so its clock runs at twice a stage's top rate.
 TOP_RATE = {"gs_mux2_1": 1, "gs_dlat_1": 2}
 
@@ -174,8 +178,9 @@ def test_bench_at_tt_counts_its_runs(cell, tmp_path, spice_stand_in):
     print(f"{cell}: running the bench at tt on the stand-in")
     figures = module.figures(bench.local_setup(cell, "tt", tmp_path, others=module.CELLS[1:]))
     print(figures)
-    assert figures["runs"] == 7 + bench.FMAX_STEPS == 13
+    assert figures["runs"] == 11 + bench.FMAX_STEPS == 17
     assert [runner.names for runner in spice_stand_in] == [RUNS[cell]]
+    assert_en_raised(tmp_path, FIXTURE[cell])
     # signoff's rows {cell}_swing, _off, _delay, _soa, _soa_hi and _mos judge the simulated figures
     assert_stand_in_figures(figures, cell, TOP_RATE[cell] * stand_in.top_rate(cell))
 
