@@ -9,7 +9,8 @@ follower found (CC rows), what the Liberty characterisation found (LB rows) and 
 draw of 20 accepted parameter sets (seed 20261220) and the repairs after it found (RD rows).
 The IN, PW and LT rows hold what a trial of the generator with about 35 bad inputs found, and
 what OpenSTA, Yosys and OpenROAD made of the views: the command line and its inputs (IN), the
-power that report_power gives (PW) and the Liberty as the tools read it (LT). Each row gives
+power that report_power gives (PW) and the Liberty as the tools read it (LT). EN-1 holds what
+raising EN on a switched-off row found. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that
 covers the fix as far as it is built. Where the part is not built, the row says "open" and
 names the row of ``signoff/pending`` that holds it.
@@ -181,10 +182,10 @@ worst model sections), not from extracted netlists.
    * - SR-3
      - A switched-off single-level tail with an rppd series element sees over 1.6 V.
      - low
-     - None needed: the series element is a diode-connected npn13G2; with EN low at 2.625 V
-       the tail sees at most 1.394 V (ss, 125 C), 0.87 of vce_max.
-     - ``scripts/second_review_dc.py``; signoff spec rows ``gs_buf_1_soa_vcc_hi`` (0.87) and
-       ``gs_bias_soa_vcc_hi`` (0.50), EN high and low.
+     - The series element is a diode-connected npn13G2. The worst switched-off case is EN
+       rising on a settled-off row (EN-1).
+     - signoff spec rows ``gs_buf_1_soa_vcc_hi`` (0.86) and ``gs_bias_soa_vcc_hi`` (0.50),
+       EN high, low and rising.
    * - SR-4
      - VB breaks at every placement gap.
      - high
@@ -537,3 +538,9 @@ worst model sections), not from extracted netlists.
        ``make datasheets`` wrote every sheet in 2 min 22 s on 2 cores, and the Markdown
        sheets came out byte-identical to the committed ones (commit eb5a60a).
      - ``tests/test_datasheet.py::test_make_datasheets_extracts_before_it_draws``.
+   * - EN-1
+     - Raising EN on a settled-off row took tails to 1.19 vce_max (gs_buf_1, ss, 2.625 V,
+       125 C).
+     - high
+     - Keeper MK, a diode-connected NMOS at each switch, holds 0.4 % of the tail with EN low.
+     - EN-raise runs of every switching bench; signoff soa rows.

@@ -448,7 +448,8 @@ def filter_text(params, circuit, hangs: str, draws: str) -> str:
 
 def en_text(outputs, lost=False) -> str:
     text = (f"EN is a CMOS input (0 or {bench.EN_HIGH:g} V) on the NMOS switch at the foot of "
-            f"the current tree. EN low turns the tree off, and both outputs then go to VCC "
+            f"the current tree. EN low turns the tree off but for its keeper's trickle (about "
+            f"0.4 % of the tail current), and both outputs then go to VCC "
             f"({outputs[0]} = {outputs[1]} = 1)")
     if lost:
         text += (", so the latch loses its state. When EN rises again with CK low, the "
@@ -548,8 +549,9 @@ def description(params) -> list:
     if params.switch and params.type == "ef":
         lines.append(
             f"EN is a CMOS input (0 or {bench.EN_HIGH:g} V) on the NMOS switch under both "
-            f"current sources. EN low turns both sources off. A follower can then still "
-            f"source current but not sink it, so the outputs have no defined level. "
+            f"current sources. EN low turns both sources off but for their keeper's trickle. A "
+            f"follower can then still source current but sinks only that trickle, so the "
+            f"outputs have no defined level. "
             f"{EN_SETTING}")
     elif params.switch:
         lines.append(en_text(outputs, lost))

@@ -29,8 +29,8 @@ def _footer() -> list:
 
 # Ports follow the kit's standard-cell Verilog, with signal pins only and outputs first. VCC,
 # VEE and VB join by abutment and are not ports. A pair X_P/X_N carries X on X_P, and the
-# models read X_P only. With EN low no tail current flows, so both outputs sit at VCC
-# (Y_P = !EN | f).
+# models read X_P only. With EN low only the keeper's trickle flows, so both outputs sit at
+# VCC (Y_P = !EN | f).
 def _buf(p) -> list:
     n = p.name
     head = _header(n, f"CML buffer, tail current {p.itail * 1e6:g} uA")
@@ -58,7 +58,7 @@ def _buf(p) -> list:
         "\tinput A_P, A_N, EN;",
         "",
     ] + note + [
-        "\t// EN low: no tail current, both outputs at VCC (Y_P = Y_N = 1).",
+        "\t// EN low: only the keeper's trickle, both outputs at VCC (Y_P = Y_N = 1).",
         "\twire int_fwire_en_n, int_fwire_a_n;",
         "",
         "\tnot (int_fwire_en_n, EN);",
@@ -90,7 +90,7 @@ def _mux2(p) -> list:
                               ""] + _footer()
     return head + body + [
         "",
-        "\t// EN low: no tail current, both outputs at VCC (Y_P = Y_N = 1).",
+        "\t// EN low: only the keeper's trickle, both outputs at VCC (Y_P = Y_N = 1).",
         "\tassign Y_P = !EN | int_fwire_y;",
         "\tassign Y_N = !EN | !int_fwire_y;",
         "",
@@ -116,8 +116,8 @@ def _dlat(p) -> list:
             "",
         ] + _footer()
     return head + body + [
-        "\t// EN low: no tail current, both outputs at VCC, and the state is lost. When EN",
-        "\t// rises with CK low the hold pair starts balanced, so the state is unknown.",
+        "\t// EN low: only the keeper's trickle, both outputs at VCC, and the state is lost.",
+        "\t// When EN rises with CK low the hold pair starts balanced, so the state is unknown.",
         "\talways @(D_P or CK_P or EN)",
         "\t\tif (!EN) int_fwire_q = 1'bx;",
         "\t\telse if (CK_P) int_fwire_q = D_P;",
@@ -136,8 +136,9 @@ def _ef(p) -> list:
     if not p.switch:
         return head + body + ["\tbuf (Y_P, A_P);", "\tnot (Y_N, A_P);", ""] + _footer()
     return head + body + [
-        "\t// EN low: the sources carry no current. A follower can still source but not",
-        "\t// sink, so the outputs have no defined level and are modelled as not driven.",
+        "\t// EN low: the sources carry only the keeper's trickle. A follower can still source",
+        "\t// but sinks only that, so the outputs have no defined level and are modelled as",
+        "\t// not driven.",
         "\tbufif1 (Y_P, A_P, EN);",
         "\tnotif1 (Y_N, A_P, EN);",
         "",

@@ -14,7 +14,7 @@ module gs_buf_1 (Y_P, Y_N, A_P, A_N, EN);
 
 	// Function: Y = A. A_N is the complement of A_P (the pair switches
 	// together) and is not read.
-	// EN low: no tail current, both outputs at VCC (Y_P = Y_N = 1).
+	// EN low: only the keeper's trickle, both outputs at VCC (Y_P = Y_N = 1).
 	wire int_fwire_en_n, int_fwire_a_n;
 
 	not (int_fwire_en_n, EN);
@@ -26,10 +26,10 @@ module gs_buf_1 (Y_P, Y_N, A_P, A_N, EN);
 		// gesteer_tt.lib at an input transition of 40 ps (EN 100 ps) and 10 fF
 		(A_P => Y_P) = (0.0247, 0.0253);
 		(A_N => Y_P) = (0.0247, 0.0253);
-		(EN => Y_P) = (0.0657, 0.1694);
+		(EN => Y_P) = (0.0691, 0.1109);
 		(A_P => Y_N) = (0.0242, 0.0253);
 		(A_N => Y_N) = (0.0242, 0.0253);
-		(EN => Y_N) = (0.0654, 0.1692);
+		(EN => Y_N) = (0.0688, 0.1107);
 	endspecify
 
 endmodule

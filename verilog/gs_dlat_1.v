@@ -16,8 +16,8 @@ module gs_dlat_1 (Q_P, Q_N, D_P, D_N, CK_P, CK_N, EN);
 	// CK_N are L2 (one Vbe below L1) and are driven through an emitter follower.
 	reg int_fwire_q;
 
-	// EN low: no tail current, both outputs at VCC, and the state is lost. When EN
-	// rises with CK low the hold pair starts balanced, so the state is unknown.
+	// EN low: only the keeper's trickle, both outputs at VCC, and the state is lost.
+	// When EN rises with CK low the hold pair starts balanced, so the state is unknown.
 	always @(D_P or CK_P or EN)
 		if (!EN) int_fwire_q = 1'bx;
 		else if (CK_P) int_fwire_q = D_P;

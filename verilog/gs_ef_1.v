@@ -13,8 +13,9 @@ module gs_ef_1 (Y_P, Y_N, A_P, A_N, EN);
 	input A_P, A_N, EN;
 
 	// Function: Y = A, one Vbe lower (L1 in, L2 out).
-	// EN low: the sources carry no current. A follower can still source but not
-	// sink, so the outputs have no defined level and are modelled as not driven.
+	// EN low: the sources carry only the keeper's trickle. A follower can still source
+	// but sinks only that, so the outputs have no defined level and are modelled as
+	// not driven.
 	bufif1 (Y_P, A_P, EN);
 	notif1 (Y_N, A_P, EN);
 

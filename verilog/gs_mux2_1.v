@@ -18,7 +18,7 @@ module gs_mux2_1 (Y_P, Y_N, A_P, A_N, B_P, B_N, S_P, S_N, EN);
 
 	assign int_fwire_y = S_P ? B_P : A_P;
 
-	// EN low: no tail current, both outputs at VCC (Y_P = Y_N = 1).
+	// EN low: only the keeper's trickle, both outputs at VCC (Y_P = Y_N = 1).
 	assign Y_P = !EN | int_fwire_y;
 	assign Y_N = !EN | !int_fwire_y;
 
@@ -28,14 +28,14 @@ module gs_mux2_1 (Y_P, Y_N, A_P, A_N, B_P, B_N, S_P, S_N, EN);
 		(A_N => Y_P) = (0.0342, 0.0294);
 		(B_P => Y_P) = (0.0359, 0.0304);
 		(B_N => Y_P) = (0.0359, 0.0304);
-		(EN => Y_P) = (0.0826, 0.1963);
+		(EN => Y_P) = (0.0861, 0.1274);
 		(S_P => Y_P) = (0.0465, 0.0642);
 		(S_N => Y_P) = (0.0465, 0.0642);
 		(A_P => Y_N) = (0.0328, 0.0286);
 		(A_N => Y_N) = (0.0328, 0.0286);
 		(B_P => Y_N) = (0.0348, 0.0297);
 		(B_N => Y_N) = (0.0348, 0.0297);
-		(EN => Y_N) = (0.0807, 0.1947);
+		(EN => Y_N) = (0.0843, 0.1259);
 		(S_P => Y_N) = (0.0450, 0.0632);
 		(S_N => Y_N) = (0.0450, 0.0632);
 	endspecify

@@ -70,10 +70,10 @@ where a wider resistor (every 300 uA, for its contacts' current) makes it longer
 
 gs_bias builds with rppd at every nx, and not with rsil, whose reference resistor would need
 81 segments. Above 163 uA the tree switch is drawn in fingers, and the CDL holds one device a
-finger (MN1, MN2, ...), because the kit's KLayout LVS extracts each finger as a device. Beside
-the switch every switched cell holds a keeper MK, a diode-connected sg13_lv_nmos from SW to VEE
-(doc/template.md shows where it stands). Its length grows as the current falls, and at 20 and
-21 uA near 300 mV it makes gs_buf wider than its other devices need.
+finger (MN1, MN2, ...), because the kit's KLayout LVS extracts each finger as a device. The
+switch's keeper MK (Tree switch and keeper, below) grows longer as the current falls, and at
+20 and 21 uA near 300 mV it makes gs_buf wider than its other devices need. doc/template.md
+shows where it stands.
 
 The cell is named `gs_<type>_<drive>`, where the drive is itail / 100 uA written with the
 digits it needs and `p` for the point: gs_buf_1 (100 uA), gs_buf_0p5 (50 uA), gs_buf_1p01
@@ -138,10 +138,10 @@ on an L2 pin, an L2 output on an L1 pin, an input without a driver and a net wit
 Every bench runs it on its own deck before the first simulation.
 
 gs_dlat_1 is transparent while CK is high and holds while CK is low. With EN low its tree
-carries no current, both outputs go to VCC and the state is lost, so a latch switched back
-on with CK low holds an unknown value. gs_ef_1 with EN low can still source current but not
-sink it, so its outputs have no defined level. The logic checks of both cells therefore hold
-EN high, and their benches judge EN low in the off run.
+carries only the keeper's trickle (below), both outputs go to VCC and the state is lost, so a
+latch switched back on with CK low holds an unknown value. gs_ef_1 with EN low can still
+source current but sinks only the trickle, so its outputs have no defined level. The logic
+checks of both cells therefore hold EN high, and their benches judge EN low in the off run.
 
 In KLayout's GUI the same cells are PCells of a library named gesteer. Start KLayout with
 
@@ -149,6 +149,19 @@ In KLayout's GUI the same cells are PCells of a library named gesteer. Start KLa
 
 and place gs_buf, gs_mux2, gs_dlat, gs_ef or gs_bias from the library browser. A PCell draws what
 `python -m gesteer cell` draws for the same parameters.
+
+## Tree switch and keeper
+
+EN drives the tree switch MN, an sg13_lv_nmos at the foot of the tail. Beside it stands the
+keeper MK, an sg13_lv_nmos whose gate and drain are on the switch's drain and whose source is
+on VEE. With EN high the switch holds that node within a few tens of mV of VEE, and the keeper
+carries nothing. With EN low the keeper holds the tree at a trickle of about 0.4 % of its tail
+current (0.38 % at tt and 0.43 % at ss for gs_buf_1). The pair and the tail then stay near
+their working levels, so the tail's Vce does not overshoot vce_max when EN rises again on a row
+that has settled off. Without a keeper the tail's collector would float up towards the pair's
+inputs while EN is low. MK is 0.15 um x 2 um at 100 uA. It is wider above 100 uA, in proportion
+to the current, and longer below it, as (100 uA / itail)^1.25 (15 um at 20 uA), because its
+current grows only as about (W/L)^0.6. A cell with the switch off has neither MN nor MK.
 
 ## Benches, reports and datasheets
 
@@ -160,7 +173,11 @@ kit's sg13g2_buf_1 runs in the same chain at 1.2 V for comparison. gs_mux2_1 and
 are driven by two gs_buf_1 on each L1 input and by two gs_buf_1 and a gs_ef_1 on their L2
 pair, and each output is loaded by a gs_buf_1. gs_ef_1 is driven by two gs_buf_1 and loaded
 by the S pair of a gs_mux2_1. The kit's sg13g2_mux2_1 runs beside gs_mux2_1 at the same
-rate.
+rate. Each of these benches also raises EN once on its whole fixture after the fixture has
+settled off (from the DC point with EN low), from an ideal 20 ps ramp and through the kit's
+sg13g2_buf_1, at VCC and at VCC + 5 %, and takes every HBT and MOS of the cell into its soa and
+mos figures. benches/gs_mux2_1_settled.py checks gs_mux2_1's Liberty select arc against runs
+from a select held since the DC point (row gs_mux2_1_liberty_settled).
 
     signoff sim signoff/gesteer.toml gs_buf_1     # one bench at every corner, while you work
     make reports                                  # reports/CELL.csv from signoff's runs

@@ -154,8 +154,11 @@ the file's leakage unit (uW). The file declares it with `define`, and the tools 
 
 | cell | EN low, tt (nW) | EN low, ss (nW) |
 |---|---|---|
-| gs_buf_1 | 0.109 | 1.60 |
-| gs_mux2_1 | 0.127 | 2.23 |
+| gs_buf_1 | 940 | 879 |
+| gs_mux2_1 | 938 | 876 |
+
+Nearly all of it is the keeper's trickle, about 0.4 % of the tail current (README, Tree switch
+and keeper).
 
 In operation you must tie EN high. For timing and power, set EN to 1 (`set_case_analysis 1` on
 the EN pins or on the net that drives them), so that the EN arcs do not enter the data paths. A
