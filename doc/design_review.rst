@@ -255,7 +255,8 @@ worst model sections), not from extracted netlists.
      - low
      - The configuration's ``legal`` holds EN high for gs_ef_1, as for a latch; the Verilog
        models EN low as not driven; the off bench judges EN low.
-     - signoff logic of gs_ef_1 at tt and ss; spec row ``gs_ef_1_off`` (0.00058 % at ss).
+     - signoff logic of gs_ef_1 at tt and ss; spec row ``gs_ef_1_off`` (0.42 % at ss, the
+       keeper's trickle).
    * - CC-3
      - The benches of the two-level cells hang every driver's tail on one gs_bias (ten tails
        for gs_mux2_1, sixteen in gs_dlat_1's DC deck). Each gs_buf_1 tail takes about 0.29 %
