@@ -20,20 +20,14 @@ def entry(simulated, table):
 
 # ------------------------------------------------------------------ the band
 
+# a 100 ps run is allowed its 5 %, a 20 ps run the 2 ps floor
+@pytest.mark.parametrize("run, allowed", [(100, 5), (20, 2)])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_miss_at_five_percent(sign):
-    print(f"100 ps run, table {'over' if sign > 0 else 'under'} it")
-    assert entry(100 * PS, (100 + sign * 5) * PS).miss == pytest.approx(1.0)
-    assert entry(100 * PS, (100 + sign * 5.01) * PS).miss > 1
-    assert entry(100 * PS, (100 + sign * 4.99) * PS).miss < 1
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_miss_at_two_picoseconds(sign):
-    print(f"20 ps run, table {'over' if sign > 0 else 'under'} it")
-    assert entry(20 * PS, (20 + sign * 2) * PS).miss == pytest.approx(1.0)
-    assert entry(20 * PS, (20 + sign * 2.01) * PS).miss > 1
-    assert entry(20 * PS, (20 + sign * 1.99) * PS).miss < 1
+def test_miss_at_the_band(run, allowed, sign):
+    print(f"{run} ps run, table {'over' if sign > 0 else 'under'} it by {allowed} ps")
+    assert entry(run * PS, (run + sign * allowed) * PS).miss == pytest.approx(1.0)
+    assert entry(run * PS, (run + sign * (allowed + 0.01)) * PS).miss > 1
+    assert entry(run * PS, (run + sign * (allowed - 0.01)) * PS).miss < 1
 
 
 # ------------------------------------------------------------------ grouping
