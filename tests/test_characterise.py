@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from gesteer import liberty
-from gesteer.characterise import arcs, edges, grid, latch, library, setup
+from gesteer.characterise import arcs, deck, edges, grid, latch, library, setup
 from gesteer.characterise.deck import Drive, Point
 from gesteer.characterise.setup import Cell, Corner, SetupError
 from gesteer.measure import MeasureError
@@ -98,15 +98,16 @@ def test_run_short_of_stop_time_fails(tmp_path):
         simulate(tmp_path, "".join(lines[:5]))
 
 
-def test_measure_one_point():
-    # A rises at 0.3 ns (50 % at 0.3167 ns), Y_P rises 0.35 to 0.40 ns, back down from 1.85 ns;
-    # each edge moves 2 fC through an input source and 2 fC more through VCC
+def one_point_run(power=True, forced=None) -> tuple:
+    """(plan, waveforms) of one buffer point: A rises at 0.3 ns (50 % at 0.3167 ns), Y_P
+    rises 0.35 to 0.40 ns and falls back from 1.85 ns, and each edge moves 2 fC through an
+    input source and 2 fC more through VCC."""
     t = np.arange(3301) * PS
     events = [(0.3 * NS, {"A": 1}), (1.8 * NS, {"A": 0})]
     point = Point("a0_0", {"A": Drive(("A_P", "A_N"), 2.15, 2.45, 20 * PS)}, {"A": 0}, events,
-                  2e-15, {"EN": arcs.EN_HIGH})
+                  2e-15, {"EN": arcs.EN_HIGH}, forced or {})
     plan = arcs.Plan()
-    plan.add(point, arcs.Role("A", "", 20 * PS, 2e-15))
+    plan.add(point, arcs.Role("A", "", 20 * PS, 2e-15, power=power))
 
     def pulse(start):
         return np.interp(t, [start, start + 20 * PS, start + 40 * PS], [0, 1e-4, 0])
@@ -115,6 +116,11 @@ def test_measure_one_point():
             "i(v.xa0_0.vvccd)": 1e-4 + pulse(0.35 * NS) + pulse(1.85 * NS),
             "i(v.xa0_0.va_p)": pulse(1.8 * NS) - pulse(0.3 * NS),
             "i(v.xa0_0.va_n)": pulse(0.3 * NS) - pulse(1.8 * NS)}
+    return plan, data
+
+
+def test_measure_one_point():
+    plan, data = one_point_run()
     results = arcs.Results()
     arcs.measure(plan, ("Y_P", "Y_N"), buf_cell(), TT, data, results)
 
@@ -132,6 +138,30 @@ def test_measure_one_point():
         pytest.approx([2.5e-15 - half], rel=1e-9, abs=0)
     assert results.energies[("A", "Y_P", True)][(20 * PS, 2e-15)] == \
         pytest.approx([2.5e-15 - half], rel=1e-9, abs=0)
+
+
+def test_measure_without_power_takes_timing_only():
+    plan, data = one_point_run(power=False)
+    results = arcs.Results()
+    arcs.measure(plan, ("Y_P", "Y_N"), buf_cell(), TT, data, results)
+    assert len(results.tables) == 4
+    assert results.senses == {("A", "Y_P"): {1}, ("A", "Y_N"): {-1}}
+    assert results.charges == {} and results.energies == {} and results.supply == {}
+
+
+# Y_P reads 2.18 V and Y_N 2.42 V at the first edge, and a quarter of the 0.24 V swing is
+# 60 mV
+@pytest.mark.parametrize("offset, passes", [(0.0599, True), (0.0601, False),
+                                            (-0.0599, True), (-0.0601, False)])
+def test_measure_holds_the_forced_state(offset, passes):
+    for pin, level in (("Y_P", LOW), ("Y_N", HIGH)):
+        print(f"{pin} forced {offset * 1e3:+.1f} mV from what it reads at the first edge")
+        plan, data = one_point_run(forced={pin: level + offset})
+        if passes:
+            arcs.measure(plan, ("Y_P", "Y_N"), buf_cell(), TT, data, arcs.Results())
+        else:
+            with pytest.raises(MeasureError, match=f"{pin} reads"):
+                arcs.measure(plan, ("Y_P", "Y_N"), buf_cell(), TT, data, arcs.Results())
 
 
 # ------------------------------------------------------------------ worst side state
@@ -369,12 +399,20 @@ def test_read_garbled_configuration_fails(tmp_path):
 
 # ------------------------------------------------------------------ the plan
 
-# points of each job at one corner; None for the latch's searches
-POINTS = {"gs_buf_1_0": 25, "gs_buf_1_1": 50, "gs_buf_1_static": 4,
-          **{f"gs_mux2_1_{number}": 50 for number in range(7)}, "gs_mux2_1_static": 16,
-          "gs_dlat_1_0": 25, "gs_dlat_1_1": 25, "gs_dlat_1_2": 5, "gs_dlat_1_static": 4,
+# points of each job at one corner, runs of at most ten; None for the latch's searches
+def job_sizes(cell, *plans) -> dict:
+    sizes = [min(10, points - start) for points in plans for start in range(0, points, 10)]
+    return {f"{cell}_{number}": size for number, size in enumerate(sizes)}
+
+
+# two points a grid entry and side state: A and EN (two states) of gs_buf_1; A, B, S (two
+# states each) and EN (eight) of gs_mux2_1; D and the opening from a latch closed since the
+# DC point of gs_dlat_1 (the opening after 2 ns closed has one); A of gs_ef_1
+POINTS = {**job_sizes("gs_buf_1", 50, 100), "gs_buf_1_static": 4,
+          **job_sizes("gs_mux2_1", 100, 100, 100, 400), "gs_mux2_1_static": 16,
+          **job_sizes("gs_dlat_1", 50, 25, 50, 5), "gs_dlat_1_static": 4,
           "gs_dlat_1_setup": None, "gs_dlat_1_hold": None,
-          "gs_ef_1_0": 5, "gs_ef_1_1": 25, "gs_ef_1_static": 2}
+          **job_sizes("gs_ef_1", 5, 50), "gs_ef_1_static": 2}
 
 
 @pytest.fixture(scope="module")
@@ -386,11 +424,11 @@ def default_jobs():
 
 def test_run_count_of_default_library(default_jobs):
     print(f"{len(default_jobs)} jobs, {library.run_count(default_jobs)} ngspice runs")
-    assert len(default_jobs) == 40
-    assert library.run_count(default_jobs) == 76
+    assert len(default_jobs) == 222
+    assert library.run_count(default_jobs) == 258
     for corner in ("tt", "ss"):
         own = [job for job in default_jobs if job.corner.name == corner]
-        assert (len(own), library.run_count(own)) == (20, 38)
+        assert (len(own), library.run_count(own)) == (111, 129)
 
 
 def test_points_of_each_job(default_jobs):
@@ -406,6 +444,52 @@ def test_points_of_each_job(default_jobs):
         assert found == POINTS
     assert all(0 < len(job.plan.points) <= library.CHUNK
                for job in default_jobs if job.kind == "arcs")
+
+
+def test_each_edge_from_the_dc_point_and_after_the_opposite_edge():
+    doc = setup.read()
+    cell = setup.cell(doc, "gs_mux2_1")
+    params = [item for item in library.library_cells() if item.name == "gs_mux2_1"][0]
+    for plan in arcs.plans(cell, TT, library.logic_of(params, cell)):
+        spacing = plan.spacing
+        pairs = {}
+        for point in plan.points:
+            role = plan.roles[point.name]
+            start = point.initial[role.pin]
+            assert point.events == [(arcs.FIRST_EDGE, {role.pin: 1 - start}),
+                                    (arcs.FIRST_EDGE + spacing, {role.pin: start})]
+            assert role.power == (start == 0)
+            key = (role.pin, role.state, role.slew, role.load)
+            pairs.setdefault(key, []).append(start)
+        print(f"{plan.roles[plan.points[0].name].pin}: {len(pairs)} entries and side states")
+        assert all(sorted(starts) == [0, 1] for starts in pairs.values())
+
+
+def test_latch_opens_after_two_nanoseconds_and_from_the_dc_point():
+    doc = setup.read()
+    cell = setup.cell(doc, "gs_dlat_1")
+    low, high = cell.level("Q_P", TT.vdd)
+    through, opening, settled, _ = latch.plans(cell, TT)
+    assert sorted(point.initial["D"] for point in through.points) == [0] * 25 + [1] * 25
+    assert all(point.events[2][0] - point.events[0][0] == 2 * latch.CLOSED
+               for point in opening.points)
+    assert len(settled.points) == 50
+    for point in settled.points:
+        role = settled.roles[point.name]
+        data = point.initial["D"]
+        assert point.initial["CK"] == 0
+        assert point.events == [(latch.RELEASE, {"CK": 1})]
+        assert point.forced == ({"Q_P": low, "Q_N": high} if data else
+                                {"Q_P": high, "Q_N": low})
+        assert (role.edges, role.moves, role.power) == ((0,), (0,), False)
+
+
+def test_forced_outputs_are_written_after_the_points_instance():
+    point = Point("open_0", {}, {}, [], 2e-15, {}, {"Q_P": 2.18, "Q_N": 2.42})
+    lines = deck.point_lines(latch_cell(), TT, point, ["Q_P", "Q_N"])
+    assert lines[-2:] == ["xopen_0 open_0", ".ic v(xopen_0.q_p)=2.18 v(xopen_0.q_n)=2.42"]
+    plain = deck.point_lines(latch_cell(), TT, Point("m0", {}, {}, [], 2e-15), ["Q_P"])
+    assert not any(line.startswith(".ic") for line in plain)
 
 
 # ------------------------------------------------------------------ the Liberty view

@@ -477,8 +477,7 @@ def energy_runs(folder):
     (Path(folder) / "results.pickle").write_bytes(pickle.dumps(found))
 
 
-# Queue the characteriser's runs with the session, because they take a core for about a
-# quarter of a minute.
+# Queue the characteriser's runs with the session, because they take a core for about 40 s.
 BACKGROUND = {"energy_results": "energy_runs"}
 
 

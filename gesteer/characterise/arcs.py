@@ -103,7 +103,8 @@ def state_name(bits: dict) -> str:
 @dataclass
 class Role:
     """What a point measures: its switching pin at the events listed in EDGES, under a side
-    state, at one grid entry; an edge in MOVES must switch an output."""
+    state, at one grid entry; an edge in MOVES must switch an output. Only a point with
+    POWER gives input charge and supply energy."""
     pin: str
     state: str
     slew: float
@@ -111,6 +112,7 @@ class Role:
     edges: tuple = (0, 1)
     moves: tuple = (0, 1)
     timing: bool = True
+    power: bool = True
 
 
 @dataclass
@@ -137,8 +139,9 @@ def with_slew(drives: dict, pin: str, slew: float) -> dict:
 
 
 def plans(cell: Cell, corner: Corner, logic: Logic) -> list:
-    """One plan an input pin: a point a grid entry and side state, each raising its pin at the
-    first edge and dropping it at the second."""
+    """One plan an input pin: two points a grid entry and side state, one raising its pin at
+    the first edge and dropping it at the second, the other the reverse. Each edge is then
+    taken once from the settled DC state and once a spacing after the opposite edge."""
     drives = drives_of(cell, corner, logic.inputs)
     pins = [(name, side_states(logic, name), grid.SLEWS) for name in logic.inputs]
     if logic.en:
@@ -152,7 +155,7 @@ def plans(cell: Cell, corner: Corner, logic: Logic) -> list:
         spacing = EN_SPACING if pin == "EN" else EDGE_SPACING
         plan_ = Plan(spacing=spacing)
         for number, bits in enumerate(states):
-            for slew, load in itertools.product(slews, grid.LOADS):
+            for slew, load, start in itertools.product(slews, grid.LOADS, (0, 1)):
                 name = f"{pin.lower()}{number}_{len(plan_.points)}"
                 point_drives = with_slew(drives, pin, slew)
                 held = {}
@@ -160,11 +163,14 @@ def plans(cell: Cell, corner: Corner, logic: Logic) -> list:
                     point_drives["EN"] = Drive(("EN",), 0.0, EN_HIGH, slew)
                 elif "EN" in cell.ports:
                     held["EN"] = EN_HIGH
-                initial = dict(bits, **{pin: 0})
-                events = [(FIRST_EDGE, {pin: 1}), (FIRST_EDGE + spacing, {pin: 0})]
+                initial = dict(bits, **{pin: start})
+                events = [(FIRST_EDGE, {pin: 1 - start}), (FIRST_EDGE + spacing, {pin: start})]
                 moves = () if pin == "EN" else (0, 1)
+
+                # charge and energy keep one history, the pin raised first
                 plan_.add(Point(name, point_drives, initial, events, load, held),
-                          Role(pin, state_name(bits), slew, load, (0, 1), moves))
+                          Role(pin, state_name(bits), slew, load, (0, 1), moves,
+                               power=start == 0))
         found.append(plan_)
     return found
 
@@ -198,6 +204,7 @@ def measure(plan_: Plan, outputs, cell: Cell, corner: Corner, data: dict, result
         pin, state, slew, load = role.pin, role.state, role.slew, role.load
         drive = point.drives[pin]
         supply = data[f"i(v.x{point.name}.vvccd)"]
+        check_forced(point, data, swing_out, f"{cell.name} {corner.name} {point.name}")
         for k in role.edges:
             when, changes = point.events[k]
             end = point.events[k + 1][0] if k + 1 < len(point.events) else t[-1]
@@ -219,6 +226,8 @@ def measure(plan_: Plan, outputs, cell: Cell, corner: Corner, data: dict, result
                 results.senses.setdefault((pin, out), set()).add(sense)
             if k in role.moves and not moved:
                 raise MeasureError(f"{what}: no output switched")
+            if not role.power:
+                continue
 
             # Input charge and the supply's energy, each less its settled current. A source
             # delivers a negative current, the cell's VCC source a positive one.
@@ -242,6 +251,19 @@ def measure(plan_: Plan, outputs, cell: Cell, corner: Corner, data: dict, result
                 results.energies.setdefault((pin, out, found.rising), {}).setdefault(
                     (slew, load), []).append(internal)
 
+
+
+def check_forced(point: Point, data: dict, swings: dict, what: str):
+    """Refuse a run in which a forced output has moved more than a quarter of its swing from
+    its forced voltage by the point's first edge."""
+    if not point.forced:
+        return
+    when = point.events[0][0]
+    for pin, volts in point.forced.items():
+        held = edges.value_at(data["time"], data[f"v(x{point.name}.{pin.lower()})"], when)
+        if abs(held - volts) > swings[pin] / 4:
+            raise MeasureError(f"{what}: {pin} reads {held:.4g} V at the first edge, not near "
+                               f"its forced {volts:.4g} V")
 
 
 def _swing(cell: Cell, out: str, corner: Corner) -> float:

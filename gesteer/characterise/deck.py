@@ -5,8 +5,10 @@ from .. import spice
 from .setup import Cell, Corner, SetupError
 
 SLEW_SHARE = 0.6               # a straight ramp's 20-80 % time over its whole edge
+# The truncation error (reltol, trtol) sets the step on an edge, not the step limit, so the
+# quiet stretches between edges stay cheap.
 MAX_STEP_S = 10e-12
-OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16"
+OPTIONS = ".option method=gear reltol=1e-4 trtol=1 abstol=1e-12 chgtol=1e-16"
 
 
 @dataclass
@@ -29,13 +31,16 @@ class Drive:
 @dataclass
 class Point:
     """One fixture: the cell with its bias, its drives, a load on each output, and the
-    events that change its inputs as (time, {input: bit})."""
+    events that change its inputs as (time, {input: bit}). FORCED holds output voltages
+    that the operating point keeps and the transient then releases, which choose the state
+    of a cell with two stable states (a closed latch)."""
     name: str
     drives: dict
     initial: dict
     events: list
     load: float
     held: dict = field(default_factory=dict)
+    forced: dict = field(default_factory=dict)
 
 
 
@@ -93,7 +98,13 @@ def point_lines(cell: Cell, corner: Corner, point: Point, outputs: list) -> list
     # loads
     for pin in outputs:
         lines.append(f"c{pin.lower()} {pin.lower()} 0 {point.load:.6g}")
-    return lines + [".ends", f"x{point.name} {point.name}"]
+    lines += [".ends", f"x{point.name} {point.name}"]
+
+    # the stored state
+    if point.forced:
+        lines.append(".ic " + " ".join(f"v(x{point.name}.{pin.lower()})={volts:.6g}"
+                                       for pin, volts in point.forced.items()))
+    return lines
 
 
 def vectors(point: Point, outputs: list) -> list:

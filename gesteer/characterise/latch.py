@@ -11,9 +11,12 @@ from .arcs import (EDGE_SPACING, EN_HIGH, FIRST_EDGE, Logic, Plan, Role, drives_
 from .deck import SLEW_SHARE, Point
 
 OUTPUTS = ("Q_P", "Q_N")
-# Closed, the data pair carries no current and its emitter node drifts, so the opening
-# delay grows with the time closed: each closed phase lasts this long.
+# Closed, the data pair carries no current and its emitter node drifts, so the opening delay
+# changes with the time closed. The opening edge is taken after this closed phase and from a
+# latch closed since the DC point.
 CLOSED = 2e-9
+# forced outputs settle to their own levels before the opening edge
+RELEASE = 1e-9
 CLOSE_AT = 0.5e-9              # ramp start of the closing clock edge
 SETTLE = 0.6e-9                # after the last edge, before Q is read
 SEARCH = (-120e-12, 120e-12)   # offsets of the data edge from the clock edge searched
@@ -27,15 +30,29 @@ def logic() -> Logic:
 
 
 def plans(cell, corner) -> list:
-    """D to Q with the latch open, and CK's opening edge to Q with D changed while closed."""
+    """D to Q with the latch open, from either D; CK's opening edge to Q with D changed while
+    closed, and from a latch closed since the DC point."""
     drives = drives_of(cell, corner, ("D", "CK"))
     held = {"EN": EN_HIGH}
-    through, opening = Plan(), Plan()
+    through, opening, settled = Plan(), Plan(), Plan()
+    low, high = cell.level(OUTPUTS[0], corner.vdd)
     for slew, load in itertools.product(grid.SLEWS, grid.LOADS):
-        name = f"d_{len(through.points)}"
-        events = [(FIRST_EDGE, {"D": 1}), (FIRST_EDGE + EDGE_SPACING, {"D": 0})]
-        through.add(Point(name, with_slew(drives, "D", slew), {"D": 0, "CK": 1}, events, load,
-                          held), Role("D", "CK=1", slew, load))
+        for start in (0, 1):
+            name = f"d_{len(through.points)}"
+            events = [(FIRST_EDGE, {"D": 1 - start}), (FIRST_EDGE + EDGE_SPACING, {"D": start})]
+            through.add(Point(name, with_slew(drives, "D", slew), {"D": start, "CK": 1}, events,
+                              load, held), Role("D", "CK=1", slew, load, power=start == 0))
+
+        # A closed latch has two operating points, so its outputs are held at the bit that D
+        # does not give while the operating point is found, as if D had changed long after
+        # the latch closed. A nodeset is not enough, because gmin stepping lost the bit at ss.
+        for data in (1, 0):
+            name = f"open_{len(settled.points)}"
+            stored = {OUTPUTS[0]: low if data else high, OUTPUTS[1]: high if data else low}
+            settled.add(Point(name, with_slew(drives, "CK", slew), {"D": data, "CK": 0},
+                              [(RELEASE, {"CK": 1})], load, held, stored),
+                        Role("CK", f"D={data} closed since the DC point", slew, load, (0,),
+                             (0,), power=False))
 
         # close, change D, open: Q rises at the third event and falls at the sixth
         name = f"ck_{len(opening.points)}"
@@ -46,7 +63,7 @@ def plans(cell, corner) -> list:
         opening.add(Point(name, with_slew(drives, "CK", slew), {"D": 0, "CK": 1}, events,
                           load, held), Role("CK", "D changed while closed", slew, load,
                                             (0, 2, 3, 5), (2, 5)))
-    return [through, opening, en_charge(cell, corner, drives)]
+    return [through, opening, settled, en_charge(cell, corner, drives)]
 
 
 @dataclass

@@ -13,7 +13,8 @@ from . import arcs, energy, grid, latch
 from .setup import ROOT, Cell, Corner, SetupError, cell as config_cell, corners, read
 
 TYPES = ("buf", "ef", "mux2", "dlat")
-CHUNK = 50                     # points a run
+# Fifty points in one run took three times as long as five runs of ten.
+CHUNK = 10                     # points a run
 EN_HELD = re.compile(r"(^|&)\s*EN\s*($|&)")
 LEVEL_NAMES = {"L1": "cml_l1", "L2": "cml_l2", "cmos": "cmos", "out": "cml_l1_out",
                "out2": "cml_l2_out"}

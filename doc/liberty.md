@@ -67,9 +67,15 @@ Every input edge is a straight ramp between the pin's drive levels, and both pin
 move together. The index of input transition is the 20-80 % time of that ramp. The load is a
 capacitor on each output pin of the pair. A delay runs from the input's 50 % point to the
 output's 50 % point, and a transition is the output's 20-80 % time, both taken on the
-output's own levels before the edge and at the end of its window. This single-ended delay
-lies close to the differential zero-crossing delay of the benches, because both pins of a pair
-move at once.
+output's own levels before the edge and at the end of its window. Each output pin is timed on
+its own. On a data, select or clock edge the two pins of a pair move in opposite directions
+between nearly the same levels, so the differential zero crossing that the benches time lies
+between their two 50 % points. A tool times both pins of a pair into the next cell and takes
+the later arrival, which therefore does not come before the crossing. The two pins can part
+by tens of picoseconds. When S of gs_mux2_1 falls after a long hold at 1, for example, Y_N
+rises on time and Y_P falls late, because the lower pair must first discharge the common
+emitter of the data pair that was idle. An EN edge has no crossing, because only one pin
+moves when EN rises and both rise to VCC when it falls.
 
 | table | input transition | load on each output |
 |---|---|---|
@@ -83,18 +89,38 @@ load resistor's RC alone passes 120 ps at tt. The EN pins are driven from the ki
 whose edges are slower. The ends of each index are the pins' max_transition and the outputs'
 max_capacitance. Do not use the tables past them.
 
-Each arc's table holds the slowest of its side states at each grid point. A select pin's arc
-(S of gs_mux2_1) is non_unate and holds both output edges. EN arcs hold every state of the
-data inputs.
+Each arc's table holds the slowest of its side states and histories at each grid point. Apart
+from the clock of gs_dlat_1 (below), every point starts from the DC operating point and
+switches its pin twice, 1.5 ns apart (EN 2.5 ns). Each grid point and side state is run twice,
+once with the pin raised first and once with it dropped first, so every edge is taken both from
+a state held since the DC point and one spacing after the opposite edge. The history matters
+where a pair carries no current. Its common emitter drifts up while it is idle, so an edge that
+must turn it on again is slowest from the settled state. A select pin's arc (S of gs_mux2_1) is
+non_unate and holds both output edges. EN arcs hold every state of the data inputs.
 
-gs_dlat_1 is transparent while CK_P is high. Its CK_P arc is a rising_edge arc, measured after
-the latch has stayed closed for 2 ns with D changed in between. Closed, the data pair carries no
-current and its emitter node drifts, so the opening delay grows with the time closed: at tt, CK
-to Q_P falling took 48.3 ps after 0.4 ns closed and 54.0 ps after 2 ns in signoff's run (40 ps,
-2 fF). Setup and
-hold are taken against the closing (falling) edge of CK_P by bisection to 0.47 ps. Setup is
-met when the new value is stored. Hold is met when the old value is kept and neither output
-moves by half of the swing between its levels on the way.
+In the sweeps of the time held that were run (the opening of gs_dlat_1 and EN of gs_buf_1),
+delay and transition changed monotonically between the two histories, so the tables hold for
+an edge that follows the opposite edge of its pin by at least the spacing. EN edges closer
+together give slower output transitions. At tt, 400 ps and 2 fF, Y_P of gs_buf_1 falls in
+129 ps when EN rises 2.5 ns after it fell, and in 136 ps when it rises 1 ns after.
+
+The transient runs with gear integration, reltol 1e-4 and trtol 1, and steps of at most 10 ps,
+ten points a run. The truncation error, not the step limit, sets the step on an edge. Against
+runs of one point at a fixed 0.25 ps step, delays agreed within 0.25 ps and transitions within
+0.6 ps on the points compared, and the latch's output move at a hold trial within 0.2 mV.
+
+gs_dlat_1 is transparent while CK_P is high. Its CK_P arc is a rising_edge arc. The opening
+edge is taken after the latch has stayed closed for 2 ns with D changed in between, and from a
+latch closed since the DC point. A closed latch has two operating points, so Q_P and Q_N are
+held (`.ic`) at the bit that D does not give while the operating point is found, and the
+opening edge follows 1 ns after they are released. Closed, the data pair carries no current
+and its emitter node drifts, so the opening delay changes with the time closed. At tt, 40 ps
+and 2 fF, Q_P falls 54.0 ps after an opening that follows 2 ns closed and 66.9 ps after one
+from the DC point, and it rises 46.1 and 43.0 ps. After only 0.4 ns closed, Q_P rises at most
+1.0 ps later than after 2 ns (tt and ss, 40 ps, 2 fF). Setup and hold are taken against the
+closing (falling) edge of CK_P by bisection to 0.47 ps, with the latch open since the DC
+point. Setup is met when the new value is stored. Hold is met when the old value is kept and
+neither output moves by half of the swing between its levels on the way.
 
 CK_N has falling_edge arcs, the partners of the rising_edge arcs of CK_P. D_N has the setup and
 hold of D_P against the same falling edge of CK_P, with the rise and fall tables swapped,
@@ -109,7 +135,8 @@ flip-flop" startpoint, because the latch group names CK_P as its enable. The del
 is the opening delay of the latch, the same as from CK_P.
 
 Pin capacitance is the charge that each input source gives over an edge, less its settled
-current, divided by the swing. Leakage is the power of the cell's own VCC current at an
+current, divided by the swing. It and the internal energy below are taken only on the points
+that raise their pin first. Leakage is the power of the cell's own VCC current at an
 operating point of each state (a zero-volt source in series with the cell's VCC, so the
 fixture's gs_bias is not counted). With EN, the states are those of EN high and EN low,
 and the section below says which of them the Liberty gives.
@@ -195,13 +222,32 @@ are rail to rail.
 
 signoff's liberty and arcs checks read both files and simulate again at one grid point and at
 every sharp bend of each table, the latch's setup and hold, pin capacitance, leakage and
-energy. signoff's leakage sums every source that it drives, so the configuration's fixture
-gives gs_bias a supply of its own (`vbiassup vccb VEE {vdd}`): the cell's leakage then leaves
-the bias cell out, as the Liberty does, and every leakage item passes at tt and ss. A block's
-power adds each gs_bias once. tests/test_liberty_figures.py also holds the leakage against
-Itail x VCC, one delay against 0.69 RL CL and against the bench's delay, and one pin
-capacitance against the netlist. The characteriser's own energy check
-compares the supply charge of every edge with C dV.
+energy. signoff opens the latch after it has been closed for 4 ns, so it reads the falls of
+CK to Q, which the tables take from a latch closed since the DC point, as too slow. signoff's
+leakage sums every source that it drives, so the configuration's fixture gives gs_bias a
+supply of its own (`vbiassup vccb VEE {vdd}`): the cell's leakage then leaves the bias cell
+out, as the Liberty does, and every leakage item passes at tt and ss. A block's power adds
+each gs_bias once. tests/test_liberty_figures.py also holds the leakage against Itail x VCC,
+one delay against 0.69 RL CL and against the bench's delay, and one pin capacitance against
+the netlist. The characteriser's own energy check compares the supply charge of every edge
+with C dV.
+
+Two checks run table points again from the characteriser's own fixtures. The spec row
+gs_mux2_1_liberty_settled (benches/gs_mux2_1_settled.py) runs the S arc of gs_mux2_1 from a
+select held since the DC point. tests/test_table_points.py runs every point that the
+characteriser uses for each entry below, each alone at a fixed 0.25 ps step with reltol 1e-4,
+and takes the slowest. Both hold the tables within 5 % or 2 ps.
+
+| cell | arc and table | corner | input transition | load |
+|---|---|---|---|---|
+| gs_dlat_1 | CK_P to Q_P cell_rise | ss | 160 ps | 2 fF |
+| gs_buf_1 | A_P to Y_P fall_transition | tt and ss | 40 ps | 10 fF |
+| gs_buf_1 | EN to Y_P cell_rise, A at 0 | tt | 20 ps | 2 fF |
+| gs_mux2_1 | S_P to Y_P fall_transition | tt and ss | 160 ps | 2 fF |
+| gs_dlat_1 | hold of a falling D_P against CK_P | tt | 40 ps (D and CK) | 2 fF |
+
+The hold passes when a trial 2 ps (or 5 % of the value, the greater) short of the table's value
+fails the criterion above and one as far past it meets it.
 
 `python -m gesteer.powercheck` compares OpenSTA's report_power with ngspice on two gs_buf_1
 in a chain at tt. The data pair toggles at 1 GHz (2 transitions a ns, 20 ps edges) and EN is
@@ -234,6 +280,7 @@ through A_N and from CK_N in OpenSTA, checks that D_N has a setup check against 
 report_power's leakage of one gs_buf_1 within 1 % of the EN-high value with EN not set, at 1
 and at 0.
 
-The characterisation of the four cells at both corners is 76 ngspice runs, one thread each,
-and took 303 s on 2 cores (`taskset -c 0,1 make lib` at commit 30829e9; the whole target with
-its build and extraction took 355 s).
+The characterisation of the four cells at both corners is 258 ngspice runs, one thread each,
+and took 566 s on 2 cores of the machine of the README's budget table
+(`taskset -c 4,5 $PYTHON_EXE -m gesteer.characterise --jobs 2`, other work running on other
+cores).
