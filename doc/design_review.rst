@@ -286,9 +286,10 @@ worst model sections), not from extracted netlists.
        0.4 ns closed the table read 48.3 ps where signoff's run, 2 ns closed, gave 54.0 ps
        (tt, 40 ps, 2 fF), over its 5 %.
      - medium
-     - The characteriser holds each closed phase for 2 ns before it opens the latch.
-       Latches clocked faster see the shorter delay.
-     - signoff arcs of gs_dlat_1 (CK_P to Q_P and Q_N) at tt and ss.
+     - The characteriser opens the latch after 2 ns closed and from a latch closed since the
+       DC point, and the table keeps the slower (LB-5).
+     - signoff arcs of gs_dlat_1 (CK_P to Q_P and Q_N) at tt and ss, but for the falls that
+       signoff opens after 4 ns closed (``tool:`` rows of ``signoff/pending``).
    * - LB-3
      - A hold search that judges only the stored bit puts gs_dlat_1's hold 15 to 35 ps too
        early: signoff found an output that should stand moving by 62 to 65 % of its swing.
@@ -539,6 +540,12 @@ worst model sections), not from extracted netlists.
        ``make datasheets`` wrote every sheet in 2 min 22 s on 2 cores, and the Markdown
        sheets came out byte-identical to the committed ones (commit eb5a60a).
      - ``tests/test_datasheet.py::test_make_datasheets_extracts_before_it_draws``.
+   * - LB-5
+     - gs_mux2_1's S to Y falls read 7 ps fast after a settled select, because every fall
+       followed its rise by 1.5 ns.
+     - medium
+     - Each edge is also taken from a state held since the DC point.
+     - Spec row ``gs_mux2_1_liberty_settled``; ``tests/test_table_points.py``.
    * - EN-1
      - Raising EN on a settled-off row took tails to 1.19 vce_max (gs_buf_1, ss, 2.625 V,
        125 C).

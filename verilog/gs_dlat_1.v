@@ -27,16 +27,16 @@ module gs_dlat_1 (Q_P, Q_N, D_P, D_N, CK_P, CK_N, EN);
 
 	specify
 		// gesteer_tt.lib at an input transition of 40 ps (EN 100 ps) and 10 fF
-		(posedge CK_P => (Q_P : D_P)) = (0.0596, 0.0728);
-		(negedge CK_N => (Q_P : D_P)) = (0.0596, 0.0728);
-		(D_P => Q_P) = (0.0567, 0.0443);
-		(D_N => Q_P) = (0.0567, 0.0443);
-		(posedge CK_P => (Q_N : D_P)) = (0.0578, 0.0708);
-		(negedge CK_N => (Q_N : D_P)) = (0.0578, 0.0708);
-		(D_P => Q_N) = (0.0547, 0.0420);
-		(D_N => Q_N) = (0.0547, 0.0420);
-		$setuphold(negedge CK_P, D_N, 0.0234, 0.0061);
-		$setuphold(negedge CK_P, D_P, 0.0234, 0.0061);
+		(posedge CK_P => (Q_P : D_P)) = (0.0595, 0.0851);
+		(negedge CK_N => (Q_P : D_P)) = (0.0595, 0.0851);
+		(D_P => Q_P) = (0.0563, 0.0444);
+		(D_N => Q_P) = (0.0563, 0.0444);
+		(posedge CK_P => (Q_N : D_P)) = (0.0576, 0.0833);
+		(negedge CK_N => (Q_N : D_P)) = (0.0576, 0.0833);
+		(D_P => Q_N) = (0.0543, 0.0418);
+		(D_N => Q_N) = (0.0543, 0.0418);
+		$setuphold(negedge CK_P, D_N, 0.0234, 0.0066);
+		$setuphold(negedge CK_P, D_P, 0.0234, 0.0066);
 	endspecify
 
 endmodule

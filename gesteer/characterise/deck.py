@@ -8,7 +8,10 @@ SLEW_SHARE = 0.6               # a straight ramp's 20-80 % time over its whole e
 # The truncation error (reltol, trtol) sets the step on an edge, not the step limit, so the
 # quiet stretches between edges stay cheap.
 MAX_STEP_S = 10e-12
-OPTIONS = ".option method=gear reltol=1e-4 trtol=1 abstol=1e-12 chgtol=1e-16"
+# Give every node a 1e16 ohm path to ground. At reltol 1e-4 the operating point of a run of
+# ten gs_mux2_1 points failed at ss (gmin and source stepping both), and it converges with the
+# shunt, which draws 0.25 fA at 2.5 V.
+OPTIONS = ".option method=gear reltol=1e-4 trtol=1 abstol=1e-12 chgtol=1e-16 rshunt=1e16"
 
 
 @dataclass

@@ -101,8 +101,9 @@ non_unate and holds both output edges. EN arcs hold every state of the data inpu
 In the sweeps of the time held that were run (the opening of gs_dlat_1 and EN of gs_buf_1),
 delay and transition changed monotonically between the two histories, so the tables hold for
 an edge that follows the opposite edge of its pin by at least the spacing. EN edges closer
-together give slower output transitions. At tt, 400 ps and 2 fF, Y_P of gs_buf_1 falls in
-129 ps when EN rises 2.5 ns after it fell, and in 136 ps when it rises 1 ns after.
+together give slower output transitions. At tt, 400 ps and 2 fF, Y_P of gs_buf_1 fell in
+129 ps when EN rose 2.5 ns after it fell, and in 136 ps when it rose 1 ns after (ngspice at a
+0.25 ps step on the extracted netlists of commit 963fc98, before the keeper).
 
 The transient runs with gear integration, reltol 1e-4 and trtol 1, and steps of at most 10 ps,
 ten points a run. The truncation error, not the step limit, sets the step on an edge. Against
@@ -115,9 +116,10 @@ latch closed since the DC point. A closed latch has two operating points, so Q_P
 held (`.ic`) at the bit that D does not give while the operating point is found, and the
 opening edge follows 1 ns after they are released. Closed, the data pair carries no current
 and its emitter node drifts, so the opening delay changes with the time closed. At tt, 40 ps
-and 2 fF, Q_P falls 54.0 ps after an opening that follows 2 ns closed and 66.9 ps after one
-from the DC point, and it rises 46.1 and 43.0 ps. After only 0.4 ns closed, Q_P rises at most
-1.0 ps later than after 2 ns (tt and ss, 40 ps, 2 fF). Setup and hold are taken against the
+and 2 fF, Q_P fell 54.0 ps after an opening that followed 2 ns closed and 66.9 ps after one
+from the DC point, and it rose 46.1 and 43.0 ps. After only 0.4 ns closed, Q_P rose at most
+1.0 ps later than after 2 ns (tt and ss, 40 ps, 2 fF). These figures come from ngspice at a
+0.25 ps step on the extracted netlists of commit 963fc98, before the keeper. Setup and hold are taken against the
 closing (falling) edge of CK_P by bisection to 0.47 ps, with the latch open since the DC
 point. Setup is met when the new value is stored. Hold is met when the old value is kept and
 neither output moves by half of the swing between its levels on the way.
