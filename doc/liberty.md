@@ -205,23 +205,23 @@ of a library other than the default) has no specify block.
 
 ## Beside the kit's cells
 
-The delays below come from `$PYTHON_EXE scripts/liberty_vs_kit.py` at commit 750db25, at an
+The delays below come from `$PYTHON_EXE scripts/liberty_vs_kit.py` at commit e892559, at an
 input transition of 40 ps and 10 fF, the kit's cells from its typical 1.2 V, 25 C and slow
 1.08 V, 125 C libraries. The gesteer delays are single-ended at a 0.3 V swing, and the kit's
 are rail to rail.
 
 | corner | arc | gesteer rise / fall (ps) | kit arc | kit rise / fall (ps) |
 |---|---|---|---|---|
-| tt | gs_buf_1 A_P to Y_P | 24.7 / 25.3 | sg13g2_buf_1 A to X | 85.3 / 84.0 |
-| tt | gs_mux2_1 A_P to Y_P | 34.2 / 29.4 | sg13g2_mux2_1 A0 to X | 115.3 / 135.9 |
-| tt | gs_mux2_1 S_P to Y_P | 46.5 / 64.2 | sg13g2_mux2_1 S to X | 152.5 / 174.3 |
-| tt | gs_dlat_1 D_P to Q_P | 56.7 / 44.3 | sg13g2_dlhq_1 D to Q | 212.5 / 188.2 |
-| tt | gs_dlat_1 CK_P to Q_P | 59.6 / 72.8 | sg13g2_dlhq_1 GATE to Q | 186.5 / 192.7 |
-| ss | gs_buf_1 A_P to Y_P | 31.3 / 30.3 | sg13g2_buf_1 A to X | 126.8 / 125.2 |
-| ss | gs_mux2_1 A_P to Y_P | 41.4 / 34.3 | sg13g2_mux2_1 A0 to X | 175.3 / 207.3 |
-| ss | gs_mux2_1 S_P to Y_P | 59.2 / 80.6 | sg13g2_mux2_1 S to X | 234.4 / 268.0 |
-| ss | gs_dlat_1 D_P to Q_P | 68.2 / 55.0 | sg13g2_dlhq_1 D to Q | 325.7 / 289.2 |
-| ss | gs_dlat_1 CK_P to Q_P | 75.0 / 98.6 | sg13g2_dlhq_1 GATE to Q | 285.6 / 299.0 |
+| tt | gs_buf_1 A_P to Y_P | 24.4 / 25.1 | sg13g2_buf_1 A to X | 85.3 / 84.0 |
+| tt | gs_mux2_1 A_P to Y_P | 33.9 / 29.1 | sg13g2_mux2_1 A0 to X | 115.3 / 135.9 |
+| tt | gs_mux2_1 S_P to Y_P | 46.2 / 71.4 | sg13g2_mux2_1 S to X | 152.5 / 174.3 |
+| tt | gs_dlat_1 D_P to Q_P | 56.3 / 44.4 | sg13g2_dlhq_1 D to Q | 212.5 / 188.2 |
+| tt | gs_dlat_1 CK_P to Q_P | 59.5 / 85.1 | sg13g2_dlhq_1 GATE to Q | 186.5 / 192.7 |
+| ss | gs_buf_1 A_P to Y_P | 31.1 / 30.1 | sg13g2_buf_1 A to X | 126.8 / 125.2 |
+| ss | gs_mux2_1 A_P to Y_P | 41.1 / 34.2 | sg13g2_mux2_1 A0 to X | 175.3 / 207.3 |
+| ss | gs_mux2_1 S_P to Y_P | 58.9 / 89.0 | sg13g2_mux2_1 S to X | 234.4 / 268.0 |
+| ss | gs_dlat_1 D_P to Q_P | 67.9 / 55.2 | sg13g2_dlhq_1 D to Q | 325.7 / 289.2 |
+| ss | gs_dlat_1 CK_P to Q_P | 74.6 / 107.2 | sg13g2_dlhq_1 GATE to Q | 285.6 / 299.0 |
 
 ## Checks
 

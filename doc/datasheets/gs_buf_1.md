@@ -70,18 +70,18 @@ The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer
 
 | Arc | Sense or type | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
-| A_P to Y_P | positive_unate | 24.7 | 25.3 | 31.3 | 30.3 |
-| A_N to Y_P | negative_unate | 24.7 | 25.3 | 31.3 | 30.3 |
-| EN to Y_P | negative_unate | 69.1 | 110.9 | 89.3 | 145.4 |
-| A_P to Y_N | negative_unate | 24.2 | 25.3 | 30.8 | 30.2 |
-| A_N to Y_N | positive_unate | 24.2 | 25.3 | 30.8 | 30.2 |
-| EN to Y_N | negative_unate | 68.8 | 110.7 | 89.0 | 145.2 |
+| A_P to Y_P | positive_unate | 24.4 | 25.1 | 31.1 | 30.1 |
+| A_N to Y_P | negative_unate | 24.4 | 25.1 | 31.1 | 30.1 |
+| EN to Y_P | negative_unate | 68.3 | 110.4 | 88.6 | 145.0 |
+| A_P to Y_N | negative_unate | 24.0 | 24.9 | 30.6 | 29.9 |
+| A_N to Y_N | positive_unate | 24.0 | 24.9 | 30.6 | 29.9 |
+| EN to Y_N | negative_unate | 68.1 | 110.1 | 88.3 | 144.8 |
 
 | Input pin | tt capacitance (fF) | ss capacitance (fF) |
 |---|---|---|
-| A_P | 7.22 | 8.03 |
-| A_N | 7.50 | 8.32 |
-| EN | 4.13 | 4.01 |
+| A_P | 7.26 | 8.07 |
+| A_N | 7.54 | 8.35 |
+| EN | 4.14 | 4.02 |
 
 | State | tt leakage (uW) | ss leakage (uW) |
 |---|---|---|

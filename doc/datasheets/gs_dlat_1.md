@@ -70,22 +70,22 @@ The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer
 
 | Arc | Sense or type | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
-| CK_P to Q_P | rising_edge | 59.6 | 72.8 | 75.0 | 98.6 |
-| CK_N to Q_P | falling_edge | 59.6 | 72.8 | 75.0 | 98.6 |
-| D_P to Q_P | positive_unate | 56.7 | 44.3 | 68.2 | 55.0 |
-| D_N to Q_P | negative_unate | 56.7 | 44.3 | 68.2 | 55.0 |
-| CK_P to Q_N | rising_edge | 57.8 | 70.8 | 72.8 | 96.4 |
-| CK_N to Q_N | falling_edge | 57.8 | 70.8 | 72.8 | 96.4 |
-| D_P to Q_N | negative_unate | 54.7 | 42.0 | 66.0 | 52.2 |
-| D_N to Q_N | positive_unate | 54.7 | 42.0 | 66.0 | 52.2 |
+| CK_P to Q_P | rising_edge | 59.5 | 85.1 | 74.6 | 107.2 |
+| CK_N to Q_P | falling_edge | 59.5 | 85.1 | 74.6 | 107.2 |
+| D_P to Q_P | positive_unate | 56.3 | 44.4 | 67.9 | 55.2 |
+| D_N to Q_P | negative_unate | 56.3 | 44.4 | 67.9 | 55.2 |
+| CK_P to Q_N | rising_edge | 57.6 | 83.3 | 72.5 | 105.2 |
+| CK_N to Q_N | falling_edge | 57.6 | 83.3 | 72.5 | 105.2 |
+| D_P to Q_N | negative_unate | 54.3 | 41.8 | 65.7 | 52.3 |
+| D_N to Q_N | positive_unate | 54.3 | 41.8 | 65.7 | 52.3 |
 
 | Input pin | tt capacitance (fF) | ss capacitance (fF) |
 |---|---|---|
-| D_P | 7.26 | 8.06 |
-| D_N | 7.50 | 8.30 |
-| CK_P | 6.38 | 7.32 |
-| CK_N | 6.91 | 7.76 |
-| EN | 4.12 | 4.00 |
+| D_P | 7.29 | 8.10 |
+| D_N | 7.53 | 8.33 |
+| CK_P | 6.39 | 7.32 |
+| CK_N | 6.93 | 7.77 |
+| EN | 4.13 | 4.01 |
 
 | State | tt leakage (uW) | ss leakage (uW) |
 |---|---|---|
@@ -96,6 +96,6 @@ Setup and hold are taken at 40 ps on both pins. A rise constraint is that of a r
 | Check | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|
 | Setup, D_P against CK_P falling | 23.4 | 22.5 | 25.3 | 24.8 |
-| Hold, D_P against CK_P falling | 4.2 | 6.1 | -3.8 | -1.9 |
+| Hold, D_P against CK_P falling | 4.2 | 6.6 | -3.3 | -0.9 |
 | Setup, D_N against CK_P falling | 22.5 | 23.4 | 24.8 | 25.3 |
-| Hold, D_N against CK_P falling | 6.1 | 4.2 | -1.9 | -3.8 |
+| Hold, D_N against CK_P falling | 6.6 | 4.2 | -0.9 | -3.3 |

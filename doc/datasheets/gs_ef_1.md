@@ -81,9 +81,9 @@ The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer
 
 | Input pin | tt capacitance (fF) | ss capacitance (fF) |
 |---|---|---|
-| A_P | 2.47 | 2.77 |
-| A_N | 2.76 | 3.06 |
-| EN | 7.86 | 7.62 |
+| A_P | 2.48 | 2.77 |
+| A_N | 2.77 | 3.06 |
+| EN | 7.88 | 7.63 |
 
 | State | tt leakage (uW) | ss leakage (uW) |
 |---|---|---|

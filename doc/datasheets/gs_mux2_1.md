@@ -72,30 +72,30 @@ The figures below are read from lib/gesteer_tt.lib (2.5 V, 25 C) and lib/gesteer
 
 | Arc | Sense or type | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
-| A_P to Y_P | positive_unate | 34.2 | 29.4 | 41.4 | 34.3 |
-| A_N to Y_P | negative_unate | 34.2 | 29.4 | 41.4 | 34.3 |
-| B_P to Y_P | positive_unate | 35.9 | 30.4 | 42.8 | 35.2 |
-| B_N to Y_P | negative_unate | 35.9 | 30.4 | 42.8 | 35.2 |
-| EN to Y_P | negative_unate | 86.1 | 127.4 | 112.7 | 169.0 |
-| S_P to Y_P | non_unate | 46.5 | 64.2 | 59.2 | 80.6 |
-| S_N to Y_P | non_unate | 46.5 | 64.2 | 59.2 | 80.6 |
-| A_P to Y_N | negative_unate | 32.8 | 28.6 | 40.0 | 33.5 |
-| A_N to Y_N | positive_unate | 32.8 | 28.6 | 40.0 | 33.5 |
-| B_P to Y_N | negative_unate | 34.8 | 29.7 | 41.5 | 34.4 |
-| B_N to Y_N | positive_unate | 34.8 | 29.7 | 41.5 | 34.4 |
-| EN to Y_N | negative_unate | 84.3 | 125.9 | 110.6 | 167.2 |
-| S_P to Y_N | non_unate | 45.0 | 63.2 | 57.5 | 79.5 |
-| S_N to Y_N | non_unate | 45.0 | 63.2 | 57.5 | 79.5 |
+| A_P to Y_P | positive_unate | 33.9 | 29.1 | 41.1 | 34.2 |
+| A_N to Y_P | negative_unate | 33.9 | 29.1 | 41.1 | 34.2 |
+| B_P to Y_P | positive_unate | 35.7 | 30.2 | 42.5 | 34.9 |
+| B_N to Y_P | negative_unate | 35.7 | 30.2 | 42.5 | 34.9 |
+| EN to Y_P | negative_unate | 85.5 | 127.1 | 112.0 | 168.6 |
+| S_P to Y_P | non_unate | 46.2 | 71.4 | 58.9 | 89.0 |
+| S_N to Y_P | non_unate | 46.2 | 71.4 | 58.9 | 89.0 |
+| A_P to Y_N | negative_unate | 32.6 | 28.3 | 39.8 | 33.3 |
+| A_N to Y_N | positive_unate | 32.6 | 28.3 | 39.8 | 33.3 |
+| B_P to Y_N | negative_unate | 34.6 | 29.4 | 41.3 | 34.1 |
+| B_N to Y_N | positive_unate | 34.6 | 29.4 | 41.3 | 34.1 |
+| EN to Y_N | negative_unate | 83.6 | 125.4 | 110.0 | 166.8 |
+| S_P to Y_N | non_unate | 44.7 | 69.8 | 57.2 | 87.2 |
+| S_N to Y_N | non_unate | 44.7 | 69.8 | 57.2 | 87.2 |
 
 | Input pin | tt capacitance (fF) | ss capacitance (fF) |
 |---|---|---|
-| A_P | 7.18 | 7.98 |
-| A_N | 7.43 | 8.24 |
-| B_P | 7.27 | 8.06 |
-| B_N | 7.50 | 8.30 |
-| S_P | 6.66 | 7.47 |
-| S_N | 6.69 | 7.60 |
-| EN | 4.12 | 4.00 |
+| A_P | 7.21 | 8.01 |
+| A_N | 7.46 | 8.27 |
+| B_P | 7.30 | 8.10 |
+| B_N | 7.53 | 8.33 |
+| S_P | 6.70 | 7.50 |
+| S_N | 6.73 | 7.64 |
+| EN | 4.13 | 4.01 |
 
 | State | tt leakage (uW) | ss leakage (uW) |
 |---|---|---|
