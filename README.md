@@ -236,38 +236,35 @@ under the table. A row whose work does not exist yet is marked so.
 | work | bound | measured |
 |---|---|---|
 | `make setup` (klayout-pex venv, pytest) | 1 min | 44 s |
-| pytest | 2 min | 106 s (1368 tests) |
+| pytest | 2 min | over: 162 s (1448 tests) |
 | `make` (all views of the default library) | 2 min on 2 cores | 2.0 s (nine cells) |
 | one cell's GDS, CDL, LEF and Verilog | 10 s | 1.2 s (gs_buf_1) |
 | klayout-pex, every cell | 5 min on 2 cores | 67 s (five cells, `make pex` with its build) |
 | klayout-pex, one cell | 30 s | 13.4 s (gs_buf_1) |
 | block flows | 8 min on 2 cores | not built |
-| one bench, one corner | 75 core-seconds | over: 174 core-seconds (gs_mux2_1, 13 ngspice runs), 109 (gs_dlat_1, 13 runs), 68 (gs_buf_1, 12 runs), 52 (gs_ef_1, 11 runs) |
-| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | 510 s (four cells, tt and ss, 76 ngspice runs), over the 6 minutes |
-| spec benches | 20 min on 2 cores | 787 s (five cells at tt and ss, and gs_buf_1's and gs_bias's supply points) |
+| one bench, one corner | 75 core-seconds | over: 206 core-seconds (gs_mux2_1, 17 ngspice runs), 160 (gs_dlat_1, 17 runs), 72 (gs_buf_1, 16 runs), 61 (gs_ef_1, 15 runs), 35 (gs_mux2_1_settled, 1 run) |
+| characterisation of the library | 10 min on 2 cores (6 min for these four cells) | over: 689 s (four cells, tt and ss, 258 ngspice runs) |
+| spec benches | 20 min on 2 cores | 917 s (five cells and the settled-select check at tt and ss, and gs_buf_1's and gs_bias's supply points) |
 | the basic-cell tile's bench | 4 min on 2 cores | not built |
-| signoff run, benches included | 30 min on 2 cores | 828 s |
-| `.ci/run`, whole | 60 min on 2 cores | 1579 s |
+| signoff run, benches included | 30 min on 2 cores | 941 s |
+| `.ci/run`, whole | 60 min on 2 cores | 1944 s |
 
-The pytest, characterisation, spec bench and `.ci/run` rows come from `.ci/run` on a clean
-clone of commit daeebe2 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing else
+The pytest, characterisation, spec bench, signoff and `.ci/run` rows come from `.ci/run` on a
+clean clone of commit 9598371 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing else
 running), the characterisation and spec bench rows being the characteriser's and the spec
-check's own times in that run. The same run at commit 59951fd gave 99 s for pytest, 466 s
-for the characterisation and 1500 s in all: the same work varies by 10 to 20 % from run to
-run here. The set-up, `make`, one-cell and extraction rows come from a clean clone of 59951fd
-on 2 cores (`taskset -c 2,3`, empty HOME), one command at a time, while that earlier
-`.ci/run` went on: `make setup`, `make`, `python -m gesteer cell buf`,
-`python -m gesteer.pex gs_buf_1` and `make pex`. The signoff row is `signoff run` on the
-59951fd clone afterwards (`taskset -c 0,1`), while two characterisations ran on other cores.
+check's own times in that run, and the signoff row the time from the first file that signoff
+wrote in build/signoff/gesteer to its report.json. The same run at commit 0862170, before the
+characteriser took every edge from a settled state as well (76 ngspice runs), gave 124 s for
+pytest, 485 s for the characterisation and 1752 s in all. The same work varies by 10 to 20 %
+from run to run here. The set-up, `make`, one-cell and extraction rows come from a clean clone
+of 59951fd on 2 cores (`taskset -c 2,3`, empty HOME), one command at a time: `make setup`,
+`make`, `python -m gesteer cell buf`, `python -m gesteer.pex gs_buf_1` and `make pex`.
 
-This machine runs the same work more slowly than the one of the earlier rows: the
-characterisation took 303 to 332 s there. Run side by side here (`taskset -c 2,3` and
-`taskset -c 4,5`, with the signoff run on cores 0 and 1), the characterisation of commit
-b2ccd0e, before this release, took 558 s and that of 59951fd 548 s. The bench row is the user
-time of `signoff sim signoff/gesteer.toml CELL` at 59951fd (`taskset -c 2,3`, nothing else
-running) over the corners and points it ran: two for each cell, and eight for gs_buf_1, whose
-own rows add six supply and temperature points (543 core-seconds in all). Earlier rows of
-this table had taken the benches on the schematics, before the layouts existed.
+The bench row is the user time of `signoff sim signoff/gesteer.toml CELL` at 0862170
+(`taskset -c 4,5`, a characterisation on four other cores) over the corners and points it
+ran: two for each cell, and eight for gs_buf_1, whose own rows add six supply and temperature
+points (576 core-seconds in all). Each switching bench's four EN-raise runs take 2 to 6 s each.
+Earlier rows of this table had taken the benches on the schematics, before the layouts existed.
 
 ## Repository
 

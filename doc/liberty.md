@@ -286,6 +286,4 @@ report_power's leakage of one gs_buf_1 within 1 % of the EN-high value with EN n
 and at 0.
 
 The characterisation of the four cells at both corners is 258 ngspice runs, one thread each,
-and took 566 s on 2 cores of the machine of the README's budget table
-(`taskset -c 4,5 $PYTHON_EXE -m gesteer.characterise --jobs 2`, other work running on other
-cores).
+and took 689 s on 2 cores in `.ci/run` at commit 9598371 (README, Budgets).
