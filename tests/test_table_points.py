@@ -55,6 +55,9 @@ CASES = [
          "fall_transition", 160 * PS, 2 * FF),
     Case("gs_mux2_1 S_P Y_P fall_transition ss 160 ps 2 fF", "gs_mux2_1", "ss", "S", "Y_P",
          "fall_transition", 160 * PS, 2 * FF),
+    # an opening that signoff's arcs check runs only after 4 ns closed (tool: rows)
+    Case("gs_dlat_1 CK_P Q_P cell_fall tt 80 ps 10 fF", "gs_dlat_1", "tt", "CK", "Q_P",
+         "cell_fall", 80 * PS, 10 * FF),
 ]
 # hold of a falling D_P against the closing CK_P edge, both at 40 ps
 HOLD = ("tt", latch.Search("hold", False, 40 * PS, 40 * PS))

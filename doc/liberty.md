@@ -249,6 +249,7 @@ and takes the slowest. Both hold the tables within 5 % or 2 ps.
 | gs_buf_1 | A_P to Y_P fall_transition | tt and ss | 40 ps | 10 fF |
 | gs_buf_1 | EN to Y_P cell_rise, A at 0 | tt | 20 ps | 2 fF |
 | gs_mux2_1 | S_P to Y_P fall_transition | tt and ss | 160 ps | 2 fF |
+| gs_dlat_1 | CK_P to Q_P cell_fall | tt | 80 ps | 10 fF |
 | gs_dlat_1 | hold of a falling D_P against CK_P | tt | 40 ps (D and CK) | 2 fF |
 
 The hold passes when a trial 2 ps (or 5 % of the value, the greater) short of the table's value
