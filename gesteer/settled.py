@@ -99,12 +99,11 @@ def point(cell: Cell, corner: Corner, case: Case, inputs, index: int) -> Point:
 
 
 def deck(cell: Cell, corner: Corner, header: str, points: list, outputs, netlists,
-         result: str) -> tuple:
+         result: str, stop: float = FIRST_EDGE + WINDOW) -> tuple:
     """A transient over every point at a fine fixed step, from each point's DC state. HEADER
     holds the corner's models and temperature."""
     names = [name for p in points for name in vectors(p, outputs)]
-    stop = FIRST_EDGE + WINDOW
-    body = [f"* {cell.name} edges from settled inputs at {corner.name}", header,
+    body = [f"* {cell.name} points at a fine step, {corner.name}", header,
             f".param vdd={corner.vdd:g}", OPTIONS]
     body += [f".include {path}" for path in netlists]
     for p in points:

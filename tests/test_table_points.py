@@ -10,7 +10,7 @@ import pytest
 from conftest import ROOT, finished
 from gesteer import liberty, settled, spice
 from gesteer.characterise import arcs, edges, latch, library, setup
-from gesteer.characterise.deck import Drive, Point, point_lines, vectors
+from gesteer.characterise.deck import Drive, Point
 from gesteer.measure import MeasureError, read_wrdata
 
 PS, FF = 1e-12, 1e-15
@@ -100,16 +100,9 @@ def selected(case: Case, plans) -> tuple:
 
 def fine_deck(cell, corner, points, outputs, stop, result) -> tuple:
     """(deck, vector names) of the points at the fine fixed step of the settled check."""
-    names = [name for point in points for name in vectors(point, outputs)]
-    body = [f"* {cell.name} points at a fine step, {corner.name}", spice.models(corner.name),
-            f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", settled.OPTIONS]
-    body += [f".include {path}" for path in library.netlists(cell)]
-    for point in points:
-        body += point_lines(cell, corner, point, list(outputs))
-    body += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(names)}",
-             f"tran {settled.STEP_S:g} {stop:.6g} 0 {settled.STEP_S:g}",
-             f"wrdata {result} {' '.join(names)}", "quit", ".endc", ".end", ""]
-    return "\n".join(body), names
+    header = f"{spice.models(corner.name)}\n.temp {corner.temp:g}"
+    return settled.deck(cell, corner, header, points, outputs, library.netlists(cell), result,
+                        stop)
 
 
 def edges_of(case: Case, cell, corner, plan, ends, runs) -> list:
