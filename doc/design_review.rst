@@ -48,7 +48,7 @@ worst model sections), not from extracted netlists.
        tt to ss.
      - high
      - Rref sees VCC - Vbe - V(Re); budget under 5 % from tt to ss; one gs_bias per at most
-       N tails.
+       seven tails of 100 uA (CC-3).
      - ``tests/test_cdl.py::test_bias``; signoff lvs of gs_bias. With the supply filter the
        swing moves 5.5 points from tt to ss on the extracted netlist (signoff spec
        ``gs_buf_1_swing``, -2.3 % to -7.8 %) and 5.2 % on the schematic
@@ -264,8 +264,10 @@ worst model sections), not from extracted netlists.
        ``scripts/bias_load.py --corner ss`` on build/pex of commit 092df86), so the swing rows
        at ss read about 2.6 % (mux2) and 4.4 % (dlat) lower than with one tail a gs_bias.
      - medium
-     - None in the benches, which stay on the pessimistic side. The block flow places one
-       gs_bias per at most N tails (DR-2); seven tails stay within 1.8 % of one at ss.
+     - None in the benches, which stay on the pessimistic side. One gs_bias feeds at most
+       seven tails of 100 uA, which stay within 1.8 % of one at ss, and a longer row takes
+       another gs_bias on the same VB (the README, One cell from parameters, and the gs_bias
+       datasheet).
      - Open: ``gesteer:spec:gs_mux2_1_swing`` (-10.43 % at ss) and
        ``gesteer:spec:gs_dlat_1_swing`` (-12.81 % at ss), whose main cause is SR-1;
        ``gesteer:routed:run`` for the bias count.

@@ -367,7 +367,8 @@ def rows_of(params) -> list:
             Row("swing_err_pct", f"Output swing against {params.swing:g} V, worst output and "
                                  f"state"),
             Row("swing_ir_err_pct", "Output swing against tail current times load resistance"),
-            Row("off_pct", "Off current (unselected pair, EN low) over tail current"),
+            Row("off_pct", "Off current, unselected pair (EN high) or tree (EN low), over tail "
+                           "current"),
             Row("itail_err_pct", f"Tail current against {si(params.itail, 'A')}, worst select"),
             Row("delay_ps", "Delay, worst of A, B and S to Y, worst edge", "kit_delay_ps"),
             Row("fmax_ghz", "Highest toggle rate (fmax), slowest input, 80 % swing"),
@@ -381,7 +382,8 @@ def rows_of(params) -> list:
             Row("swing_err_pct", f"Output swing against {params.swing:g} V, worst output and "
                                  f"state"),
             Row("swing_ir_err_pct", "Output swing against tail current times load resistance"),
-            Row("off_pct", "Off current (unselected pair, EN low) over tail current"),
+            Row("off_pct", "Off current, unselected pair (EN high) or tree (EN low), over tail "
+                           "current"),
             Row("itail_err_pct", f"Tail current against {si(params.itail, 'A')}, worst state"),
             Row("delay_ps", "Delay, worst of D to Q (transparent) and CK to Q"),
             Row("fmax_ghz", "Highest clock rate (fmax), Q toggling, 80 % swing"),
@@ -476,6 +478,11 @@ def description(params) -> list:
             f"of {params.load} in {sizes.rref_segments} segments) into a diode-connected "
             f"npn13G2 with an rppd emitter resistor. Every tail current source on the rail "
             f"mirrors this diode. VB joins the tails of the row by abutment.",
+            f"Through its base current, each tail on VB lowers every tail current by about "
+            f"0.29 % at ss (scripts/bias_load.py --corner ss), so {params.name} may feed at "
+            f"most seven tails of 100 uA, 700 uA in all (gs_ef_1 has two), whose current stays "
+            f"within 1.8 % of a lone tail's. For a longer row, place another {params.name} on the "
+            f"same VB for every seven tails more.",
             f"Rref is of the cells' load type, so a cell's swing (tail current times load "
             f"resistance) follows the ratio of its load to Rref over corner and temperature. "
             f"{params.name} has no logic and no counterpart among the kit's standard cells."]
@@ -533,7 +540,9 @@ def description(params) -> list:
             f"A_N) to its output Y (Y_P, Y_N), and a diode-connected npn13G2 and a {tail} "
             f"current source sit below each output. The diode takes the spare Vbe, so that a "
             f"source's Vce stays near that of a two-level tail. The swing is that of the L1 "
-            f"input ({swing}).",
+            f"input ({swing}), so the cell misses the 10 % swing limit wherever its driver misses "
+            f"it, as behind a gs_buf_1 at ss, 2.375 V, 25 C (gs_buf_1_swing_vcc_lo in "
+            f"signoff/pending).",
             f"A is at level L1, {l1}, and you can drive it from any L1 output. Y is at level "
             f"L2, one Vbe lower, and is the only output that can drive an L2 pin (S of "
             f"gs_mux2_1, CK of gs_dlat_1). Both current sources mirror the VB rail, which the "

@@ -290,6 +290,8 @@ def test_markdown_of_gs_bias_has_no_kit_columns(tmp_path):
     assert rows["VB rail voltage"] == ["V", "11.25", "101.5"]
     assert rows["Reference current against 100 uA"] == ["%", "10.25", "100.5"]
     assert "| VB | inout | bias rail, by abutment |" in text
+    assert "gs_bias may feed at most seven tails of 100 uA, 700 uA in all" in text
+    assert "place another gs_bias on the same VB for every seven tails more" in text
 
 
 def test_sheet_refuses_a_figure_it_has_no_row_for(tmp_path):
@@ -533,6 +535,8 @@ def test_rows_of_the_mux2(tmp_path):
     _, sheet, text = sheet_text(tmp_path, MUX2)
     labels = {row.figure: row.label for row in sheet.rows}
     assert labels["delay_ps"] == "Delay, worst of A, B and S to Y, worst edge"
+    assert labels["off_pct"] == ("Off current, unselected pair (EN high) or tree (EN low), "
+                                 "over tail current")
     assert "slowest input" in labels["fmax_ghz"] and "slowest input" in labels["ripple_pct"]
     assert {row.figure: row.kit for row in sheet.rows if row.kit} == {
         "delay_ps": "kit_delay_ps", "power_uw": "kit_power_uw",
@@ -567,6 +571,7 @@ def test_texts_of_the_latch(tmp_path):
     _, sheet, text = sheet_text(tmp_path, DLAT)
     labels = {row.figure: row.label for row in sheet.rows}
     assert labels["delay_ps"].startswith("Delay, worst of D to Q (transparent) and CK to Q")
+    assert labels["off_pct"].startswith("Off current, unselected pair (EN high) or tree (EN low)")
     assert not any(row.kit for row in sheet.rows) and sheet.kit_area is None
     assert "sg13g2" not in "".join(measured(text))
     assert "CML D-latch" in text and "CK is at level L2" in text
@@ -591,6 +596,8 @@ def test_texts_of_the_follower(tmp_path):
     assert "The cell is drawn 68.16 um wide, the width that Cf's MIM" in text
     assert "Rf (an rppd of 250 ohm" in text and "1.28 pF" in text
     assert "EN low turns both sources off" in text
+    assert ("misses the 10 % swing limit wherever its driver misses it, as behind a gs_buf_1 "
+            "at ss, 2.375 V, 25 C (gs_buf_1_swing_vcc_lo") in text
     assert "loading the S pair of gs_mux2_1" in sheet.method
     assert "at 1 GHz only" in sheet.method
     area = measured(text)["Area, 68.16 um x 15.12 um from the LEF"]

@@ -47,6 +47,12 @@ pyenv version that holds python3.12. Without one, setup stops and says what to i
 gs_bias takes nx and load only, and a filler takes sites only. Their other parameters must be
 left at the defaults.
 
+Every tail current source mirrors the VB rail, which a gs_bias drives by abutment along the
+row. One gs_bias may feed at most seven tails of 100 uA, 700 uA in all (gs_ef_1 has two),
+because each tail's base current takes about 0.29 % off every tail current at ss, and seven
+tails stay within 1.8 % of one (the design review, row CC-3). For a longer row, place another
+gs_bias on the same VB for every seven tails more.
+
 Keywords (type, load and switch) are lower case, as in the cell names, and any other case is
 refused. Numbers are written in ASCII with an optional SI prefix (f, p, n, u, m or k,
 case-sensitive) and unit, as 100u, 1.2m or 300mV. Micro is written u, and µ or digits of
@@ -167,17 +173,21 @@ current grows only as about (W/L)^0.6. A cell with the switch off has neither MN
 
 Every cell with a bench is simulated by signoff on its klayout-pex netlist at tt (2.5 V,
 25 C) and ss (2.375 V, 125 C, the kit's worst-case models), and at the supply points of the
-project's own rows. The benches are Python commands (benches/CELL.py) that print
-`name = value` lines. gs_buf_1 runs as stage 3 of a chain of five fed by one gs_bias, and the
-kit's sg13g2_buf_1 runs in the same chain at 1.2 V for comparison. gs_mux2_1 and gs_dlat_1
-are driven by two gs_buf_1 on each L1 input and by two gs_buf_1 and a gs_ef_1 on their L2
-pair, and each output is loaded by a gs_buf_1. gs_ef_1 is driven by two gs_buf_1 and loaded
-by the S pair of a gs_mux2_1. The kit's sg13g2_mux2_1 runs beside gs_mux2_1 at the same
-rate. Each of these benches also raises EN once on its whole fixture after the fixture has
-settled off (from the DC point with EN low), from an ideal 20 ps ramp and through the kit's
-sg13g2_buf_1, at VCC and at VCC + 5 %, and takes every HBT and MOS of the cell into its soa and
-mos figures. benches/gs_mux2_1_settled.py checks gs_mux2_1's Liberty select arc against runs
-from a select held since the DC point (row gs_mux2_1_liberty_settled).
+project's own rows. The library's operating range is VCC from 2.375 V to 2.625 V (2.5 V
+within 5 %) and 25 C to 125 C. The swing rows are not met at the low end of the supply
+(2.375 V), as signoff/pending lists.
+
+The benches are Python commands (benches/CELL.py) that print `name = value` lines. gs_buf_1
+runs as stage 3 of a chain of five fed by one gs_bias, and the kit's sg13g2_buf_1 runs in the
+same chain at 1.2 V for comparison. gs_mux2_1 and gs_dlat_1 are driven by two gs_buf_1 on each
+L1 input and by two gs_buf_1 and a gs_ef_1 on their L2 pair, and each output is loaded by a
+gs_buf_1. gs_ef_1 is driven by two gs_buf_1 and loaded by the S pair of a gs_mux2_1. The kit's
+sg13g2_mux2_1 runs beside gs_mux2_1 at the same rate. Each of these benches also raises EN once
+on its whole fixture after the fixture has settled off (from the DC point with EN low), from an
+ideal 20 ps ramp and through the kit's sg13g2_buf_1, at VCC and at VCC + 5 %, and takes every
+HBT and MOS of the cell into its soa and mos figures. benches/gs_mux2_1_settled.py checks
+gs_mux2_1's Liberty select arc against runs from a select held since the DC point (row
+gs_mux2_1_liberty_settled).
 
     signoff sim signoff/gesteer.toml gs_buf_1     # one bench at every corner, while you work
     make reports                                  # reports/CELL.csv from signoff's runs

@@ -50,7 +50,7 @@ The figures come from benches/gs_dlat_1.py, which signoff ran on the cell's klay
 |---|---|---|---|
 | Output swing against 0.3 V, worst output and state | % | -4.149 | -12.81 |
 | Output swing against tail current times load resistance | % | -0.993 | -2.88 |
-| Off current (unselected pair, EN low) over tail current | % | 0.3754 | 0.4341 |
+| Off current, unselected pair (EN high) or tree (EN low), over tail current | % | 0.3754 | 0.4341 |
 | Tail current against 100 uA, worst state | % | -1.151 | -16.96 |
 | Delay, worst of D to Q (transparent) and CK to Q | ps | 61.25 | 82.31 |
 | Highest clock rate (fmax), Q toggling, 80 % swing | GHz | 6.37 | 4.912 |

@@ -3,7 +3,7 @@
 
 CML emitter-follower pair, L1 to L2, 100 uA a side.
 
-gs_ef_1 is a pair of emitter followers that shifts an L1 signal down one Vbe to level L2. Each npn13G2 follower copies one side of the input A (A_P, A_N) to its output Y (Y_P, Y_N), and a diode-connected npn13G2 and a 100 uA current source sit below each output. The diode takes the spare Vbe, so that a source's Vce stays near that of a two-level tail. The swing is that of the L1 input (0.3 V).
+gs_ef_1 is a pair of emitter followers that shifts an L1 signal down one Vbe to level L2. Each npn13G2 follower copies one side of the input A (A_P, A_N) to its output Y (Y_P, Y_N), and a diode-connected npn13G2 and a 100 uA current source sit below each output. The diode takes the spare Vbe, so that a source's Vce stays near that of a two-level tail. The swing is that of the L1 input (0.3 V), so the cell misses the 10 % swing limit wherever its driver misses it, as behind a gs_buf_1 at ss, 2.375 V, 25 C (gs_buf_1_swing_vcc_lo in signoff/pending).
 
 A is at level L1, high at VCC - 50 mV and low at VCC - 50 mV - 0.3 V, and you can drive it from any L1 output. Y is at level L2, one Vbe lower, and is the only output that can drive an L2 pin (S of gs_mux2_1, CK of gs_dlat_1). Both current sources mirror the VB rail, which the row's gs_bias drives by abutment.
 

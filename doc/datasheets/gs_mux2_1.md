@@ -52,7 +52,7 @@ The figures come from benches/gs_mux2_1.py, which signoff ran on the cell's klay
 |---|---|---|---|---|---|
 | Output swing against 0.3 V, worst output and state | % | -3.174 | -10.43 |  |  |
 | Output swing against tail current times load resistance | % | -0.4978 | -1.705 |  |  |
-| Off current (unselected pair, EN low) over tail current | % | 0.3717 | 0.4231 |  |  |
+| Off current, unselected pair (EN high) or tree (EN low), over tail current | % | 0.3717 | 0.4231 |  |  |
 | Tail current against 100 uA, worst select | % | -0.5512 | -15.5 |  |  |
 | Delay, worst of A, B and S to Y, worst edge | ps | 50.16 | 70.72 | 117.8 | 148.4 |
 | Highest toggle rate (fmax), slowest input, 80 % swing | GHz | 3.323 | 2.558 |  |  |
