@@ -265,9 +265,7 @@ worst model sections), not from extracted netlists.
        at ss read about 2.6 % (mux2) and 4.4 % (dlat) lower than with one tail a gs_bias.
      - medium
      - None in the benches, which stay on the pessimistic side. One gs_bias feeds at most
-       seven tails of 100 uA, which stay within 1.8 % of one at ss, and a longer row takes
-       another gs_bias on the same VB (the README, One cell from parameters, and the gs_bias
-       datasheet).
+       seven tails of 100 uA (the gs_bias datasheet); seven stay within 1.8 % of one at ss.
      - Open: ``gesteer:spec:gs_mux2_1_swing`` (-10.43 % at ss) and
        ``gesteer:spec:gs_dlat_1_swing`` (-12.81 % at ss), whose main cause is SR-1;
        ``gesteer:routed:run`` for the bias count.

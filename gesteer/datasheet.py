@@ -479,10 +479,10 @@ def description(params) -> list:
             f"npn13G2 with an rppd emitter resistor. Every tail current source on the rail "
             f"mirrors this diode. VB joins the tails of the row by abutment.",
             f"Through its base current, each tail on VB lowers every tail current by about "
-            f"0.29 % at ss (scripts/bias_load.py --corner ss), so {params.name} may feed at "
-            f"most seven tails of 100 uA, 700 uA in all (gs_ef_1 has two), whose current stays "
-            f"within 1.8 % of a lone tail's. For a longer row, place another {params.name} on the "
-            f"same VB for every seven tails more.",
+            f"0.29 % at ss (scripts/bias_load.py --corner ss on build/pex of 092df86), so "
+            f"{params.name} may feed at most seven tails of 100 uA, 700 uA in all (gs_ef_1 has "
+            f"two), whose current stays within 1.8 % of a lone tail's. For a longer row, place "
+            f"another {params.name} on the same VB for every seven tails more.",
             f"Rref is of the cells' load type, so a cell's swing (tail current times load "
             f"resistance) follows the ratio of its load to Rref over corner and temperature. "
             f"{params.name} has no logic and no counterpart among the kit's standard cells."]

@@ -5,7 +5,7 @@ CML bias reference, drives the VB rail.
 
 gs_bias sets the VB rail of a row of CML cells. A reference current of 100 uA flows from VCC through Rref (14.8 kohm of rppd in 3 segments) into a diode-connected npn13G2 with an rppd emitter resistor. Every tail current source on the rail mirrors this diode. VB joins the tails of the row by abutment.
 
-Through its base current, each tail on VB lowers every tail current by about 0.29 % at ss (scripts/bias_load.py --corner ss), so gs_bias may feed at most seven tails of 100 uA, 700 uA in all (gs_ef_1 has two), whose current stays within 1.8 % of a lone tail's. For a longer row, place another gs_bias on the same VB for every seven tails more.
+Through its base current, each tail on VB lowers every tail current by about 0.29 % at ss (scripts/bias_load.py --corner ss on build/pex of 092df86), so gs_bias may feed at most seven tails of 100 uA, 700 uA in all (gs_ef_1 has two), whose current stays within 1.8 % of a lone tail's. For a longer row, place another gs_bias on the same VB for every seven tails more.
 
 Rref is of the cells' load type, so a cell's swing (tail current times load resistance) follows the ratio of its load to Rref over corner and temperature. gs_bias has no logic and no counterpart among the kit's standard cells.
 
