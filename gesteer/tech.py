@@ -52,6 +52,7 @@ SAL_SPACE = 0.20          # Sal.d
 M1_W = 0.16               # M1.a
 M1_SPACE = 0.18           # M1.b
 M1_ENC_CONT_END = 0.05    # M1.c1
+M1_SPACE_WIDEST = 0.60    # M1.f: beside metal over 10 um wide, parallel run over 10 um
 VIA = 0.19                # V1.a, Vn.a
 VIA_SPACE = 0.22          # V1.b
 M1_ENC_V1 = 0.01          # V1.c

@@ -27,6 +27,41 @@ def um(dbu_value):
     return round(dbu_value / 1000.0, 3)
 
 
+def kit_drc(gds: Path, top: str, run_dir: Path, rules: set) -> list:
+    """[(rule, cell, DBox)] of every marker of the kit's DRC (run_drc.py, no density) on TOP,
+    each in the coordinates of the cell it was found in. Fails when the run does not go
+    through: no report, a report without every rule of RULES, or a failed exit without a
+    marker."""
+    import klayout.rdb as rdb
+    from gesteer import tech
+    deck = tech.pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    command = [PYTHON, str(deck), f"--path={gds}", f"--topcell={top}",
+               f"--run_dir={run_dir}", "--no_density"]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    reports = sorted(Path(run_dir).glob("*_full.lyrdb"))
+    if len(reports) != 1:
+        pytest.fail(f"the kit DRC wrote {len(reports)} full reports (exit {done.returncode}): "
+                    f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    report = rdb.ReportDatabase("drc")
+    report.load(str(reports[0]))
+    missing = set(rules) - {c.name() for c in report.each_category()}
+    if missing:
+        pytest.fail(f"the kit DRC report of {top} lacks the rules {sorted(missing)}")
+    markers = []
+    for item in report.each_item():
+        rule = report.category_by_id(item.category_id()).name()
+        cell = report.cell_by_id(item.cell_id()).name()
+        for value in item.each_value():
+            shape = next((getattr(value, kind)() for kind in ("box", "polygon", "edge_pair",
+                                                              "edge", "path")
+                          if getattr(value, f"is_{kind}")()), None)
+            markers.append((rule, cell, shape.bbox() if shape is not None else None))
+    if done.returncode != 0 and not markers:
+        pytest.fail(f"the kit DRC exited {done.returncode} without a marker: "
+                    f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return markers
+
+
 def files_under(path: Path) -> list:
     return sorted(str(p.relative_to(path)) for p in path.rglob("*"))
 

@@ -1,15 +1,13 @@
 """Cf split into several cap_cmim within MIM.g."""
 import json
 import math
-import subprocess
 import time
 from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
-from conftest import PYTHON, finished, read_gds, um
+from conftest import finished, kit_drc, read_gds, um
 
 from gesteer import cdl, circuits, datasheet, design, fit
 from gesteer import template as T
@@ -122,38 +120,6 @@ def test_check_accepts_the_split_sets():
 
 # ------------------------------------------------------------------ drawn and the kit DRC
 
-def _run_drc(gds: Path, top: str, run_dir: Path) -> list:
-    """[(rule, cell, DBox)] of every marker of the kit's DRC (run_drc.py, no density) on TOP,
-    each in the coordinates of the cell it was found in. Fails when the run does not go
-    through: no report, or a failed exit without a marker."""
-    deck = tech.pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    command = [PYTHON, str(deck), f"--path={gds}", f"--topcell={top}",
-               f"--run_dir={run_dir}", "--no_density"]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
-    reports = sorted(run_dir.glob("*_full.lyrdb"))
-    if len(reports) != 1:
-        pytest.fail(f"the kit DRC wrote {len(reports)} full reports (exit {done.returncode}): "
-                    f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    report = rdb.ReportDatabase("drc")
-    report.load(str(reports[0]))
-    names = {c.name() for c in report.each_category()}
-    if not {"MIM.g", "MIM.c", "TM1.b", "TV1.a"} <= names:
-        pytest.fail(f"the kit DRC report of {top} lacks the MIM and TopMetal1 rules")
-    markers = []
-    for item in report.each_item():
-        rule = report.category_by_id(item.category_id()).name()
-        cell = report.cell_by_id(item.cell_id()).name()
-        for value in item.each_value():
-            shape = next((getattr(value, kind)() for kind in ("box", "polygon", "edge_pair",
-                                                              "edge", "path")
-                          if getattr(value, f"is_{kind}")()), None)
-            markers.append((rule, cell, shape.bbox() if shape is not None else None))
-    if done.returncode != 0 and not markers:
-        pytest.fail(f"the kit DRC exited {done.returncode} without a marker: "
-                    f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return markers
-
-
 def draw_and_check(folder):
     """Build the SPLIT cells, stack them in FOLDER/mim_drc.gds and run the kit's DRC once;
     write the markers to FOLDER/markers.json as [rule, cell, [left, bottom, right, top]]."""
@@ -171,7 +137,7 @@ def draw_and_check(folder):
 
     print("mim: kit DRC of the three cells in one run", flush=True)
     start = time.monotonic()
-    markers = _run_drc(gds, "mim_drc", folder / "drc")
+    markers = kit_drc(gds, "mim_drc", folder / "drc", {"MIM.g", "MIM.c", "TM1.b", "TV1.a"})
     print(f"mim: kit DRC took {time.monotonic() - start:.1f} s, {len(markers)} markers",
           flush=True)
     boxes = [[rule, cell, None if box is None else [box.left, box.bottom, box.right, box.top]]

@@ -20,6 +20,12 @@ def draw(d, width: float):
     # VCC rail and an uncontacted tie breaks LU.d1.
     t = T.TAP_W
     top = H - T.RAIL_IN - tech.M1_SPACE
+
+    # End a tile's strips M1.f under the VCC rail where they join across it (gs_fill_1).
+    # Abutted, such tiles and their neighbours' strips make one Metal1 line as wide as the
+    # run, which M1.e and, past 10 um, M1.f keep from the rail.
+    if W <= 2 * t:
+        top = H - T.RAIL_IN - tech.M1_SPACE_WIDEST
     for x0, y0, x1, y1 in ((0, 0, W, t), (0, 0, t, top), (W - t, 0, W, top)):
         d.rect("Activ", x0, y0, x1, y1)
     e = tech.PSD_ENC_ACT

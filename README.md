@@ -287,6 +287,7 @@ Earlier rows of this table had taken the benches on the schematics, before the l
       cdl.py            CDL writer
       tech.py           SG13G2 layer names and numbers, the rules the generator uses
       template.py       the tile: site, height, rails, VB track, pin tracks
+      wide_space.py     the space beside wide metal (M1.e, M1.f, Mn.e, Mn.f) as the rules read
       layout/           placement and routing of a circuit on the tile; kit device PCells
       pcells.py         the gesteer PCell library, usable in the KLayout GUI
       lef.py verilog.py LEF (from the GDS) and behavioural Verilog (from the cell type)

@@ -15,7 +15,7 @@ with the reason for each. Layer names are the kit's.
 | VEE rail | Metal1, 1.68 um, centred on the bottom edge (0.84 um inside) | shared with the flipped row below; 1.68 um x 0.8 mA/um = 1.34 mA per rail segment (the kit's process specification, section 2.15: Metal1 1 mA/um at 105 C, 20 % kept for 125 C) |
 | VCC rail | Metal1, 1.68 um, centred on the top edge | shared with the flipped row above |
 | substrate ties | p+ Activ strips 0.36 um wide inside the boundary, along the VEE edge and both sides, pSD over them by 0.03 um, contacts every 0.36 um, Metal1 over the side strips up to 0.18 um below the VCC rail | abutting tiles (and the flipped row that shares VEE) merge two halves into one 0.72 um strip; the side Metal1 ties VEE to the substrate beside every device (LU.b). No strip runs along the VCC edge: a tie there could not be contacted under the VCC rail, and an uncontacted tie breaks LU.d1 (found by the kit DRC on the first gs_buf_1) |
-| narrow tiles | a tile too narrow for two columns of tie contacts (gs_fill_1, 0.48 um) has one column in its middle; where the two side strips' pSD would leave a notch under 0.31 um (pSD.b), pSD covers the whole width | the fillers, which carry VCC, VEE, VB and the ties across a gap in a row |
+| narrow tiles | a tile too narrow for two columns of tie contacts (gs_fill_1, 0.48 um) has one column in its middle; where the two side strips' pSD would leave a notch under 0.31 um (pSD.b), pSD covers the whole width; where the two strips join (gs_fill_1), they end 0.60 um below the VCC rail | the fillers, which carry VCC, VEE, VB and the ties across a gap in a row. Abutted, gs_fill_1 and the strips beside it make one Metal1 line 1.20 um wide, or over 10 um in a run of 20, which must keep M1.e (0.22 um) and M1.f (0.60 um) from the rail |
 | inner keep-out | device Metal1 0.18 um from the side strips (x >= 0.54 um); npn13G2 Activ 0.22 um from the tie Activ | M1.b; Act.b (0.21 um) on the grid |
 | VB | Metal3, 0.42 um wide, centred at y = 18 x 0.42 = 7.56 um, full width, a pin with SHAPE ABUTMENT | joins by abutment; mid-height, so a row flip leaves it in place; every other Metal3 of the cell (the filter's via stacks) keeps at least one 0.42 um pitch from it |
 | signal pins | Metal2, 0.20 um wide, on the tracks x = (k + 0.5) x 0.48 um; a pair on adjacent tracks, P left of N | the router's Metal2 tracks; gs_buf_1: A_P, A_N, Y_P, Y_N on four adjacent tracks between the pair, EN beside the switch |
@@ -156,3 +156,11 @@ strap widths follow from the rules and have not been drawn or checked.
 You draw the tiles with `python -m gesteer library library.toml`. `make test` checks them
 with signoff's drc (the kit's KLayout decks, the maximal deck included), abutment, lvs, pex
 and lef checks.
+
+signoff's abutment check places two cells at a time, so it never sees a gs_fill_1 between
+two others. tests/test_rows.py therefore places three rows of the default library, upright,
+flipped onto the shared VCC rail and turned onto the shared VEE rail, with gs_fill_1 beside
+every cell and a run of 21 of them, and runs the kit's DRC on the rows. The kit's deck checks
+M1.e, M1.f, Mn.e and Mn.f as a separation between the metal and its own wide part, which
+finds no pair in which both lines are wide, such as joined tie strips under a rail.
+`gesteer.wide_space` checks these rules as their text reads, on each cell and on the rows.
