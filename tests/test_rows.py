@@ -65,9 +65,9 @@ def build_and_check(folder):
     print("rows: kit DRC", flush=True)
     drc = kit_drc(gds, "rows", folder / "drc", {"M1.e", "M1.f", "M1.b", "pSD.b", "Act.b"})
     print("rows: space beside wide metal, each cell and the rows", flush=True)
-    spaces = [[name, str(pair)] for _, files in built
-              for name, pair in wide_space.check_gds(files["gds"])]
-    spaces += [[name, str(pair)] for name, pair in wide_space.check(layout, top)]
+    spaces = [[rule, files["gds"].stem, str(pair)] for _, files in built
+              for rule, pair in wide_space.check_gds(files["gds"])]
+    spaces += [[rule, "rows", str(pair)] for rule, pair in wide_space.check(layout, top)]
     boxes = [[rule, cell, None if box is None else [box.left, box.bottom, box.right, box.top]]
              for rule, cell, box in drc]
     (folder / "markers.json").write_text(json.dumps({"drc": boxes, "wide": spaces}))
@@ -85,13 +85,9 @@ def checked_rows(background):
 
 
 def test_rows_hold_every_row_cell_beside_gs_fill_1():
-    cells = [name for name in sum(ROWS, []) if not name.startswith("gs_fill")]
-    for name in set(cells):
-        left = any(row[k + 1] == "gs_fill_1" for row in ROWS for k in range(len(row) - 1)
-                   if row[k] == name)
-        right = any(row[k - 1] == "gs_fill_1" for row in ROWS for k in range(1, len(row))
-                    if row[k] == name)
-        assert left and right, name
+    pairs = [(row[k], row[k + 1]) for row in ROWS for k in range(len(row) - 1)]
+    for name in {name for name in sum(ROWS, []) if not name.startswith("gs_fill")}:
+        assert (name, "gs_fill_1") in pairs and ("gs_fill_1", name) in pairs, name
 
 
 def test_the_run_joins_strips_over_10_um(checked_rows):
