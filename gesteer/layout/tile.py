@@ -41,7 +41,7 @@ def draw(d, width: float):
     for k in range(n):
         d.rect("Cont", x + k * CONT_PITCH, m, x + k * CONT_PITCH + c, m + c)
 
-    # side strips, contacted up to one spacing below the VCC rail
+    # side strips, contacted up to their top
     # Cover the whole width with pSD where the two strips would leave a notch under pSD.b,
     # and use one middle column of contacts where two do not fit (a one-site filler).
     if W - 2 * t < e * 2 + PSD_SPACE:
