@@ -1,6 +1,7 @@
 """Space beside wide metal"""
 import json
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -25,7 +26,7 @@ def rules(path=None) -> list:
     """The e and f rules of Metal1 to Metal5 with the values of the kit's rule table."""
     path = path or (tech.pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
                     / "sg13g2_tech_default.json")
-    values = json.loads(open(path).read()).get("drc_rules", {})
+    values = json.loads(Path(path).read_text()).get("drc_rules", {})
     out = []
     for layer, key in METALS.items():
         number = layer[len("Metal"):]

@@ -157,10 +157,10 @@ You draw the tiles with `python -m gesteer library library.toml`. `make test` ch
 with signoff's drc (the kit's KLayout decks, the maximal deck included), abutment, lvs, pex
 and lef checks.
 
-signoff's abutment check places two cells at a time, so it never sees a gs_fill_1 between
-two others. tests/test_rows.py therefore places three rows of the default library, upright,
-flipped onto the shared VCC rail and turned onto the shared VEE rail, with gs_fill_1 beside
-every cell and a run of 21 of them, and runs the kit's DRC on the rows. The kit's deck checks
-M1.e, M1.f, Mn.e and Mn.f as a separation between the metal and its own wide part, which
-finds no pair in which both lines are wide, such as joined tie strips under a rail.
-`gesteer.wide_space` checks these rules as their text reads, on each cell and on the rows.
+The kit's deck checks M1.e, M1.f, Mn.e and Mn.f as a separation between the metal and its
+own wide part, which finds no pair in which both lines are wide, such as joined tie strips
+under a rail. signoff's drc and abutment checks run that deck, so they pass such a pair.
+`gesteer.wide_space` checks these rules as their text reads. tests/test_rows.py runs it on
+each cell and on three rows of the default library (upright, flipped onto the shared VCC
+rail and turned onto the shared VEE rail) with gs_fill_1 beside every cell and a run of 21
+of them, and runs the kit's DRC on the same rows.
