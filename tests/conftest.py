@@ -35,13 +35,17 @@ def kit_drc(gds: Path, top: str, run_dir: Path, rules: set) -> list:
     import klayout.rdb as rdb
     from gesteer import tech
     deck = tech.pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    # --density_thr sets the thread count of every deck that run_drc.py starts, not only of
+    # the density deck. 0 keeps KLayout's deep mode in one thread: with its default (one
+    # thread a core) the maximal deck on the rows of tests/test_rows.py crashed (signal 11 in
+    # a tl::Worker thread) in 1 of 22 runs here, two at a time on 2 cores.
     command = [PYTHON, str(deck), f"--path={gds}", f"--topcell={top}",
-               f"--run_dir={run_dir}", "--no_density"]
+               f"--run_dir={run_dir}", "--no_density", "--density_thr=0"]
     done = subprocess.run(command, capture_output=True, text=True, timeout=600)
     reports = sorted(Path(run_dir).glob("*_full.lyrdb"))
     if len(reports) != 1:
         pytest.fail(f"the kit DRC wrote {len(reports)} full reports (exit {done.returncode}): "
-                    f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
+                    f"{done.stdout[-2000:]}{crash_report(done.stderr)}{done.stderr[-2000:]}")
     report = rdb.ReportDatabase("drc")
     report.load(str(reports[0]))
     missing = set(rules) - {c.name() for c in report.each_category()}
@@ -60,6 +64,16 @@ def kit_drc(gds: Path, top: str, run_dir: Path, rules: set) -> list:
         pytest.fail(f"the kit DRC exited {done.returncode} without a marker: "
                     f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return markers
+
+
+def crash_report(text: str) -> str:
+    """The first lines of KLayout's report of a signal in TEXT ('ERROR: Signal number' and
+    what follows), which the Python traceback after it would push out of a short tail; empty
+    when TEXT holds none."""
+    start = text.find("ERROR: Signal number")
+    if start < 0:
+        return ""
+    return "\n".join(text[start:].splitlines()[:8])[:2000] + "\n"
 
 
 def files_under(path: Path) -> list:

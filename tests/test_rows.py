@@ -1,5 +1,6 @@
 """Rows of abutted cells in the kit DRC"""
 import json
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -70,7 +71,11 @@ def build_and_check(folder):
     spaces += [[rule, "rows", str(pair)] for rule, pair in wide_space.check(layout, top)]
     boxes = [[rule, cell, None if box is None else [box.left, box.bottom, box.right, box.top]]
              for rule, cell, box in drc]
-    (folder / "markers.json").write_text(json.dumps({"drc": boxes, "wide": spaces}))
+    threads = [line for log in sorted((folder / "drc").glob("*.log"))
+               for line in log.read_text(errors="replace").splitlines()
+               if "thread(s)" in line]
+    (folder / "markers.json").write_text(json.dumps({"drc": boxes, "wide": spaces,
+                                                     "threads": threads}))
 
 
 BACKGROUND = {"checked_rows": "build_and_check"}
@@ -111,3 +116,12 @@ def test_rows_and_cells_keep_the_space_beside_wide_metal(checked_rows):
     for marker in markers["wide"]:
         print(marker)
     assert markers["wide"] == []
+
+
+def test_the_kit_drc_of_the_rows_ran_in_one_thread(checked_rows):
+    _, markers = checked_rows
+    for line in markers["threads"]:
+        print(line)
+    counts = [re.search(r"use (\d+) thread\(s\)", line) for line in markers["threads"]]
+    assert len(counts) >= 2 and all(c is not None for c in counts)
+    assert {c.group(1) for c in counts} == {"0"}
