@@ -35,10 +35,9 @@ def kit_drc(gds: Path, top: str, run_dir: Path, rules: set) -> list:
     import klayout.rdb as rdb
     from gesteer import tech
     deck = tech.pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    # --density_thr sets the thread count of every deck that run_drc.py starts, not only of
-    # the density deck. 0 keeps KLayout's deep mode in one thread: with its default (one
-    # thread a core) the maximal deck on the rows of tests/test_rows.py crashed (signal 11 in
-    # a tl::Worker thread) in 1 of 22 runs here, two at a time on 2 cores.
+    # Run every deck without worker threads (run_drc.py hands --density_thr to each deck, not
+    # only to density), because KLayout 0.30.8's threaded deep mode now and then crashes
+    # with signal 11 in a worker on the maximal deck.
     command = [PYTHON, str(deck), f"--path={gds}", f"--topcell={top}",
                f"--run_dir={run_dir}", "--no_density", "--density_thr=0"]
     done = subprocess.run(command, capture_output=True, text=True, timeout=600)

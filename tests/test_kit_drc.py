@@ -1,4 +1,4 @@
-"""The kit DRC runner of tests/conftest.py: its failures and its crash message."""
+"""Kit DRC runner"""
 import pytest
 
 from conftest import crash_report, kit_drc

@@ -118,7 +118,7 @@ def test_rows_and_cells_keep_the_space_beside_wide_metal(checked_rows):
     assert markers["wide"] == []
 
 
-def test_the_kit_drc_of_the_rows_ran_in_one_thread(checked_rows):
+def test_the_kit_drc_of_the_rows_ran_without_worker_threads(checked_rows):
     _, markers = checked_rows
     for line in markers["threads"]:
         print(line)

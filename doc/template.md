@@ -163,4 +163,6 @@ under a rail. signoff's drc and abutment checks run that deck, so they pass such
 `gesteer.wide_space` checks these rules as their text reads. tests/test_rows.py runs it on
 each cell and on three rows of the default library (upright, flipped onto the shared VCC
 rail and turned onto the shared VEE rail) with gs_fill_1 beside every cell and a run of 21
-of them, and runs the kit's DRC on the same rows.
+of them, and runs the kit's DRC on the same rows. That DRC runs without worker threads
+(run_drc.py's `--density_thr=0`), because the threaded deep mode of KLayout 0.30.8 now and
+then crashes with signal 11 on the maximal deck.
