@@ -61,7 +61,7 @@ def kit_drc(gds: Path, top: str, run_dir: Path, rules: set) -> list:
             markers.append((rule, cell, shape.bbox() if shape is not None else None))
     if done.returncode != 0 and not markers:
         pytest.fail(f"the kit DRC exited {done.returncode} without a marker: "
-                    f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
+                    f"{done.stdout[-2000:]}{crash_report(done.stderr)}{done.stderr[-2000:]}")
     return markers
 
 
